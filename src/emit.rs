@@ -1,1 +1,163 @@
-// emit
+// View emitter
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use gds21::GdsLibrary;
+
+use crate::cells;
+use crate::layout;
+use crate::spec::{Spec, SpecError};
+use crate::spice;
+
+/// Exit code for an input that is refused.
+pub const EXIT_REFUSED: i32 = 2;
+/// Exit code for a failure to read or write a file.
+pub const EXIT_IO: i32 = 1;
+
+/// Views asked for on the command line.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct Views {
+    pub spice: bool,
+    pub gds: bool,
+    pub lef: bool,
+}
+
+/// One view of one cell, built and held in memory until every view is ready.
+#[derive(Debug)]
+pub enum View {
+    Spice { cell: String, text: String },
+    Gds { cell: String, bytes: Vec<u8> },
+}
+
+impl View {
+    /// Where the view goes, relative to the output folder.
+    pub fn relative_path(&self) -> PathBuf {
+        match self {
+            View::Spice { cell, .. } => PathBuf::from("spice").join(format!("{cell}.spice")),
+            View::Gds { cell, .. } => PathBuf::from("gds").join(format!("{cell}.gds")),
+        }
+    }
+}
+
+#[derive(Debug)]
+pub enum EmitError {
+    /// A command-line choice that cannot be carried out.
+    Refused(String),
+    /// A spec that cannot be read or is refused.
+    Spec(SpecError),
+    /// A view that cannot be written.
+    Write { path: PathBuf, message: String },
+}
+
+impl EmitError {
+    pub fn exit_code(&self) -> i32 {
+        match self {
+            EmitError::Refused(_) => EXIT_REFUSED,
+            EmitError::Spec(SpecError::Refused { .. }) => EXIT_REFUSED,
+            EmitError::Spec(SpecError::Read { .. }) => EXIT_IO,
+            EmitError::Write { .. } => EXIT_IO,
+        }
+    }
+}
+
+impl fmt::Display for EmitError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            EmitError::Refused(message) => f.write_str(message),
+            EmitError::Spec(error) => write!(f, "{error}"),
+            EmitError::Write { path, message } => {
+                write!(f, "{}: cannot write: {message}", path.display())
+            }
+        }
+    }
+}
+
+impl std::error::Error for EmitError {}
+
+impl From<SpecError> for EmitError {
+    fn from(error: SpecError) -> EmitError {
+        EmitError::Spec(error)
+    }
+}
+
+/// Refuse view choices that cannot be met, before any input is read.
+pub fn check_views(views: Views) -> Result<(), EmitError> {
+    if views.lef {
+        return Err(EmitError::Refused(
+            "--lef: the LEF writer is not built yet, so nothing was written".to_string(),
+        ));
+    }
+    if !views.spice && !views.gds {
+        return Err(EmitError::Refused(
+            "no view asked for: give --spice, --gds or both".to_string(),
+        ));
+    }
+    Ok(())
+}
+
+/// Build every asked-for view in memory.
+///
+/// `spec_label` is the spec path as the user gave it, for the SPICE title line.
+pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, EmitError> {
+    check_views(views)?;
+
+    let mut built = Vec::new();
+    if views.spice {
+        let mixer = cells::iq_mixer(&spec.mixer);
+        built.push(View::Spice {
+            cell: mixer.name.clone(),
+            text: spice::deck(&mixer, spec_label),
+        });
+    }
+    if views.gds {
+        // Encode here, so a failing encoder leaves no half-written folder
+        let library: GdsLibrary = layout::iq_mixer(&spec.mixer);
+        let mut bytes = Vec::new();
+        library
+            .write(&mut bytes)
+            .map_err(|error| EmitError::Refused(format!("iq_mixer GDS: {error}")))?;
+        built.push(View::Gds {
+            cell: "iq_mixer".to_string(),
+            bytes,
+        });
+    }
+    Ok(built)
+}
+
+/// Write built views under `dir`, returning the paths written.
+pub fn write(dir: &Path, views: &[View]) -> Result<Vec<PathBuf>, EmitError> {
+    let mut written = Vec::new();
+    for view in views {
+        let path = dir.join(view.relative_path());
+        let failed = |message: String| EmitError::Write {
+            path: path.clone(),
+            message,
+        };
+
+        // Make the view folder
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).map_err(|error| EmitError::Write {
+                path: folder.to_path_buf(),
+                message: error.to_string(),
+            })?;
+        }
+
+        // Write the file
+        let contents = match view {
+            View::Spice { text, .. } => text.as_bytes(),
+            View::Gds { bytes, .. } => bytes.as_slice(),
+        };
+        std::fs::write(&path, contents).map_err(|error| failed(error.to_string()))?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+/// Read the spec, build the views and only then write them under `dir`.
+pub fn run(spec_path: &Path, views: Views, dir: &Path) -> Result<Vec<PathBuf>, EmitError> {
+    check_views(views)?;
+    let spec = Spec::load(spec_path)?;
+    let built = build(&spec, &spec_path.display().to_string(), views)?;
+    write(dir, &built)
+}

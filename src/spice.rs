@@ -1,1 +1,79 @@
-// spice
+// SPICE emitter
+
+use std::fmt::Write;
+
+use crate::netlist::{Device, Subckt};
+
+/// A `.subckt` deck for `subckt`, with a title line naming the spec it came from.
+pub fn deck(subckt: &Subckt, spec_path: &str) -> String {
+    let mut text = String::new();
+
+    // Write title and header
+    writeln!(
+        text,
+        "* {}, written by algorn emit from {spec_path}",
+        subckt.name
+    )
+    .unwrap();
+    text.push('\n');
+    let ports: Vec<&str> = subckt.ports.iter().map(|port| port.name()).collect();
+    writeln!(text, ".subckt {} {}", subckt.name, ports.join(" ")).unwrap();
+
+    // Write devices
+    for device in &subckt.devices {
+        match device {
+            // Prefix every instance with x, because the kit wraps its models in subcircuits.
+            Device::Mosfet(mosfet) => writeln!(
+                text,
+                "x{} {} {} {} {} {} w={} l={} m={}",
+                mosfet.name,
+                mosfet.drain,
+                mosfet.gate,
+                mosfet.source,
+                mosfet.body,
+                mosfet.model,
+                microns(mosfet.width_nm),
+                microns(mosfet.length_nm),
+                mosfet.multiplier
+            )
+            .unwrap(),
+        }
+    }
+
+    text.push_str(".ends\n");
+    text
+}
+
+/// Nanometres as the shortest exact decimal in microns (7000 as "7", 150 as "0.15").
+pub fn microns(nanometres: i64) -> String {
+    let sign = if nanometres < 0 { "-" } else { "" };
+    let whole = nanometres.unsigned_abs() / 1000;
+    let fraction = nanometres.unsigned_abs() % 1000;
+    if fraction == 0 {
+        return format!("{sign}{whole}");
+    }
+    let fraction = format!("{fraction:03}");
+    format!("{sign}{whole}.{}", fraction.trim_end_matches('0'))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::microns;
+
+    #[test]
+    fn microns_are_exact_and_short() {
+        let cases = [
+            (7000, "7"),
+            (150, "0.15"),
+            (420, "0.42"),
+            (7005, "7.005"),
+            (5, "0.005"),
+            (0, "0"),
+            (-150, "-0.15"),
+            (12_340, "12.34"),
+        ];
+        for (nanometres, text) in cases {
+            assert_eq!(microns(nanometres), text);
+        }
+    }
+}

@@ -1,0 +1,6 @@
+# expect: mixer.finger_width: 400nm is narrower than the 420nm minimum
+
+[mixer]
+finger_width = "0.4u"
+length = "150n"
+fingers = 17

@@ -1,0 +1,6 @@
+# expect: mixer.length: 152nm is off the 5 nm layout grid
+
+[mixer]
+finger_width = "7u"
+length = "152n"
+fingers = 17

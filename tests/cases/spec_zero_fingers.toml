@@ -1,0 +1,6 @@
+# expect: mixer.fingers: 0 is outside 1 to 64
+
+[mixer]
+finger_width = "7u"
+length = "150n"
+fingers = 0
