@@ -243,25 +243,52 @@ impl Nfet {
             cell.add(Layer::Poly, poly);
             gates.push(Rect::new(x, 0, x + self.length, width));
         }
-        cell.add(Layer::Poly, bar);
 
-        // gate contacts, li, mcon and the met1 strap
-        let gate_cut_area = Rect::new(
-            bar.x0 + POLY_ENCLOSES_LICON_ONE_WAY.nm,
-            licon_bottom,
-            bar.x1 - POLY_ENCLOSES_LICON_ONE_WAY.nm,
-            licon_top,
-        );
-        let gate_cuts = cut_array(&gate_cut_area, LICON_SIZE.nm, MCON_SPACE.nm);
+        // Give each finger its own contacted poly head where the heads clear each other, to keep
+        // the RC extraction of the gate net short. A bar contacted along its length puts poly, li
+        // and met1 side by side, and Magic extracts that ladder as a dense mesh of resistors.
+        let head_width = LICON_SIZE.nm
+            + 2 * POLY_ENCLOSES_LICON_ONE_WAY
+                .nm
+                .max(LI_ENCLOSES_LICON_ONE_WAY.nm);
+        let separate_heads = self.pitch() - head_width >= POLY_SPACE.nm.max(LI_SPACE.nm);
+        let gate_cuts = if separate_heads {
+            gates
+                .iter()
+                .map(|gate| {
+                    let x0 = (gate.centre_x() - LICON_SIZE.nm / 2).div_euclid(GRID.nm) * GRID.nm;
+                    Rect::new(x0, licon_bottom, x0 + LICON_SIZE.nm, licon_top)
+                })
+                .collect()
+        } else {
+            let area = Rect::new(
+                bar.x0 + POLY_ENCLOSES_LICON_ONE_WAY.nm,
+                licon_bottom,
+                bar.x1 - POLY_ENCLOSES_LICON_ONE_WAY.nm,
+                licon_top,
+            );
+            cut_array(&area, LICON_SIZE.nm, MCON_SPACE.nm)
+        };
         let cut_span = gate_cuts
             .iter()
             .copied()
             .reduce(|a, b| a.union(&b))
-            .expect("the gate bar holds a contact");
+            .expect("the gate holds a contact");
+        if separate_heads {
+            for cut in &gate_cuts {
+                cell.add(
+                    Layer::Poly,
+                    cut.grow_xy(POLY_ENCLOSES_LICON_ONE_WAY.nm, POLY_ENCLOSES_LICON.nm),
+                );
+                cell.add(Layer::Li, cut.grow(LI_ENCLOSES_LICON_ONE_WAY.nm));
+            }
+        } else {
+            cell.add(Layer::Poly, bar);
+            cell.add(Layer::Li, cut_span.grow(LI_ENCLOSES_LICON_ONE_WAY.nm));
+        }
         cell.add_all(Layer::Licon, gate_cuts.iter().copied());
         cell.add_all(Layer::Mcon, gate_cuts.iter().copied());
         cell.add(Layer::Npc, cut_span.grow(NPC_ENCLOSES_POLY_LICON.nm));
-        cell.add(Layer::Li, cut_span.grow(LI_ENCLOSES_LICON_ONE_WAY.nm));
         let mut gate_strap = cut_span.grow_xy(M1_ENCLOSES_MCON.nm, M1_ENCLOSES_MCON_ONE_WAY.nm);
 
         // gate exit through the ring
@@ -320,9 +347,9 @@ impl Nfet {
     }
 }
 
-/// A p+ tap ring whose outer edge is `outer`, contacted up to met1 on every side. The corner
-/// contacts are centred on the ring's centre lines, so that two rings drawn on a shared wall
-/// put their contacts in the same places.
+/// A p+ tap ring whose outer edge is `outer`, contacted up to met1 at its corners and along its
+/// left and right sides. The corner contacts are centred on the ring's centre lines, so that two
+/// rings drawn on a shared wall put their contacts in the same places.
 pub fn draw_ring(cell: &mut Cell, outer: &Rect) {
     let inner = outer.grow(-TAP_WIDTH);
     let sides = [
@@ -339,16 +366,13 @@ pub fn draw_ring(cell: &mut Cell, outer: &Rect) {
     ];
     cell.add_all(Layer::Tap, sides.iter().chain(&corners).copied());
 
-    // contacts along each side, kept clear of the corner contacts
+    // Contact the left and right sides only, clear of the corner contacts. Magic ties the body
+    // terminals to the tap along the top and bottom, and contacts there up to the li and met1
+    // alongside turn the RC extraction of vss into a dense mesh. The ring carries no current.
     let across = TAP_ENCLOSES_LICON_ONE_WAY.nm;
     let along = MCON_SPACE.nm - across;
-    for (index, side) in sides.iter().enumerate() {
-        let cut_area = if index < 2 {
-            side.grow_xy(-along, -across)
-        } else {
-            side.grow_xy(-across, -along)
-        };
-        let cuts = cut_array(&cut_area, LICON_SIZE.nm, MCON_SPACE.nm);
+    for side in &sides[2..] {
+        let cuts = cut_array(&side.grow_xy(-across, -along), LICON_SIZE.nm, MCON_SPACE.nm);
         cell.add_all(Layer::Licon, cuts.iter().copied());
         cell.add_all(Layer::Mcon, cuts);
     }
@@ -472,6 +496,55 @@ mod tests {
         );
         assert!(drawn.stripe_licons >= 19);
         assert!(drawn.stripe_vias >= 20);
+    }
+
+    #[test]
+    fn every_finger_has_its_own_gate_contact() {
+        let drawn = device(18, 7000, 150).draw("nfet");
+        let contacts: Vec<Rect> = drawn
+            .cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Licon)
+            .map(|shape| shape.rect)
+            .filter(|rect| rect.y1 <= 0 && drawn.diff.x0 <= rect.x0 && rect.x1 <= drawn.diff.x1)
+            .collect();
+        println!(
+            "{} gate contacts for {} fingers",
+            contacts.len(),
+            drawn.gates.len()
+        );
+        assert_eq!(contacts.len(), drawn.gates.len());
+        for gate in &drawn.gates {
+            let x = gate.centre_x();
+            assert!(
+                contacts.iter().any(|rect| rect.x0 <= x && x <= rect.x1),
+                "no contact under {gate:?}"
+            );
+        }
+    }
+
+    #[test]
+    fn ring_is_contacted_on_its_sides_only() {
+        let drawn = device(18, 7000, 150).draw("nfet");
+        let inner = drawn.ring_inner;
+        let ring_licons: Vec<Rect> = drawn
+            .cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Licon && !inner.contains(&shape.rect))
+            .map(|shape| shape.rect)
+            .collect();
+        let along_top_or_bottom = ring_licons
+            .iter()
+            .filter(|rect| inner.x0 <= rect.x0 && rect.x1 <= inner.x1)
+            .count();
+        println!(
+            "{} ring contacts, {along_top_or_bottom} on the top and bottom",
+            ring_licons.len()
+        );
+        assert_eq!(along_top_or_bottom, 0);
+        assert!(ring_licons.len() > 4, "the sides hold contacts");
     }
 
     #[test]

@@ -1,0 +1,138 @@
+// Bench decks on schematic fixtures
+
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Run a bench deck at tt on a mixer netlist and return the figures it prints.
+///
+/// The deck gets the models, supply and temperature that sign-off would give
+/// it, and runs in a folder of its own because ngspice drops files there.
+fn run_bench(bench: &str, mixer: &str) -> Result<HashMap<String, f64>, String> {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.exists() {
+        return Err(format!("no models at {}", models.display()));
+    }
+
+    let body = std::fs::read_to_string(root().join("benches").join(bench))
+        .map_err(|error| format!("{bench}: {error}"))?;
+    let (title, rest) = body.split_once('\n').ok_or("bench has no title line")?;
+    let deck = format!(
+        "{title}\n.lib {} tt\n.temp 27\n.param vdd=1.8\n.include {}\n{rest}",
+        models.display(),
+        root().join("tests/cases").join(mixer).display()
+    );
+
+    let folder = std::env::temp_dir().join(format!(
+        "algorn-bench-{}-{}-{}",
+        bench.trim_end_matches(".sp"),
+        mixer.trim_end_matches(".spice"),
+        std::process::id()
+    ));
+    std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
+    std::fs::write(folder.join("run.sp"), deck).map_err(|error| error.to_string())?;
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")
+        .map_err(|error| error.to_string())?;
+
+    println!("running {bench} on {mixer}");
+    let output = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(&folder)
+        .output()
+        .map_err(|error| format!("ngspice cannot start: {error}"))?;
+    let text = String::from_utf8_lossy(&output.stdout).into_owned()
+        + &String::from_utf8_lossy(&output.stderr);
+    std::fs::remove_dir_all(&folder).ok();
+    if !output.status.success() || text.contains("Error") {
+        return Err(format!("ngspice failed on {bench} with {mixer}:\n{text}"));
+    }
+
+    // Read every "name = number" line
+    let mut figures = HashMap::new();
+    for line in text.lines() {
+        if let Some((name, value)) = line.split_once(" = ") {
+            if let Ok(number) = value.trim().parse::<f64>() {
+                figures.insert(name.trim().to_string(), number);
+            }
+        }
+    }
+    Ok(figures)
+}
+
+fn figure(figures: &HashMap<String, f64>, name: &str) -> f64 {
+    *figures
+        .get(name)
+        .unwrap_or_else(|| panic!("the bench printed no {name}: {figures:?}"))
+}
+
+fn check_weak_switch(mixer: &str, weak: &str) {
+    let figures = run_bench("switch.sp", mixer).unwrap();
+    let largest = figure(&figures, "ron_ohm");
+    let least = figure(&figures, "ron_least_ohm");
+
+    // The half-width switch has twice the resistance of the others
+    assert_eq!(largest, figure(&figures, &format!("ron_{weak}_ohm")));
+    assert!(
+        (largest / least - 2.0).abs() < 0.02,
+        "largest {largest}, least {least}"
+    );
+
+    // Spread from one switch at 2R among seven at R
+    let mean = (7.0 * least + largest) / 8.0;
+    let spread = 100.0 * (largest - least) / mean;
+    assert!((figure(&figures, "ron_spread_pct") - spread).abs() < 0.5);
+}
+
+#[test]
+fn switch_bench_finds_a_weak_first_switch() {
+    check_weak_switch("iq_mixer_weak_p0.spice", "p0");
+}
+
+#[test]
+fn switch_bench_finds_a_weak_last_switch() {
+    check_weak_switch("iq_mixer_weak_n270.spice", "n270");
+}
+
+#[test]
+fn switch_bench_matches_the_plan_figure() {
+    // 9.1 ohm for 100 um at tt with the source at 0.25 V, scaled to 18 fingers of 7 um
+    let expected = 9.1 * 100.0 / 126.0;
+    let figures = run_bench("switch.sp", "iq_mixer.spice").unwrap();
+    let measured = figure(&figures, "ron_ohm");
+    assert!(
+        (measured / expected - 1.0).abs() < 0.05,
+        "measured {measured} ohm, expected {expected} ohm"
+    );
+    assert!(figure(&figures, "ron_spread_pct") < 0.01);
+}
+
+#[test]
+fn switch_bench_refuses_an_open_switch() {
+    // A missing switch must never read as a small resistance
+    match run_bench("switch.sp", "iq_mixer_open_p90.spice") {
+        Err(message) => println!("refused as expected: {}", message.lines().next().unwrap_or("")),
+        Ok(figures) => {
+            let largest = figures.get("ron_ohm").copied().unwrap_or(f64::INFINITY);
+            assert!(largest > 1e3, "open switch read as {largest} ohm");
+        }
+    }
+}
+
+#[test]
+fn mixer_bench_loss_matches_sinc_of_the_duty() {
+    // Each LO pulse is T/4 - 50 ps wide at half swing, so the duty is 0.24
+    let duty: f64 = 0.24;
+    let angle = std::f64::consts::PI * duty;
+    let expected = -20.0 * (angle.sin() / angle).log10();
+    let figures = run_bench("mixer.sp", "iq_mixer.spice").unwrap();
+    let measured = figure(&figures, "loss_db");
+    assert!(
+        (measured - expected).abs() < 0.1,
+        "measured {measured} dB, expected {expected} dB"
+    );
+}
