@@ -66,9 +66,11 @@ First review
      - A budget of 90 CPU-minutes for ``.ci/run``, an 8 ohm switch target,
        an extracted slice under 200 devices, per-run times read from the
        sign-off report at each landing.
-     - The timed ``mixer`` transient on the extracted ``iq_mixer``, and the
-       device count, in the mixer notes (``doc/iq_mixer.rst``). ``.ci/run``
-       prints its total CPU time.
+     - The timed ``mixer`` transient on the extracted ``iq_mixer`` (144
+       CPU-seconds at tt) and its device count (144), in the iq_mixer notes,
+       section Measured figures. The mixer's 144 devices leave 56 for both
+       amplifiers under the 200-device budget. ``.ci/run`` prints its total
+       CPU time.
    * - DR-6
      - medium
      - The common-mode loop lies inside ``if_ota``, so no probe between
@@ -204,4 +206,5 @@ Findings of the project
        of T/4 - 100 ps and a 50 ps fall. Its 50 % width is T/4 - 50 ps, and
        adjacent phases never overlap.
      - The ``mixer`` bench. Its loss matches ``sinc`` of the 50 % duty
-       (0.24) rather than of 0.25 (``doc/iq_mixer.rst``).
+       (0.24) rather than of 0.25 (iq_mixer notes, section Hand check of the
+       loss).

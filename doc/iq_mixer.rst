@@ -75,10 +75,18 @@ source stripes to a met3 plate over the outer half of the device and the
 drain stripes to a met3 plate over the inner half. Every rule value in
 ``src/layout/rules.rs`` cites its name in the kit's KLayout deck.
 
+The tap ring is contacted only at its corners and along its left and right
+sides, and each gate finger has its own poly contact under the met1 gate
+strap. A tap or poly bar that is contacted all along its length beside li and
+met1 extracts as a dense resistor mesh between every body or gate terminal,
+which carries no signal current but multiplies the transient time. The change
+cut the extracted resistors from 5602 to 1959 and left every on-resistance
+unchanged to 0.1 mohm.
+
 Measured figures
 ----------------
 
-The figures below come from the sign-off run named under each table, on the
+The figures below come from the sign-off run named under the table, on the
 netlist that Magic extracts with ``parasitics = "rc"``.
 
 .. list-table:: ``switch`` and ``mixer`` benches
@@ -90,25 +98,24 @@ netlist that Magic extracts with ``parasitics = "rc"``.
      - ``loss_db``
    * - tt, 1.8 V, 27 C
      - 8.59
-     - 0.06
+     - 0.059
      - 0.864
    * - ss, 1.62 V, 125 C
      - 13.52
-     - 0.06
-     - 0.881
+     - 0.038
+     - 0.876
    * - ff, 1.98 V, -40 C
      - 5.08
-     - 0.10
-     - 0.873
+     - 0.100
+     - 0.881
 
-Run: ``signoff run signoff/iq_slice.toml --only spec`` on the layout of commit
-0bc06bd.
+Run: ``.ci/run`` on a clean clone of commit 4cc9655.
 
-The extracted netlist holds 144 devices (8 switches of 18 fingers), 5602
-resistors and 168 capacitors. Of the resistors, 2990 lie on ``vss`` and carry
-no current. One ``mixer`` run at tt (1.05 us of transient at a 50 ps step,
-KLU) took 342 CPU-seconds with the simulator's default threads, on the same
-netlist.
+The extracted netlist of that run holds 144 devices (8 switches of 18
+fingers), 1959 resistors and 168 capacitors. The tt deck of the ``mixer``
+bench from that run (1.05 us of transient at a 50 ps step, KLU, one thread),
+run again alone under ``/usr/bin/time``, took 144 CPU-seconds. The whole
+``.ci/run`` took 8.3 CPU-minutes against the budget of 90.
 
 Hand check of the loss
 ----------------------
@@ -116,9 +123,9 @@ Hand check of the loss
 With no load on the baseband capacitors, the capacitor voltage at a low IF is
 the average of the source over the conduction window, so the differential I
 voltage is ``e sinc(D)`` for a differential EMF ``e``. At D = 0.25 this is a
-loss of 0.91 dB. Each LO pulse of the bench is T/4 - 50 ps wide at half
-swing, so the effective duty is 0.24 and the expected loss 0.84 dB. The
-schematic gives 0.83 dB at tt and the extracted cell 0.86 to 0.88 dB over the
-corners. The extra 0.03 to 0.05 dB after extraction has not been traced to its
-cause. ``cargo test`` holds the
-schematic figure to the 0.84 dB estimate within 0.1 dB.
+loss of 0.91 dB. Each LO pulse of the bench is T/4 - 50 ps wide at half swing,
+so the effective duty is 0.24 and the expected loss 0.84 dB. The schematic
+gives 0.826 dB at tt (``cargo test``) and the extracted cell 0.86 to 0.88 dB
+over the corners, in the run above. The extra 0.03 to 0.05 dB after extraction
+has not been traced to its cause. ``cargo test`` holds the schematic figure to
+the 0.84 dB estimate within 0.1 dB.

@@ -104,6 +104,7 @@ fn switch_bench_matches_the_plan_figure() {
     let expected = 9.1 * 100.0 / 126.0;
     let figures = run_bench("switch.sp", "iq_mixer.spice").unwrap();
     let measured = figure(&figures, "ron_ohm");
+    println!("on-resistance {measured:.3} ohm against {expected:.3} ohm");
     assert!(
         (measured / expected - 1.0).abs() < 0.05,
         "measured {measured} ohm, expected {expected} ohm"
@@ -131,6 +132,7 @@ fn mixer_bench_loss_matches_sinc_of_the_duty() {
     let expected = -20.0 * (angle.sin() / angle).log10();
     let figures = run_bench("mixer.sp", "iq_mixer.spice").unwrap();
     let measured = figure(&figures, "loss_db");
+    println!("loss {measured:.3} dB against {expected:.3} dB");
     assert!(
         (measured - expected).abs() < 0.1,
         "measured {measured} dB, expected {expected} dB"

@@ -312,12 +312,7 @@ pub fn draw(size: &SwitchSize) -> Mixer {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    const NOMINAL: SwitchSize = SwitchSize {
-        finger_width_nm: 7000,
-        length_nm: 150,
-        fingers: 18,
-    };
+    use crate::layout::tests::NOMINAL;
 
     #[test]
     fn plates_hold_via2_on_every_stripe() {

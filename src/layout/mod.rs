@@ -17,10 +17,11 @@ pub fn iq_mixer(size: &SwitchSize) -> GdsLibrary {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    const NOMINAL: SwitchSize = SwitchSize {
+    /// The switch of specs/if_slice.toml
+    pub(crate) const NOMINAL: SwitchSize = SwitchSize {
         finger_width_nm: 7000,
         length_nm: 150,
         fingers: 18,
@@ -30,6 +31,13 @@ mod tests {
         let mut out = Vec::new();
         library.write(&mut out).expect("GDS writes to memory");
         out
+    }
+
+    #[test]
+    fn nominal_switch_is_the_spec_one() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/if_slice.toml");
+        let spec = crate::spec::Spec::load(&path).expect("the spec reads");
+        assert_eq!(spec.mixer, NOMINAL);
     }
 
     #[test]
