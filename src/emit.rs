@@ -102,9 +102,9 @@ pub fn check_views(views: Views) -> Result<(), EmitError> {
 pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, EmitError> {
     check_views(views)?;
 
+    let mixer = cells::iq_mixer(&spec.mixer);
     let mut built = Vec::new();
     if views.spice {
-        let mixer = cells::iq_mixer(&spec.mixer);
         built.push(View::Spice {
             cell: mixer.name.clone(),
             text: spice::deck(&mixer, spec_label),
@@ -118,7 +118,7 @@ pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, E
             .write(&mut bytes)
             .map_err(|error| EmitError::Refused(format!("iq_mixer GDS: {error}")))?;
         built.push(View::Gds {
-            cell: "iq_mixer".to_string(),
+            cell: mixer.name.clone(),
             bytes,
         });
     }

@@ -10,10 +10,6 @@ use crate::spec::SwitchSize;
 pub const TOP: &str = "iq_mixer";
 pub const SWITCH: &str = "iq_mixer_switch";
 
-pub const PORTS: [&str; 11] = [
-    "rf_p", "rf_n", "lo_0", "lo_90", "lo_180", "lo_270", "bb_0", "bb_90", "bb_180", "bb_270", "vss",
-];
-
 /// Licon columns on each source and drain. Magic charges 185 ohm for each diffusion licon, the
 /// largest part of the extracted on-resistance, and three columns balance that against width.
 pub const CONTACT_COLUMNS: u32 = 3;
@@ -349,11 +345,18 @@ mod tests {
                 };
                 let mixer = draw(&size);
                 let top = mixer.library.cell(TOP).expect("top cell");
-                for port in PORTS {
-                    let count = top.labels.iter().filter(|label| label.text == port).count();
+                let schematic = crate::cells::iq_mixer(&size);
+                assert_eq!(TOP, schematic.name);
+                let ports = schematic.ports;
+                for port in &ports {
+                    let count = top
+                        .labels
+                        .iter()
+                        .filter(|label| label.text == port.name())
+                        .count();
                     assert_eq!(count, 1, "{port} at {size:?}");
                 }
-                assert_eq!(top.labels.len(), PORTS.len());
+                assert_eq!(top.labels.len(), ports.len());
                 assert!(mixer
                     .library
                     .flatten(TOP)
