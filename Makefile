@@ -4,7 +4,7 @@ CARGO ?= cargo
 VIEWS := build/views
 SPEC := specs/if_slice.toml
 
-.PHONY: all build check views signoff clean
+.PHONY: all build check kernel-proof views signoff clean
 
 all: signoff
 
@@ -14,6 +14,10 @@ build:
 # Unit and integration tests of the crate
 check:
 	$(CARGO) test --release --locked
+
+# The kernel command against ideal-switch ngspice transients, with the tables printed
+kernel-proof:
+	$(CARGO) test --release --locked --test kernel proof -- --nocapture --test-threads=1
 
 # Every view of every cell drawn so far
 views: build

@@ -2,8 +2,11 @@
 
 pub mod cells;
 pub mod emit;
+pub mod kernel;
 pub mod layout;
+pub mod measure;
 pub mod netlist;
+pub mod ngspice;
 pub mod spec;
 pub mod spice;
 pub mod units;

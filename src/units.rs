@@ -207,6 +207,45 @@ pub fn parse<Q: Quantity>(text: &str) -> Result<Q, UnitError> {
     Ok(Q::new(value))
 }
 
+/// Parse a plain number such as "0.25" or "2.5e-1", with no prefix or unit.
+///
+/// `expected` names the number in messages ("a duty cycle (such as 0.25)").
+pub fn parse_number(text: &str, expected: &'static str) -> Result<f64, UnitError> {
+    let trimmed = text.trim();
+    let garbled = || UnitError::Garbled {
+        expected,
+        given: text.to_string(),
+    };
+
+    let length = number_length(trimmed);
+    if length == 0 {
+        return Err(garbled());
+    }
+
+    // Name the kind of a value given with a unit
+    let (number, suffix) = trimmed.split_at(length);
+    if !suffix.is_empty() {
+        let symbols: Vec<&str> = SYMBOLS.iter().map(|(symbol, _)| *symbol).collect();
+        return Err(match split_suffix(suffix, &symbols) {
+            Some((_, Some(symbol))) => UnitError::WrongUnit {
+                expected,
+                given: text.to_string(),
+                found: SYMBOLS
+                    .iter()
+                    .find(|(known, _)| *known == symbol)
+                    .map_or("different unit", |(_, kind)| kind),
+            },
+            _ => garbled(),
+        });
+    }
+
+    let value: f64 = number.parse().map_err(|_| garbled())?;
+    if !value.is_finite() {
+        return Err(garbled());
+    }
+    Ok(value)
+}
+
 fn own_symbols<Q: Quantity>() -> Vec<&'static str> {
     SYMBOLS
         .iter()
@@ -706,6 +745,30 @@ mod tests {
         assert_eq!("7um".parse::<Metre>().unwrap(), Metre(7e-6));
         assert_eq!("1m".parse::<Metre>().unwrap(), Metre(1e-3));
         assert_eq!("1mm".parse::<Metre>().unwrap(), Metre(1e-3));
+    }
+
+    #[test]
+    fn plain_numbers_take_no_suffix() {
+        let expected = "a duty cycle (such as 0.25)";
+        assert_eq!(parse_number("0.25", expected), Ok(0.25));
+        assert_eq!(parse_number(" 2.5e-1 ", expected), Ok(0.25));
+        assert_eq!(parse_number("-1", expected), Ok(-1.0));
+
+        match parse_number("0.25s", expected) {
+            Err(UnitError::WrongUnit { found, .. }) => assert_eq!(found, "time"),
+            other => panic!("0.25s: {other:?}"),
+        }
+        for garbled in [
+            "", "25%", "250m", "0.25x", "nan", "1e999", "1.2.3", "quarter",
+        ] {
+            assert!(
+                matches!(
+                    parse_number(garbled, expected),
+                    Err(UnitError::Garbled { .. })
+                ),
+                "{garbled:?} was not refused as garbled"
+            );
+        }
     }
 
     #[test]
