@@ -208,3 +208,19 @@ Findings of the project
      - The ``mixer`` bench. Its loss matches ``sinc`` of the 50 % duty
        (0.24) rather than of 0.25 (iq_mixer notes, section Hand check of the
        loss).
+   * - K-1
+     - medium
+     - The thesis draws the DI kernel with ``+Vi/2`` and ``-Vi/2`` on its
+       switches, and its equation 3.14 is the voltage of that one capacitor,
+       which reaches only ``sinc(D) / 2`` at low IF. Its equation 3.17 and the
+       0.91 dB loss are those of the kernel pair (``C0`` against ``C180``).
+       A sizer that took equation 3.14 for the I voltage would be 6 dB out.
+       Appendix A.2 also repeats the equation with a holding interval of
+       ``1 - D`` where the DI kernel holds for ``1/2 - D``.
+     - ``algorn kernel`` refers the DI kernel to the pair output and uses the
+       ``1/2 - D`` holding interval (kernel notes, section Normalisation of
+       the DI kernel).
+     - The unit test that compares the closed forms with an interval-by-interval
+       solution of the switched RC, and the ngspice proof, whose DI deck
+       doubles the capacitor voltage and agrees within 0.061 % at every tone
+       (kernel notes, section Proof against ngspice).

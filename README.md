@@ -7,9 +7,9 @@ fully differential IF amplifiers, laid out whole and signed off after
 extraction. The design follows Switched-RC Beamforming Receivers in Advanced
 CMOS, sections 3.1 and 3.2.1.
 
-Today the mixer switch cell `iq_mixer` is built and runs through sign-off.
-Every other cell, bench and command of the release stands as a row in
-`signoff/pending`.
+Today the mixer switch cell `iq_mixer` is built and runs through sign-off, and
+the kernel command is built and proven against ngspice. Every other cell,
+bench and command of the release stands as a row in `signoff/pending`.
 
 ## Commands
 
@@ -17,19 +17,22 @@ Every other cell, bench and command of the release stands as a row in
 | --- | --- |
 | main job: emit every view and run the whole sign-off | `make signoff` |
 | tests that `.ci/run` calls | `make check` |
+| the kernel proof alone, with its tables | `make kernel-proof` |
 
 `.ci/run` installs what is missing, runs `make check`, then `make signoff`,
 prints the pending list and its own total CPU time.
 
 The command line of the tool itself:
 
+    algorn kernel --rs 50 --ron 5 --duty 0.25 --c 65p [--flo 200M] [--kind di|se]
     algorn emit [--spec specs/if_slice.toml] --spice --gds DIR
 
-It writes `DIR/spice/iq_mixer.spice` and `DIR/gds/iq_mixer.gds`. A wrong or
-garbled value in the spec or on the command line is refused with a message
-naming the field, and nothing is written. `--lef` is refused, because the LEF
-writer is not built yet. The commands `kernel`, `size` and `verify` are not
-built yet.
+`kernel` prints the pole, region, loss and noise factor of one switched-RC
+kernel (doc/kernel.rst). `emit` writes `DIR/spice/iq_mixer.spice` and
+`DIR/gds/iq_mixer.gds`. A wrong or garbled value in the spec or on the command
+line is refused with a message naming the field or argument, and nothing is
+written. `--lef` is refused, because the LEF writer is not built yet. The
+commands `size` and `verify` are not built yet.
 
 ## Sign-off
 
@@ -58,7 +61,7 @@ and the project's own rows:
 | tool | use |
 | --- | --- |
 | `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction and every bench |
-| ngspice, Magic, Netgen, KLayout | run by `signoff` |
+| ngspice, Magic, Netgen, KLayout | run by `signoff`; ngspice also by `cargo test` for the kernel proof and the bench tests |
 | Rust (cargo) | the crate; `.ci/run` finds the toolchain in `/root/.rustup` |
 | sky130A under `$PDK_ROOT` | models, layers and rules |
 
@@ -70,9 +73,9 @@ fallback so far.
 
 | folder | contents |
 | --- | --- |
-| `src/` | the crate: units, spec, netlists, SPICE emitter, layout generators |
+| `src/` | the crate: units, spec, kernel, netlists, SPICE emitter, layout generators, ngspice runs |
 | `specs/if_slice.toml` | sizing inputs (the switch width is fixed here until the sizer exists) |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review and cell notes |
-| `tests/cases/` | golden views and refused inputs written by the project |
+| `tests/cases/` | golden views, refused inputs and the kernel proof decks written by the project |
