@@ -613,6 +613,38 @@ mod tests {
         );
     }
 
+    /// Hand values of the closed forms at one point.
+    struct Hand {
+        resistance: f64,
+        rc_bandwidth: f64,
+        region_ratio: f64,
+        region: Region,
+        di_pole: f64,
+        se_pole: f64,
+        loss: f64,
+        noise: f64,
+    }
+
+    fn check_hand(source: f64, switch: f64, duty: f64, capacitance: f64, lo: f64, hand: Hand) {
+        let di = kernel(
+            KernelKind::Differential,
+            source,
+            switch,
+            duty,
+            capacitance,
+            lo,
+        );
+        let se = kernel(KernelKind::Single, source, switch, duty, capacitance, lo);
+        assert_eq!(di.loop_resistance(), Ohm(hand.resistance));
+        assert!(close(di.rc_bandwidth().0, hand.rc_bandwidth, 1e-4));
+        assert!(close(di.region_ratio(), hand.region_ratio, 1e-3));
+        assert_eq!(di.region(), hand.region);
+        assert!(close(di.closed_form_pole().0, hand.di_pole, 1e-4));
+        assert!(close(se.closed_form_pole().0, hand.se_pole, 1e-3));
+        assert!(close(di.conversion_loss().0, hand.loss, 1e-3));
+        assert!(close(di.noise_factor().0, hand.noise, 1e-4));
+    }
+
     #[test]
     fn closed_forms_match_hand_values_in_the_mixing_region() {
         // R = 55 ohm and C = 12 pF give RC = 660 ps, frc = 1 / (2 pi 660 ps)
@@ -620,16 +652,17 @@ mod tests {
         // 2 * 0.25 * 241.14 = 120.57 MHz, the SE pole half of it. sinc(0.25) =
         // 0.70711 / 0.78540 = 0.90032, a loss of 0.9121 dB, and the noise
         // factor is 1.1 / 0.90032^2 = 1.3571, or 1.3260 dB.
-        let di = kernel(KernelKind::Differential, 50.0, 5.0, 0.25, 12e-12, 200e6);
-        let se = kernel(KernelKind::Single, 50.0, 5.0, 0.25, 12e-12, 200e6);
-        assert_eq!(di.loop_resistance(), Ohm(55.0));
-        assert!(close(di.rc_bandwidth().0, 241.14e6, 1e-4));
-        assert!(close(di.region_ratio(), 1.894, 1e-3));
-        assert_eq!(di.region(), Region::Mixing);
-        assert!(close(di.closed_form_pole().0, 120.57e6, 1e-4));
-        assert!(close(se.closed_form_pole().0, 60.285e6, 1e-4));
-        assert!(close(di.conversion_loss().0, 0.9121, 1e-4));
-        assert!(close(di.noise_factor().0, 1.3260, 1e-4));
+        let hand = Hand {
+            resistance: 55.0,
+            rc_bandwidth: 241.14e6,
+            region_ratio: 1.894,
+            region: Region::Mixing,
+            di_pole: 120.57e6,
+            se_pole: 60.285e6,
+            loss: 0.9121,
+            noise: 1.3260,
+        };
+        check_hand(50.0, 5.0, 0.25, 12e-12, 200e6, hand);
     }
 
     #[test]
@@ -639,16 +672,17 @@ mod tests {
         // 267.94 = 66.98 MHz. sinc(0.125) = 0.38268 / 0.39270 = 0.97450, a
         // loss of 0.2244 dB, and the noise factor is 1.2 / 0.97450^2 = 1.2636,
         // or 1.0162 dB.
-        let di = kernel(KernelKind::Differential, 50.0, 10.0, 0.125, 9.9e-12, 100e6);
-        let se = kernel(KernelKind::Single, 50.0, 10.0, 0.125, 9.9e-12, 100e6);
-        assert_eq!(di.loop_resistance(), Ohm(60.0));
-        assert!(close(di.rc_bandwidth().0, 267.94e6, 1e-4));
-        assert!(close(di.region_ratio(), 2.104, 1e-3));
-        assert_eq!(di.region(), Region::Sampling);
-        assert!(close(di.closed_form_pole().0, 66.98e6, 1e-4));
-        assert!(close(se.closed_form_pole().0, 33.49e6, 1e-3));
-        assert!(close(di.conversion_loss().0, 0.2244, 1e-3));
-        assert!(close(di.noise_factor().0, 1.0162, 1e-4));
+        let hand = Hand {
+            resistance: 60.0,
+            rc_bandwidth: 267.94e6,
+            region_ratio: 2.104,
+            region: Region::Sampling,
+            di_pole: 66.98e6,
+            se_pole: 33.49e6,
+            loss: 0.2244,
+            noise: 1.0162,
+        };
+        check_hand(50.0, 10.0, 0.125, 9.9e-12, 100e6, hand);
     }
 
     #[test]

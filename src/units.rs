@@ -176,20 +176,8 @@ pub fn parse<Q: Quantity>(text: &str) -> Result<Q, UnitError> {
     }
     let (number, suffix) = trimmed.split_at(length);
 
-    // Name the kind of a well-formed value in another unit
     let Some((prefix, _)) = split_suffix(suffix, &own_symbols::<Q>()) else {
-        let symbols: Vec<&str> = SYMBOLS.iter().map(|(symbol, _)| *symbol).collect();
-        return Err(match split_suffix(suffix, &symbols) {
-            Some((_, Some(symbol))) => UnitError::WrongUnit {
-                expected: Q::EXPECTED,
-                given: text.to_string(),
-                found: SYMBOLS
-                    .iter()
-                    .find(|(known, _)| *known == symbol)
-                    .map_or("different unit", |(_, kind)| kind),
-            },
-            _ => garbled(),
-        });
+        return Err(foreign_suffix(text, suffix, Q::EXPECTED));
     };
 
     // Shift the decimal exponent in text, so "65p" rounds once like "65e-12"
@@ -222,21 +210,9 @@ pub fn parse_number(text: &str, expected: &'static str) -> Result<f64, UnitError
         return Err(garbled());
     }
 
-    // Name the kind of a value given with a unit
     let (number, suffix) = trimmed.split_at(length);
     if !suffix.is_empty() {
-        let symbols: Vec<&str> = SYMBOLS.iter().map(|(symbol, _)| *symbol).collect();
-        return Err(match split_suffix(suffix, &symbols) {
-            Some((_, Some(symbol))) => UnitError::WrongUnit {
-                expected,
-                given: text.to_string(),
-                found: SYMBOLS
-                    .iter()
-                    .find(|(known, _)| *known == symbol)
-                    .map_or("different unit", |(_, kind)| kind),
-            },
-            _ => garbled(),
-        });
+        return Err(foreign_suffix(text, suffix, expected));
     }
 
     let value: f64 = number.parse().map_err(|_| garbled())?;
@@ -244,6 +220,25 @@ pub fn parse_number(text: &str, expected: &'static str) -> Result<f64, UnitError
         return Err(garbled());
     }
     Ok(value)
+}
+
+// Name the kind of a well-formed value in another unit, or call it garbled
+fn foreign_suffix(text: &str, suffix: &str, expected: &'static str) -> UnitError {
+    let symbols: Vec<&str> = SYMBOLS.iter().map(|(symbol, _)| *symbol).collect();
+    match split_suffix(suffix, &symbols) {
+        Some((_, Some(symbol))) => UnitError::WrongUnit {
+            expected,
+            given: text.to_string(),
+            found: SYMBOLS
+                .iter()
+                .find(|(known, _)| *known == symbol)
+                .map_or("different unit", |(_, kind)| kind),
+        },
+        _ => UnitError::Garbled {
+            expected,
+            given: text.to_string(),
+        },
+    }
 }
 
 fn own_symbols<Q: Quantity>() -> Vec<&'static str> {

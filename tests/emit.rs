@@ -1,11 +1,11 @@
 // algorn emit from the command line
 
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+mod common;
 
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
+use std::path::{Path, PathBuf};
+use std::process::Output;
+
+use common::{algorn, root};
 
 /// A fresh folder under the system temporary folder, removed on drop.
 struct Scratch(PathBuf);
@@ -29,21 +29,6 @@ impl Drop for Scratch {
     fn drop(&mut self) {
         let _ = std::fs::remove_dir_all(&self.0);
     }
-}
-
-fn algorn(arguments: &[&str]) -> Output {
-    let output = Command::new(env!("CARGO_BIN_EXE_algorn"))
-        .args(arguments)
-        .current_dir(root())
-        .output()
-        .unwrap();
-    println!(
-        "algorn {} -> {:?}\n{}",
-        arguments.join(" "),
-        output.status.code(),
-        String::from_utf8_lossy(&output.stderr).trim_end()
-    );
-    output
 }
 
 fn stderr(output: &Output) -> String {

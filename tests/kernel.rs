@@ -1,35 +1,19 @@
 // algorn kernel from the command line, and its ngspice proof
 
+mod common;
+
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
+use std::process::Output;
 
 use algorn::kernel::{Kernel, KernelKind};
 use algorn::measure::half_power_crossing;
 use algorn::ngspice::{self, SimError};
 use algorn::units::{parse, Decibel, Farad, Hertz, Ohm};
+use common::{algorn, root};
 
 /// Agreement asked of the command against ngspice, on the pole and on the loss in dB.
 const TOLERANCE: f64 = 0.10;
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn algorn(arguments: &[&str]) -> Output {
-    let output = Command::new(env!("CARGO_BIN_EXE_algorn"))
-        .args(arguments)
-        .current_dir(root())
-        .output()
-        .unwrap();
-    println!(
-        "algorn {} -> {:?}\n{}",
-        arguments.join(" "),
-        output.status.code(),
-        String::from_utf8_lossy(&output.stderr).trim_end()
-    );
-    output
-}
 
 /// The command's figures by name, each as its value and unit text.
 fn figures(output: &Output) -> HashMap<String, String> {
