@@ -483,6 +483,17 @@ mod tests {
         capacitance: f64,
         lo: f64,
     ) -> Kernel {
+        make(kind, source, switch, duty, capacitance, lo).unwrap()
+    }
+
+    fn make(
+        kind: KernelKind,
+        source: f64,
+        switch: f64,
+        duty: f64,
+        capacitance: f64,
+        lo: f64,
+    ) -> Result<Kernel, KernelError> {
         Kernel::new(
             kind,
             Ohm(source),
@@ -491,7 +502,6 @@ mod tests {
             Farad(capacitance),
             Hertz(lo),
         )
-        .unwrap()
     }
 
     fn thesis_example(kind: KernelKind) -> Kernel {
@@ -728,16 +738,6 @@ mod tests {
 
     #[test]
     fn arguments_just_past_each_limit_are_refused() {
-        let make = |kind, source: f64, switch: f64, duty: f64, capacitance: f64, lo: f64| {
-            Kernel::new(
-                kind,
-                Ohm(source),
-                Ohm(switch),
-                duty,
-                Farad(capacitance),
-                Hertz(lo),
-            )
-        };
         let di = KernelKind::Differential;
         let se = KernelKind::Single;
         let refused = |result: Result<Kernel, KernelError>, argument: &str| match result {
