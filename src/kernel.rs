@@ -149,18 +149,6 @@ impl Kernel {
         })
     }
 
-    pub fn kind(&self) -> KernelKind {
-        self.kind
-    }
-
-    pub fn duty(&self) -> f64 {
-        self.duty
-    }
-
-    pub fn lo(&self) -> Hertz {
-        self.lo
-    }
-
     /// `R = Rs + Ron`, the resistance of every loop that charges the capacitor.
     pub fn loop_resistance(&self) -> Ohm {
         self.source + self.switch
@@ -307,16 +295,13 @@ impl Kernel {
     /// prints either all the figures or none.
     pub fn summary(&self) -> Result<String, KernelError> {
         let exact_pole = self.exact_pole()?;
-        let region = match (self.region(), self.near_border()) {
-            (Region::Mixing, false) => "mixing",
-            (Region::Sampling, false) => "sampling",
-            (Region::Mixing, true) => {
-                "mixing, near the border at 2 where neither closed form holds well"
-            }
-            (Region::Sampling, true) => {
-                "sampling, near the border at 2 where neither closed form holds well"
-            }
+        let mut region = match self.region() {
+            Region::Mixing => "mixing".to_string(),
+            Region::Sampling => "sampling".to_string(),
         };
+        if self.near_border() {
+            region += ", near the border at 2 where neither closed form holds well";
+        }
 
         let lines = [
             format!("kind = {}", self.kind.name()),

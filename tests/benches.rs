@@ -1,8 +1,8 @@
 // Bench decks on schematic fixtures
 
-use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+use algorn::ngspice::{self, Figures};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -12,7 +12,7 @@ fn root() -> &'static Path {
 ///
 /// The deck gets the models, supply and temperature that sign-off would give
 /// it, and runs in a folder of its own because ngspice drops files there.
-fn run_bench(bench: &str, mixer: &str) -> Result<HashMap<String, f64>, String> {
+fn run_bench(bench: &str, mixer: &str) -> Result<Figures, String> {
     let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
     if !models.exists() {
@@ -34,40 +34,16 @@ fn run_bench(bench: &str, mixer: &str) -> Result<HashMap<String, f64>, String> {
         mixer.trim_end_matches(".spice"),
         std::process::id()
     ));
-    std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
-    std::fs::write(folder.join("run.sp"), deck).map_err(|error| error.to_string())?;
-    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")
-        .map_err(|error| error.to_string())?;
-
     println!("running {bench} on {mixer}");
-    let output = Command::new("ngspice")
-        .args(["-b", "run.sp"])
-        .current_dir(&folder)
-        .output()
-        .map_err(|error| format!("ngspice cannot start: {error}"))?;
-    let text = String::from_utf8_lossy(&output.stdout).into_owned()
-        + &String::from_utf8_lossy(&output.stderr);
+    let result = ngspice::run("ngspice", &deck, &folder);
     std::fs::remove_dir_all(&folder).ok();
-    if !output.status.success() || text.contains("Error") {
-        return Err(format!("ngspice failed on {bench} with {mixer}:\n{text}"));
-    }
-
-    // Read every "name = number" line
-    let mut figures = HashMap::new();
-    for line in text.lines() {
-        if let Some((name, value)) = line.split_once(" = ") {
-            if let Ok(number) = value.trim().parse::<f64>() {
-                figures.insert(name.trim().to_string(), number);
-            }
-        }
-    }
-    Ok(figures)
+    result.map_err(|error| format!("{bench} on {mixer}: {error}"))
 }
 
-fn figure(figures: &HashMap<String, f64>, name: &str) -> f64 {
-    *figures
+fn figure(figures: &Figures, name: &str) -> f64 {
+    figures
         .get(name)
-        .unwrap_or_else(|| panic!("the bench printed no {name}: {figures:?}"))
+        .unwrap_or_else(|error| panic!("{error}: {figures:?}"))
 }
 
 fn check_weak_switch(mixer: &str, weak: &str) {
@@ -116,9 +92,12 @@ fn switch_bench_matches_the_plan_figure() {
 fn switch_bench_refuses_an_open_switch() {
     // A missing switch must never read as a small resistance
     match run_bench("switch.sp", "iq_mixer_open_p90.spice") {
-        Err(message) => println!("refused as expected: {}", message.lines().next().unwrap_or("")),
+        Err(message) => println!(
+            "refused as expected: {}",
+            message.lines().next().unwrap_or("")
+        ),
         Ok(figures) => {
-            let largest = figures.get("ron_ohm").copied().unwrap_or(f64::INFINITY);
+            let largest = figures.get("ron_ohm").unwrap_or(f64::INFINITY);
             assert!(largest > 1e3, "open switch read as {largest} ohm");
         }
     }
