@@ -1,10 +1,13 @@
 # algorn
 
+SHELL := /bin/bash
 CARGO ?= cargo
 VIEWS := build/views
 SPEC := specs/if_slice.toml
+TABLES_OUT ?= tables
+TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof views signoff clean
+.PHONY: all build check kernel-proof tables views signoff clean
 
 all: signoff
 
@@ -18,6 +21,11 @@ check:
 # The kernel command against ideal-switch ngspice transients, with the tables printed
 kernel-proof:
 	$(CARGO) test --release --locked --test kernel proof -- --nocapture --test-threads=1
+
+# gm/ID and on-resistance tables from ngspice sweeps, with their plots
+tables: build
+	TIMEFORMAT='tables: CPU time %U s user and %S s system, %R s wall'; \
+	time ./target/release/algorn tables --out $(TABLES_OUT) $(TABLES_FLAGS)
 
 # Every view of every cell drawn so far
 views: build

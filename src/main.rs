@@ -7,7 +7,10 @@ use clap::{Args, Parser, Subcommand};
 
 use algorn::emit::{self, Views, EXIT_REFUSED};
 use algorn::kernel::{Kernel, KernelError, KernelKind};
-use algorn::units::{parse, parse_number, Quantity, UnitError};
+use algorn::plot;
+use algorn::sweep::{self, Device};
+use algorn::tables::{self, GmIdTable};
+use algorn::units::{parse, parse_number, Quantity, UnitError, Volt};
 
 #[derive(Parser)]
 #[command(name = "algorn", version, about)]
@@ -23,6 +26,40 @@ enum Command {
 
     /// Pole, region, loss and noise factor of one switched-RC kernel
     Kernel(KernelArgs),
+
+    /// Sweep nfet_01v8 and pfet_01v8 and write the gm/ID and on-resistance tables
+    Tables(TablesArgs),
+}
+
+#[derive(Args)]
+struct TablesArgs {
+    /// Folder the tables are written to
+    #[arg(long, default_value = "tables")]
+    out: PathBuf,
+
+    /// Write only this table (its file name without .csv); may be repeated
+    #[arg(long)]
+    only: Vec<String>,
+
+    /// Compare each table written with its copy in this folder, and fail on a stale one
+    #[arg(long)]
+    against: Option<PathBuf>,
+
+    /// Write the gm/ID plots of the input-pair length into this folder
+    #[arg(long)]
+    plot: Option<PathBuf>,
+
+    /// ngspice runs at once
+    #[arg(long)]
+    jobs: Option<usize>,
+
+    /// Limits file that holds the corners
+    #[arg(long, default_value = "signoff/iq_slice.limits.toml")]
+    limits: PathBuf,
+
+    /// Folder of the ngspice runs, one folder each
+    #[arg(long, default_value = "build/tables")]
+    work: PathBuf,
 }
 
 #[derive(Args)]
@@ -88,6 +125,13 @@ fn main() -> ExitCode {
                 ExitCode::from(EXIT_REFUSED as u8)
             }
         },
+        Command::Tables(args) => match tables(&args) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(message) => {
+                eprintln!("algorn tables: {message}");
+                ExitCode::FAILURE
+            }
+        },
         Command::Emit(args) => {
             let views = Views {
                 spice: args.spice,
@@ -146,3 +190,97 @@ fn kernel(args: &KernelArgs) -> Result<String, KernelError> {
     )?;
     kernel.summary()
 }
+
+// Sweep, write, compare and plot, reporting each step as it ends
+fn tables(args: &TablesArgs) -> Result<(), String> {
+    let corners = sweep::read_corners(&args.limits).map_err(|error| error.to_string())?;
+    let chosen =
+        sweep::select(sweep::plan(&corners), &args.only).map_err(|error| error.to_string())?;
+    let models = sweep::models_library(std::env::var("PDK_ROOT").ok().as_deref())
+        .map_err(|error| error.to_string())?;
+    let jobs = args
+        .jobs
+        .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |cores| cores.get()));
+    println!(
+        "tables: {} sweeps on {jobs} workers, one ngspice thread each",
+        chosen.len()
+    );
+
+    let progress = |line: &str| println!("tables: {line}");
+    let written = sweep::generate(&chosen, &models, &args.out, &args.work, jobs, &progress)
+        .map_err(|errors| {
+            errors
+                .iter()
+                .map(|error| error.to_string())
+                .collect::<Vec<_>>()
+                .join("\n")
+        })?;
+
+    // Compare with the committed copies
+    if let Some(against) = &args.against {
+        let mut stale = Vec::new();
+        for table in &chosen {
+            let fresh = args.out.join(table.file_name());
+            let committed = against.join(table.file_name());
+            match tables::compare(&committed, &fresh, table.header(), tables::STALE_TOLERANCE) {
+                Ok(worst) => println!(
+                    "tables: {} matches the fresh sweep (largest difference {:.1e} relative)",
+                    committed.display(),
+                    worst.map_or(0.0, |worst| worst.relative)
+                ),
+                Err(error) => stale.push(error.to_string()),
+            }
+        }
+        if !stale.is_empty() {
+            return Err(stale.join("\n"));
+        }
+    }
+
+    // Plot the input-pair length at every corner
+    if let Some(folder) = &args.plot {
+        plot::load_font().map_err(|error| error.to_string())?;
+        std::fs::create_dir_all(folder)
+            .map_err(|error| format!("{}: {error}", folder.display()))?;
+        for device in [Device::Nfet, Device::Pfet] {
+            let loaded: Vec<(String, GmIdTable)> = corners
+                .iter()
+                .map(|corner| {
+                    let name = sweep::gm_id_name(device, &corner.name, sweep::INPUT_PAIR_LENGTH_UM);
+                    GmIdTable::load(&args.out.join(format!("{name}.csv")))
+                        .map(|table| (corner.name.clone(), table))
+                })
+                .collect::<Result<_, _>>()
+                .map_err(|error| error.to_string())?;
+            let curves: Vec<plot::Curve> = loaded
+                .iter()
+                .map(|(corner, table)| plot::Curve { corner, table })
+                .collect();
+            let path = folder.join(format!("gm_id_{}.png", device.name()));
+            let title = format!(
+                "{}, W/L = {}/{} um, |VDS| = {} V",
+                device.name(),
+                sweep::FINGER_WIDTH_UM,
+                sweep::INPUT_PAIR_LENGTH_UM,
+                PLOT_VDS
+            );
+            let caption = format!(
+                "made by make tables (algorn tables --out {} --plot {})",
+                args.out.display(),
+                folder.display()
+            );
+            plot::gm_id_plot(&path, &title, &caption, &curves, Volt(PLOT_VDS))
+                .map_err(|error| error.to_string())?;
+            println!("tables: plotted {}", path.display());
+        }
+    }
+
+    println!(
+        "tables: {} tables written to {}",
+        written.len(),
+        args.out.display()
+    );
+    Ok(())
+}
+
+/// Drain-source voltage of the plots, about that of the input pair.
+const PLOT_VDS: f64 = 0.9;

@@ -110,6 +110,11 @@ impl Figures {
 /// The folder is the run's own, because ngspice reads `.spiceinit` from and
 /// drops files into its working folder.
 pub fn run(program: &str, deck: &str, folder: &Path) -> Result<Figures, SimError> {
+    Figures::parse(&run_text(program, deck, folder)?)
+}
+
+/// Run `deck` as `run` does and return all that ngspice printed.
+pub fn run_text(program: &str, deck: &str, folder: &Path) -> Result<String, SimError> {
     let write = |path: PathBuf, text: &str| {
         std::fs::write(&path, text).map_err(|error| SimError::Folder {
             path,
@@ -151,7 +156,7 @@ pub fn run(program: &str, deck: &str, folder: &Path) -> Result<Figures, SimError
             tail: tail(),
         });
     }
-    Figures::parse(&text)
+    Ok(text)
 }
 
 #[cfg(test)]

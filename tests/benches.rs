@@ -3,6 +3,8 @@
 use std::path::{Path, PathBuf};
 
 use algorn::ngspice::{self, Figures};
+use algorn::tables::RonTable;
+use algorn::units::Volt;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -86,6 +88,20 @@ fn switch_bench_matches_the_plan_figure() {
         "measured {measured} ohm, expected {expected} ohm"
     );
     assert!(figure(&figures, "ron_spread_pct") < 0.01);
+}
+
+#[test]
+fn switch_bench_agrees_with_the_on_resistance_table() {
+    // Eighteen fingers in parallel at the 0.25 V source level
+    let table = RonTable::load(&root().join("tables/ron_nfet_01v8_w7_tt.csv")).unwrap();
+    let expected = table.at(Volt(0.25)).unwrap().0 / 18.0;
+    let figures = run_bench("switch.sp", "iq_mixer.spice").unwrap();
+    let measured = figure(&figures, "ron_ohm");
+    println!("switch bench {measured:.3} ohm against the table's {expected:.3} ohm");
+    assert!(
+        (measured / expected - 1.0).abs() < 0.02,
+        "measured {measured} ohm, table {expected} ohm"
+    );
 }
 
 #[test]
