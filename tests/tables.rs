@@ -272,3 +272,24 @@ fn unknown_tables_and_missing_models_are_refused() {
     assert!(message.contains("/nonexistent/nokit/sky130A"), "{message}");
     assert!(!root().join("build/none").exists());
 }
+
+#[test]
+fn the_on_resistance_agrees_with_the_triode_current_of_the_gm_id_table() {
+    // VDS / ID at 0.1 V overstates the small-signal resistance by
+    // Vov / (Vov - VDS / 2) in the triode region
+    let ron = RonTable::load(&root().join("tables/ron_nfet_01v8_w7_tt.csv"))
+        .unwrap()
+        .at(Volt(0.0))
+        .unwrap()
+        .0;
+    let point = table(Device::Nfet, "tt", sweep::SWITCH_LENGTH_UM)
+        .at(Volt(1.8), Volt(0.1))
+        .unwrap();
+    let large_signal = point.vds.0 / (point.id_w * sweep::FINGER_WIDTH_UM);
+    let overdrive = point.vgs.0 - point.vth.0;
+    let estimate = large_signal * (overdrive - point.vds.0 / 2.0) / overdrive;
+    println!(
+        "ron at 0 V source {ron:.2} ohm; VDS/ID {large_signal:.2} ohm, corrected {estimate:.2} ohm"
+    );
+    assert!((ron / estimate - 1.0).abs() < 0.05);
+}
