@@ -202,8 +202,8 @@ fn tables(args: &TablesArgs) -> Result<(), String> {
         .jobs
         .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |cores| cores.get()));
     println!(
-        "tables: {} sweeps on {jobs} workers, one ngspice thread each",
-        chosen.len()
+        "tables: {} on {jobs} workers, one ngspice thread each",
+        plural(chosen.len(), "sweep")
     );
 
     let progress = |line: &str| println!("tables: {line}");
@@ -284,3 +284,11 @@ fn tables(args: &TablesArgs) -> Result<(), String> {
 
 /// Drain-source voltage of the plots, about that of the input pair.
 const PLOT_VDS: f64 = 0.9;
+
+fn plural(count: usize, noun: &str) -> String {
+    if count == 1 {
+        format!("1 {noun}")
+    } else {
+        format!("{count} {noun}s")
+    }
+}

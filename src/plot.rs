@@ -49,6 +49,16 @@ pub fn curve_points(table: &GmIdTable, vds: Volt) -> Result<Vec<(f64, f64)>, Tab
     Ok(points)
 }
 
+/// The least and greatest ID/W and the greatest gm/ID over every curve.
+fn extents(series: &[(&str, Vec<(f64, f64)>)]) -> (f64, f64, f64) {
+    let all = || series.iter().flat_map(|(_, points)| points.iter());
+    (
+        all().map(|&(x, _)| x).fold(f64::INFINITY, f64::min),
+        all().map(|&(x, _)| x).fold(0.0, f64::max),
+        all().map(|&(_, y)| y).fold(0.0, f64::max),
+    )
+}
+
 /// Plot gm/ID against ID/W of one device at every corner, at one length and VDS.
 pub fn gm_id_plot(
     path: &Path,
@@ -62,13 +72,10 @@ pub fn gm_id_plot(
     for curve in curves {
         series.push((curve.corner, curve_points(curve.table, vds)?));
     }
-    let all = || series.iter().flat_map(|(_, points)| points.iter());
-    let highest = all().map(|&(_, y)| y).fold(0.0, f64::max);
-    let least_current = all().map(|&(x, _)| x).fold(f64::INFINITY, f64::min);
-    let most_current = all().map(|&(x, _)| x).fold(0.0, f64::max);
     if series.iter().any(|(_, points)| points.is_empty()) {
         return Err(failed(path, "a curve has no points above 1 pA/um"));
     }
+    let (least_current, most_current, highest) = extents(&series);
 
     let draw = || -> Result<(), Box<dyn std::error::Error>> {
         let root = BitMapBackend::new(path, (900, 640)).into_drawing_area();
@@ -115,4 +122,18 @@ pub fn gm_id_plot(
     };
     draw().map_err(|error| failed(path, error))?;
     Ok(path.to_path_buf())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_axes_span_every_curve_in_either_order() {
+        let low = ("tt", vec![(1e-9, 30.0), (1e-6, 10.0)]);
+        let high = ("ff_cold", vec![(1e-10, 35.0), (1e-5, 5.0)]);
+        let wanted = (1e-10, 1e-5, 35.0);
+        assert_eq!(extents(&[low.clone(), high.clone()]), wanted);
+        assert_eq!(extents(&[high, low]), wanted);
+    }
 }

@@ -34,6 +34,12 @@ pub enum TableError {
         low: f64,
         high: f64,
     },
+    /// A gm/ID that the curve takes at more than one VGS.
+    Ambiguous {
+        path: PathBuf,
+        gm_id: f64,
+        vgs: Vec<f64>,
+    },
     /// A committed table that its generator no longer reproduces.
     Stale {
         path: PathBuf,
@@ -62,6 +68,15 @@ impl fmt::Display for TableError {
                 f,
                 "{}: {quantity} {value} lies outside the swept range {low} to {high}",
                 path.display()
+            ),
+            TableError::Ambiguous { path, gm_id, vgs } => write!(
+                f,
+                "{}: gm/ID {gm_id} is reached at VGS {}, so it names no single point; look it up by VGS",
+                path.display(),
+                vgs.iter()
+                    .map(|vgs| format!("{vgs:.3}"))
+                    .collect::<Vec<_>>()
+                    .join(", ")
             ),
             TableError::Stale { path, line, reason } => write!(
                 f,
@@ -404,22 +419,35 @@ impl GmIdTable {
             return Err(range());
         }
 
-        // First crossing going up in VGS
+        // Every crossing; a hump in the curve gives more than one
+        let mut crossings: Vec<Point> = Vec::new();
         for pair in branch.windows(2) {
-            let (upper, lower) = (pair[0].gm_id, pair[1].gm_id);
-            if gm_id <= upper && gm_id >= lower {
-                let t = if upper == lower {
+            let (first, second) = (pair[0].gm_id, pair[1].gm_id);
+            if gm_id >= first.min(second) && gm_id <= first.max(second) {
+                let t = if first == second {
                     0.0
                 } else {
-                    (upper - gm_id) / (upper - lower)
+                    (first - gm_id) / (first - second)
                 };
-                return Ok(pair[0].towards(&pair[1], t));
+                let point = pair[0].towards(&pair[1], t);
+                if crossings
+                    .last()
+                    .is_none_or(|last| point.vgs.0 - last.vgs.0 > 1e-9)
+                {
+                    crossings.push(point);
+                }
             }
         }
-        if branch.len() == 1 {
-            return Ok(branch[0]);
+        match crossings.len() {
+            0 if branch.len() == 1 => Ok(branch[0]),
+            0 => Err(range()),
+            1 => Ok(crossings[0]),
+            _ => Err(TableError::Ambiguous {
+                path: self.path.clone(),
+                gm_id,
+                vgs: crossings.iter().map(|point| point.vgs.0).collect(),
+            }),
         }
-        Err(range())
     }
 }
 
@@ -667,8 +695,8 @@ mod tests {
         ]);
         let falling = table(&[
             [0.2, 0.1, 1e-9, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.4, 0.1, 1e-8, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.6, 0.1, 1e-7, 15.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+            [0.4, 0.1, 1e-8, 15.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+            [0.6, 0.1, 1e-7, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
         ]);
         let load = |text: &str| {
             GmIdTable::from_csv(Csv::parse(Path::new("t.csv"), text, GM_ID_HEADER).unwrap())
@@ -681,7 +709,31 @@ mod tests {
         assert!(close(point.vgs.0, 0.5));
         // With the peak first, the branch runs over all three points
         let point = load(&falling).at_gm_id(12.0, Volt(0.1)).unwrap();
-        assert!(close(point.vgs.0, 0.36));
+        assert!(close(point.vgs.0, 0.52));
+    }
+
+    #[test]
+    fn a_gm_id_inside_a_hump_is_refused_as_ambiguous() {
+        let text = table(&[
+            [0.2, 0.1, 1e-9, 30.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+            [0.4, 0.1, 1e-8, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+            [0.6, 0.1, 1e-7, 22.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+            [0.8, 0.1, 1e-6, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+        ]);
+        let table =
+            GmIdTable::from_csv(Csv::parse(Path::new("t.csv"), &text, GM_ID_HEADER).unwrap())
+                .unwrap();
+        let error = table.at_gm_id(21.0, Volt(0.1)).unwrap_err();
+        match &error {
+            TableError::Ambiguous { vgs, .. } => assert_eq!(vgs.len(), 3),
+            other => panic!("{other:?}"),
+        }
+        assert!(error.to_string().contains("0.380, 0.500, 0.617"), "{error}");
+
+        // The hump's own bottom and top are reached twice, values beside it once
+        assert!(table.at_gm_id(22.0, Volt(0.1)).is_err());
+        assert!(close(table.at_gm_id(25.0, Volt(0.1)).unwrap().vgs.0, 0.3));
+        assert!(close(table.at_gm_id(16.0, Volt(0.1)).unwrap().vgs.0, 0.7));
     }
 
     #[test]
