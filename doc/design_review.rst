@@ -224,3 +224,17 @@ Findings of the project
        solution of the switched RC, and the ngspice proof, whose DI deck
        doubles the capacitor voltage and agrees within 0.061 % at every tone
        (kernel notes, section Proof against ngspice).
+   * - T-1
+     - low
+     - The plan says that a 100 um ``nfet_01v8`` switch is practically off
+       with its source at 0.9 V. The on-resistance tables give 75.8 ohm at
+       tt and 13.2 ohm at ff_cold for 100 um at that level (823 ohm at
+       ss_hot), and the plan's 33 ohm at 0.6 V is the ss_hot figure (15.2 ohm
+       at tt). A baseband common mode that drifted towards 0.9 V would leave
+       the switches conducting, with a resistance that varies by a factor of
+       60 over the corners, rather than cut off.
+     - None to the design, which holds the baseband common mode at 0.25 V,
+       where the tables agree with the plan within 1 %. The sizer reads the
+       on-resistance from the tables, not from the plan's figures.
+     - The on-resistance tables, and the test that compares the ``switch``
+       bench with them at tt (gm/ID tables notes, section Against the plan).

@@ -115,6 +115,47 @@ and tt from 14.3 to 15.4 1/V. A gm/ID inside a hump is reached at three VGS
 points, so ``at_gm_id`` refuses it with the three VGS values, and the sizer
 must look such a point up by VGS.
 
+Against the plan
+----------------
+
+The plan's operating point quotes switch resistances and source-gate voltages
+of the input pair. Read from the tables (committed at 16e72b9), they compare
+as follows. One finger of 7 um is scaled to 100 um by 7/100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - tt
+     - ss_hot
+     - ff_cold
+   * - switch, 100 um, source at 0.25 V
+     - 9.1, 15.3 and 4.6 ohm
+     - 9.03 ohm
+     - 15.23 ohm
+     - 4.60 ohm
+   * - switch, 100 um, source at 0.6 V
+     - 33 ohm
+     - 15.15 ohm
+     - 35.03 ohm
+     - 6.36 ohm
+   * - switch, 100 um, source at 0.9 V
+     - practically off
+     - 75.8 ohm
+     - 823 ohm
+     - 13.2 ohm
+   * - ID/W of the pair at the plan's \|VGS\| (1.10, 0.96 and 1.19 V), \|VDS\| = 0.9 V
+     - moderate inversion
+     - 1.45 uA/um
+     - 1.49 uA/um
+     - 1.45 uA/um (halfway between the 1.18 and 1.20 V rows)
+
+The resistances at 0.25 V agree, and the plan's three source-gate voltages
+hold the same current density at every corner. The 33 ohm at 0.6 V is the
+ss_hot figure. With the source at 0.9 V the switch still conducts at tt and
+ff_cold, so the plan's "practically off" does not hold (design review T-1).
+
 Plots
 -----
 
