@@ -8,6 +8,8 @@ pub mod measure;
 pub mod netlist;
 pub mod ngspice;
 pub mod plot;
+#[cfg(test)]
+mod scratch;
 pub mod spec;
 pub mod spice;
 pub mod sweep;

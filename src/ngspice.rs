@@ -162,6 +162,7 @@ pub fn run_text(program: &str, deck: &str, folder: &Path) -> Result<String, SimE
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::Scratch;
 
     #[test]
     fn figures_are_read_and_messages_passed_over() {
@@ -201,10 +202,8 @@ mod tests {
 
     #[test]
     fn a_missing_program_fails() {
-        let folder =
-            std::env::temp_dir().join(format!("algorn-ngspice-missing-{}", std::process::id()));
-        let result = run("/nonexistent/ngspice", "* empty\n.end\n", &folder);
-        std::fs::remove_dir_all(&folder).ok();
+        let scratch = Scratch::new("ngspice-missing");
+        let result = run("/nonexistent/ngspice", "* empty\n.end\n", scratch.path());
         assert!(matches!(result, Err(SimError::Start { .. })), "{result:?}");
     }
 }

@@ -556,6 +556,7 @@ fn sweep(table: &Table, models: &Path, out: &Path, work: &Path) -> Result<PathBu
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::Scratch;
 
     fn corner() -> Corner {
         Corner {
@@ -671,13 +672,8 @@ mod tests {
         assert_eq!(corners[1].process, "ss");
         assert_eq!(corners[2].temp, -40.0);
 
-        let folder = std::env::temp_dir().join(format!("algorn-corners-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let write = |name: &str, text: &str| {
-            let path = folder.join(name);
-            std::fs::write(&path, text).unwrap();
-            path
-        };
+        let scratch = Scratch::new("corners");
+        let write = |name: &str, text: &str| scratch.write(name, text);
         let none = write("none.toml", "kind = \"analog\"\n");
         assert!(read_corners(&none).is_err());
         let no_temp = write(
@@ -693,8 +689,7 @@ mod tests {
             "[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 1.8\ntemp = 27\n",
         );
         assert!(read_corners(&unknown).is_err());
-        assert!(read_corners(&folder.join("missing.toml")).is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(read_corners(&scratch.path().join("missing.toml")).is_err());
     }
 
     #[test]

@@ -77,31 +77,27 @@ fn switch_bench_finds_a_weak_last_switch() {
 }
 
 #[test]
-fn switch_bench_matches_the_plan_figure() {
+fn switch_bench_matches_the_plan_figure_and_the_table() {
     // 9.1 ohm for 100 um at tt with the source at 0.25 V, scaled to 18 fingers of 7 um
-    let expected = 9.1 * 100.0 / 126.0;
+    let plan = 9.1 * 100.0 / 126.0;
+    let table = RonTable::load(&root().join("tables/ron_nfet_01v8_w7_tt.csv")).unwrap();
+    let from_table = table.at(Volt(0.25)).unwrap().0 / 18.0;
+
     let figures = run_bench("switch.sp", "iq_mixer.spice").unwrap();
     let measured = figure(&figures, "ron_ohm");
-    println!("on-resistance {measured:.3} ohm against {expected:.3} ohm");
+    println!(
+        "on-resistance {measured:.3} ohm against {plan:.3} ohm in the plan \
+         and {from_table:.3} ohm from the table"
+    );
     assert!(
-        (measured / expected - 1.0).abs() < 0.05,
-        "measured {measured} ohm, expected {expected} ohm"
+        (measured / plan - 1.0).abs() < 0.05,
+        "measured {measured} ohm, plan {plan} ohm"
+    );
+    assert!(
+        (measured / from_table - 1.0).abs() < 0.02,
+        "measured {measured} ohm, table {from_table} ohm"
     );
     assert!(figure(&figures, "ron_spread_pct") < 0.01);
-}
-
-#[test]
-fn switch_bench_agrees_with_the_on_resistance_table() {
-    // Eighteen fingers in parallel at the 0.25 V source level
-    let table = RonTable::load(&root().join("tables/ron_nfet_01v8_w7_tt.csv")).unwrap();
-    let expected = table.at(Volt(0.25)).unwrap().0 / 18.0;
-    let figures = run_bench("switch.sp", "iq_mixer.spice").unwrap();
-    let measured = figure(&figures, "ron_ohm");
-    println!("switch bench {measured:.3} ohm against the table's {expected:.3} ohm");
-    assert!(
-        (measured / expected - 1.0).abs() < 0.02,
-        "measured {measured} ohm, table {expected} ohm"
-    );
 }
 
 #[test]

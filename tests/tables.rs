@@ -201,43 +201,42 @@ fn a_point_of_each_device_agrees_with_a_second_simulation() {
 
 #[test]
 fn a_stale_copy_fails_the_comparison() {
+    // CI compares the untouched pfet table; this compares a tampered copy of another
     let folder = std::env::temp_dir().join(format!("algorn-stale-{}", std::process::id()));
     let committed = folder.join("committed");
     std::fs::create_dir_all(&committed).unwrap();
-    let name = "pfet_01v8_tt_l0.50.csv";
-    let text = std::fs::read_to_string(root().join("tables").join(name)).unwrap();
+    let name = "ron_nfet_01v8_w7_tt";
+    let text = std::fs::read_to_string(root().join(format!("tables/{name}.csv"))).unwrap();
 
-    // One gm/gds value of the copy raised by a tenth
+    // The on-resistance at 0.25 V raised by a tenth in the copy
     let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
-    let mut fields: Vec<String> = lines[200].split(',').map(str::to_string).collect();
-    let raised = fields[4].parse::<f64>().unwrap() * 1.1;
-    fields[4] = format!("{raised:.5e}");
-    lines[200] = fields.join(",");
-    std::fs::write(committed.join(name), lines.join("\n") + "\n").unwrap();
+    let (vs, ron) = lines[28].split_once(',').unwrap();
+    assert_eq!(vs, "0.250");
+    lines[28] = format!("{vs},{:.5e}", ron.parse::<f64>().unwrap() * 1.1);
+    std::fs::write(
+        committed.join(format!("{name}.csv")),
+        lines.join("\n") + "\n",
+    )
+    .unwrap();
 
     let (fresh, work) = (folder.join("fresh"), folder.join("work"));
-    let arguments = [
+    let output = common::algorn(&[
         "tables",
         "--only",
-        "pfet_01v8_tt_l0.50",
+        name,
         "--out",
         fresh.to_str().unwrap(),
         "--work",
         work.to_str().unwrap(),
         "--against",
         committed.to_str().unwrap(),
-    ];
-    let output = common::algorn(&arguments);
+    ]);
     let message = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1));
     assert!(
-        message.contains("stale") && message.contains(":201:"),
+        message.contains("stale") && message.contains(":29:") && message.contains("ron_ohm"),
         "{message}"
     );
-
-    // The untouched table passes
-    std::fs::write(committed.join(name), &text).unwrap();
-    assert!(common::algorn(&arguments).status.success());
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
