@@ -98,22 +98,24 @@ Reading the tables
 ------------------
 
 ``algorn::tables::GmIdTable::load`` reads a gm/ID table and checks that its
-rows form a rising grid. ``at(vgs, vds)`` interpolates linearly in VGS and
-VDS. ``at_gm_id(gm_id, vds)`` finds the point where gm/ID takes the given value
-on the branch above the largest gm/ID of the sweep, which is the branch that
-sizing uses, and interpolates in VDS. ``RonTable::at(vs)`` interpolates the
-on-resistance. A look-up outside the swept range is refused with the value and
-the range. A missing file, a first line that does not say how the table was
-generated, a wrong header and a garbled or short row are refused with the file
-and line.
+rows form a rising grid. ``at(vgs, vds)`` interpolates in VGS and VDS,
+linearly for most columns and on a log scale for ID/W and fT, which grow
+exponentially in weak inversion. ``at_gm_id(gm_id, vds)`` finds the point where
+gm/ID takes the given value on the branch above the largest gm/ID of the
+sweep, which is the branch that sizing uses, and interpolates in VDS.
+``RonTable::at(vs)`` interpolates the on-resistance. A look-up outside the
+swept range is refused with the value and the range. A missing file, a first
+line that does not say how the table was generated, a wrong header, a garbled
+or short row and a current density or fT that is not positive are refused with
+the file and line.
 
 Note that the ``pfet_01v8`` curve has a hump in moderate inversion at ff_cold
 at every length, and at tt and ss_hot at 0.15 um, where gm/ID rises again
 before it falls. At the input-pair length and ff_cold it rises from 20.7 to
 21.5 1/V between \|VGS\| = 0.96 and 1.04 V (see the plot below), and at 0.15 um
-and tt from 14.3 to 15.4 1/V. A gm/ID inside a hump is reached at three VGS
-points, so ``at_gm_id`` refuses it with the three VGS values, and the sizer
-must look such a point up by VGS.
+and tt from 14.3 to 15.4 1/V. A gm/ID inside a hump is reached at more than one
+VGS point, so ``at_gm_id`` refuses it with every VGS where it is reached, and
+the sizer must look such a point up by VGS.
 
 Against the plan
 ----------------
