@@ -275,8 +275,8 @@ fn tables(args: &TablesArgs) -> Result<(), String> {
     }
 
     println!(
-        "tables: {} tables written to {}",
-        written.len(),
+        "tables: {} written to {}",
+        plural(written.len(), "table"),
         args.out.display()
     );
     Ok(())
