@@ -606,6 +606,15 @@ mod tests {
         text
     }
 
+    // A table whose rows differ only in VGS, VDS, ID/W and gm/ID
+    fn curve(points: &[(f64, f64, f64, f64)]) -> String {
+        let rows: Vec<[f64; 10]> = points
+            .iter()
+            .map(|&(vgs, vds, id_w, gm_id)| [vgs, vds, id_w, gm_id, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1])
+            .collect();
+        table(&rows)
+    }
+
     fn load(text: &str) -> GmIdTable {
         GmIdTable::from_csv(Csv::parse(Path::new("t.csv"), text, GM_ID_HEADER).unwrap()).unwrap()
     }
@@ -706,15 +715,15 @@ mod tests {
 
     #[test]
     fn the_peak_is_the_greatest_gm_id_in_either_order() {
-        let rising = table(&[
-            [0.2, 0.1, 1e-9, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.4, 0.1, 1e-8, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.6, 0.1, 1e-7, 15.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+        let rising = curve(&[
+            (0.2, 0.1, 1e-9, 10.0),
+            (0.4, 0.1, 1e-8, 20.0),
+            (0.6, 0.1, 1e-7, 15.0),
         ]);
-        let falling = table(&[
-            [0.2, 0.1, 1e-9, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.4, 0.1, 1e-8, 15.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.6, 0.1, 1e-7, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+        let falling = curve(&[
+            (0.2, 0.1, 1e-9, 20.0),
+            (0.4, 0.1, 1e-8, 15.0),
+            (0.6, 0.1, 1e-7, 10.0),
         ]);
         // 12 lies on the branch after the peak at 0.4 V
         let point = load(&rising).at_gm_id(12.0, Volt(0.1));
@@ -728,11 +737,11 @@ mod tests {
 
     #[test]
     fn a_gm_id_inside_a_hump_is_refused_as_ambiguous() {
-        let text = table(&[
-            [0.2, 0.1, 1e-9, 30.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.4, 0.1, 1e-8, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.6, 0.1, 1e-7, 22.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.8, 0.1, 1e-6, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+        let text = curve(&[
+            (0.2, 0.1, 1e-9, 30.0),
+            (0.4, 0.1, 1e-8, 20.0),
+            (0.6, 0.1, 1e-7, 22.0),
+            (0.8, 0.1, 1e-6, 10.0),
         ]);
         let table = load(&text);
         let error = table.at_gm_id(21.0, Volt(0.1)).unwrap_err();
@@ -798,11 +807,11 @@ mod tests {
 
     #[test]
     fn a_ragged_grid_is_refused() {
-        let text = table(&[
-            [0.2, 0.1, 1e-9, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.4, 0.1, 1e-8, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.2, 0.5, 1e-9, 10.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
-            [0.3, 0.5, 1e-8, 20.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.1],
+        let text = curve(&[
+            (0.2, 0.1, 1e-9, 10.0),
+            (0.4, 0.1, 1e-8, 20.0),
+            (0.2, 0.5, 1e-9, 10.0),
+            (0.3, 0.5, 1e-8, 20.0),
         ]);
         let error = Csv::parse(Path::new("t.csv"), &text, GM_ID_HEADER)
             .and_then(GmIdTable::from_csv)
