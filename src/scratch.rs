@@ -1,4 +1,4 @@
-// Scratch folders of the unit tests
+// Scratch folders of the tests, unit and integration alike
 
 use std::path::{Path, PathBuf};
 
@@ -15,6 +15,10 @@ impl Scratch {
 
     pub fn path(&self) -> &Path {
         &self.0
+    }
+
+    pub fn join(&self, name: &str) -> PathBuf {
+        self.0.join(name)
     }
 
     /// Write a file into the folder and return its path.

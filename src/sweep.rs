@@ -689,7 +689,7 @@ mod tests {
             "[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 1.8\ntemp = 27\n",
         );
         assert!(read_corners(&unknown).is_err());
-        assert!(read_corners(&scratch.path().join("missing.toml")).is_err());
+        assert!(read_corners(&scratch.join("missing.toml")).is_err());
     }
 
     #[test]

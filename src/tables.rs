@@ -887,7 +887,7 @@ mod tests {
         ));
         let longer = write("f.csv", &format!("{base}0.2,300\n"));
         assert!(compare(&committed, &longer, RON_HEADER, 1e-4).is_err());
-        let missing = scratch.path().join("none.csv");
+        let missing = scratch.join("none.csv");
         assert!(matches!(
             compare(&committed, &missing, RON_HEADER, 1e-4),
             Err(TableError::Io { .. })

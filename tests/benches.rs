@@ -1,45 +1,33 @@
 // Bench decks on schematic fixtures
 
-use std::path::{Path, PathBuf};
+mod common;
 
-use algorn::ngspice::{self, Figures};
+use algorn::ngspice::Figures;
 use algorn::tables::RonTable;
 use algorn::units::Volt;
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
+use common::{models, root, run_deck};
 
 /// Run a bench deck at tt on a mixer netlist and return the figures it prints.
 ///
 /// The deck gets the models, supply and temperature that sign-off would give
-/// it, and runs in a folder of its own because ngspice drops files there.
+/// it.
 fn run_bench(bench: &str, mixer: &str) -> Result<Figures, String> {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !models.exists() {
-        return Err(format!("no models at {}", models.display()));
-    }
-
     let body = std::fs::read_to_string(root().join("benches").join(bench))
         .map_err(|error| format!("{bench}: {error}"))?;
     let (title, rest) = body.split_once('\n').ok_or("bench has no title line")?;
     let deck = format!(
         "{title}\n.lib {} tt\n.temp 27\n.param vdd=1.8\n.include {}\n{rest}",
-        models.display(),
+        models().display(),
         root().join("tests/cases").join(mixer).display()
     );
 
-    let folder = std::env::temp_dir().join(format!(
-        "algorn-bench-{}-{}-{}",
-        bench.trim_end_matches(".sp"),
-        mixer.trim_end_matches(".spice"),
-        std::process::id()
-    ));
     println!("running {bench} on {mixer}");
-    let result = ngspice::run("ngspice", &deck, &folder);
-    std::fs::remove_dir_all(&folder).ok();
-    result.map_err(|error| format!("{bench} on {mixer}: {error}"))
+    let name = format!(
+        "bench-{}-{}",
+        bench.trim_end_matches(".sp"),
+        mixer.trim_end_matches(".spice")
+    );
+    run_deck(&name, &deck).map_err(|error| format!("{bench} on {mixer}: {error}"))
 }
 
 fn figure(figures: &Figures, name: &str) -> f64 {

@@ -3,7 +3,6 @@
 mod common;
 
 use std::collections::HashMap;
-use std::path::PathBuf;
 use std::process::Output;
 
 use algorn::kernel::{Kernel, KernelKind};
@@ -182,15 +181,8 @@ fn run_deck(
         "{title}\n.param rs={SOURCE} ron={SWITCH} duty={DUTY} c={} flo={LO_HZ:e} fstep={tone_step:e} ntones={tones}\n{rest}",
         point.capacitance
     );
-    let folder: PathBuf = std::env::temp_dir().join(format!(
-        "algorn-kernel-{}-{run}-{}",
-        point.name,
-        std::process::id()
-    ));
     println!("running {deck} for {} ({run})", point.name);
-    let result = ngspice::run("ngspice", &text, &folder);
-    std::fs::remove_dir_all(&folder).ok();
-    result
+    common::run_deck(&format!("kernel-{}-{run}", point.name), &text)
 }
 
 fn prove(point: &Point) {
@@ -344,12 +336,9 @@ fn proof_se_sampling_region() {
 
 #[test]
 fn a_deck_error_fails_the_run() {
-    let folder = std::env::temp_dir().join(format!("algorn-kernel-broken-{}", std::process::id()));
-    let result = ngspice::run(
-        "ngspice",
+    let result = common::run_deck(
+        "kernel-broken",
         "* broken\nr1 a 0 {undefined_value}\nv1 a 0 1\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n",
-        &folder,
     );
-    std::fs::remove_dir_all(&folder).ok();
     assert!(matches!(result, Err(SimError::Failed { .. })), "{result:?}");
 }

@@ -2,13 +2,10 @@
 
 mod common;
 
-use std::path::PathBuf;
-
-use algorn::ngspice;
 use algorn::sweep::{self, Device, Table};
 use algorn::tables::{GmIdTable, Point, RonTable};
 use algorn::units::Volt;
-use common::root;
+use common::{models, root, run_deck, Scratch};
 
 fn corners() -> Vec<sweep::Corner> {
     sweep::read_corners(&root().join("signoff/iq_slice.limits.toml")).unwrap()
@@ -17,11 +14,6 @@ fn corners() -> Vec<sweep::Corner> {
 fn table(device: Device, corner: &str, length_um: f64) -> GmIdTable {
     let name = sweep::gm_id_name(device, corner, length_um);
     GmIdTable::load(&root().join("tables").join(format!("{name}.csv"))).unwrap()
-}
-
-fn models() -> PathBuf {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    sweep::models_library(Some(&pdk)).unwrap()
 }
 
 #[test]
@@ -161,9 +153,7 @@ fn second_simulation(device: Device, vgs: f64, vds: f64) -> (f64, f64, f64) {
         vg = sign * vgs,
         vd = sign * vds,
     );
-    let folder = std::env::temp_dir().join(format!("algorn-point-{name}-{}", std::process::id()));
-    let figures = ngspice::run("ngspice", &deck, &folder).unwrap();
-    std::fs::remove_dir_all(&folder).ok();
+    let figures = run_deck(&format!("point-{name}"), &deck).unwrap();
     (
         figures.get("id_w").unwrap(),
         figures.get("gm_s").unwrap() / figures.get("gds_s").unwrap(),
@@ -202,8 +192,8 @@ fn a_point_of_each_device_agrees_with_a_second_simulation() {
 #[test]
 fn a_stale_copy_fails_the_comparison() {
     // CI compares the untouched pfet table; this compares a tampered copy of another
-    let folder = std::env::temp_dir().join(format!("algorn-stale-{}", std::process::id()));
-    let committed = folder.join("committed");
+    let scratch = Scratch::new("stale");
+    let committed = scratch.join("committed");
     std::fs::create_dir_all(&committed).unwrap();
     let name = "ron_nfet_01v8_w7_tt";
     let text = std::fs::read_to_string(root().join(format!("tables/{name}.csv"))).unwrap();
@@ -219,7 +209,7 @@ fn a_stale_copy_fails_the_comparison() {
     )
     .unwrap();
 
-    let (fresh, work) = (folder.join("fresh"), folder.join("work"));
+    let (fresh, work) = (scratch.join("fresh"), scratch.join("work"));
     let output = common::algorn(&[
         "tables",
         "--only",
@@ -237,7 +227,6 @@ fn a_stale_copy_fails_the_comparison() {
         message.contains("stale") && message.contains(":29:") && message.contains("ron_ohm"),
         "{message}"
     );
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 #[test]
