@@ -399,6 +399,11 @@ impl Complex {
     pub fn abs(self) -> f64 {
         self.re.hypot(self.im)
     }
+
+    /// Argument in degrees, from -180 to 180.
+    pub fn degrees(self) -> f64 {
+        self.im.atan2(self.re).to_degrees()
+    }
 }
 
 impl Add for Complex {

@@ -1,5 +1,6 @@
 //! algorn: sizing, layout and sign-off of the I/Q slice on SKY130
 
+pub mod amplifier;
 pub mod cells;
 pub mod emit;
 pub mod kernel;

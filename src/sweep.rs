@@ -79,6 +79,11 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// Resistor and capacitor corner, "high" or "low"; nominal where absent.
+    #[serde(default)]
+    pub res: Option<String>,
+    #[serde(default)]
+    pub cap: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -564,6 +569,8 @@ mod tests {
             process: "tt".to_string(),
             vdd: 1.8,
             temp: 27.0,
+            res: None,
+            cap: None,
         }
     }
 
@@ -582,6 +589,8 @@ mod tests {
                 process: "ss".to_string(),
                 vdd: 1.62,
                 temp: 125.0,
+                res: Some("high".to_string()),
+                cap: Some("high".to_string()),
             },
         ];
         let tables = plan(&corners);

@@ -1,0 +1,237 @@
+// Loop and closed-loop figures
+
+use std::f64::consts::PI;
+
+use crate::kernel::Complex;
+use crate::tables::{GmIdTable, Point, TableError};
+use crate::units::Volt;
+
+/// 1 + j f / corner, a pole or zero at `corner`.
+pub fn factor(frequency: f64, corner: f64) -> Complex {
+    Complex::new(1.0, frequency / corner)
+}
+
+/// A loop gain as a DC gain, poles and zeros, in hertz.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Loop {
+    pub dc: f64,
+    pub poles: Vec<f64>,
+    pub zeros: Vec<f64>,
+}
+
+impl Loop {
+    pub fn at(&self, frequency: f64) -> Complex {
+        let mut gain = Complex::new(self.dc, 0.0);
+        for &pole in &self.poles {
+            gain = gain / factor(frequency, pole);
+        }
+        for &zero in &self.zeros {
+            gain = gain * factor(frequency, zero);
+        }
+        gain
+    }
+
+    pub fn decibels(&self, frequency: f64) -> f64 {
+        20.0 * self.at(frequency).abs().log10()
+    }
+
+    /// Crossover frequency and phase margin, scanned in 0.1 % steps from
+    /// 1 kHz. A loop that starts below unity has no crossover.
+    pub fn margin(&self) -> Option<(f64, f64)> {
+        let mut frequency = 1e3;
+        if self.at(frequency).abs() < 1.0 {
+            return None;
+        }
+        while frequency < 1e11 {
+            if self.at(frequency).abs() < 1.0 {
+                let mut phase = self.at(frequency).degrees();
+                while phase > 0.0 {
+                    phase -= 360.0;
+                }
+                return Some((frequency, 180.0 + phase));
+            }
+            frequency *= 1.001;
+        }
+        None
+    }
+}
+
+/// The frequency where `response` has fallen 3 dB below its value at 1 MHz.
+pub fn bandwidth(response: impl Fn(f64) -> Complex) -> Option<f64> {
+    let reference = response(1e6).abs();
+    let mut frequency = 1e6;
+    while frequency < 1e10 {
+        if response(frequency).abs() < reference / 2f64.sqrt() {
+            return Some(frequency);
+        }
+        frequency *= 1.001;
+    }
+    None
+}
+
+/// Gain at 1 MHz less the kernel loss, and the bandwidth with the mixer
+/// pole, of a loop whose gain with an ideal OTA is `ideal`.
+pub fn closed_loop(
+    differential: &Loop,
+    ideal: impl Fn(f64) -> Complex,
+    kernel_loss_db: f64,
+    kernel_pole: f64,
+) -> (f64, f64) {
+    let closed = |frequency: f64| {
+        let loop_gain = differential.at(frequency);
+        ideal(frequency) * loop_gain / (Complex::ONE + loop_gain)
+    };
+    let gain_db = 20.0 * closed(1e6).abs().log10() - kernel_loss_db;
+    let bw = bandwidth(|frequency| closed(frequency) / factor(frequency, kernel_pole))
+        .unwrap_or(f64::NAN);
+    (gain_db, bw)
+}
+
+/// IIP3 at the source from the second-stage driver's third order, given as
+/// its bias point, width and VDS. The loop divides it by the first stage's
+/// gain and raises it by |1 + T|^1.5; `forward` is the loop gain over the
+/// first stage's, and `feed_in` the share of the capacitor-node voltage
+/// that reaches the OTA's input. `sinc` refers the capacitor nodes to the
+/// source EMF, and the power is the available power into 100 ohm.
+pub fn intercept_dbm(
+    table: &GmIdTable,
+    (driver, width, vds): (&Point, f64, f64),
+    differential: &Loop,
+    forward: f64,
+    feed_in: f64,
+    sinc: f64,
+) -> Result<f64, TableError> {
+    let intercept_gate = gate_intercept(table, driver.vgs.0, vds, width)?;
+    let loop_at_tone = differential.at(1.1e6);
+    let first_gain = loop_at_tone.abs() / forward;
+    let intercept_input = 2.0 * intercept_gate / first_gain / feed_in
+        * (Complex::ONE + loop_at_tone).abs().powf(1.5);
+    let emf = intercept_input / sinc;
+    Ok(10.0 * (emf * emf / 800.0 / 1e-3).log10())
+}
+
+/// Overshoot of a second-order loop with the given phase margin, in %.
+pub fn overshoot(margin_deg: f64) -> f64 {
+    // Damping from the margin of a two-pole loop, then the step's peak
+    let target = margin_deg.to_radians().tan();
+    let mut damping: f64 = 0.01;
+    while damping < 1.0 {
+        let root = ((1.0 + 4.0 * damping.powi(4)).sqrt() - 2.0 * damping * damping).sqrt();
+        if 2.0 * damping / root >= target {
+            break;
+        }
+        damping += 0.0005;
+    }
+    if damping >= 1.0 {
+        return 0.0;
+    }
+    100.0 * (-PI * damping / (1.0 - damping * damping).sqrt()).exp()
+}
+
+/// Gate voltage at which the device carries `density` (A/um) at `vds`.
+pub fn bias(table: &GmIdTable, density: f64, vds: f64) -> Result<Point, TableError> {
+    let (mut low, mut high) = (table.vgs[0] + 1e-6, table.vgs[table.vgs.len() - 1]);
+    for _ in 0..60 {
+        let middle = (low + high) / 2.0;
+        if table.at(Volt(middle), Volt(vds))?.id_w < density {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    table.at(Volt((low + high) / 2.0), Volt(vds))
+}
+
+/// Third-order intercept at the gate, in volts of amplitude, from the
+/// current's Taylor terms around `vgs` on the table's 20 mV grid.
+pub fn gate_intercept(
+    table: &GmIdTable,
+    vgs: f64,
+    vds: f64,
+    width_um: f64,
+) -> Result<f64, TableError> {
+    let step = 0.02;
+    let current = |offset: f64| -> Result<f64, TableError> {
+        Ok(width_um * table.at(Volt(vgs + offset * step), Volt(vds))?.id_w)
+    };
+    let (minus2, minus1, plus1, plus2) =
+        (current(-2.0)?, current(-1.0)?, current(1.0)?, current(2.0)?);
+    let first = (plus1 - minus1) / (2.0 * step);
+    let third = (plus2 - 2.0 * plus1 + 2.0 * minus1 - minus2) / (2.0 * step.powi(3)) / 6.0;
+    Ok((4.0 / 3.0 * (first / third).abs()).sqrt())
+}
+
+/// DSB noise figure: the kernel's noise factor plus the amplifier's input
+/// noise resistance over 4 Rs sinc^2(D).
+pub fn noise_figure(noise_ohms: f64, switch_ohms: f64, source_ohms: f64, sinc: f64) -> f64 {
+    let factor = (1.0 + switch_ohms / source_ohms + noise_ohms / (4.0 * source_ohms)) / (sinc * sinc);
+    10.0 * factor.log10()
+}
+
+/// A drain-source voltage kept inside the tables' sweep.
+pub fn clamp_vds(vds: f64) -> f64 {
+    vds.clamp(0.1, 1.35)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn one_pole_bandwidth_is_the_pole() {
+        let pole = 40e6;
+        let bw = bandwidth(|frequency| Complex::ONE / factor(frequency, pole)).unwrap();
+        println!("one pole at 40 MHz: -3 dB at {:.3} MHz", bw / 1e6);
+        assert!((bw / pole - 1.0).abs() < 2e-3);
+    }
+
+    #[test]
+    fn two_pole_margin_matches_the_closed_form() {
+        // T = 100 / ((1 + s/p1)(1 + s/p2)) crosses where 100 p1 p2 / f^2 = 1
+        // nearly; the margin is 90 - atan(fc/p2) plus the p1 term
+        let two_pole = Loop {
+            dc: 100.0,
+            poles: vec![1e6, 200e6],
+            zeros: vec![],
+        };
+        let (crossover, margin) = two_pole.margin().unwrap();
+        let expected =
+            180.0 - (crossover / 1e6).atan().to_degrees() - (crossover / 200e6).atan().to_degrees();
+        println!(
+            "two poles: crossover {:.1} MHz, margin {margin:.2} deg",
+            crossover / 1e6
+        );
+        assert!((margin - expected).abs() < 0.1);
+        assert!(margin > 60.0 && margin < 70.0);
+    }
+
+    #[test]
+    fn loop_without_crossing_gives_none() {
+        let weak = Loop {
+            dc: 0.5,
+            poles: vec![1e6],
+            zeros: vec![],
+        };
+        assert!(weak.margin().is_none());
+    }
+
+    #[test]
+    fn overshoot_falls_with_margin() {
+        // A second-order loop at 45 degrees has about 23 % overshoot, none at 80
+        let at_45 = overshoot(45.0);
+        let at_60 = overshoot(60.0);
+        println!("overshoot at 45 deg {at_45:.1} %, at 60 deg {at_60:.1} %");
+        assert!((at_45 - 23.3).abs() < 1.5);
+        assert!(at_60 < at_45);
+        assert_eq!(overshoot(80.0), 0.0);
+    }
+
+    #[test]
+    fn noise_figure_of_a_noiseless_amplifier_is_the_kernel_figure() {
+        // (1 + 5/50) / sinc^2(0.25) is the thesis example's 1.33 dB
+        let sinc = (std::f64::consts::FRAC_PI_4).sin() / std::f64::consts::FRAC_PI_4;
+        let figure = noise_figure(0.0, 5.0, 50.0, sinc);
+        println!("noise figure with Rn = 0: {figure:.3} dB");
+        assert!((figure - 1.33).abs() < 0.01);
+    }
+}
