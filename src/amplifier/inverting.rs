@@ -2,7 +2,9 @@
 
 use std::f64::consts::PI;
 
-use super::loops::{self, bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop};
+use super::loops::{
+    self, bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop,
+};
 use super::{Conditions, Corner, ModelError, Parts, Prediction, Tables};
 use crate::kernel::Complex;
 use crate::units::Volt;
@@ -47,7 +49,11 @@ pub fn predict(
     let source_ohms = BENCH_SOURCE_OHMS;
 
     // Bias chain: ibias diode, the sink into the pfet diode, the pfet line
-    let ndiode = bias(&tables.nfet_longest, conditions.bias_current / bias_width, 0.6)?;
+    let ndiode = bias(
+        &tables.nfet_longest,
+        conditions.bias_current / bias_width,
+        0.6,
+    )?;
     let ndiode = bias(
         &tables.nfet_longest,
         conditions.bias_current / bias_width,

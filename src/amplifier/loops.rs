@@ -104,8 +104,8 @@ pub fn intercept_dbm(
     let intercept_gate = gate_intercept(table, driver.vgs.0, vds, width)?;
     let loop_at_tone = differential.at(1.1e6);
     let first_gain = loop_at_tone.abs() / forward;
-    let intercept_input = 2.0 * intercept_gate / first_gain / feed_in
-        * (Complex::ONE + loop_at_tone).abs().powf(1.5);
+    let intercept_input =
+        2.0 * intercept_gate / first_gain / feed_in * (Complex::ONE + loop_at_tone).abs().powf(1.5);
     let emf = intercept_input / sinc;
     Ok(10.0 * (emf * emf / 800.0 / 1e-3).log10())
 }
@@ -164,7 +164,8 @@ pub fn gate_intercept(
 /// DSB noise figure: the kernel's noise factor plus the amplifier's input
 /// noise resistance over 4 Rs sinc^2(D).
 pub fn noise_figure(noise_ohms: f64, switch_ohms: f64, source_ohms: f64, sinc: f64) -> f64 {
-    let factor = (1.0 + switch_ohms / source_ohms + noise_ohms / (4.0 * source_ohms)) / (sinc * sinc);
+    let factor =
+        (1.0 + switch_ohms / source_ohms + noise_ohms / (4.0 * source_ohms)) / (sinc * sinc);
     10.0 * factor.log10()
 }
 

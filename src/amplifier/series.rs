@@ -148,8 +148,7 @@ pub fn predict(
         poles,
         zeros,
     };
-    let (network_crossover, network_margin) =
-        network_loop.margin().unwrap_or((f64::NAN, f64::NAN));
+    let (network_crossover, network_margin) = network_loop.margin().unwrap_or((f64::NAN, f64::NAN));
 
     // Error amplifier's loop: gain at cmc, one segment, plant Rf + 1/gm,
     // which rolls off with the network's common-mode loop

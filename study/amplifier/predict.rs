@@ -390,15 +390,25 @@ fn predict_all() -> Result<Vec<Figure>, String> {
         for (loop_name, predict) in candidates {
             let prediction = load_cells(loop_name)
                 .and_then(|cells| {
-                    predict(&corner, &tables, &cells, &conditions(kernel_pole, switch_ohms))
+                    predict(
+                        &corner,
+                        &tables,
+                        &cells,
+                        &conditions(kernel_pole, switch_ohms),
+                    )
                 })
                 .map_err(|error| format!("{loop_name} at {name}: {error}"))?;
-            figures.extend(prediction.figures.into_iter().map(|(figure, value)| Figure {
-                loop_name,
-                corner: name,
-                name: figure,
-                value,
-            }));
+            figures.extend(
+                prediction
+                    .figures
+                    .into_iter()
+                    .map(|(figure, value)| Figure {
+                        loop_name,
+                        corner: name,
+                        name: figure,
+                        value,
+                    }),
+            );
         }
     }
     Ok(figures)
