@@ -77,7 +77,7 @@ const PREFIXES: [(&str, i32); 9] = [
 ];
 
 // Unit symbols of every kind, for naming the kind of a wrong value
-const SYMBOLS: [(&str, &str); 11] = [
+const SYMBOLS: [(&str, &str); 14] = [
     ("ohm", Ohm::KIND),
     ("Ohm", Ohm::KIND),
     ("Ω", Ohm::KIND),
@@ -88,6 +88,9 @@ const SYMBOLS: [(&str, &str); 11] = [
     ("S", Siemens::KIND),
     ("s", Second::KIND),
     ("dB", Decibel::KIND),
+    ("dBm", DecibelMilliwatt::KIND),
+    ("deg", Degree::KIND),
+    ("%", Percent::KIND),
     ("m", Metre::KIND),
 ];
 
@@ -545,6 +548,19 @@ quantity!(
     "a level in decibels (such as 10 or 10dB)"
 );
 quantity!(
+    DecibelMilliwatt,
+    "power level",
+    "dBm",
+    "a power level (such as 3 or 3dBm)"
+);
+quantity!(Degree, "angle", "deg", "an angle (such as 55 or 55deg)");
+quantity!(
+    Percent,
+    "ratio in percent",
+    "%",
+    "a ratio in percent (such as 20 or 20%)"
+);
+quantity!(
     /// A device size or layout distance.
     Metre,
     "length",
@@ -561,11 +577,18 @@ product!(Siemens * Volt = Ampere);
 reciprocal!(Second, Hertz);
 reciprocal!(Ohm, Siemens);
 
-impl fmt::Display for Decibel {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "{}dB", self.0)
-    }
+// Display of the logarithmic and angular kinds, without a prefix
+macro_rules! plain_display {
+    ($($name:ident),*) => {$(
+        impl fmt::Display for $name {
+            fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+                write!(f, "{}{}", self.0, <$name as Quantity>::SYMBOL)
+            }
+        }
+    )*};
 }
+
+plain_display!(Decibel, DecibelMilliwatt, Degree, Percent);
 
 impl fmt::Display for Metre {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
@@ -705,6 +728,10 @@ mod tests {
         check_kind::<Siemens>("2mS", 2e-3, "2ms", "time");
         check_kind::<Second>("5ns", 5e-9, "5nS", "conductance");
         check_kind::<Decibel>("-3dB", -3.0, "5V", "voltage");
+        check_kind::<DecibelMilliwatt>("3dBm", 3.0, "3dB", "level in decibels");
+        check_kind::<Decibel>("10dB", 10.0, "10dBm", "power level");
+        check_kind::<Degree>("55deg", 55.0, "55%", "ratio in percent");
+        check_kind::<Percent>("20%", 20.0, "20deg", "angle");
         check_kind::<Metre>("150nm", 150e-9, "7uF", "capacitance");
     }
 
@@ -749,12 +776,14 @@ mod tests {
         assert_eq!(parse_number(" 2.5e-1 ", expected), Ok(0.25));
         assert_eq!(parse_number("-1", expected), Ok(-1.0));
 
-        match parse_number("0.25s", expected) {
-            Err(UnitError::WrongUnit { found, .. }) => assert_eq!(found, "time"),
-            other => panic!("0.25s: {other:?}"),
+        for (text, kind) in [("0.25s", "time"), ("25%", "ratio in percent")] {
+            match parse_number(text, expected) {
+                Err(UnitError::WrongUnit { found, .. }) => assert_eq!(found, kind),
+                other => panic!("{text}: {other:?}"),
+            }
         }
         for garbled in [
-            "", "25%", "250m", "0.25x", "nan", "1e999", "1.2.3", "quarter",
+            "", "250m", "0.25x", "nan", "1e999", "1.2.3", "quarter",
         ] {
             assert!(
                 matches!(
