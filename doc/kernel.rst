@@ -49,6 +49,10 @@ written to standard output.
    * - ``--kind``
      - ``di`` or ``se``
 
+The capacitor is also refused when it puts the closed-form pole below 2.2e-11
+of the LO, because the exact transfer resolves the IF only in steps of 2.2e-16
+of the LO.
+
 Figures
 -------
 

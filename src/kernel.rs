@@ -18,6 +18,13 @@ const POLE_SCAN_STEP: f64 = 1.002;
 /// Halvings of the bracket once the exact pole is found.
 const POLE_BISECTIONS: u32 = 60;
 
+/// Lowest closed-form pole, as a fraction of the LO, that the exact transfer resolves.
+///
+/// The transfer adds the IF, as a fraction of the LO, to the harmonic number,
+/// so it sees the IF only in steps of `f64::EPSILON` of the LO. Below this
+/// floor a step exceeds 1e-5 of the pole, a tenth of the last digit printed.
+pub const POLE_FLOOR: f64 = f64::EPSILON / 1e-5;
+
 /// Which kernel of the thesis: one switch a period, or two half a period apart.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum KernelKind {
@@ -139,14 +146,32 @@ impl Kernel {
             );
         }
 
-        Ok(Kernel {
+        // Keep the pole where the exact transfer can resolve it
+        let kernel = Kernel {
             kind,
             source,
             switch,
             duty,
             capacitance,
             lo,
-        })
+        };
+        let pole = kernel.closed_form_pole() / lo;
+        if !(pole >= POLE_FLOOR) {
+            // Round the largest capacitor down, so it is itself taken
+            let largest = capacitance.0 * pole / POLE_FLOOR;
+            let scale = 10f64.powi(3 - largest.log10().floor() as i32);
+            let largest = Farad((largest * scale).floor() / scale);
+            return refuse(
+                "--c",
+                format!(
+                    "{capacitance} puts the pole at {} of the LO with Rs = {source}, Ron = {switch}, D = {duty} and flo = {lo}, below the {} that the exact transfer resolves, so C must be at most {largest}",
+                    plain(pole),
+                    plain(POLE_FLOOR)
+                ),
+            );
+        }
+
+        Ok(kernel)
     }
 
     /// `R = Rs + Ron`, the resistance of every loop that charges the capacitor.
@@ -761,6 +786,43 @@ mod tests {
             make(di, 50.0, 5.0, 0.25, 65e-12, f64::INFINITY),
             "--flo"
         ));
+
+        // Pole floor: C either side of the one that puts the pole on it
+        for (kind, paths) in [(di, 2.0), (se, 1.0)] {
+            let edge = paths * 0.25 / (2.0 * PI * 55.0 * 200e6 * POLE_FLOOR);
+            assert!(make(kind, 50.0, 5.0, 0.25, edge * (1.0 - 1e-9), 200e6).is_ok());
+            assert!(refused(
+                make(kind, 50.0, 5.0, 0.25, edge * (1.0 + 1e-9), 200e6),
+                "--c"
+            ));
+        }
+        assert!(refused(make(di, 50.0, 5.0, 0.25, 65e3, 200e6), "--c"));
+
+        // The floor crossed through the resistances or the LO still names the capacitor
+        assert!(refused(make(di, 50e12, 5.0, 0.25, 65e-12, 200e6), "--c"));
+        assert!(refused(make(di, 50.0, 50e12, 0.25, 65e-12, 200e6), "--c"));
+        assert!(refused(make(di, 50.0, 5.0, 0.25, 65e-12, 1e20), "--c"));
+    }
+
+    #[test]
+    fn kernel_just_above_the_pole_floor_keeps_its_figures() {
+        for (kind, paths) in [(KernelKind::Differential, 2.0), (KernelKind::Single, 1.0)] {
+            let edge = paths * 0.25 / (2.0 * PI * 55.0 * 200e6 * POLE_FLOOR);
+            let kernel = kernel(kind, 50.0, 5.0, 0.25, edge * (1.0 - 1e-9), 200e6);
+            let loss = kernel.exact_loss().0;
+            let limit = kernel.conversion_loss().0;
+            let ratio = kernel.exact_pole().unwrap() / kernel.closed_form_pole();
+            println!(
+                "{} at Gamma = {:.4e}: loss {loss:.12} dB against {limit:.12} dB, pole {ratio:.9} of the closed form",
+                kind.name(),
+                kernel.region_ratio()
+            );
+
+            // Deep in the mixing region the closed forms hold to many digits
+            assert!(loss <= limit + 1e-9, "{loss} dB above {limit} dB");
+            assert!(limit - loss < 1e-6, "{loss} dB against {limit} dB");
+            assert!((ratio - 1.0).abs() < 1e-5, "{ratio}");
+        }
     }
 
     #[test]

@@ -77,8 +77,18 @@ fn se_kernel_has_half_the_mixing_pole() {
 
 #[test]
 fn bad_arguments_are_refused_by_name_and_print_nothing() {
-    let cases: [(&str, &str, &str); 12] = [
+    let cases: [(&str, &str, &str); 14] = [
         ("--c", "65x", "--c: expected a capacitance"),
+        (
+            "--c",
+            "65k",
+            "--c: 65kF puts the pole at 1.113e-16 of the LO",
+        ),
+        (
+            "--c",
+            "325.9m",
+            "--c: 325.9mF puts the pole at 2.220e-11 of the LO",
+        ),
         ("--c", "5kohm", "which is a resistance"),
         ("--c", "0", "--c: 0F is not a positive capacitance"),
         ("--rs", "0", "--rs: 0ohm is not a positive resistance"),
@@ -142,6 +152,21 @@ fn duty_limits_are_taken_at_the_edge() {
 
     arguments[6] = "1";
     assert_eq!(algorn(&arguments).status.code(), Some(2));
+}
+
+#[test]
+fn capacitor_just_inside_the_pole_floor_is_taken() {
+    let mut arguments = THESIS.to_vec();
+    arguments[8] = "325.8m";
+    let output = algorn(&arguments);
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    let figures = figures(&output);
+
+    // The loss stays within sinc(D) and the two poles agree
+    let loss: Decibel = quantity(&figures, "loss_exact");
+    let limit: Decibel = quantity(&figures, "conversion_loss");
+    assert!(loss.0 <= limit.0, "{loss} against {limit}");
+    assert_eq!(figures["pole_exact"], figures["pole_closed_form"]);
 }
 
 /// One point of the proof: the kernel, and the tone grid of its sweep.
