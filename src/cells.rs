@@ -1,6 +1,6 @@
 // Slice cells
 
-use crate::netlist::{Device, Mosfet, Net, Subckt};
+use crate::netlist::{CellError, Device, Mosfet, Net, Subckt};
 use crate::spec::SwitchSize;
 
 pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
@@ -10,14 +10,18 @@ pub const PHASES: [u32; 4] = [0, 90, 180, 270];
 
 /// The 4-phase passive mixer: during phase k, `rf_p` reaches `bb_k` and
 /// `rf_n` reaches the opposite phase.
-pub fn iq_mixer(size: &SwitchSize) -> Subckt {
-    let phase_net = |prefix: &str, phase: u32| Net::new(format!("{prefix}_{phase}"));
+pub fn iq_mixer(size: &SwitchSize) -> Result<Subckt, CellError> {
+    let net = |name: &str| Net::in_cell("iq_mixer", name);
+    let phase_net = |prefix: &str, phase: u32| net(&format!("{prefix}_{phase}"));
 
     // List ports in cell order
-    let mut ports = vec![Net::new("rf_p"), Net::new("rf_n")];
-    ports.extend(PHASES.iter().map(|&phase| phase_net("lo", phase)));
-    ports.extend(PHASES.iter().map(|&phase| phase_net("bb", phase)));
-    ports.push(Net::new("vss"));
+    let mut ports = vec![net("rf_p")?, net("rf_n")?];
+    for prefix in ["lo", "bb"] {
+        for &phase in &PHASES {
+            ports.push(phase_net(prefix, phase)?);
+        }
+    }
+    ports.push(net("vss")?);
 
     // Place one switch per side and phase
     let mut devices = Vec::new();
@@ -25,10 +29,10 @@ pub fn iq_mixer(size: &SwitchSize) -> Subckt {
         for &phase in &PHASES {
             devices.push(Device::Mosfet(Mosfet {
                 name: format!("{side}{phase}"),
-                drain: phase_net("bb", (phase + offset) % 360),
-                gate: phase_net("lo", phase),
-                source: Net::new(rf),
-                body: Net::new("vss"),
+                drain: phase_net("bb", (phase + offset) % 360)?,
+                gate: phase_net("lo", phase)?,
+                source: net(rf)?,
+                body: net("vss")?,
                 model: NFET_MODEL.to_string(),
                 width_nm: size.finger_width_nm,
                 length_nm: size.length_nm,
@@ -37,9 +41,9 @@ pub fn iq_mixer(size: &SwitchSize) -> Subckt {
         }
     }
 
-    Subckt {
+    Ok(Subckt {
         name: "iq_mixer".to_string(),
         ports,
         devices,
-    }
+    })
 }

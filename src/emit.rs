@@ -7,6 +7,7 @@ use gds21::GdsLibrary;
 
 use crate::cells;
 use crate::layout;
+use crate::netlist::CellError;
 use crate::spec::{Spec, SpecError};
 use crate::spice;
 
@@ -46,6 +47,8 @@ pub enum EmitError {
     Refused(String),
     /// A spec that cannot be read or is refused.
     Spec(SpecError),
+    /// A cell whose netlist cannot be built.
+    Cell(CellError),
     /// A view that cannot be written.
     Write { path: PathBuf, message: String },
 }
@@ -56,6 +59,7 @@ impl EmitError {
             EmitError::Refused(_) => EXIT_REFUSED,
             EmitError::Spec(SpecError::Refused { .. }) => EXIT_REFUSED,
             EmitError::Spec(SpecError::Read { .. }) => EXIT_IO,
+            EmitError::Cell(_) => EXIT_REFUSED,
             EmitError::Write { .. } => EXIT_IO,
         }
     }
@@ -66,6 +70,7 @@ impl fmt::Display for EmitError {
         match self {
             EmitError::Refused(message) => f.write_str(message),
             EmitError::Spec(error) => write!(f, "{error}"),
+            EmitError::Cell(error) => write!(f, "{error}"),
             EmitError::Write { path, message } => {
                 write!(f, "{}: cannot write: {message}", path.display())
             }
@@ -78,6 +83,12 @@ impl std::error::Error for EmitError {}
 impl From<SpecError> for EmitError {
     fn from(error: SpecError) -> EmitError {
         EmitError::Spec(error)
+    }
+}
+
+impl From<CellError> for EmitError {
+    fn from(error: CellError) -> EmitError {
+        EmitError::Cell(error)
     }
 }
 
@@ -102,7 +113,7 @@ pub fn check_views(views: Views) -> Result<(), EmitError> {
 pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, EmitError> {
     check_views(views)?;
 
-    let mixer = cells::iq_mixer(&spec.mixer);
+    let mixer = cells::iq_mixer(&spec.mixer)?;
     let mut built = Vec::new();
     if views.spice {
         built.push(View::Spice {
@@ -160,4 +171,17 @@ pub fn run(spec_path: &Path, views: Views, dir: &Path) -> Result<Vec<PathBuf>, E
     let spec = Spec::load(spec_path)?;
     let built = build(&spec, &spec_path.display().to_string(), views)?;
     write(dir, &built)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Net;
+
+    #[test]
+    fn bad_net_name_exits_with_the_refused_code() {
+        let error = EmitError::from(Net::in_cell("iq_mixer", "").unwrap_err());
+        assert_eq!(error.exit_code(), EXIT_REFUSED);
+        assert_eq!(error.to_string(), "iq_mixer: net name \"\" is empty");
+    }
 }

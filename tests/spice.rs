@@ -11,7 +11,10 @@ use algorn::spice;
 fn mixer_deck_matches_golden() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let spec = Spec::load(&root.join("specs/if_slice.toml")).unwrap();
-    let deck = spice::deck(&cells::iq_mixer(&spec.mixer), "specs/if_slice.toml");
+    let deck = spice::deck(
+        &cells::iq_mixer(&spec.mixer).unwrap(),
+        "specs/if_slice.toml",
+    );
     let golden = std::fs::read(root.join("tests/cases/iq_mixer.spice")).unwrap();
     assert_eq!(deck.as_bytes(), golden.as_slice(), "written deck:\n{deck}");
 }
@@ -23,7 +26,7 @@ fn mixer_switches_follow_the_phases() {
         length_nm: 180,
         fingers: 3,
     };
-    let mixer = cells::iq_mixer(&size);
+    let mixer = cells::iq_mixer(&size).unwrap();
 
     let ports: Vec<&str> = mixer.ports.iter().map(|port| port.name()).collect();
     assert_eq!(

@@ -345,7 +345,7 @@ mod tests {
                 };
                 let mixer = draw(&size);
                 let top = mixer.library.cell(TOP).expect("top cell");
-                let schematic = crate::cells::iq_mixer(&size);
+                let schematic = crate::cells::iq_mixer(&size).unwrap();
                 assert_eq!(TOP, schematic.name);
                 let ports = schematic.ports;
                 for port in &ports {
