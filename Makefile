@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof tables study views signoff clean
+.PHONY: all build check kernel-proof tables study size views signoff clean
 
 all: signoff
 
@@ -52,9 +52,14 @@ study:
 	$(CARGO) run --release --locked --example amplifier_study > build/study/predicted.txt
 	$(CARGO) run --release --locked --example amplifier_study -- build/study/figures.txt > doc/amplifier_study_figures.inc
 
-# Every view of every cell drawn so far
+# The sizing alone, with its table and predictions
+size: build
+	./target/release/algorn size --spec $(SPEC) --out $(VIEWS)
+
+# The sizing, then every view of every cell drawn so far
 views: build
-	./target/release/algorn emit --spec $(SPEC) --spice --gds $(VIEWS)
+	./target/release/algorn size --spec $(SPEC) --out $(VIEWS)
+	./target/release/algorn emit --spice --gds $(VIEWS)
 
 # The whole sign-off; its last line is the verdict
 signoff: views

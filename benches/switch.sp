@@ -20,6 +20,12 @@ vbb180 bb_180 0 {vrf+vtest}
 vbb270 bb_270 0 {vrf+vtest}
 .ends
 
+* The sizer's prediction at this run's corner, told apart by its supply;
+* algorn emit writes ron_predicted_CORNER into the include that sign-off
+* reads
+.param ron_predicted = {vdd < 1.7 ? ron_predicted_ss_hot : vdd > 1.9 ? ron_predicted_ff_cold : ron_predicted_tt}
+vpredicted predicted 0 {ron_predicted}
+
 x0 phase_fixture lo0={vdd} lo90=0 lo180=0 lo270=0
 x90 phase_fixture lo0=0 lo90={vdd} lo180=0 lo270=0
 x180 phase_fixture lo0=0 lo90=0 lo180={vdd} lo270=0
@@ -46,6 +52,14 @@ let spread = 100 * (ron_max - ron_min) / mean(rons)
 echo "ron_ohm = $&ron_max"
 echo "ron_spread_pct = $&spread"
 echo "ron_least_ohm = $&ron_min"
+
+* Compare the largest with the prediction; the row bounds its size
+let predicted = v(predicted)
+let error = 100 * (ron_max - predicted) / predicted
+let error_size = abs(error)
+echo "ron_predicted_ohm = $&predicted"
+echo "ron_sizing_signed_pct = $&error"
+echo "ron_sizing_error_pct = $&error_size"
 echo "ron_p0_ohm = $&ron_p0"
 echo "ron_n0_ohm = $&ron_n0"
 echo "ron_p90_ohm = $&ron_p90"

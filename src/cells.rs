@@ -1,7 +1,7 @@
 // Slice cells
 
 use crate::netlist::{CellError, Device, Mosfet, Net, Subckt};
-use crate::spec::SwitchSize;
+use crate::sizing::SwitchSize;
 
 pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
 

@@ -8,7 +8,8 @@ use gds21::GdsLibrary;
 use crate::cells;
 use crate::layout;
 use crate::netlist::CellError;
-use crate::spec::{Spec, SpecError};
+use crate::sizing::Sizing;
+use crate::spec::SpecError;
 use crate::spice;
 
 /// Exit code for an input that is refused.
@@ -27,7 +28,7 @@ pub struct Views {
 /// One view of one cell, built and held in memory until every view is ready.
 #[derive(Debug)]
 pub enum View {
-    Spice { cell: String, text: String },
+    Spice { name: String, text: String },
     Gds { cell: String, bytes: Vec<u8> },
 }
 
@@ -35,7 +36,7 @@ impl View {
     /// Where the view goes, relative to the output folder.
     pub fn relative_path(&self) -> PathBuf {
         match self {
-            View::Spice { cell, .. } => PathBuf::from("spice").join(format!("{cell}.spice")),
+            View::Spice { name, .. } => PathBuf::from("spice").join(format!("{name}.spice")),
             View::Gds { cell, .. } => PathBuf::from("gds").join(format!("{cell}.gds")),
         }
     }
@@ -45,7 +46,7 @@ impl View {
 pub enum EmitError {
     /// A command-line choice that cannot be carried out.
     Refused(String),
-    /// A spec that cannot be read or is refused.
+    /// A sizing that cannot be read or is refused.
     Spec(SpecError),
     /// A cell whose netlist cannot be built.
     Cell(CellError),
@@ -107,23 +108,33 @@ pub fn check_views(views: Views) -> Result<(), EmitError> {
     Ok(())
 }
 
+/// Name of the SPICE include that carries the sizer's predictions to the benches.
+pub const PREDICTED: &str = "predicted";
+
 /// Build every asked-for view in memory.
 ///
-/// `spec_label` is the spec path as the user gave it, for the SPICE title line.
-pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, EmitError> {
+/// `label` is the sizing's path as the user gave it, for the SPICE title lines.
+pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, EmitError> {
     check_views(views)?;
 
-    let mixer = cells::iq_mixer(&spec.mixer)?;
+    let size = sizing
+        .switch()
+        .map_err(|(field, message)| EmitError::Refused(format!("{label}: {field}: {message}")))?;
+    let mixer = cells::iq_mixer(&size)?;
     let mut built = Vec::new();
     if views.spice {
         built.push(View::Spice {
-            cell: mixer.name.clone(),
-            text: spice::deck(&mixer, spec_label),
+            name: mixer.name.clone(),
+            text: spice::deck(&mixer, label),
+        });
+        built.push(View::Spice {
+            name: PREDICTED.to_string(),
+            text: predicted(sizing, label),
         });
     }
     if views.gds {
         // Encode here, so a failing encoder leaves no half-written folder
-        let library: GdsLibrary = layout::iq_mixer(&spec.mixer);
+        let library: GdsLibrary = layout::iq_mixer(&size);
         let mut bytes = Vec::new();
         library
             .write(&mut bytes)
@@ -134,6 +145,19 @@ pub fn build(spec: &Spec, spec_label: &str, views: Views) -> Result<Vec<View>, E
         });
     }
     Ok(built)
+}
+
+/// The predicted switch on-resistance of each corner as SPICE parameters.
+pub fn predicted(sizing: &Sizing, label: &str) -> String {
+    let mut text = format!(
+        "* Predictions of algorn size, written by algorn emit from {label}
+
+"
+    );
+    for (corner, ohms) in &sizing.mixer.ron {
+        text.push_str(&format!(".param ron_predicted_{corner} = {}\n", ohms.0));
+    }
+    text
 }
 
 /// Write built views under `dir`, returning the paths written.
@@ -165,11 +189,11 @@ pub fn write(dir: &Path, views: &[View]) -> Result<Vec<PathBuf>, EmitError> {
     Ok(written)
 }
 
-/// Read the spec, build the views and only then write them under `dir`.
-pub fn run(spec_path: &Path, views: Views, dir: &Path) -> Result<Vec<PathBuf>, EmitError> {
+/// Read the sizing, build the views and only then write them under `dir`.
+pub fn run(sizing_path: &Path, views: Views, dir: &Path) -> Result<Vec<PathBuf>, EmitError> {
     check_views(views)?;
-    let spec = Spec::load(spec_path)?;
-    let built = build(&spec, &spec_path.display().to_string(), views)?;
+    let sizing = Sizing::load(sizing_path)?;
+    let built = build(&sizing, &sizing_path.display().to_string(), views)?;
     write(dir, &built)
 }
 

@@ -11,6 +11,8 @@ pub mod ngspice;
 pub mod plot;
 #[cfg(test)]
 mod scratch;
+pub mod sizer;
+pub mod sizing;
 pub mod spec;
 pub mod spice;
 pub mod sweep;

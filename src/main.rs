@@ -8,6 +8,8 @@ use clap::{Args, Parser, Subcommand};
 use algorn::emit::{self, Views, EXIT_REFUSED};
 use algorn::kernel::{Kernel, KernelError, KernelKind};
 use algorn::plot;
+use algorn::sizer::{self, Kit, SizeError};
+use algorn::spec::Spec;
 use algorn::sweep::{self, Device};
 use algorn::tables::{self, GmIdTable};
 use algorn::units::{parse, parse_number, Quantity, UnitError, Volt};
@@ -21,7 +23,10 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the SPICE and GDS views of the slice cells
+    /// Size the slice from a spec and write DIR/sizing.toml
+    Size(SizeArgs),
+
+    /// Write the SPICE and GDS views of the slice cells from a sizing
     Emit(EmitArgs),
 
     /// Pole, region, loss and noise factor of one switched-RC kernel
@@ -90,10 +95,29 @@ struct KernelArgs {
 }
 
 #[derive(Args)]
-struct EmitArgs {
+struct SizeArgs {
     /// Sizing spec to read
-    #[arg(long, default_value = "specs/if_slice.toml")]
+    #[arg(long)]
     spec: PathBuf,
+
+    /// Folder that receives sizing.toml
+    #[arg(long, default_value = "out")]
+    out: PathBuf,
+
+    /// Limits file that holds the corners
+    #[arg(long, default_value = "signoff/iq_slice.limits.toml")]
+    limits: PathBuf,
+
+    /// Folder of the gm/ID and on-resistance tables
+    #[arg(long, default_value = "tables")]
+    tables: PathBuf,
+}
+
+#[derive(Args)]
+struct EmitArgs {
+    /// Sizing to read, DIR/sizing.toml where not given
+    #[arg(long)]
+    sizing: Option<PathBuf>,
 
     /// Write DIR/spice/<cell>.spice
     #[arg(long)]
@@ -132,13 +156,18 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
+        Command::Size(args) => size(&args),
         Command::Emit(args) => {
             let views = Views {
                 spice: args.spice,
                 gds: args.gds,
                 lef: args.lef,
             };
-            match emit::run(&args.spec, views, &args.dir) {
+            let sizing = args
+                .sizing
+                .clone()
+                .unwrap_or_else(|| args.dir.join("sizing.toml"));
+            match emit::run(&sizing, views, &args.dir) {
                 Ok(written) => {
                     for path in written {
                         println!("wrote {}", path.display());
@@ -151,6 +180,64 @@ fn main() -> ExitCode {
                 }
             }
         }
+    }
+}
+
+// Read, size, report and write, refusing a spec the sizing cannot meet
+fn size(args: &SizeArgs) -> ExitCode {
+    println!("algorn size: reading {}", args.spec.display());
+    let spec = match Spec::load(&args.spec) {
+        Ok(spec) => spec,
+        Err(error) => {
+            eprintln!("algorn size: {error}");
+            return ExitCode::from(error_code(&error));
+        }
+    };
+    let kit = match Kit::load(&args.limits, &args.tables) {
+        Ok(kit) => kit,
+        Err(error) => {
+            eprintln!("algorn size: {error}");
+            return ExitCode::FAILURE;
+        }
+    };
+    println!(
+        "algorn size: read {} and {} tables under {}",
+        args.limits.display(),
+        kit.read.len() - 1,
+        args.tables.display()
+    );
+    let sized = match sizer::size(&spec, &args.spec, &kit) {
+        Ok(sized) => sized,
+        Err(error) => {
+            eprintln!("algorn size: {}: {error}", args.spec.display());
+            return match error {
+                SizeError::Row { .. } => ExitCode::from(EXIT_REFUSED as u8),
+                SizeError::Input(_) => ExitCode::FAILURE,
+            };
+        }
+    };
+    print!("{}", sizer::report::text(&sized, &spec, &kit));
+
+    // Write the sizing
+    let path = args.out.join("sizing.toml");
+    let written = std::fs::create_dir_all(&args.out)
+        .and_then(|()| std::fs::write(&path, sizer::sizing(&sized).to_text()));
+    match written {
+        Ok(()) => {
+            println!("wrote {}", path.display());
+            ExitCode::SUCCESS
+        }
+        Err(error) => {
+            eprintln!("algorn size: {}: cannot write: {error}", path.display());
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn error_code(error: &algorn::spec::SpecError) -> u8 {
+    match error {
+        algorn::spec::SpecError::Refused { .. } => EXIT_REFUSED as u8,
+        algorn::spec::SpecError::Read { .. } => 1,
     }
 }
 

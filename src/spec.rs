@@ -1,35 +1,194 @@
 // Sizing specification
 
+use std::collections::BTreeMap;
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::units::{Metre, UnitError};
+use crate::units::{
+    parse, Ampere, Decibel, DecibelMilliwatt, Degree, Farad, Hertz, Ohm, Percent, Second,
+    UnitError, Volt,
+};
 
-/// Widest finger, because the kit's nfet_01v8 models have no bin above 7 um.
-pub const MAX_FINGER_WIDTH_NM: i64 = 7000;
-pub const MIN_FINGER_WIDTH_NM: i64 = 420;
-pub const MIN_LENGTH_NM: i64 = 150;
-pub const MAX_FINGERS: u32 = 64;
-
-/// One mixer switch, drawn as `fingers` parallel gates of `finger_width_nm`.
+/// How a row's values read and print.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct SwitchSize {
-    pub finger_width_nm: i64,
-    pub length_nm: i64,
-    pub fingers: u32,
+pub enum Unit {
+    Decibel,
+    DecibelMilliwatt,
+    Megahertz,
+    Degree,
+    Millivolt,
+    Milliampere,
+    Ohm,
+    Percent,
 }
 
-impl SwitchSize {
-    pub fn total_width_nm(&self) -> i64 {
-        self.finger_width_nm * i64::from(self.fingers)
+impl Unit {
+    /// The value of `text` in this unit's printed scale (MHz, mV, mA, ...).
+    fn read(self, text: &str) -> Result<f64, UnitError> {
+        Ok(match self {
+            Unit::Decibel => parse::<Decibel>(text)?.0,
+            Unit::DecibelMilliwatt => parse::<DecibelMilliwatt>(text)?.0,
+            Unit::Megahertz => parse::<Hertz>(text)?.0 / 1e6,
+            Unit::Degree => parse::<Degree>(text)?.0,
+            Unit::Millivolt => parse::<Volt>(text)?.0 * 1e3,
+            Unit::Milliampere => parse::<Ampere>(text)?.0 * 1e3,
+            Unit::Ohm => parse::<Ohm>(text)?.0,
+            Unit::Percent => parse::<Percent>(text)?.0,
+        })
+    }
+
+    pub fn symbol(self) -> &'static str {
+        match self {
+            Unit::Decibel => "dB",
+            Unit::DecibelMilliwatt => "dBm",
+            Unit::Megahertz => "MHz",
+            Unit::Degree => "deg",
+            Unit::Millivolt => "mV",
+            Unit::Milliampere => "mA",
+            Unit::Ohm => "ohm",
+            Unit::Percent => "%",
+        }
     }
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
+/// Whether a row gates sign-off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Class {
+    /// A binding row of the locked specification, which every spec holds.
+    Binding,
+    /// A row the project added.
+    Project,
+    /// A stretch row, printed and never gating.
+    Stretch,
+}
+
+/// A row the sizer predicts: its name in the limits files, its unit and class.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct RowKind {
+    pub name: &'static str,
+    pub unit: Unit,
+    pub class: Class,
+}
+
+const fn kind(name: &'static str, unit: Unit, class: Class) -> RowKind {
+    RowKind { name, unit, class }
+}
+
+/// Every row the sizer can judge, in the order it prints them.
+pub const ROWS: [RowKind; 14] = [
+    kind("gain", Unit::Decibel, Class::Binding),
+    kind("bandwidth", Unit::Megahertz, Class::Binding),
+    kind("iip3", Unit::DecibelMilliwatt, Class::Binding),
+    kind("phase_margin", Unit::Degree, Class::Binding),
+    kind("cm_error", Unit::Millivolt, Class::Binding),
+    kind("ota_current", Unit::Milliampere, Class::Binding),
+    kind("switch_ron", Unit::Ohm, Class::Project),
+    kind("switch_ron_spread", Unit::Percent, Class::Project),
+    kind("mixer_loss", Unit::Decibel, Class::Project),
+    kind("cm_loop_margin", Unit::Degree, Class::Project),
+    kind("cm_step_overshoot", Unit::Percent, Class::Project),
+    kind("startup", Unit::Millivolt, Class::Project),
+    kind("loop_gain_5mhz", Unit::Decibel, Class::Stretch),
+    kind("noise_figure", Unit::Decibel, Class::Stretch),
+];
+
+/// Rows of the limits files that no closed form of the sizer predicts.
+pub const UNJUDGED_ROWS: [(&str, &str); 3] = [
+    ("iq_mismatch", "I/Q mismatch comes from the slice's layout"),
+    ("area", "the slice's area comes from its layout"),
+    (
+        "switch_ron_sizing",
+        "it compares the sizer's own prediction with extraction",
+    ),
+];
+
+/// One row of the spec with its bounds, in the unit of its kind.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub kind: RowKind,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    /// Stretch rows are printed and never refused.
+    pub stretch: bool,
+}
+
+impl Row {
+    pub fn name(&self) -> &'static str {
+        self.kind.name
+    }
+
+    /// Whether `value` lies within the row's bounds.
+    pub fn holds(&self, value: f64) -> bool {
+        value.is_finite()
+            && self.min.map_or(true, |min| value >= min)
+            && self.max.map_or(true, |max| value <= max)
+    }
+
+    /// The bounds as the limits file gives them ("at least 10 MHz").
+    pub fn limit(&self) -> String {
+        let unit = self.kind.unit.symbol();
+        match (self.min, self.max) {
+            (Some(min), Some(max)) => format!("{min} to {max} {unit}"),
+            (Some(min), None) => format!("at least {min} {unit}"),
+            (None, Some(max)) => format!("at most {max} {unit}"),
+            (None, None) => String::new(),
+        }
+    }
+}
+
+/// Source, LO and load of the slice.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Slice {
+    pub supply: Volt,
+    pub source_resistance: Ohm,
+    pub source_level: Volt,
+    pub duty: f64,
+    pub lo_min: Hertz,
+    pub lo_max: Hertz,
+    pub lo_edge: Second,
+    pub load: Farad,
+    pub bias_current: Ampere,
+}
+
+/// Design targets of the plan, inside the rows.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Targets {
+    /// Largest switch on-resistance at the slow corner after extraction.
+    pub switch_ron: Ohm,
+    /// Lowest kernel pole, at the corner of the largest capacitor.
+    pub mixer_pole: Hertz,
+    /// Gain from the source EMF to the IF output at 1 MHz.
+    pub gain: Decibel,
+    /// Swing of each output at the slow corner.
+    pub swing: Volt,
+    /// Saturation margin kept at the swing for offset.
+    pub swing_margin: Volt,
+    /// Current of one amplifier with its bias and network.
+    pub amplifier_current: Ampere,
+    pub loop_gain_1mhz: Decibel,
+    /// Least margin of every loop at every corner.
+    pub phase_margin: Degree,
+}
+
+/// Transistor fingers, dummies included.
+#[derive(Debug, Clone, PartialEq, Eq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Budget {
+    pub amplifier_fingers: u32,
+    pub slice_fingers: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
 pub struct Spec {
-    pub mixer: SwitchSize,
+    /// The spec's rows in the order of [`ROWS`].
+    pub rows: Vec<Row>,
+    pub slice: Slice,
+    pub targets: Targets,
+    pub budget: Budget,
 }
 
 #[derive(Debug)]
@@ -79,15 +238,40 @@ impl std::error::Error for SpecError {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct SpecFile {
-    mixer: MixerTable,
+    rows: BTreeMap<String, RowText>,
+    slice: Slice,
+    targets: Targets,
+    budget: Budget,
 }
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct MixerTable {
-    finger_width: Metre,
-    length: Metre,
-    fingers: u32,
+struct RowText {
+    min: Option<String>,
+    max: Option<String>,
+    #[serde(default)]
+    stretch: bool,
+}
+
+/// Read a TOML file into `T`, naming the key path and line of a failure.
+pub fn read_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Result<T, SpecError> {
+    serde_path_to_error::deserialize(toml::Deserializer::new(text)).map_err(|error| {
+        let field = error.path().to_string();
+        let field = if field == "." { String::new() } else { field };
+        let inner = error.into_inner();
+        let line = inner
+            .span()
+            .map(|span| text[..span.start].matches('\n').count() + 1);
+        let message = match line {
+            Some(line) => format!("{} (line {line})", inner.message().trim_end()),
+            None => inner.message().trim_end().to_string(),
+        };
+        SpecError::Refused {
+            path: path.to_path_buf(),
+            field,
+            message,
+        }
+    })
 }
 
 impl Spec {
@@ -106,76 +290,191 @@ impl Spec {
             field: field.to_string(),
             message,
         };
+        let file: SpecFile = read_toml(text, path)?;
 
-        // Read the tables, keeping the key path of a failure
-        let file: SpecFile = serde_path_to_error::deserialize(toml::Deserializer::new(text))
-            .map_err(|error| {
-                let field = error.path().to_string();
-                let field = if field == "." { String::new() } else { field };
-                let inner = error.into_inner();
-                let line = inner
-                    .span()
-                    .map(|span| text[..span.start].matches('\n').count() + 1);
-                let message = match line {
-                    Some(line) => format!("{} (line {line})", inner.message().trim_end()),
-                    None => inner.message().trim_end().to_string(),
-                };
-                refuse(&field, message)
-            })?;
+        // Name every row the sizer cannot judge or does not know
+        for name in file.rows.keys() {
+            if ROWS.iter().any(|row| row.name == name) {
+                continue;
+            }
+            let field = format!("rows.{name}");
+            return Err(match UNJUDGED_ROWS.iter().find(|(row, _)| row == name) {
+                Some((_, reason)) => refuse(&field, format!("cannot judge {name}: {reason}")),
+                None => refuse(
+                    &field,
+                    format!(
+                        "no such row; the sizer knows {}",
+                        ROWS.iter()
+                            .map(|row| row.name)
+                            .collect::<Vec<_>>()
+                            .join(", ")
+                    ),
+                ),
+            });
+        }
 
-        // Check the switch against the kit
-        let mixer = &file.mixer;
-        let nanometres = |field: &str, value: Metre| {
-            value
-                .to_nm()
-                .map_err(|error: UnitError| refuse(field, error.to_string()))
-        };
-        let finger_width_nm = nanometres("mixer.finger_width", mixer.finger_width)?;
-        let length_nm = nanometres("mixer.length", mixer.length)?;
+        // Read each row's bounds in its own unit
+        let mut rows = Vec::new();
+        for kind in ROWS {
+            let field = format!("rows.{}", kind.name);
+            let Some(text) = file.rows.get(kind.name) else {
+                if kind.class == Class::Binding {
+                    return Err(refuse(
+                        &field,
+                        "missing; every binding row is required".into(),
+                    ));
+                }
+                continue;
+            };
+            let bound = |side: &str, value: &Option<String>| -> Result<Option<f64>, SpecError> {
+                value
+                    .as_deref()
+                    .map(|value| {
+                        kind.unit
+                            .read(value)
+                            .map_err(|error| refuse(&format!("{field}.{side}"), error.to_string()))
+                    })
+                    .transpose()
+            };
+            let row = Row {
+                kind,
+                min: bound("min", &text.min)?,
+                max: bound("max", &text.max)?,
+                stretch: text.stretch,
+            };
+            match (row.min, row.max) {
+                (None, None) => return Err(refuse(&field, "no min or max".into())),
+                (Some(min), Some(max)) if min > max => {
+                    return Err(refuse(&field, format!("min {min} is above max {max}")))
+                }
+                _ => {}
+            }
+            if row.stretch != (kind.class == Class::Stretch) && kind.class != Class::Project {
+                return Err(refuse(
+                    &format!("{field}.stretch"),
+                    format!(
+                        "{} is {} in the limits",
+                        kind.name,
+                        if kind.class == Class::Stretch {
+                            "a stretch row"
+                        } else {
+                            "a binding row"
+                        }
+                    ),
+                ));
+            }
+            rows.push(row);
+        }
 
-        if finger_width_nm > MAX_FINGER_WIDTH_NM {
+        // Check the slice and targets against what the sizer can size
+        let slice = file.slice;
+        let targets = file.targets;
+        let positive: [(&str, f64); 13] = [
+            ("slice.supply", slice.supply.0),
+            ("slice.source_resistance", slice.source_resistance.0),
+            ("slice.lo_min", slice.lo_min.0),
+            ("slice.lo_edge", slice.lo_edge.0),
+            ("slice.load", slice.load.0),
+            ("slice.bias_current", slice.bias_current.0),
+            ("slice.source_level", slice.source_level.0),
+            ("targets.switch_ron", targets.switch_ron.0),
+            ("targets.mixer_pole", targets.mixer_pole.0),
+            ("targets.swing", targets.swing.0),
+            ("targets.swing_margin", targets.swing_margin.0),
+            ("targets.amplifier_current", targets.amplifier_current.0),
+            ("targets.phase_margin", targets.phase_margin.0),
+        ];
+        for (field, value) in positive {
+            if value <= 0.0 {
+                return Err(refuse(field, format!("{value} is not above zero")));
+            }
+        }
+        if !(slice.duty > 0.0 && slice.duty <= 0.25) {
             return Err(refuse(
-                "mixer.finger_width",
+                "slice.duty",
                 format!(
-                    "{} is wider than {}, the widest nfet_01v8 bin",
-                    mixer.finger_width,
-                    Metre::from_nm(MAX_FINGER_WIDTH_NM)
+                    "{} is outside (0, 0.25], the range of a 4-phase mixer",
+                    slice.duty
                 ),
             ));
         }
-        if finger_width_nm < MIN_FINGER_WIDTH_NM {
+        if slice.lo_max.0 < slice.lo_min.0 {
             return Err(refuse(
-                "mixer.finger_width",
-                format!(
-                    "{} is narrower than the {} minimum",
-                    mixer.finger_width,
-                    Metre::from_nm(MIN_FINGER_WIDTH_NM)
-                ),
+                "slice.lo_max",
+                format!("{} is below lo_min {}", slice.lo_max, slice.lo_min),
             ));
         }
-        if length_nm < MIN_LENGTH_NM {
+        if targets.phase_margin.0 >= 90.0 {
             return Err(refuse(
-                "mixer.length",
-                format!(
-                    "{} is shorter than the {} minimum",
-                    mixer.length,
-                    Metre::from_nm(MIN_LENGTH_NM)
-                ),
+                "targets.phase_margin",
+                format!("{} is not below 90 deg", targets.phase_margin),
             ));
         }
-        if mixer.fingers == 0 || mixer.fingers > MAX_FINGERS {
-            return Err(refuse(
-                "mixer.fingers",
-                format!("{} is outside 1 to {MAX_FINGERS}", mixer.fingers),
-            ));
+        let budget = file.budget;
+        if budget.amplifier_fingers == 0 || budget.slice_fingers == 0 {
+            return Err(refuse("budget", "a budget of no fingers".into()));
         }
 
         Ok(Spec {
-            mixer: SwitchSize {
-                finger_width_nm,
-                length_nm,
-                fingers: mixer.fingers,
-            },
+            rows,
+            slice,
+            targets,
+            budget,
         })
+    }
+
+    /// The spec's row of this name, where it holds one.
+    pub fn row(&self, name: &str) -> Option<&Row> {
+        self.rows.iter().find(|row| row.name() == name)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(min: Option<f64>, max: Option<f64>) -> Row {
+        Row {
+            kind: ROWS[0],
+            min,
+            max,
+            stretch: false,
+        }
+    }
+
+    #[test]
+    fn rows_hold_at_their_bounds_only() {
+        let both = row(Some(10.0), Some(16.0));
+        for (value, holds) in [
+            (10.0, true),
+            (16.0, true),
+            (9.999, false),
+            (16.001, false),
+            (f64::NAN, false),
+        ] {
+            assert_eq!(both.holds(value), holds, "{value}");
+        }
+        assert!(row(None, Some(3.0)).holds(-100.0));
+        assert!(!row(Some(3.0), None).holds(f64::INFINITY));
+        assert_eq!(both.limit(), "10 to 16 dB");
+    }
+
+    #[test]
+    fn every_row_reads_its_own_unit() {
+        let cases = [
+            (Unit::Megahertz, "10MHz", 10.0),
+            (Unit::Millivolt, "30mV", 30.0),
+            (Unit::Milliampere, "3mA", 3.0),
+            (Unit::DecibelMilliwatt, "3dBm", 3.0),
+            (Unit::Degree, "55deg", 55.0),
+            (Unit::Percent, "20%", 20.0),
+            (Unit::Ohm, "14", 14.0),
+        ];
+        for (unit, text, value) in cases {
+            let read = unit.read(text).unwrap();
+            assert!((read - value).abs() < 1e-12, "{text}: {read}");
+        }
+        assert!(Unit::Megahertz.read("10mV").is_err());
+        assert!(Unit::Degree.read("55 degrees").is_err());
     }
 }

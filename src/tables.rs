@@ -387,6 +387,41 @@ impl GmIdTable {
         Ok(low.towards(&high, along_vds))
     }
 
+    /// The figures where the current density takes `density` (A/um) at
+    /// `vds`: the inverse of `at` in VGS, exact to its interpolation.
+    pub fn at_density(&self, density: f64, vds: Volt) -> Result<Point, TableError> {
+        let (column, along_vds) =
+            bracket(&self.vds, vds.0).ok_or_else(|| self.out_of_range("VDS", vds.0, &self.vds))?;
+        let upper_column = (column + 1).min(self.vds.len() - 1);
+
+        // Log of the density along VGS at this VDS, as `at` interpolates it
+        let level = |row: usize| {
+            let low = self.point(column, row).id_w.ln();
+            let high = self.point(upper_column, row).id_w.ln();
+            low + (high - low) * along_vds
+        };
+        let target = density.ln();
+        for row in 0..self.vgs.len() - 1 {
+            let (low, high) = (level(row), level(row + 1));
+            if target >= low.min(high) && target <= low.max(high) {
+                let fraction = if high == low {
+                    0.0
+                } else {
+                    (target - low) / (high - low)
+                };
+                let vgs = self.vgs[row] + fraction * (self.vgs[row + 1] - self.vgs[row]);
+                return self.at(Volt(vgs), vds);
+            }
+        }
+        Err(TableError::OutOfRange {
+            path: self.path.clone(),
+            quantity: "current density",
+            value: density,
+            low: level(0).exp(),
+            high: level(self.vgs.len() - 1).exp(),
+        })
+    }
+
     /// The figures where gm/ID takes the given value above its peak, in
     /// moderate and strong inversion, interpolated in VDS.
     pub fn at_gm_id(&self, gm_id: f64, vds: Volt) -> Result<Point, TableError> {

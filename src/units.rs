@@ -782,9 +782,7 @@ mod tests {
                 other => panic!("{text}: {other:?}"),
             }
         }
-        for garbled in [
-            "", "250m", "0.25x", "nan", "1e999", "1.2.3", "quarter",
-        ] {
+        for garbled in ["", "250m", "0.25x", "nan", "1e999", "1.2.3", "quarter"] {
             assert!(
                 matches!(
                     parse_number(garbled, expected),

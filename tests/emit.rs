@@ -2,10 +2,12 @@
 
 mod common;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Output;
 
-use common::{algorn, root, Scratch};
+use common::{algorn, cases, root, splice, Scratch};
+
+const SIZING: &str = "tests/cases/sizing.toml";
 
 fn stderr(output: &Output) -> String {
     String::from_utf8_lossy(&output.stderr).into_owned()
@@ -22,17 +24,45 @@ fn assert_refused(output: &Output, code: i32, expected: &str, dir: &Path) {
     assert!(!dir.exists(), "{} was created", dir.display());
 }
 
+// Write a sizing into the scratch folder and return its path
+fn write_sizing(scratch: &Scratch, name: &str, text: &str) -> PathBuf {
+    let path = scratch.join(name);
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
 #[test]
 fn spice_view_matches_golden() {
     let scratch = Scratch::new("spice");
     let dir = scratch.join("views");
-    let output = algorn(&["emit", "--spice", dir.to_str().unwrap()]);
+    let output = algorn(&["emit", "--sizing", SIZING, "--spice", dir.to_str().unwrap()]);
     assert!(output.status.success(), "{}", stderr(&output));
 
     let written = std::fs::read(dir.join("spice/iq_mixer.spice")).unwrap();
     let golden = std::fs::read(root().join("tests/cases/iq_mixer.spice")).unwrap();
     assert_eq!(written, golden);
     assert!(!dir.join("gds").exists());
+
+    // Carry the predicted on-resistance of every corner to the benches
+    let predicted = std::fs::read_to_string(dir.join("spice/predicted.spice")).unwrap();
+    println!("{predicted}");
+    for corner in ["tt", "ss_hot", "ff_cold"] {
+        assert!(
+            predicted.contains(&format!(".param ron_predicted_{corner} = ")),
+            "{corner}"
+        );
+    }
+}
+
+#[test]
+fn sizing_in_the_output_folder_is_read_by_default() {
+    let scratch = Scratch::new("default");
+    let dir = scratch.join("views");
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(root().join(SIZING), dir.join("sizing.toml")).unwrap();
+    let output = algorn(&["emit", "--spice", dir.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(dir.join("spice/iq_mixer.spice").exists());
 }
 
 #[test]
@@ -41,8 +71,8 @@ fn gds_view_holds_the_mixer() {
     let dir = scratch.join("views");
     let output = algorn(&[
         "emit",
-        "--spec",
-        "specs/if_slice.toml",
+        "--sizing",
+        SIZING,
         "--spice",
         "--gds",
         dir.to_str().unwrap(),
@@ -65,86 +95,43 @@ fn gds_view_holds_the_mixer() {
 #[test]
 fn committed_refusal_cases_write_nothing() {
     let scratch = Scratch::new("cases");
-    let mut count = 0;
-    for entry in std::fs::read_dir(root().join("tests/cases")).unwrap() {
-        let path = entry.unwrap().path();
-        let name = path.file_name().unwrap().to_string_lossy().into_owned();
-        if !name.starts_with("spec_") || !name.ends_with(".toml") {
-            continue;
-        }
-
-        // Expect the message on the case's first line
-        let text = std::fs::read_to_string(&path).unwrap();
-        let expected = text
-            .lines()
-            .next()
-            .unwrap()
-            .strip_prefix("# expect: ")
-            .unwrap();
-        let spec = format!("tests/cases/{name}");
-        let dir = scratch.join(&name);
-        let output = algorn(&[
-            "emit",
-            "--spec",
-            &spec,
-            "--spice",
-            "--gds",
-            dir.to_str().unwrap(),
-        ]);
-        assert_refused(&output, 2, &format!("{spec}: "), &dir);
-        assert!(
-            stderr(&output).contains(expected),
-            "{name}: stderr lacks {expected:?}"
-        );
-        count += 1;
-    }
-    assert!(count >= 10, "only {count} refusal cases");
-}
-
-#[test]
-fn written_bad_specs_leave_the_folder_untouched() {
-    let scratch = Scratch::new("bad");
-    let cases = [
-        (
-            "garbled",
-            "[mixer]\nfinger_width = \"7x5u\"\nlength = \"150n\"\nfingers = 17\n",
-            "mixer.finger_width",
-        ),
-        (
-            "wrong_unit",
-            "[mixer]\nfinger_width = \"7u\"\nlength = \"150pF\"\nfingers = 17\n",
-            "mixer.length",
-        ),
-        (
-            "too_wide",
-            "[mixer]\nfinger_width = \"7.2u\"\nlength = \"150n\"\nfingers = 17\n",
-            "mixer.finger_width",
-        ),
-        ("not_toml", "[mixer\n", "line 1"),
-    ];
-    for (name, text, expected) in cases {
-        let spec = scratch.join(&format!("{name}.toml"));
-        std::fs::write(&spec, text).unwrap();
+    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
+    let cases = cases("sizing_");
+    assert!(cases.len() >= 10, "only {} sizing cases", cases.len());
+    for (name, case, expected) in cases {
+        let sizing = write_sizing(&scratch, &name, &splice(&base, &case));
         let dir = scratch.join(&format!("{name}_views"));
         let output = algorn(&[
             "emit",
-            "--spec",
-            spec.to_str().unwrap(),
+            "--sizing",
+            sizing.to_str().unwrap(),
             "--spice",
             "--gds",
             dir.to_str().unwrap(),
         ]);
-        assert_refused(&output, 2, expected, &dir);
+        assert_refused(&output, 2, &format!("{}: ", sizing.display()), &dir);
+        assert!(
+            stderr(&output).contains(&expected),
+            "{name}: stderr lacks {expected:?}"
+        );
     }
+}
 
-    // Leave an existing folder as it was
-    let spec = scratch.join("garbled.toml");
+#[test]
+fn a_refused_sizing_leaves_an_existing_folder_as_it_was() {
+    let scratch = Scratch::new("existing");
+    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
+    let sizing = write_sizing(
+        &scratch,
+        "garbled.toml",
+        &base.replacen("fingers = ", "fingers = -", 1),
+    );
     let dir = scratch.join("existing");
     std::fs::create_dir_all(&dir).unwrap();
     let output = algorn(&[
         "emit",
-        "--spec",
-        spec.to_str().unwrap(),
+        "--sizing",
+        sizing.to_str().unwrap(),
         "--spice",
         dir.to_str().unwrap(),
     ]);
@@ -158,13 +145,13 @@ fn view_flags_are_checked() {
     let dir = scratch.join("views");
     let dir_text = dir.to_str().unwrap();
 
-    let output = algorn(&["emit", "--spice", "--lef", dir_text]);
+    let output = algorn(&["emit", "--sizing", SIZING, "--spice", "--lef", dir_text]);
     assert_refused(&output, 2, "LEF writer is not built yet", &dir);
 
-    let output = algorn(&["emit", dir_text]);
+    let output = algorn(&["emit", "--sizing", SIZING, dir_text]);
     assert_refused(&output, 2, "--spice, --gds", &dir);
 
-    let output = algorn(&["emit", "--spice", "--spec", dir_text]);
+    let output = algorn(&["emit", "--spice", "--sizing", dir_text]);
     assert_refused(&output, 2, "DIR", &dir);
 
     let output = algorn(&["emit", "--spice", "--width=7u", dir_text]);
@@ -178,17 +165,27 @@ fn io_failures_exit_with_one() {
 
     let output = algorn(&[
         "emit",
-        "--spec",
-        "tests/cases/no_such_spec.toml",
+        "--sizing",
+        "tests/cases/no_such_sizing.toml",
         "--spice",
         dir.to_str().unwrap(),
     ]);
-    assert_refused(&output, 1, "no_such_spec.toml", &dir);
+    assert_refused(&output, 1, "no_such_sizing.toml", &dir);
+
+    // An output folder with no sizing in it
+    let output = algorn(&["emit", "--spice", dir.to_str().unwrap()]);
+    assert_refused(&output, 1, "sizing.toml", &dir);
 
     // Block the output folder with a plain file
     let blocked = scratch.join("blocked");
     std::fs::write(&blocked, "not a folder").unwrap();
-    let output = algorn(&["emit", "--spice", blocked.to_str().unwrap()]);
+    let output = algorn(&[
+        "emit",
+        "--sizing",
+        SIZING,
+        "--spice",
+        blocked.to_str().unwrap(),
+    ]);
     assert_eq!(output.status.code(), Some(1), "{}", stderr(&output));
     assert!(
         stderr(&output).contains("cannot write"),

@@ -4,16 +4,16 @@ use std::path::Path;
 
 use algorn::cells::{self, NFET_MODEL};
 use algorn::netlist::Device;
-use algorn::spec::{Spec, SwitchSize};
+use algorn::sizing::{Sizing, SwitchSize};
 use algorn::spice;
 
 #[test]
 fn mixer_deck_matches_golden() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let spec = Spec::load(&root.join("specs/if_slice.toml")).unwrap();
+    let sizing = Sizing::load(&root.join("tests/cases/sizing.toml")).unwrap();
     let deck = spice::deck(
-        &cells::iq_mixer(&spec.mixer).unwrap(),
-        "specs/if_slice.toml",
+        &cells::iq_mixer(&sizing.switch().unwrap()).unwrap(),
+        "tests/cases/sizing.toml",
     );
     let golden = std::fs::read(root.join("tests/cases/iq_mixer.spice")).unwrap();
     assert_eq!(deck.as_bytes(), golden.as_slice(), "written deck:\n{deck}");

@@ -35,38 +35,55 @@ impl Loop {
         20.0 * self.at(frequency).abs().log10()
     }
 
-    /// Crossover frequency and phase margin, scanned in 0.1 % steps from
-    /// 1 kHz. A loop that starts below unity has no crossover.
+    /// Crossover frequency and phase margin: the first fall through unity
+    /// on a 1 % scan from 1 kHz, found to 1e-9 by bisection. A loop that
+    /// starts below unity has no crossover.
     pub fn margin(&self) -> Option<(f64, f64)> {
-        let mut frequency = 1e3;
-        if self.at(frequency).abs() < 1.0 {
-            return None;
+        let frequency = first_below(|frequency| self.at(frequency).abs(), 1.0, 1e3, 1e11)?;
+        let mut phase = self.at(frequency).degrees();
+        while phase > 0.0 {
+            phase -= 360.0;
         }
-        while frequency < 1e11 {
-            if self.at(frequency).abs() < 1.0 {
-                let mut phase = self.at(frequency).degrees();
-                while phase > 0.0 {
-                    phase -= 360.0;
-                }
-                return Some((frequency, 180.0 + phase));
-            }
-            frequency *= 1.001;
-        }
-        None
+        Some((frequency, 180.0 + phase))
     }
+}
+
+/// The first frequency from `start` where `magnitude` falls below `level`,
+/// scanned in 1 % steps and then bisected; None if it starts below or never
+/// falls before `stop`.
+fn first_below(magnitude: impl Fn(f64) -> f64, level: f64, start: f64, stop: f64) -> Option<f64> {
+    if magnitude(start) < level {
+        return None;
+    }
+    let mut above = start;
+    while above < stop {
+        let below = above * 1.01;
+        if magnitude(below) < level {
+            let (mut low, mut high) = (above, below);
+            for _ in 0..30 {
+                let middle = (low * high).sqrt();
+                if magnitude(middle) < level {
+                    high = middle;
+                } else {
+                    low = middle;
+                }
+            }
+            return Some(high);
+        }
+        above = below;
+    }
+    None
 }
 
 /// The frequency where `response` has fallen 3 dB below its value at 1 MHz.
 pub fn bandwidth(response: impl Fn(f64) -> Complex) -> Option<f64> {
     let reference = response(1e6).abs();
-    let mut frequency = 1e6;
-    while frequency < 1e10 {
-        if response(frequency).abs() < reference / 2f64.sqrt() {
-            return Some(frequency);
-        }
-        frequency *= 1.001;
-    }
-    None
+    first_below(
+        |frequency| response(frequency).abs(),
+        reference / 2f64.sqrt(),
+        1e6,
+        1e10,
+    )
 }
 
 /// Gain at 1 MHz less the kernel loss, and the bandwidth with the mixer
@@ -130,16 +147,7 @@ pub fn overshoot(margin_deg: f64) -> f64 {
 
 /// Gate voltage at which the device carries `density` (A/um) at `vds`.
 pub fn bias(table: &GmIdTable, density: f64, vds: f64) -> Result<Point, TableError> {
-    let (mut low, mut high) = (table.vgs[0] + 1e-6, table.vgs[table.vgs.len() - 1]);
-    for _ in 0..60 {
-        let middle = (low + high) / 2.0;
-        if table.at(Volt(middle), Volt(vds))?.id_w < density {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    table.at(Volt((low + high) / 2.0), Volt(vds))
+    table.at_density(density, Volt(vds))
 }
 
 /// Third-order intercept at the gate, in volts of amplitude, from the

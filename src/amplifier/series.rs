@@ -254,6 +254,12 @@ pub fn predict(
 
     // Operating points, one device of each matched pair
     let bias_point = bias(&tables.nfet_long, bias_current / bias_width, 0.9)?;
+    let sink_point = bias(
+        &tables.nfet_long,
+        diode_current / sink_width,
+        clamp_vds(corner.vdd - pgate),
+    )?;
+    let error_diode = bias(&tables.nfet_long, cm_current / error_diode_width, 0.7)?;
     let point = |name, current: f64, table_point: &crate::tables::Point| DevicePoint {
         name,
         current,
@@ -263,6 +269,7 @@ pub fn predict(
     };
     let devices = vec![
         point("if_ota.xnb", bias_current, &bias_point),
+        point("if_ota.xnp", diode_current, &sink_point),
         point("if_ota.xpb", diode_current, &diode),
         point("if_ota.xpcm", cm_current, &diode),
         point("if_ota.xtp", tail_current, &tail_point),
@@ -271,6 +278,7 @@ pub fn predict(
         point("if_ota.xsp", segment_current, &segment),
         point("if_ota.xdp", driver_current, &driver),
         point("if_ota.xop", source_current, &source_point),
+        point("if_cmfb.xeb", cm_current, &error_diode),
         point("if_cmfb.xes", error_current, &error_input),
         point("if_cmfb.xet", 2.0 * error_current, &error_tail),
         point("if_cmfb.xmd", error_current, &error_mirror),

@@ -5,7 +5,7 @@ use super::geometry::{Cell, Library, Orientation, Rect, Transform};
 use super::layers::Layer;
 use super::mosfet::{Nfet, NfetLayout, RING_M1_WIDTH, TAP_WIDTH};
 use super::rules::*;
-use crate::spec::SwitchSize;
+use crate::sizing::SwitchSize;
 
 pub const TOP: &str = "iq_mixer";
 pub const SWITCH: &str = "iq_mixer_switch";

@@ -9,7 +9,7 @@ pub mod rules;
 
 use gds21::GdsLibrary;
 
-use crate::spec::SwitchSize;
+use crate::sizing::SwitchSize;
 
 /// The eight mixer switches as a GDS library whose top structure is `iq_mixer`.
 pub fn iq_mixer(size: &SwitchSize) -> GdsLibrary {
@@ -20,7 +20,7 @@ pub fn iq_mixer(size: &SwitchSize) -> GdsLibrary {
 pub(crate) mod tests {
     use super::*;
 
-    /// The switch of specs/if_slice.toml
+    /// The switch drawn before the sizer chose wider fingers
     pub(crate) const NOMINAL: SwitchSize = SwitchSize {
         finger_width_nm: 7000,
         length_nm: 150,
@@ -31,13 +31,6 @@ pub(crate) mod tests {
         let mut out = Vec::new();
         library.write(&mut out).expect("GDS writes to memory");
         out
-    }
-
-    #[test]
-    fn nominal_switch_is_the_spec_one() {
-        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/if_slice.toml");
-        let spec = crate::spec::Spec::load(&path).expect("the spec reads");
-        assert_eq!(spec.mixer, NOMINAL);
     }
 
     #[test]

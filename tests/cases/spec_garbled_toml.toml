@@ -1,6 +1,4 @@
-# expect: (line 4)
+# expect: (line 
 
-[mixer]
-finger_width = "7u
-length = "150n"
-fingers = 17
+[targets]
+switch_ron = "13.5ohm

@@ -45,3 +45,75 @@ pub fn run_deck(name: &str, deck: &str) -> Result<Figures, SimError> {
     let scratch = Scratch::new(name);
     ngspice::run("ngspice", deck, scratch.path())
 }
+
+/// A refusal case: the base file with the case's sections put in place of
+/// the base's sections of the same header, the sections named on a
+/// `# without: HEADER` line dropped, and new sections added at the end.
+/// The case's first line reads `# expect: MESSAGE`.
+pub fn splice(base: &str, case: &str) -> String {
+    fn sections(text: &str) -> Vec<(String, String)> {
+        let mut sections: Vec<(String, String)> = vec![(String::new(), String::new())];
+        for line in text.lines() {
+            if line.starts_with('[') {
+                sections.push((line.trim().to_string(), String::new()));
+            }
+            let body = &mut sections.last_mut().unwrap().1;
+            body.push_str(line);
+            body.push('\n');
+        }
+        sections
+    }
+    let dropped: Vec<String> = case
+        .lines()
+        .filter_map(|line| line.strip_prefix("# without: "))
+        .map(|header| header.trim().to_string())
+        .collect();
+    let replacements = sections(case);
+    let mut out = String::new();
+    let mut used = Vec::new();
+    for (header, body) in sections(base) {
+        if dropped.contains(&header) {
+            continue;
+        }
+        match replacements
+            .iter()
+            .find(|(name, _)| !name.is_empty() && *name == header)
+        {
+            Some((name, replacement)) => {
+                out.push_str(replacement);
+                used.push(name.clone());
+            }
+            None => out.push_str(&body),
+        }
+    }
+    for (header, body) in &replacements[1..] {
+        if !used.contains(header) {
+            out.push_str(body);
+        }
+    }
+    out
+}
+
+/// The refusal cases of one kind in tests/cases, as (name, text, expected).
+pub fn cases(prefix: &str) -> Vec<(String, String, String)> {
+    let mut cases: Vec<(String, String, String)> = std::fs::read_dir(root().join("tests/cases"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter_map(|path| {
+            let name = path.file_name()?.to_string_lossy().into_owned();
+            (name.starts_with(prefix) && name.ends_with(".toml")).then_some(name)
+        })
+        .map(|name| {
+            let text = std::fs::read_to_string(root().join("tests/cases").join(&name)).unwrap();
+            let expected = text
+                .lines()
+                .next()
+                .and_then(|line| line.strip_prefix("# expect: "))
+                .unwrap_or_else(|| panic!("{name} has no '# expect:' line"))
+                .to_string();
+            (name, text, expected)
+        })
+        .collect();
+    cases.sort();
+    cases
+}

@@ -4,3 +4,4 @@
 finger_width = "7u"
 length = "150n"
 fingers = 0
+gate_delay = "9.5ps"

@@ -2,4 +2,5 @@
 
 [mixer]
 finger_width = "7u"
-fingers = 17
+fingers = 12
+gate_delay = "9.5ps"

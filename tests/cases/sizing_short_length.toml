@@ -3,4 +3,5 @@
 [mixer]
 finger_width = "7u"
 length = "0.13u"
-fingers = 17
+fingers = 12
+gate_delay = "9.5ps"

@@ -3,4 +3,5 @@
 [mixer]
 finger_width = "7u"
 length = ""
-fingers = 17
+fingers = 12
+gate_delay = "9.5ps"

@@ -3,5 +3,6 @@
 [mixer]
 finger_width = "7u"
 length = "150n"
-fingers = 17
+fingers = 12
+gate_delay = "9.5ps"
 colour = "red"

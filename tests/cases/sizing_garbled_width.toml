@@ -3,4 +3,5 @@
 [mixer]
 finger_width = "6x5u"
 length = "150n"
-fingers = 17
+fingers = 12
+gate_delay = "9.5ps"

@@ -1,0 +1,236 @@
+// Sizing file
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use crate::amplifier::{Part, Parts};
+use crate::spec::{read_toml, SpecError};
+use crate::units::{Ampere, Farad, Metre, Ohm, Second, Siemens, UnitError, Volt};
+
+/// Widest finger: the top bin of the kit's nfet_01v8 and pfet_01v8 models.
+pub const MAX_FINGER_WIDTH_NM: i64 = 100_000;
+pub const MIN_FINGER_WIDTH_NM: i64 = 420;
+pub const MIN_LENGTH_NM: i64 = 150;
+pub const MAX_FINGERS: u32 = 64;
+
+/// One mixer switch, drawn as `fingers` parallel gates of `finger_width_nm`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct SwitchSize {
+    pub finger_width_nm: i64,
+    pub length_nm: i64,
+    pub fingers: u32,
+}
+
+impl SwitchSize {
+    pub fn total_width_nm(&self) -> i64 {
+        self.finger_width_nm * i64::from(self.fingers)
+    }
+}
+
+/// What `algorn size` writes and `algorn emit` reads.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sizing {
+    /// The spec the sizing came from.
+    pub spec: String,
+    pub mixer: Mixer,
+    pub bb_cap: Capacitors,
+    pub amplifier: Amplifier,
+    /// Predicted figures by corner.
+    pub prediction: Vec<Prediction>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Mixer {
+    pub finger_width: Metre,
+    pub length: Metre,
+    pub fingers: u32,
+    /// Elmore delay of one finger's poly, contacted at both ends.
+    pub gate_delay: Second,
+    /// Predicted on-resistance of one switch after extraction, by corner.
+    pub ron: BTreeMap<String, Ohm>,
+}
+
+/// One baseband capacitor as an array of cap_mim_m3_1 units.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Capacitors {
+    pub unit_width: Metre,
+    pub unit_length: Metre,
+    pub units: u32,
+    /// Capacitance of the array at the typical corner.
+    pub capacitance: Farad,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Amplifier {
+    pub vcm: Volt,
+    /// Dummy fingers at the ends of the matched arrays of one amplifier.
+    pub dummies: u32,
+    pub transistor: Vec<Transistor>,
+    pub resistor: Vec<Passive>,
+    pub capacitor: Vec<Passive>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Transistor {
+    pub cell: String,
+    pub name: String,
+    pub model: String,
+    pub length: Metre,
+    pub finger_width: Metre,
+    pub fingers: u32,
+    /// Drain current and transconductance at the typical corner.
+    pub current: Ampere,
+    pub gm: Siemens,
+}
+
+/// A res_high_po or cap_mim_m3_1 of `units` equal parts in parallel.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Passive {
+    pub cell: String,
+    pub name: String,
+    pub model: String,
+    pub width: Metre,
+    pub length: Metre,
+    pub units: u32,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Prediction {
+    pub corner: String,
+    pub figures: BTreeMap<String, f64>,
+}
+
+impl Sizing {
+    pub fn load(path: &Path) -> Result<Sizing, SpecError> {
+        let text = std::fs::read_to_string(path).map_err(|source| SpecError::Read {
+            path: path.to_path_buf(),
+            source,
+        })?;
+        Sizing::parse(&text, path)
+    }
+
+    pub fn parse(text: &str, path: &Path) -> Result<Sizing, SpecError> {
+        let sizing: Sizing = read_toml(text, path)?;
+        sizing
+            .switch()
+            .map_err(|(field, message)| SpecError::Refused {
+                path: path.to_path_buf(),
+                field: field.to_string(),
+                message,
+            })?;
+        Ok(sizing)
+    }
+
+    /// The file's text, with a first line that names its generator.
+    pub fn to_text(&self) -> String {
+        let body = toml::to_string(self).expect("a sizing always writes as TOML");
+        format!(
+            "# Written by algorn size from {}; regenerate it rather than edit it\n\n{body}",
+            self.spec
+        )
+    }
+
+    /// The mixer switch, checked against the kit.
+    pub fn switch(&self) -> Result<SwitchSize, (&'static str, String)> {
+        let mixer = &self.mixer;
+        let nanometres = |field: &'static str, value: Metre| {
+            value
+                .to_nm()
+                .map_err(|error: UnitError| (field, error.to_string()))
+        };
+        let finger_width_nm = nanometres("mixer.finger_width", mixer.finger_width)?;
+        let length_nm = nanometres("mixer.length", mixer.length)?;
+
+        if finger_width_nm > MAX_FINGER_WIDTH_NM {
+            return Err((
+                "mixer.finger_width",
+                format!(
+                    "{} is wider than {}, the top of the nfet_01v8 bins",
+                    mixer.finger_width,
+                    Metre::from_nm(MAX_FINGER_WIDTH_NM)
+                ),
+            ));
+        }
+        if finger_width_nm < MIN_FINGER_WIDTH_NM {
+            return Err((
+                "mixer.finger_width",
+                format!(
+                    "{} is narrower than the {} minimum",
+                    mixer.finger_width,
+                    Metre::from_nm(MIN_FINGER_WIDTH_NM)
+                ),
+            ));
+        }
+        if length_nm < MIN_LENGTH_NM {
+            return Err((
+                "mixer.length",
+                format!(
+                    "{} is shorter than the {} minimum",
+                    mixer.length,
+                    Metre::from_nm(MIN_LENGTH_NM)
+                ),
+            ));
+        }
+        if mixer.fingers == 0 || mixer.fingers > MAX_FINGERS {
+            return Err((
+                "mixer.fingers",
+                format!("{} is outside 1 to {MAX_FINGERS}", mixer.fingers),
+            ));
+        }
+        Ok(SwitchSize {
+            finger_width_nm,
+            length_nm,
+            fingers: mixer.fingers,
+        })
+    }
+
+    /// The amplifier's devices as the model reads them, by CELL.INSTANCE.
+    pub fn parts(&self) -> Parts {
+        amplifier_parts(&self.amplifier)
+    }
+
+    pub fn prediction(&self, corner: &str) -> Option<&Prediction> {
+        self.prediction
+            .iter()
+            .find(|prediction| prediction.corner == corner)
+    }
+}
+
+/// The devices of one amplifier as the model reads them.
+pub fn amplifier_parts(amplifier: &Amplifier) -> Parts {
+    let microns = |length: Metre| length.0 * 1e6;
+    let mut parts = Vec::new();
+    for device in &amplifier.transistor {
+        parts.push((
+            format!("{}.{}", device.cell, device.name),
+            Part {
+                width: microns(device.finger_width),
+                length: microns(device.length),
+                count: f64::from(device.fingers),
+            },
+        ));
+    }
+    for passive in amplifier.resistor.iter().chain(&amplifier.capacitor) {
+        parts.push((
+            format!("{}.{}", passive.cell, passive.name),
+            Part {
+                width: microns(passive.width),
+                length: microns(passive.length),
+                count: f64::from(passive.units),
+            },
+        ));
+    }
+    Parts {
+        parts,
+        vcm: amplifier.vcm.0,
+    }
+}

@@ -1,0 +1,3 @@
+# expect: missing field `mixer`
+# without: [mixer]
+# without: [mixer.ron]

@@ -1,0 +1,10 @@
+# expect: extra: unknown field `extra`
+
+[mixer]
+finger_width = "7u"
+length = "150n"
+fingers = 12
+gate_delay = "9.5ps"
+
+[extra]
+gain = "12dB"

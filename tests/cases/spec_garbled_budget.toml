@@ -1,0 +1,5 @@
+# expect: budget.amplifier_fingers: invalid type: string "sixty"
+
+[budget]
+amplifier_fingers = "sixty"
+slice_fingers = 200

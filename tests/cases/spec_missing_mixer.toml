@@ -1,1 +1,0 @@
-# expect: missing field `mixer`

@@ -1,0 +1,10 @@
+# expect: rows.gian: no such row
+
+[rows]
+gain = { min = "10dB", max = "16dB" }
+bandwidth = { min = "10MHz" }
+iip3 = { min = "3dBm" }
+phase_margin = { min = "55deg" }
+cm_error = { max = "30mV" }
+ota_current = { max = "3mA" }
+gian = { min = "10dB" }

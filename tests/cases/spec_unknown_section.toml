@@ -1,0 +1,4 @@
+# expect: extra: unknown field `extra`
+
+[extra]
+colour = "red"
