@@ -56,6 +56,7 @@ pub fn switch_device(size: &SwitchSize) -> Nfet {
         length: size.length_nm,
         contact_columns: CONTACT_COLUMNS,
         gate_exit: true,
+        gate_both_ends: true,
     }
 }
 

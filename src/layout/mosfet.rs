@@ -6,7 +6,8 @@ use super::layers::Layer;
 use super::rules::*;
 
 /// A vertical-finger nfet_01v8. The diffusion spans x from 0 and y from 0 to the finger width,
-/// finger 0 is at the left, and the gates are joined below the diffusion.
+/// finger 0 is at the left, and the gates are joined below the diffusion, and above it too when
+/// both ends are contacted.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Nfet {
     pub fingers: u32,
@@ -16,6 +17,9 @@ pub struct Nfet {
     pub contact_columns: u32,
     /// Bring the gate out at the right end, on met2 through the bottom of the ring.
     pub gate_exit: bool,
+    /// Contact every finger above the diffusion as well, which halves the poly run from a contact
+    /// and quarters the finger's distributed gate delay.
+    pub gate_both_ends: bool,
 }
 
 /// The drawn device and the shapes that a user of it connects to.
@@ -28,8 +32,12 @@ pub struct NfetLayout {
     /// Stacked met1 and met2 stripes over the source and drain regions, given on met2.
     pub sources: Vec<Rect>,
     pub drains: Vec<Rect>,
-    /// The met1 bar that joins every gate contact.
+    /// The met1 bar that joins every gate contact below the diffusion.
     pub gate_strap: Rect,
+    /// The met1 bar over the contacts above the diffusion, and the met1 column on the right
+    /// that joins it to the lower one.
+    pub top_gate_strap: Option<Rect>,
+    pub gate_link: Option<Rect>,
     /// Met2 from the gate strap to the outer edge of the ring.
     pub gate_exit: Option<Rect>,
     pub ring_outer: Rect,
@@ -236,10 +244,16 @@ impl Nfet {
         );
 
         // gates
+        let mirror = |rect: &Rect| Rect::new(rect.x0, width - rect.y0, rect.x1, width - rect.y1);
+        let poly_top = if self.gate_both_ends {
+            mirror(&bar).y1
+        } else {
+            width + POLY_ENDCAP.nm
+        };
         let mut gates = Vec::new();
         for finger in 0..self.fingers {
             let x = first_gate + i64::from(finger) * self.pitch();
-            let poly = Rect::new(x, bar.y0, x + self.length, width + POLY_ENDCAP.nm);
+            let poly = Rect::new(x, bar.y0, x + self.length, poly_top);
             cell.add(Layer::Poly, poly);
             gates.push(Rect::new(x, 0, x + self.length, width));
         }
@@ -274,26 +288,37 @@ impl Nfet {
             .copied()
             .reduce(|a, b| a.union(&b))
             .expect("the gate holds a contact");
+        let mut heads = Vec::new();
         if separate_heads {
             for cut in &gate_cuts {
-                cell.add(
+                heads.push((
                     Layer::Poly,
                     cut.grow_xy(POLY_ENCLOSES_LICON_ONE_WAY.nm, POLY_ENCLOSES_LICON.nm),
-                );
-                cell.add(Layer::Li, cut.grow(LI_ENCLOSES_LICON_ONE_WAY.nm));
+                ));
+                heads.push((Layer::Li, cut.grow(LI_ENCLOSES_LICON_ONE_WAY.nm)));
             }
         } else {
-            cell.add(Layer::Poly, bar);
-            cell.add(Layer::Li, cut_span.grow(LI_ENCLOSES_LICON_ONE_WAY.nm));
+            heads.push((Layer::Poly, bar));
+            heads.push((Layer::Li, cut_span.grow(LI_ENCLOSES_LICON_ONE_WAY.nm)));
         }
-        cell.add_all(Layer::Licon, gate_cuts.iter().copied());
-        cell.add_all(Layer::Mcon, gate_cuts.iter().copied());
-        cell.add(Layer::Npc, cut_span.grow(NPC_ENCLOSES_POLY_LICON.nm));
+        for cut in &gate_cuts {
+            heads.push((Layer::Licon, *cut));
+            heads.push((Layer::Mcon, *cut));
+        }
+        heads.push((Layer::Npc, cut_span.grow(NPC_ENCLOSES_POLY_LICON.nm)));
+
+        // draw the heads, and their mirror images above the diffusion
+        for (layer, rect) in &heads {
+            cell.add(*layer, *rect);
+            if self.gate_both_ends {
+                cell.add(*layer, mirror(rect));
+            }
+        }
         let mut gate_strap = cut_span.grow_xy(M1_ENCLOSES_MCON.nm, M1_ENCLOSES_MCON_ONE_WAY.nm);
 
         // gate exit through the ring
         let diff_right = diff.x1;
-        let right_space = if self.gate_exit {
+        let right_space = if self.gate_exit || self.gate_both_ends {
             TAP_SPACE_EXIT
         } else {
             TAP_SPACE
@@ -301,30 +326,56 @@ impl Nfet {
         let tap_top_low = (gate_strap.y0 - M1_SPACE.nm - (TAP_WIDTH - RING_M1_WIDTH) / 2 - 20)
             .min(bar.y0 - IMPLANT_ENCLOSURE.nm - POLY_TAP_SPACE.nm);
         let tap_top_low = tap_top_low.div_euclid(50) * 50;
+        let tap_bottom_high = if self.gate_both_ends {
+            width - tap_top_low
+        } else {
+            width + TAP_SPACE
+        };
         let ring_inner = Rect::new(
             -TAP_SPACE,
             tap_top_low,
             diff_right + right_space,
-            width + TAP_SPACE,
+            tap_bottom_high,
         );
         let ring_outer = ring_inner.grow(TAP_WIDTH);
+        let exit_x = diff_right + EXIT_OFFSET;
         let gate_exit = if self.gate_exit {
-            let x = diff_right + EXIT_OFFSET;
             let y = gate_strap.centre_y();
-            let via = Rect::centred(x, y, VIA1.size.nm, VIA1.size.nm);
+            let via = Rect::centred(exit_x, y, VIA1.size.nm, VIA1.size.nm);
             gate_strap =
                 gate_strap.union(&via.grow_xy(M1_ENCLOSES_VIA1_ONE_WAY.nm, M1_ENCLOSES_VIA1.nm));
             cell.add(Layer::Via1, via);
             let exit = Rect::new(
-                x - EXIT_WIDTH / 2,
+                exit_x - EXIT_WIDTH / 2,
                 ring_outer.y0,
-                x + EXIT_WIDTH / 2,
+                exit_x + EXIT_WIDTH / 2,
                 via.y1 + M2_ENCLOSES_VIA1_ONE_WAY.nm,
             );
             cell.add(Layer::Met2, exit);
             Some(exit)
         } else {
             None
+        };
+
+        // Join the straps with a met1 column up the right side. A met2 column from the exit to a
+        // via1 on the top strap also passes DRC but extracts to about 1% more resistors.
+        let (top_gate_strap, gate_link) = if self.gate_both_ends {
+            let column = |strap: &Rect| {
+                Rect::new(
+                    exit_x - EXIT_WIDTH / 2,
+                    strap.y0,
+                    exit_x + EXIT_WIDTH / 2,
+                    strap.y1,
+                )
+            };
+            gate_strap = gate_strap.union(&column(&gate_strap));
+            let top = mirror(&gate_strap);
+            let link = column(&gate_strap).union(&column(&top));
+            cell.add(Layer::Met1, top);
+            cell.add(Layer::Met1, link);
+            (Some(top), Some(link))
+        } else {
+            (None, None)
         };
         cell.add(Layer::Met1, gate_strap);
 
@@ -338,6 +389,8 @@ impl Nfet {
             sources,
             drains,
             gate_strap,
+            top_gate_strap,
+            gate_link,
             gate_exit,
             ring_outer,
             ring_inner,
@@ -420,6 +473,7 @@ mod tests {
             length,
             contact_columns: 2,
             gate_exit: true,
+            gate_both_ends: false,
         }
     }
 
@@ -451,9 +505,10 @@ mod tests {
     #[test]
     fn shapes_are_proper_and_on_grid() {
         for fingers in [1, 2, 17, 64] {
-            for width in [420, 425, 1000, 3335, 7000] {
-                let drawn = device(fingers, width, 150).draw("nfet");
-                for shape in &drawn.cell.shapes {
+            for width in [420, 425, 1000, 3335, 7000, 12750] {
+                let one_end = device(fingers, width, 150).draw("nfet");
+                let two_ends = both_ends(fingers, width).draw("nfet");
+                for shape in one_end.cell.shapes.iter().chain(&two_ends.cell.shapes) {
                     assert!(!shape.rect.is_empty(), "{shape:?}");
                     for value in [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1] {
                         assert_eq!(
@@ -521,6 +576,104 @@ mod tests {
                 contacts.iter().any(|rect| rect.x0 <= x && x <= rect.x1),
                 "no contact under {gate:?}"
             );
+        }
+    }
+
+    fn both_ends(fingers: u32, finger_width: i64) -> Nfet {
+        Nfet {
+            gate_both_ends: true,
+            ..device(fingers, finger_width, 150)
+        }
+    }
+
+    fn gate_licons(drawn: &NfetLayout) -> (Vec<Rect>, Vec<Rect>) {
+        let inside = |rect: &Rect| drawn.diff.x0 <= rect.x0 && rect.x1 <= drawn.diff.x1;
+        let licons = drawn
+            .cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Licon && inside(&shape.rect))
+            .map(|shape| shape.rect);
+        let below = licons.clone().filter(|rect| rect.y1 <= 0).collect();
+        let above = licons.filter(|rect| rect.y0 >= drawn.diff.y1).collect();
+        (below, above)
+    }
+
+    #[test]
+    fn every_finger_is_contacted_at_both_ends() {
+        for (fingers, width) in [(18, 7000), (10, 12750), (9, 14000), (1, 420)] {
+            let drawn = both_ends(fingers, width).draw("nfet");
+            let (below, above) = gate_licons(&drawn);
+            println!(
+                "{fingers} x {width} nm: {} gate contacts below and {} above",
+                below.len(),
+                above.len()
+            );
+            assert_eq!(below.len(), above.len());
+            for gate in &drawn.gates {
+                let x = gate.centre_x();
+                for (end, contacts) in [("below", &below), ("above", &above)] {
+                    assert!(
+                        contacts.iter().any(|rect| rect.x0 <= x && x <= rect.x1),
+                        "no contact {end} {gate:?}"
+                    );
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_end_leaves_the_top_bare() {
+        let drawn = device(18, 7000, 150).draw("nfet");
+        let (below, above) = gate_licons(&drawn);
+        assert_eq!((below.len(), above.len()), (18, 0));
+        assert!(drawn.top_gate_strap.is_none() && drawn.gate_link.is_none());
+    }
+
+    #[test]
+    fn top_strap_is_joined_to_the_exit() {
+        for (fingers, width) in [(18, 7000), (10, 12750), (1, 420)] {
+            println!("joining the straps of {fingers} x {width} nm");
+            let drawn = both_ends(fingers, width).draw("nfet");
+            let top = drawn.top_gate_strap.expect("top strap");
+            let link = drawn.gate_link.expect("link between the straps");
+            let exit = drawn.gate_exit.expect("gate exit asked for");
+            assert!(top.y0 > drawn.diff.y1 && drawn.gate_strap.y1 < drawn.diff.y0);
+            assert!(link.intersection(&top).is_some());
+            assert!(link.intersection(&drawn.gate_strap).is_some());
+
+            // the exit's via1 sits on the lower strap under the exit
+            let via = drawn
+                .cell
+                .shapes
+                .iter()
+                .find(|shape| shape.layer == Layer::Via1 && exit.contains(&shape.rect))
+                .expect("a via1 under the exit");
+            assert!(drawn.gate_strap.contains(&via.rect));
+
+            // each finger's poly runs up into its upper contact under the top strap
+            let (_, above) = gate_licons(&drawn);
+            assert!(above.iter().all(|cut| top.contains(cut)));
+            for gate in &drawn.gates {
+                assert!(drawn.cell.shapes.iter().any(|shape| {
+                    shape.layer == Layer::Poly
+                        && shape.rect.contains(gate)
+                        && above
+                            .iter()
+                            .any(|cut| shape.rect.y1 >= cut.y1 && shape.rect.x0 < cut.x1)
+                }));
+            }
+
+            // clear of the source and drain stripes and inside the ring
+            let last_stripe = drawn
+                .sources
+                .iter()
+                .chain(&drawn.drains)
+                .map(|m2| m2.x1)
+                .max();
+            assert!(link.x0 - last_stripe.unwrap() >= M1_SPACE.nm);
+            let ring_m1_inner = drawn.ring_inner.grow((TAP_WIDTH - RING_M1_WIDTH) / 2);
+            assert!(ring_m1_inner.grow(-M1_SPACE.nm).contains(&top.union(&link)));
         }
     }
 
