@@ -156,7 +156,7 @@ impl Kernel {
             lo,
         };
         let pole = kernel.closed_form_pole() / lo;
-        if !(pole >= POLE_FLOOR) {
+        if pole.is_nan() || pole < POLE_FLOOR {
             // Round the largest capacitor down, so it is itself taken
             let largest = capacitance.0 * pole / POLE_FLOOR;
             let scale = 10f64.powi(3 - largest.log10().floor() as i32);

@@ -122,8 +122,8 @@ impl Row {
     /// Whether `value` lies within the row's bounds.
     pub fn holds(&self, value: f64) -> bool {
         value.is_finite()
-            && self.min.map_or(true, |min| value >= min)
-            && self.max.map_or(true, |max| value <= max)
+            && self.min.is_none_or(|min| value >= min)
+            && self.max.is_none_or(|max| value <= max)
     }
 
     /// The bounds as the limits file gives them ("at least 10 MHz").

@@ -115,3 +115,148 @@ fn missing_tables_fail_and_write_nothing() {
     assert!(stderr(&output).contains("no_tables"), "{}", stderr(&output));
     assert!(!dir.exists());
 }
+
+// Size a changed copy of the slice's spec
+fn size_with(change: impl Fn(&mut Spec)) -> Result<sizer::Sized, sizer::SizeError> {
+    let spec_path = Path::new("specs/if_slice.toml");
+    let mut spec = Spec::load(&root().join(spec_path)).unwrap();
+    change(&mut spec);
+    let kit = Kit::load(
+        &root().join("signoff/iq_slice.limits.toml"),
+        &root().join("tables"),
+    )
+    .unwrap();
+    sizer::size(&spec, spec_path, &kit)
+}
+
+// The refused row of a result, or a panic naming what was accepted
+fn refused_row(result: Result<sizer::Sized, sizer::SizeError>) -> &'static str {
+    match result {
+        Err(sizer::SizeError::Row { row, message }) => {
+            println!("refused: {row}: {message}");
+            row
+        }
+        Err(other) => panic!("not a refusal: {other}"),
+        Ok(_) => panic!("accepted"),
+    }
+}
+
+#[test]
+fn switch_target_is_taken_at_the_largest_finger_count() {
+    // The least on-resistance 64 fingers reach, then just under and over it
+    let sized = size_with(|_| {}).unwrap();
+    let finger = sized.switch.size.finger_width_nm;
+    let most = algorn::sizing::SwitchSize {
+        finger_width_nm: finger,
+        length_nm: sized.switch.size.length_nm,
+        fingers: algorn::sizing::MAX_FINGERS,
+    };
+    let scale = sized.switch.size.total_width_nm() as f64 / most.total_width_nm() as f64;
+    let overhead = sizer::switch::overhead_ohms(&most);
+    let worst = sized
+        .switch
+        .ron
+        .iter()
+        .map(|(_, ohms)| (ohms - sized.switch.overhead) * scale + overhead)
+        .fold(0.0, f64::max);
+    println!("64 fingers of {finger} nm reach {worst:.4} ohm at the worst corner");
+    let row = refused_row(size_with(|spec| spec.targets.switch_ron.0 = worst - 1e-3));
+    assert_eq!(row, "targets.switch_ron");
+    let accepted = size_with(|spec| spec.targets.switch_ron.0 = worst + 1e-3);
+    match accepted {
+        Ok(sized) => assert_eq!(sized.switch.size.fingers, algorn::sizing::MAX_FINGERS),
+        // A switch this wide may still miss another row, but not the switch's
+        Err(sizer::SizeError::Row { row, .. }) => assert_ne!(row, "targets.switch_ron"),
+        Err(other) => panic!("{other}"),
+    }
+}
+
+#[test]
+fn mixer_pole_target_is_taken_at_one_capacitor_unit() {
+    // A target just above the pole of the sized capacitor takes a unit off
+    let sized = size_with(|_| {}).unwrap();
+    let units = sized.capacitors.units;
+    let corner = &sized.capacitors.corner;
+    let pole = sized
+        .capacitors
+        .at
+        .iter()
+        .find(|kernel| &kernel.corner == corner)
+        .unwrap()
+        .pole;
+    let fewer = size_with(|spec| spec.targets.mixer_pole.0 = pole * 1.0001).unwrap();
+    println!(
+        "{units} units at {:.2} MHz; {} units for a target just above",
+        pole / 1e6,
+        fewer.capacitors.units
+    );
+    assert_eq!(fewer.capacitors.units, units - 1);
+    let row = refused_row(size_with(|spec| spec.targets.mixer_pole.0 = 1e12));
+    assert_eq!(row, "targets.mixer_pole");
+}
+
+#[test]
+fn loop_gain_target_is_taken_at_the_least_corner() {
+    let sized = size_with(|_| {}).unwrap();
+    let least = sizer::amplifier::least(&sized.amplifier.predictions, "gain_1mhz_db").unwrap();
+    println!("least loop gain at 1 MHz {least:.3} dB");
+    assert!(size_with(|spec| spec.targets.loop_gain_1mhz.0 = least - 0.01).is_ok());
+    let row = refused_row(size_with(|spec| {
+        spec.targets.loop_gain_1mhz.0 = least + 0.01
+    }));
+    assert_eq!(row, "targets.loop_gain_1mhz");
+}
+
+#[test]
+fn amplifier_finger_budget_is_taken_at_the_plan_count() {
+    let sized = size_with(|_| {}).unwrap();
+    let fingers = sized.amplifier.fingers();
+    println!("one amplifier holds {fingers} fingers");
+    assert!(size_with(|spec| spec.budget.amplifier_fingers = fingers).is_ok());
+    let smaller = size_with(|spec| spec.budget.amplifier_fingers = fingers - 1);
+    match smaller {
+        Ok(sized) => assert!(sized.amplifier.fingers() < fingers),
+        Err(error) => assert_eq!(refused_row(Err(error)), "budget.amplifier_fingers"),
+    }
+    let row = refused_row(size_with(|spec| spec.budget.amplifier_fingers = 20));
+    assert_eq!(row, "budget.amplifier_fingers");
+}
+
+#[test]
+fn binding_row_past_its_prediction_is_refused_by_name() {
+    // The predicted current of both amplifiers against a limit just under it
+    let sized = size_with(|_| {}).unwrap();
+    let current = sized
+        .rows
+        .iter()
+        .find(|row| row.name == "ota_current")
+        .unwrap()
+        .values
+        .iter()
+        .map(|(_, value)| *value)
+        .fold(0.0, f64::max);
+    let set = |limit: f64| {
+        move |spec: &mut Spec| {
+            let row = spec
+                .rows
+                .iter_mut()
+                .find(|row| row.name() == "ota_current")
+                .unwrap();
+            row.max = Some(limit);
+        }
+    };
+    assert!(size_with(set(current + 1e-3)).is_ok());
+    assert_eq!(refused_row(size_with(set(current - 1e-3))), "ota_current");
+}
+
+#[test]
+fn stretch_row_past_its_prediction_is_printed_not_refused() {
+    let sized = size_with(|_| {}).unwrap();
+    let noise = sized
+        .rows
+        .iter()
+        .find(|row| row.name == "noise_figure")
+        .unwrap();
+    println!("noise figure {:?} against {}", noise.values, noise.limit);
+    assert!(!noise.holds && noise.stretch);
+}

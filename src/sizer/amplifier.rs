@@ -314,7 +314,7 @@ fn extreme(
         }
         chosen = Some(chosen.map_or(value, |best| pick(best, value)));
     }
-    chosen.ok_or_else(|| SizeError::row("", format!("no corner predicts {figure}")))
+    chosen.ok_or_else(|| SizeError::Input(format!("no corner predicts {figure}")))
 }
 
 /// Size the series-feedback amplifier.
@@ -372,8 +372,15 @@ pub fn size(inputs: &Inputs) -> Result<Design, SizeError> {
         source_level,
     };
     let mut within_amplifier = None;
+    let mut first_refusal = None;
     for plan in FINGER_PLANS {
-        let design = size_plan(inputs, plan, &common)?;
+        let design = match size_plan(inputs, plan, &common) {
+            Ok(design) => design,
+            Err(error) => {
+                first_refusal.get_or_insert(error);
+                continue;
+            }
+        };
         let slice = inputs.switch_fingers * 8 + 2 * design.fingers();
         if design.fingers() <= inputs.finger_budget && slice <= inputs.slice_budget {
             return finish(inputs, design);
@@ -382,10 +389,11 @@ pub fn size(inputs: &Inputs) -> Result<Design, SizeError> {
             within_amplifier = Some(design);
         }
     }
-    match within_amplifier {
-        Some(design) => finish(inputs, design),
-        None => Err(SizeError::row(
-            "ota_current",
+    match (within_amplifier, first_refusal) {
+        (Some(design), _) => finish(inputs, design),
+        (None, Some(refusal)) => Err(refusal),
+        (None, None) => Err(SizeError::row(
+            "budget.amplifier_fingers",
             format!(
                 "no finger plan keeps one amplifier within {} fingers",
                 inputs.finger_budget
@@ -486,7 +494,7 @@ fn size_plan(
     let tails = (rest / 2.0 / per_tail).floor();
     if tails < 1.0 {
         return Err(SizeError::row(
-            "ota_current",
+            "targets.amplifier_current",
             format!(
                 "{:.2} mA leaves no tail current after the bias and the second stage",
                 inputs.current_budget * 1e3
@@ -502,7 +510,7 @@ fn size_plan(
     let pair_current = tail_current - network;
     if pair_current <= 0.0 {
         return Err(SizeError::row(
-            "ota_current",
+            "targets.amplifier_current",
             format!(
                 "the network takes {:.0} uA of a {:.0} uA tail at the typical corner",
                 network * 1e6,
@@ -621,10 +629,19 @@ fn size_plan(
     }
     let segment = fingers_of(segment_current / load_point.id_w, widest);
     let segment_ohms = DEGENERATION_V / (most_pair - fixed_current);
-    devices.push(device("if_ota", "xlp", NFET, 1.0, fixed));
-    devices.push(device("if_ota", "xln", NFET, 1.0, fixed));
-    devices.push(device("if_ota", "xsp", NFET, 1.0, segment));
-    devices.push(device("if_ota", "xsn", NFET, 1.0, segment));
+    let after_pair = devices
+        .iter()
+        .position(|device| device.name == "xin")
+        .map_or(devices.len(), |index| index + 1);
+    devices.splice(
+        after_pair..after_pair,
+        [
+            device("if_ota", "xlp", NFET, 1.0, fixed),
+            device("if_ota", "xln", NFET, 1.0, fixed),
+            device("if_ota", "xsp", NFET, 1.0, segment),
+            device("if_ota", "xsn", NFET, 1.0, segment),
+        ],
+    );
     passives.push(resistor(
         "if_ota",
         "xrlp",
@@ -720,7 +737,7 @@ fn finish(inputs: &Inputs, mut design: Design) -> Result<Design, SizeError> {
         side += 0.5;
         if side > MIM_MAX_UM {
             return Err(SizeError::row(
-                "phase_margin",
+                "targets.phase_margin",
                 format!(
                     "no compensation capacitor up to {MIM_MAX_UM} um keeps {} deg with twice the load",
                     inputs.margin_target
@@ -783,9 +800,9 @@ fn finish(inputs: &Inputs, mut design: Design) -> Result<Design, SizeError> {
     design.predictions = inputs.predict(&design.parts(), 1.0, 1.0)?;
     design.faulted = inputs.predict(&design.parts(), 1.0, 0.25)?;
     let loop_gain = least(&design.predictions, "gain_1mhz_db")?;
-    if !(loop_gain >= inputs.loop_gain_target_db) {
+    if loop_gain.is_nan() || loop_gain < inputs.loop_gain_target_db {
         return Err(SizeError::row(
-            "gain",
+            "targets.loop_gain_1mhz",
             format!(
                 "the loop gain at 1 MHz falls to {loop_gain:.1} dB, under the {} dB target",
                 inputs.loop_gain_target_db
@@ -793,4 +810,53 @@ fn finish(inputs: &Inputs, mut design: Design) -> Result<Design, SizeError> {
         ));
     }
     Ok(design)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn predictions(values: &[(&str, f64)]) -> Vec<(String, Prediction)> {
+        values
+            .iter()
+            .map(|(corner, value)| {
+                (
+                    corner.to_string(),
+                    Prediction {
+                        figures: vec![("pm_deg", *value)],
+                        devices: Vec::new(),
+                    },
+                )
+            })
+            .collect()
+    }
+
+    #[test]
+    fn extremes_are_taken_in_both_orders() {
+        for values in [
+            [("tt", 61.0), ("ff_cold", 57.5)],
+            [("tt", 57.5), ("ff_cold", 61.0)],
+        ] {
+            let predictions = predictions(&values);
+            assert_eq!(least(&predictions, "pm_deg").unwrap(), 57.5);
+            assert_eq!(greatest(&predictions, "pm_deg").unwrap(), 61.0);
+        }
+    }
+
+    #[test]
+    fn an_unworked_or_missing_figure_is_no_extreme() {
+        let unworked = predictions(&[("tt", 61.0), ("ss_hot", f64::NAN)]);
+        assert!(least(&unworked, "pm_deg").unwrap().is_nan());
+        assert!(greatest(&unworked, "pm_deg").unwrap().is_nan());
+        assert!(least(&unworked, "cm_pm_deg").is_err());
+        assert!(least(&[], "pm_deg").is_err());
+    }
+
+    #[test]
+    fn fingers_split_at_the_widest_finger() {
+        assert_eq!(fingers_of(42.0, 21.0), (2, 21.0));
+        assert_eq!(fingers_of(42.01, 21.0), (3, 14.0));
+        assert_eq!(fingers_of(20.0, 21.0), (1, 20.0));
+        assert_eq!(fingers_of(118.04, 35.0), (4, 29.51));
+    }
 }

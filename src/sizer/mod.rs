@@ -48,7 +48,6 @@ impl SizeError {
 impl fmt::Display for SizeError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
-            SizeError::Row { row, message } if row.is_empty() => f.write_str(message),
             SizeError::Row { row, message } => write!(f, "cannot meet {row}: {message}"),
             SizeError::Input(message) => f.write_str(message),
         }
@@ -234,7 +233,7 @@ fn size_capacitors(spec: &Spec, kit: &Kit, switch: &Switch) -> Result<Capacitors
     }
     if units == 0 {
         return Err(SizeError::row(
-            "bandwidth",
+            "targets.mixer_pole",
             format!(
                 "one {CAPACITOR_UNIT_UM} um capacitor unit already puts the kernel pole under {} MHz at {name}",
                 target / 1e6

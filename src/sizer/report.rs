@@ -290,9 +290,12 @@ pub fn text(sized: &Sized, spec: &Spec, kit: &Kit) -> String {
         design.fingers(),
         spec.budget.slice_fingers,
         if sized.slice_fingers > spec.budget.slice_fingers {
-            "; OVER the budget, because no finger plan fits it"
+            format!(
+                "; over the budget, because no finger plan brings one amplifier to the {} fingers that the switches leave",
+                spec.budget.slice_fingers.saturating_sub(8 * size.fingers) / 2
+            )
         } else {
-            ""
+            String::new()
         }
     )
     .unwrap();

@@ -184,7 +184,7 @@ pub fn size(spec: &Spec, corners: &[CornerKit]) -> Result<Switch, SizeError> {
     let widest = widest_finger_nm(&heads, length_um, per_um, limit);
     if widest < crate::sizing::MIN_FINGER_WIDTH_NM {
         return Err(SizeError::row(
-            "switch_ron",
+            "targets.switch_ron",
             format!(
                 "no finger of at least 0.42 um charges its gate within {:.1} ps",
                 limit * 1e12
@@ -223,7 +223,7 @@ pub fn size(spec: &Spec, corners: &[CornerKit]) -> Result<Switch, SizeError> {
         }
     }
     Err(SizeError::row(
-        "switch_ron",
+        "targets.switch_ron",
         format!(
             "{} fingers of {} um stay above the {target} ohm target",
             crate::sizing::MAX_FINGERS,

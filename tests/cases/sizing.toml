@@ -3,15 +3,15 @@
 spec = "specs/if_slice.toml"
 
 [mixer]
-finger_width = "5.54um"
+finger_width = "11.08um"
 length = "150nm"
-fingers = 23
+fingers = 12
 gate_delay = "9.9995ps"
 
 [mixer.ron]
-ff_cold = "5.01109ohm"
-ss_hot = "13.3508ohm"
-tt = "8.48863ohm"
+ff_cold = "4.78838ohm"
+ss_hot = "12.7806ohm"
+tt = "8.12102ohm"
 
 [bb_cap]
 unit_width = "30um"
@@ -102,6 +102,46 @@ finger_width = "29.51um"
 fingers = 4
 current = "179.44uA"
 gm = "2.06002mS"
+
+[[amplifier.transistor]]
+cell = "if_ota"
+name = "xlp"
+model = "sky130_fd_pr__nfet_01v8"
+length = "1um"
+finger_width = "21.45um"
+fingers = 1
+current = "60uA"
+gm = "748.196uS"
+
+[[amplifier.transistor]]
+cell = "if_ota"
+name = "xln"
+model = "sky130_fd_pr__nfet_01v8"
+length = "1um"
+finger_width = "21.45um"
+fingers = 1
+current = "60uA"
+gm = "748.196uS"
+
+[[amplifier.transistor]]
+cell = "if_ota"
+name = "xsp"
+model = "sky130_fd_pr__nfet_01v8"
+length = "1um"
+finger_width = "21.68um"
+fingers = 2
+current = "119.44uA"
+gm = "1.4983mS"
+
+[[amplifier.transistor]]
+cell = "if_ota"
+name = "xsn"
+model = "sky130_fd_pr__nfet_01v8"
+length = "1um"
+finger_width = "21.68um"
+fingers = 2
+current = "119.44uA"
+gm = "1.4983mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -202,46 +242,6 @@ finger_width = "6.19um"
 fingers = 1
 current = "5uA"
 gm = "56.9677uS"
-
-[[amplifier.transistor]]
-cell = "if_ota"
-name = "xlp"
-model = "sky130_fd_pr__nfet_01v8"
-length = "1um"
-finger_width = "21.45um"
-fingers = 1
-current = "60uA"
-gm = "748.196uS"
-
-[[amplifier.transistor]]
-cell = "if_ota"
-name = "xln"
-model = "sky130_fd_pr__nfet_01v8"
-length = "1um"
-finger_width = "21.45um"
-fingers = 1
-current = "60uA"
-gm = "748.196uS"
-
-[[amplifier.transistor]]
-cell = "if_ota"
-name = "xsp"
-model = "sky130_fd_pr__nfet_01v8"
-length = "1um"
-finger_width = "21.68um"
-fingers = 2
-current = "119.44uA"
-gm = "1.4983mS"
-
-[[amplifier.transistor]]
-cell = "if_ota"
-name = "xsn"
-model = "sky130_fd_pr__nfet_01v8"
-length = "1um"
-finger_width = "21.68um"
-fingers = 2
-current = "119.44uA"
-gm = "1.4983mS"
 
 [[amplifier.resistor]]
 cell = "if_ota"
@@ -407,7 +407,7 @@ units = 1
 corner = "tt"
 
 [prediction.figures]
-bw_mhz = 37.2884
+bw_mhz = 37.4639
 cm_cmc_crossover_mhz = 13.1688
 cm_error_mv = 3.76576
 cm_net_crossover_mhz = 115.2
@@ -420,7 +420,7 @@ current_ma = 1.12374
 first_node_ff = 257.534
 gain_1mhz_db = 36.7409
 gain_5mhz_db = 23.5089
-gain_db = 13.0611
+gain_db = 13.0612
 gbw_mhz = 818.744
 gm_driver_ms = 4.48805
 gm_pair_ms = 2.06002
@@ -429,7 +429,7 @@ iip3_dbm = 28.0126
 input_cm_v = 1.35667
 loop_factor = 0.0918334
 network_ua = 156.242
-nf_db = 18.3032
+nf_db = 18.3026
 out_cm_error_mv = 1.76576
 output_node_ff = 1082.19
 overshoot_pct = 0.0
@@ -441,7 +441,7 @@ rn_ohm = 10734.3
 segment_ua = 119.44
 sense_mismatch_mv = 2.0
 swing_headroom_mv = 152.391
-switch_ron_ohm = 8.48863
+switch_ron_ohm = 8.12102
 tail_ua = 335.682
 unity_mhz = 532.21
 
@@ -449,7 +449,7 @@ unity_mhz = 532.21
 corner = "ss_hot"
 
 [prediction.figures]
-bw_mhz = 30.3602
+bw_mhz = 30.5616
 cm_cmc_crossover_mhz = 10.4524
 cm_error_mv = 5.62542
 cm_net_crossover_mhz = 87.7987
@@ -462,7 +462,7 @@ current_ma = 1.11067
 first_node_ff = 249.793
 gain_1mhz_db = 34.2775
 gain_5mhz_db = 21.5277
-gain_db = 13.0248
+gain_db = 13.0249
 gbw_mhz = 720.421
 gm_driver_ms = 3.25003
 gm_pair_ms = 2.04831
@@ -471,7 +471,7 @@ iip3_dbm = 22.0325
 input_cm_v = 1.24422
 loop_factor = 0.0833274
 network_ua = 97.7847
-nf_db = 18.4368
+nf_db = 18.4359
 out_cm_error_mv = 3.62542
 output_node_ff = 1090.89
 overshoot_pct = 0.0
@@ -483,7 +483,7 @@ rn_ohm = 11057.6
 segment_ua = 172.754
 sense_mismatch_mv = 2.0
 swing_headroom_mv = 87.3845
-switch_ron_ohm = 13.3508
+switch_ron_ohm = 12.7806
 tail_ua = 330.538
 unity_mhz = 463.331
 
@@ -491,7 +491,7 @@ unity_mhz = 463.331
 corner = "ff_cold"
 
 [prediction.figures]
-bw_mhz = 45.1136
+bw_mhz = 45.2516
 cm_cmc_crossover_mhz = 14.3669
 cm_error_mv = 2.0273
 cm_net_crossover_mhz = 148.132
@@ -513,7 +513,7 @@ iip3_dbm = 30.6004
 input_cm_v = 1.41985
 loop_factor = 0.10514
 network_ua = 213.512
-nf_db = 18.3933
+nf_db = 18.393
 out_cm_error_mv = 0.0273043
 output_node_ff = 1074.52
 overshoot_pct = 0.0
@@ -525,6 +525,6 @@ rn_ohm = 10978.3
 segment_ua = 62.6506
 sense_mismatch_mv = 2.0
 swing_headroom_mv = 152.756
-switch_ron_ohm = 5.01109
+switch_ron_ohm = 4.78838
 tail_ua = 336.163
 unity_mhz = 557.844
