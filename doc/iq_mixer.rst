@@ -33,12 +33,13 @@ Ports
 Sizing
 ------
 
-Each switch is 18 fingers of 7 um at L = 0.15 um (126 um), fixed in
-``specs/if_slice.toml`` until the sizer exists. The fingers stay at 7 um
-because the kit's models have no wider bin. The plan's 112 um gives 12.8 ohm
-for the bare device at ss 125 C, and the extracted contact and diffusion
-resistance adds about 1.5 ohm, which breaks the 14 ohm limit. At 17 fingers
-the extracted switch read 14.30 ohm at ss 125 C, so 18 fingers were chosen.
+Each switch is 12 fingers of 11.08 um at L = 0.15 um (132.96 um), as
+``algorn size`` chooses it and ``algorn emit`` draws it from the sizing. Each
+finger is as wide as its gate allows: the poly, driven through a contact at
+each end, must charge within 10 ps, a fifth of the LO edge. The finger count
+is the least that keeps the predicted on-resistance after extraction under
+13.5 ohm at every corner, half an ohm inside the 14 ohm row. The sizer notes,
+sections Mixer switch and Hand checks, give both rules with their numbers.
 
 Layout
 ------
@@ -76,8 +77,10 @@ drain stripes to a met3 plate over the inner half. Every rule value in
 ``src/layout/rules.rs`` cites its name in the kit's KLayout deck.
 
 The tap ring is contacted only at its corners and along its left and right
-sides, and each gate finger has its own poly contact under the met1 gate
-strap. A tap or poly bar that is contacted all along its length beside li and
+sides. Each gate finger has its own poly contact at both ends of the
+diffusion, under a met1 gate strap below and one above the device, and a met1
+column up the right side inside the ring joins the two straps to the gate
+exit. A tap or poly bar that is contacted all along its length beside li and
 met1 extracts as a dense resistor mesh between every body or gate terminal,
 which carries no signal current but multiplies the transient time. The change
 cut the extracted resistors from 5602 to 1959 and left every on-resistance
@@ -86,36 +89,75 @@ unchanged to 0.1 mohm.
 Measured figures
 ----------------
 
-The figures below come from the sign-off run named under the table, on the
-netlist that Magic extracts with ``parasitics = "rc"``.
+The figures below come from the netlist that Magic extracts with
+``parasitics = "rc"``, in the sign-off run named under each table.
 
-.. list-table:: ``switch`` and ``mixer`` benches
+.. list-table:: ``switch`` and ``mixer`` benches, 12 fingers of 11.08 um
    :header-rows: 1
 
    * - Corner
      - ``ron_ohm``
+     - predicted
      - ``ron_spread_pct``
      - ``loss_db``
    * - tt, 1.8 V, 27 C
-     - 8.59
-     - 0.059
-     - 0.864
+     - 8.32
+     - 8.12
+     - 0.064
+     - 0.882
    * - ss, 1.62 V, 125 C
-     - 13.52
-     - 0.038
-     - 0.876
+     - 12.94
+     - 12.78
+     - 0.041
+     - 0.883
    * - ff, 1.98 V, -40 C
-     - 5.08
-     - 0.100
-     - 0.881
+     - 4.99
+     - 4.79
+     - 0.107
+     - 0.919
 
-Run: ``.ci/run`` on a clean clone of commit 4cc9655.
+Run: ``signoff run signoff/iq_slice.toml`` on the working tree of commit
+2048e37. The ``switch`` bench reads ``ron_sizing_error_pct`` = 2.4 % at tt
+against the 10 % of the row ``switch_ron_sizing``.
 
-The extracted netlist of that run holds 144 devices (8 switches of 18
-fingers), 1959 resistors and 168 capacitors. The tt deck of the ``mixer``
-bench from that run (1.05 us of transient at a 50 ps step, KLU, one thread),
-run again alone under ``/usr/bin/time``, took 144 CPU-seconds. The whole
-``.ci/run`` took 8.3 CPU-minutes against the budget of 90.
+.. list-table:: Before and after the sizer, ``mixer`` bench at tt
+   :header-rows: 1
+
+   * - Switch
+     - Devices
+     - Resistors
+     - Capacitors
+     - CPU time of 1.05 us
+     - CPU-s per simulated us
+   * - 18 fingers of 7 um, gate contacted below only
+     - 144
+     - 1959
+     - 168
+     - 65.2 s
+     - 62
+   * - 12 fingers of 11.08 um, gate contacted at both ends
+     - 96
+     - 1349
+     - 168
+     - 48.8 s
+     - 46
+
+Each tt run folder of the ``mixer`` bench (commit 2144140 and the run above)
+was copied and run alone with ``/usr/bin/time -v ngspice -b run.sp`` and a
+``.spiceinit`` of ``set num_threads=1``. Without that line ngspice starts a
+second thread that spins, and the same run takes 93 CPU-seconds in the same
+47 s of wall time. The 144 CPU-seconds that these notes gave for the old
+switch were of that kind. Sign-off now sets one thread for every run through
+the ``init`` key of ``[spice]`` in ``signoff/iq_slice.toml``.
+
+Contacting the gate at both ends costs loss, not resistance. On 18 fingers of
+7 um the on-resistance stayed at 8.593 ohm at tt while the loss rose from
+0.864 to 0.891 dB, and the coupling from the LO to ``rf_p`` and ``rf_n``
+summed over the cell grew from 24 to 44 fF, because the upper gate strap runs
+under the met3 source plate. The cause of the rise was not confirmed. Magic
+lumps each finger's gate into one resistor of about 1.39 kohm from a contact
+to the device, so the extracted benches do not show the shorter gate delay
+that the second contact buys.
 
 Hand check of the loss
 ----------------------
@@ -125,7 +167,8 @@ the average of the source over the conduction window, so the differential I
 voltage is ``e sinc(D)`` for a differential EMF ``e``. At D = 0.25 this is a
 loss of 0.91 dB. Each LO pulse of the bench is T/4 - 50 ps wide at half swing,
 so the effective duty is 0.24 and the expected loss 0.84 dB. The schematic
-gives 0.826 dB at tt (``cargo test``) and the extracted cell 0.86 to 0.88 dB
-over the corners, in the run above. The extra 0.03 to 0.05 dB after extraction
-has not been traced to its cause. ``cargo test`` holds the schematic figure to
+gives 0.826 dB at tt (``cargo test``) and the extracted cell 0.88 to 0.92 dB
+over the corners, in the run above. The extra 0.05 to 0.09 dB after extraction
+has not been traced to its cause; the upper gate strap accounts for about
+0.03 dB of it. ``cargo test`` holds the schematic figure to
 the 0.84 dB estimate within 0.1 dB.

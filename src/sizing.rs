@@ -9,7 +9,8 @@ use crate::amplifier::{Part, Parts};
 use crate::spec::{read_toml, SpecError};
 use crate::units::{Ampere, Farad, Metre, Ohm, Second, Siemens, UnitError, Volt};
 
-/// Widest finger: the top bin of the kit's nfet_01v8 and pfet_01v8 models.
+/// Widest finger the project draws, well inside the top width bin of the
+/// kit's nfet_01v8 and pfet_01v8, which runs from 7.01 to 1010 um.
 pub const MAX_FINGER_WIDTH_NM: i64 = 100_000;
 pub const MIN_FINGER_WIDTH_NM: i64 = 420;
 pub const MIN_LENGTH_NM: i64 = 150;
@@ -154,7 +155,7 @@ impl Sizing {
             return Err((
                 "mixer.finger_width",
                 format!(
-                    "{} is wider than {}, the top of the nfet_01v8 bins",
+                    "{} is wider than {}, the widest finger the project draws",
                     mixer.finger_width,
                     Metre::from_nm(MAX_FINGER_WIDTH_NM)
                 ),

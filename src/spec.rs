@@ -77,7 +77,7 @@ const fn kind(name: &'static str, unit: Unit, class: Class) -> RowKind {
 }
 
 /// Every row the sizer can judge, in the order it prints them.
-pub const ROWS: [RowKind; 14] = [
+pub const ROWS: [RowKind; 13] = [
     kind("gain", Unit::Decibel, Class::Binding),
     kind("bandwidth", Unit::Megahertz, Class::Binding),
     kind("iip3", Unit::DecibelMilliwatt, Class::Binding),
@@ -85,7 +85,6 @@ pub const ROWS: [RowKind; 14] = [
     kind("cm_error", Unit::Millivolt, Class::Binding),
     kind("ota_current", Unit::Milliampere, Class::Binding),
     kind("switch_ron", Unit::Ohm, Class::Project),
-    kind("switch_ron_spread", Unit::Percent, Class::Project),
     kind("mixer_loss", Unit::Decibel, Class::Project),
     kind("cm_loop_margin", Unit::Degree, Class::Project),
     kind("cm_step_overshoot", Unit::Percent, Class::Project),
@@ -95,9 +94,13 @@ pub const ROWS: [RowKind; 14] = [
 ];
 
 /// Rows of the limits files that no closed form of the sizer predicts.
-pub const UNJUDGED_ROWS: [(&str, &str); 3] = [
+pub const UNJUDGED_ROWS: [(&str, &str); 4] = [
     ("iq_mismatch", "I/Q mismatch comes from the slice's layout"),
     ("area", "the slice's area comes from its layout"),
+    (
+        "switch_ron_spread",
+        "the spread of the switches comes from the mixer's layout",
+    ),
     (
         "switch_ron_sizing",
         "it compares the sizer's own prediction with extraction",

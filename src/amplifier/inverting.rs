@@ -3,7 +3,7 @@
 use std::f64::consts::PI;
 
 use super::loops::{
-    self, bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop,
+    self, bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop, TwoStage,
 };
 use super::{Conditions, Corner, ModelError, Parts, Prediction, Tables};
 use crate::kernel::Complex;
@@ -137,28 +137,29 @@ pub fn predict(
     let summing_pole = (1.0 / feedback + 1.0 / input_ohms) / (2.0 * PI * (lead + input_farads));
     let lead_zero = 1.0 / (2.0 * PI * feedback * lead);
     let factor = input_ohms / (input_ohms + feedback);
-    let first_node = driver.cgg_w * driver_width
+    let bridge = driver.cgd_w * driver_width;
+    let first_node = (driver.cgg_w - driver.cgd_w) * driver_width
         + pair.cgd_w * pair_width
         + fixed.cgd_w * load_width
         + segment.cgd_w * load_width;
-    let output_node = conditions.load_farads
-        + driver.cgd_w * driver_width
-        + source_point.cgd_w * source_width
-        + sense_farads
-        + lead;
-    let dc = factor * gm1 * first_ohms * gm2 * second_ohms;
-    let miller = 1.0 / (2.0 * PI * first_ohms * compensation * gm2 * second_ohms);
-    let output_pole = gm2 * compensation
-        / (2.0 * PI * (first_node * output_node + compensation * (first_node + output_node)));
-    let third_pole = 1.0 / (2.0 * PI * nulling * first_node);
-    let mut zeros = vec![lead_zero];
-    if nulling > 1.0 / gm2 {
-        zeros.push(1.0 / (2.0 * PI * compensation * (nulling - 1.0 / gm2)));
-    }
+    let output_node =
+        conditions.load_farads + source_point.cgd_w * source_width + sense_farads + lead;
+    let ota = TwoStage {
+        gm1,
+        r1: first_ohms,
+        c1: first_node,
+        gm2,
+        r2: second_ohms,
+        c2: output_node,
+        bridge,
+        compensation,
+        nulling,
+    };
     let differential = Loop {
-        dc,
-        poles: vec![miller, output_pole, third_pole, summing_pole],
-        zeros,
+        dc: factor,
+        poles: vec![summing_pole],
+        zeros: vec![lead_zero],
+        ota: Some(ota),
     };
     let (crossover, margin) = differential.margin().unwrap_or((f64::NAN, f64::NAN));
 
@@ -193,9 +194,10 @@ pub fn predict(
     let cmc_pole = cmc_diode.gm_id * 2.0 * error_tail_current
         / (2.0 * PI * (2.0 * segment.cgg_w * load_width + cmc_diode.cgg_w * cmc_diode_width));
     let cm_loop = Loop {
-        dc: cm_transconductance * first_ohms * gm2 * second_ohms,
-        poles: vec![miller, output_pole, third_pole, cmc_pole],
+        dc: cm_transconductance / gm1,
+        poles: vec![cmc_pole],
         zeros: vec![],
+        ota: Some(ota),
     };
     let (cm_crossover, cm_margin) = cm_loop.margin().unwrap_or((f64::NAN, f64::NAN));
 

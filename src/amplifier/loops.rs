@@ -11,15 +11,60 @@ pub fn factor(frequency: f64, corner: f64) -> Complex {
     Complex::new(1.0, frequency / corner)
 }
 
-/// A loop gain as a DC gain, poles and zeros, in hertz.
+/// A two-stage Miller OTA with a nulling resistor, solved node by node: the
+/// first stage's transconductance into its node's resistance and
+/// capacitance, the second stage's into its own, and between the two nodes
+/// the branch of `nulling` and `compensation` in series beside the driver's
+/// gate-drain capacitance (`bridge`). Farads, ohms and siemens.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TwoStage {
+    pub gm1: f64,
+    pub r1: f64,
+    pub c1: f64,
+    pub gm2: f64,
+    pub r2: f64,
+    pub c2: f64,
+    pub bridge: f64,
+    pub compensation: f64,
+    pub nulling: f64,
+}
+
+impl TwoStage {
+    /// Output over input voltage, positive at DC.
+    pub fn gain(&self, frequency: f64) -> Complex {
+        let s = Complex::new(0.0, 2.0 * PI * frequency);
+        let real = |value: f64| Complex::new(value, 0.0);
+        let miller =
+            s * self.compensation / (Complex::ONE + s * (self.compensation * self.nulling));
+        let branch = miller + s * self.bridge;
+        let first = real(1.0 / self.r1) + s * self.c1 + branch;
+        let second = real(1.0 / self.r2) + s * self.c2 + branch;
+        let forward = real(self.gm2) - branch;
+        forward * self.gm1 / (first * second + branch * forward)
+    }
+}
+
+/// A loop gain as a DC gain, poles and zeros, in hertz, times the transfer
+/// of an OTA where one is given.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Loop {
     pub dc: f64,
     pub poles: Vec<f64>,
     pub zeros: Vec<f64>,
+    pub ota: Option<TwoStage>,
 }
 
 impl Loop {
+    /// A loop of DC gain, poles and zeros alone.
+    pub fn poles(dc: f64, poles: Vec<f64>, zeros: Vec<f64>) -> Loop {
+        Loop {
+            dc,
+            poles,
+            zeros,
+            ota: None,
+        }
+    }
+
     pub fn at(&self, frequency: f64) -> Complex {
         let mut gain = Complex::new(self.dc, 0.0);
         for &pole in &self.poles {
@@ -28,7 +73,10 @@ impl Loop {
         for &zero in &self.zeros {
             gain = gain * factor(frequency, zero);
         }
-        gain
+        match &self.ota {
+            Some(ota) => gain * ota.gain(frequency),
+            None => gain,
+        }
     }
 
     pub fn decibels(&self, frequency: f64) -> f64 {
@@ -198,11 +246,7 @@ mod tests {
     fn two_pole_margin_matches_the_closed_form() {
         // T = 100 / ((1 + s/p1)(1 + s/p2)) crosses where 100 p1 p2 / f^2 = 1
         // nearly; the margin is 90 - atan(fc/p2) plus the p1 term
-        let two_pole = Loop {
-            dc: 100.0,
-            poles: vec![1e6, 200e6],
-            zeros: vec![],
-        };
+        let two_pole = Loop::poles(100.0, vec![1e6, 200e6], vec![]);
         let (crossover, margin) = two_pole.margin().unwrap();
         let expected =
             180.0 - (crossover / 1e6).atan().to_degrees() - (crossover / 200e6).atan().to_degrees();
@@ -216,11 +260,7 @@ mod tests {
 
     #[test]
     fn loop_without_crossing_gives_none() {
-        let weak = Loop {
-            dc: 0.5,
-            poles: vec![1e6],
-            zeros: vec![],
-        };
+        let weak = Loop::poles(0.5, vec![1e6], vec![]);
         assert!(weak.margin().is_none());
     }
 
@@ -233,6 +273,115 @@ mod tests {
         assert!((at_45 - 23.3).abs() < 1.5);
         assert!(at_60 < at_45);
         assert_eq!(overshoot(80.0), 0.0);
+    }
+
+    fn stage() -> TwoStage {
+        TwoStage {
+            gm1: 2e-3,
+            r1: 200e3,
+            c1: 250e-15,
+            gm2: 4e-3,
+            r2: 3e3,
+            c2: 1.1e-12,
+            bridge: 0.0,
+            compensation: 400e-15,
+            nulling: 0.0,
+        }
+    }
+
+    #[test]
+    fn two_stage_starts_at_its_dc_gain_and_falls_as_its_loaded_miller_capacitor() {
+        let ota = stage();
+        let dc = ota.gm1 * ota.r1 * ota.gm2 * ota.r2;
+        assert!((ota.gain(1.0).abs() / dc - 1.0).abs() < 1e-6);
+        assert!(ota.gain(1.0).im.abs() < 1e-3 * dc);
+
+        // Between the poles gm1 / (2 pi f C), where the first node sees Cc
+        // and C1 through the second stage's finite gain A2 = gm2 R2
+        let frequency = 20e6;
+        let second_gain = ota.gm2 * ota.r2;
+        let loaded = ota.compensation * (1.0 + 1.0 / second_gain) + ota.c1 / second_gain;
+        let expected = ota.gm1 / (2.0 * PI * frequency * loaded);
+        let gain = ota.gain(frequency).abs();
+        println!("two-stage gain at 20 MHz {gain:.2} against {expected:.2}");
+        assert!((gain / expected - 1.0).abs() < 0.02);
+    }
+
+    #[test]
+    fn two_stage_has_the_poles_of_its_denominator() {
+        // With Rz = 1/gm2 the zero is gone, and the denominator 1 + b1 s +
+        // b2 s^2 has poles at 1/b1 and b1/b2 when they lie far apart
+        let ota = TwoStage {
+            nulling: 1.0 / stage().gm2,
+            ..stage()
+        };
+        let b1 = ota.r1 * (ota.c1 + ota.compensation)
+            + ota.r2 * (ota.c2 + ota.compensation)
+            + ota.gm2 * ota.r1 * ota.r2 * ota.compensation;
+        let b2 = ota.r1 * ota.r2 * (ota.c1 * ota.c2 + ota.compensation * (ota.c1 + ota.c2));
+        let first = 1.0 / (2.0 * PI * b1);
+        let second = b1 / b2 / (2.0 * PI);
+        let at_first = ota.gain(first).degrees();
+        let at_second = ota.gain(second).degrees();
+        println!(
+            "poles at {:.3} MHz and {:.1} MHz: {at_first:.1} and {at_second:.1} deg",
+            first / 1e6,
+            second / 1e6
+        );
+        assert!((at_first + 45.0).abs() < 1.0, "{at_first}");
+        assert!((at_second + 135.0).abs() < 8.0, "{at_second}");
+    }
+
+    #[test]
+    fn two_stage_matches_a_solve_with_the_nulling_node() {
+        // Keep the node between Rz and Cc and solve the three nodes by
+        // Cramer's rule, then compare with the two-node solve
+        let ota = TwoStage {
+            nulling: 700.0,
+            bridge: 60e-15,
+            ..stage()
+        };
+        for frequency in [1e3, 1e6, 30e6, 300e6, 3e9] {
+            let s = Complex::new(0.0, 2.0 * PI * frequency);
+            let real = |value: f64| Complex::new(value, 0.0);
+            let zero = real(0.0);
+            let (gz, cc, cb) = (
+                real(1.0 / ota.nulling),
+                s * ota.compensation,
+                s * ota.bridge,
+            );
+            // rows: first node, nulling node, output; columns v1, vz, vo
+            let matrix = [
+                [real(1.0 / ota.r1) + s * ota.c1 + gz + cb, -gz, -cb],
+                [-gz, gz + cc, -cc],
+                [
+                    real(ota.gm2) - cb,
+                    -cc,
+                    real(1.0 / ota.r2) + s * ota.c2 + cc + cb,
+                ],
+            ];
+            let drive = [real(-ota.gm1), zero, zero];
+            let det = |m: [[Complex; 3]; 3]| {
+                m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                    - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                    + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0])
+            };
+            let mut output = matrix;
+            for row in 0..3 {
+                output[row][2] = drive[row];
+            }
+            let three = det(output) / det(matrix);
+            let two = ota.gain(frequency);
+            println!(
+                "{:.0e} Hz: {:.4e} at {:.3} deg against {:.4e} at {:.3} deg",
+                frequency,
+                three.abs(),
+                three.degrees(),
+                two.abs(),
+                two.degrees()
+            );
+            assert!((three - two).abs() < 1e-9 * two.abs());
+        }
     }
 
     #[test]

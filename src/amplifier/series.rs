@@ -2,7 +2,9 @@
 
 use std::f64::consts::PI;
 
-use super::loops::{bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop};
+use super::loops::{
+    bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop, TwoStage,
+};
 use super::{Conditions, Corner, DevicePoint, ModelError, Parts, Prediction, Tables};
 use crate::kernel::Complex;
 use crate::units::Volt;
@@ -104,51 +106,57 @@ pub fn predict(
     let first_ohms = 1.0 / (gds1 / (1.0 + gm1 * source_node) + fixed_gds + segment_gds);
     let second_ohms = 1.0 / (gds2 + gds4 + 1.0 / (feedback + across / 2.0));
 
-    // Differential loop: factor with 1/gm at the sources, Miller pole,
-    // output pole, nulling zero and the pole of Rz with the first node
+    // Differential loop: factor with 1/gm at the sources, times the OTA
+    // solved node by node with Rz, Cc and the driver's gate-drain capacitance
     let factor = 1.0 / (1.0 + feedback * (gm1 + 2.0 / across));
-    let first_node = driver.cgg_w * driver_width
+    let bridge = driver.cgd_w * driver_width;
+    let first_node = (driver.cgg_w - driver.cgd_w) * driver_width
         + pair.cgd_w * pair_width
         + fixed.cgd_w * fixed_width
         + segment.cgd_w * segment_width;
-    let output_node = conditions.load_farads
-        + driver.cgd_w * driver_width
-        + source_point.cgd_w * source_width
-        + sense_farads;
-    let forward_dc = gm1 * first_ohms * gm2 * second_ohms;
-    let miller = 1.0 / (2.0 * PI * first_ohms * compensation * gm2 * second_ohms);
-    let output_pole = gm2 * compensation
-        / (2.0 * PI * (first_node * output_node + compensation * (first_node + output_node)));
-    let third_pole = 1.0 / (2.0 * PI * nulling * first_node);
-    let mut zeros = Vec::new();
-    if nulling > 1.0 / gm2 {
-        zeros.push(1.0 / (2.0 * PI * compensation * (nulling - 1.0 / gm2)));
-    }
-    let poles = vec![miller, output_pole, third_pole];
-    let differential = Loop {
-        dc: factor * forward_dc,
-        poles: poles.clone(),
-        zeros: zeros.clone(),
+    let output_node = conditions.load_farads + source_point.cgd_w * source_width + sense_farads;
+    let ota = TwoStage {
+        gm1,
+        r1: first_ohms,
+        c1: first_node,
+        gm2,
+        r2: second_ohms,
+        c2: output_node,
+        bridge,
+        compensation,
+        nulling,
     };
+    // The pair's sources: the feedback node, loaded by the pair's gates and
+    // the tails' drains, through Rf, Rg/2 and 1/gm differentially and
+    // through Rf and 1/gm in common mode
+    let tail_point = tables
+        .pfet_short
+        .at(Volt(pgate), Volt(clamp_vds(corner.vdd - source_level)))?;
+    let source_farads = pair.cgg_w * pair_width + tail_point.cgd_w * tail_width;
+    let parallel = |ohms: &[f64]| 1.0 / ohms.iter().map(|ohm| 1.0 / ohm).sum::<f64>();
+    let source_pole = |ohms: f64| 1.0 / (2.0 * PI * ohms * source_farads);
+    let differential_source = source_pole(parallel(&[feedback, across / 2.0, 1.0 / gm1]));
+    let common_source = source_pole(parallel(&[feedback, 1.0 / gm1]));
+    let scaled = |gain: f64, poles: Vec<f64>| Loop {
+        dc: gain,
+        poles,
+        zeros: Vec::new(),
+        ota: Some(ota),
+    };
+    let differential = scaled(factor, vec![differential_source]);
     let (crossover, margin) = differential.margin().unwrap_or((f64::NAN, f64::NAN));
 
     // The OTA alone with its load: two-pole unity-gain frequency and GBW
-    let open = Loop {
-        dc: forward_dc,
-        poles: poles.clone(),
-        zeros: zeros.clone(),
-    };
-    let (unity, _) = open.margin().unwrap_or((f64::NAN, f64::NAN));
+    let (unity, _) = scaled(1.0, Vec::new())
+        .margin()
+        .unwrap_or((f64::NAN, f64::NAN));
     let gbw = gm1 / (2.0 * PI * compensation);
 
     // Network's own common-mode loop: 1/(1 + gm Rf), no current in Rg
     let network_factor = 1.0 / (1.0 + gm1 * feedback);
-    let network_loop = Loop {
-        dc: network_factor * forward_dc,
-        poles,
-        zeros,
-    };
-    let (network_crossover, network_margin) = network_loop.margin().unwrap_or((f64::NAN, f64::NAN));
+    let (network_crossover, network_margin) = scaled(network_factor, vec![common_source])
+        .margin()
+        .unwrap_or((f64::NAN, f64::NAN));
 
     // Error amplifier's loop: gain at cmc, one segment, plant Rf + 1/gm,
     // which rolls off with the network's common-mode loop
@@ -163,11 +171,11 @@ pub fn predict(
     let cmc_node = cmc_farads + 2.0 * segment.cgg_w * segment_width;
     let segment_transconductance = segment_gm / (1.0 + segment_gm * segment_source);
     let plant = feedback + 1.0 / gm1;
-    let cmc_loop = Loop {
-        dc: error_gm * error_ohms * segment_transconductance * plant,
-        poles: vec![1.0 / (2.0 * PI * error_ohms * cmc_node), network_crossover],
-        zeros: vec![],
-    };
+    let cmc_loop = Loop::poles(
+        error_gm * error_ohms * segment_transconductance * plant,
+        vec![1.0 / (2.0 * PI * error_ohms * cmc_node), network_crossover],
+        vec![],
+    );
     let (cmc_crossover, cmc_margin) = cmc_loop.margin().unwrap_or((f64::NAN, f64::NAN));
 
     // Closed loop, then the mixer pole; the driver's third order
@@ -190,9 +198,6 @@ pub fn predict(
 
     // Thermal noise, referred to the input through Rf/5 + 1/gm
     let referral = feedback / ideal + 1.0 / gm1;
-    let tail_point = tables
-        .pfet_short
-        .at(Volt(pgate), Volt(clamp_vds(corner.vdd - source_level)))?;
     let tail_gm = tail_point.gm_id * tail_current;
     let fixed_noise = fixed_gm / (1.0 + fixed_gm * fixed_source).powi(2)
         + 1.0 / fixed_source * (fixed_gm * fixed_source / (1.0 + fixed_gm * fixed_source)).powi(2);
@@ -225,7 +230,8 @@ pub fn predict(
         .min(pair_margin)
         .min(load_margin)
         .min(error_tail_margin);
-    let swing_headroom = headroom.min(source_swing).min(driver_swing);
+    let tail_swing = tail_margin - swing / ideal;
+    let swing_headroom = headroom.min(source_swing).min(driver_swing).min(tail_swing);
 
     // Current from the supply, the bias source included
     let cm_supply = cm_source_width
@@ -318,6 +324,9 @@ pub fn predict(
         ("gm_driver_ms", 1e3 * gm2),
         ("loop_factor", factor),
         ("first_node_ff", 1e15 * first_node),
+        ("bridge_ff", 1e15 * bridge),
+        ("source_node_ff", 1e15 * source_farads),
+        ("source_pole_mhz", differential_source / 1e6),
         ("output_node_ff", 1e15 * output_node),
     ];
     Ok(Prediction { figures, devices })

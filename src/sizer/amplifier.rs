@@ -21,8 +21,8 @@ pub const ERROR_GM_ID: f64 = 18.0;
 /// Drop across the source resistors of the nfet loads and mirrors.
 pub const DEGENERATION_V: f64 = 0.2;
 
-/// Current of each second-stage source over what the network draws at the
-/// full swing at the slow corner.
+/// Current of each second-stage source over what swings the load at full
+/// swing at the kernel pole.
 pub const SOURCE_MARGIN: f64 = 1.5;
 
 /// Most of the pair's least current that the fixed load may take, so the
@@ -44,8 +44,9 @@ pub const MIM_MIN_UM: f64 = 2.0;
 
 /// Dummy fingers at each end of each matched array: the pfet bias mirror
 /// (diode, tails, sources, ibias_cm), the input pair, the first-stage
-/// loads, the second-stage drivers, the nfet bias and the error amplifier.
-pub const ARRAYS: u32 = 6;
+/// loads, the second-stage drivers, the nfet bias, and the error amplifier's
+/// nfet and pfet devices.
+pub const ARRAYS: u32 = 7;
 pub const DUMMIES_PER_ARRAY: u32 = 2;
 
 /// Finger widths tried, smallest first, as (mirror unit, widest other
@@ -248,6 +249,8 @@ pub struct Inputs<'a> {
     pub conditions: Conditions,
     /// Closed-loop gain target from the EMF, dB.
     pub gain_db: f64,
+    /// Highest IF the outputs must swing at, the kernel pole's target.
+    pub band_edge: f64,
     pub swing_margin: f64,
     pub current_budget: f64,
     pub margin_target: f64,
@@ -450,11 +453,11 @@ fn size_plan(
     let cm_current = bias_current / 2.0;
     let cm_width = round_width(unit * cm_current / diode_current);
 
-    // Second-stage sources: the network's current at the slow corner's swing
+    // Second-stage sources: the current that swings the load at the kernel
+    // pole, because the network's DC current flows into the outputs and the
+    // drivers sink it
     let slow_diode = diode_density(&slow.tables.pfet_short, density)?;
-    let slow_network =
-        f64::from(feedback_units) * unit_ohms(&slow.corner) + unit_ohms(&slow.corner) / 2.0;
-    let swing_current = conditions.swing / slow_network;
+    let swing_current = 2.0 * PI * inputs.band_edge * conditions.load_farads * conditions.swing;
     let slow_source = slow
         .tables
         .pfet_short

@@ -314,6 +314,7 @@ pub fn size(spec: &Spec, spec_path: &Path, kit: &Kit) -> Result<Sized, SizeError
             compensation_scale: 1.0,
         },
         gain_db: spec.targets.gain.0,
+        band_edge: spec.targets.mixer_pole.0,
         swing_margin: spec.targets.swing_margin.0,
         current_budget: spec.targets.amplifier_current.0,
         margin_target: spec.targets.phase_margin.0,
@@ -374,7 +375,6 @@ fn judge(
                 "cm_error" => figure("cm_error_mv")?,
                 "ota_current" => 2.0 * figure("current_ma")?,
                 "switch_ron" => switch.ron_at(corner),
-                "switch_ron_spread" => 0.0,
                 "mixer_loss" => capacitors
                     .at
                     .iter()

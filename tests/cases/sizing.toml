@@ -21,7 +21,7 @@ capacitance = "29.0887pF"
 
 [amplifier]
 vcm = "910mV"
-dummies = 12
+dummies = 14
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -38,20 +38,20 @@ cell = "if_ota"
 name = "xnp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "21.45um"
+finger_width = "28.6um"
 fingers = 1
-current = "60uA"
-gm = "748.736uS"
+current = "80uA"
+gm = "998.315uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xpb"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "21um"
+finger_width = "28um"
 fingers = 1
-current = "60uA"
-gm = "551.336uS"
+current = "80uA"
+gm = "735.115uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -68,40 +68,40 @@ cell = "if_ota"
 name = "xtp"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "21um"
-fingers = 6
-current = "335.682uA"
-gm = "3.09483mS"
+finger_width = "28um"
+fingers = 5
+current = "372.978uA"
+gm = "3.43867mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xtn"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "21um"
-fingers = 6
-current = "335.682uA"
-gm = "3.09483mS"
+finger_width = "28um"
+fingers = 5
+current = "372.978uA"
+gm = "3.43867mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xip"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "29.51um"
-fingers = 4
-current = "179.44uA"
-gm = "2.06002mS"
+finger_width = "28.51um"
+fingers = 5
+current = "216.732uA"
+gm = "2.48801mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xin"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "29.51um"
-fingers = 4
-current = "179.44uA"
-gm = "2.06002mS"
+finger_width = "28.51um"
+fingers = 5
+current = "216.732uA"
+gm = "2.48801mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -111,7 +111,7 @@ length = "1um"
 finger_width = "21.45um"
 fingers = 1
 current = "60uA"
-gm = "748.196uS"
+gm = "748.062uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -121,67 +121,67 @@ length = "1um"
 finger_width = "21.45um"
 fingers = 1
 current = "60uA"
-gm = "748.196uS"
+gm = "748.062uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xsp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "21.68um"
+finger_width = "28.43um"
 fingers = 2
-current = "119.44uA"
-gm = "1.4983mS"
+current = "156.732uA"
+gm = "1.96525mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xsn"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "21.68um"
+finger_width = "28.43um"
 fingers = 2
-current = "119.44uA"
-gm = "1.4983mS"
+current = "156.732uA"
+gm = "1.96525mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xdp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "500nm"
-finger_width = "25.17um"
+finger_width = "23.69um"
 fingers = 3
-current = "332.514uA"
-gm = "4.48805mS"
+current = "312.932uA"
+gm = "4.22389mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xdn"
 model = "sky130_fd_pr__nfet_01v8"
 length = "500nm"
-finger_width = "25.17um"
+finger_width = "23.69um"
 fingers = 3
-current = "332.514uA"
-gm = "4.48805mS"
+current = "312.932uA"
+gm = "4.22389mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xop"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "21um"
-fingers = 3
-current = "176.272uA"
-gm = "1.62463mS"
+finger_width = "28um"
+fingers = 2
+current = "156.686uA"
+gm = "1.44411mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xon"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "21um"
-fingers = 3
-current = "176.272uA"
-gm = "1.62463mS"
+finger_width = "28um"
+fingers = 2
+current = "156.686uA"
+gm = "1.44411mS"
 
 [[amplifier.transistor]]
 cell = "if_cmfb"
@@ -256,7 +256,7 @@ cell = "if_ota"
 name = "xrnp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "13.27um"
+length = "9.65um"
 units = 1
 
 [[amplifier.resistor]]
@@ -264,7 +264,7 @@ cell = "if_ota"
 name = "xrzp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "4.66um"
+length = "7.2um"
 units = 1
 
 [[amplifier.resistor]]
@@ -272,7 +272,7 @@ cell = "if_ota"
 name = "xrzn"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "4.66um"
+length = "7.2um"
 units = 1
 
 [[amplifier.resistor]]
@@ -352,7 +352,7 @@ cell = "if_ota"
 name = "xrsp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "3.83um"
+length = "2.91um"
 units = 1
 
 [[amplifier.resistor]]
@@ -360,171 +360,180 @@ cell = "if_ota"
 name = "xrsn"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "3.83um"
+length = "2.91um"
 units = 1
 
 [[amplifier.capacitor]]
 cell = "if_ota"
 name = "xccp"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "14um"
-length = "14um"
+width = "12um"
+length = "12um"
 units = 1
 
 [[amplifier.capacitor]]
 cell = "if_ota"
 name = "xccn"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "14um"
-length = "14um"
+width = "12um"
+length = "12um"
 units = 1
 
 [[amplifier.capacitor]]
 cell = "if_cmfb"
 name = "xcsp"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "5.3um"
-length = "5.3um"
+width = "4.8um"
+length = "4.8um"
 units = 1
 
 [[amplifier.capacitor]]
 cell = "if_cmfb"
 name = "xcsn"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "5.3um"
-length = "5.3um"
+width = "4.8um"
+length = "4.8um"
 units = 1
 
 [[amplifier.capacitor]]
 cell = "if_cmfb"
 name = "xcc"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "27um"
-length = "27um"
+width = "25um"
+length = "25um"
 units = 1
 
 [[prediction]]
 corner = "tt"
 
 [prediction.figures]
-bw_mhz = 37.4639
-cm_cmc_crossover_mhz = 13.1688
-cm_error_mv = 3.76576
-cm_net_crossover_mhz = 115.2
-cm_pm_cmc_deg = 83.7461
-cm_pm_deg = 76.0186
-cm_pm_net_deg = 76.0186
-cm_zero_mv = -1.76576
-crossover_mhz = 74.2041
-current_ma = 1.12374
-first_node_ff = 257.534
-gain_1mhz_db = 36.7409
-gain_5mhz_db = 23.5089
-gain_db = 13.0612
-gbw_mhz = 818.744
-gm_driver_ms = 4.48805
-gm_pair_ms = 2.06002
+bridge_ff = 17.389
+bw_mhz = 37.9302
+cm_cmc_crossover_mhz = 16.5441
+cm_error_mv = 3.85207
+cm_net_crossover_mhz = 144.869
+cm_pm_cmc_deg = 83.7037
+cm_pm_deg = 81.5337
+cm_pm_net_deg = 81.5337
+cm_zero_mv = -1.85207
+crossover_mhz = 93.7109
+current_ma = 1.17916
+first_node_ff = 231.81
+gain_1mhz_db = 37.8786
+gain_5mhz_db = 25.1107
+gain_db = 13.0567
+gbw_mhz = 1341.19
+gm_driver_ms = 4.22389
+gm_pair_ms = 2.48801
 headroom_mv = 152.391
-iip3_dbm = 28.0126
-input_cm_v = 1.35667
-loop_factor = 0.0918334
-network_ua = 156.242
-nf_db = 18.3026
-out_cm_error_mv = 1.76576
-output_node_ff = 1082.19
+iip3_dbm = 27.2706
+input_cm_v = 1.35669
+loop_factor = 0.0825568
+network_ua = 156.246
+nf_db = 18.0753
+out_cm_error_mv = 1.85207
+output_node_ff = 1052.83
 overshoot_pct = 0.0
-pair_ua = 179.44
-pm_deg = 81.0832
-quarter_cc_cm_pm_deg = 17.3163
-quarter_cc_pm_deg = 28.1701
-rn_ohm = 10734.3
-segment_ua = 119.44
+pair_ua = 216.732
+pm_deg = 86.9657
+quarter_cc_cm_pm_deg = 30.3084
+quarter_cc_pm_deg = 43.9767
+rn_ohm = 10175.2
+segment_ua = 156.732
 sense_mismatch_mv = 2.0
+source_node_ff = 391.107
+source_pole_mhz = 1724.17
 swing_headroom_mv = 152.391
 switch_ron_ohm = 8.12102
-tail_ua = 335.682
-unity_mhz = 532.21
+tail_ua = 372.978
+unity_mhz = 919.761
 
 [[prediction]]
 corner = "ss_hot"
 
 [prediction.figures]
-bw_mhz = 30.5616
-cm_cmc_crossover_mhz = 10.4524
-cm_error_mv = 5.62542
-cm_net_crossover_mhz = 87.7987
-cm_pm_cmc_deg = 83.4948
-cm_pm_deg = 77.6558
-cm_pm_net_deg = 77.6558
-cm_zero_mv = -3.62542
-crossover_mhz = 59.3304
-current_ma = 1.11067
-first_node_ff = 249.793
-gain_1mhz_db = 34.2775
-gain_5mhz_db = 21.5277
-gain_db = 13.0249
-gbw_mhz = 720.421
-gm_driver_ms = 3.25003
-gm_pair_ms = 2.04831
-headroom_mv = 153.942
-iip3_dbm = 22.0325
-input_cm_v = 1.24422
-loop_factor = 0.0833274
-network_ua = 97.7847
-nf_db = 18.4359
-out_cm_error_mv = 3.62542
-output_node_ff = 1090.89
+bridge_ff = 16.8001
+bw_mhz = 30.725
+cm_cmc_crossover_mhz = 13.1806
+cm_error_mv = 5.54522
+cm_net_crossover_mhz = 107.188
+cm_pm_cmc_deg = 83.2236
+cm_pm_deg = 83.2236
+cm_pm_net_deg = 83.9294
+cm_zero_mv = -3.54522
+crossover_mhz = 72.4951
+current_ma = 1.16644
+first_node_ff = 225.076
+gain_1mhz_db = 35.0008
+gain_5mhz_db = 22.84
+gain_db = 13.0179
+gbw_mhz = 1150.32
+gm_driver_ms = 3.02112
+gm_pair_ms = 2.41668
+headroom_mv = 154.151
+iip3_dbm = 20.779
+input_cm_v = 1.24023
+loop_factor = 0.0754154
+network_ua = 96.6174
+nf_db = 18.34
+out_cm_error_mv = 3.54522
+output_node_ff = 1060.73
 overshoot_pct = 0.0
-pair_ua = 232.754
-pm_deg = 81.8859
-quarter_cc_cm_pm_deg = 20.5747
-quarter_cc_pm_deg = 30.0749
-rn_ohm = 11057.6
-segment_ua = 172.754
+pair_ua = 271.24
+pm_deg = 87.955
+quarter_cc_cm_pm_deg = 34.3973
+quarter_cc_pm_deg = 45.9498
+rn_ohm = 10810.4
+segment_ua = 211.24
 sense_mismatch_mv = 2.0
-swing_headroom_mv = 87.3845
+source_node_ff = 387.37
+source_pole_mhz = 1593.97
+swing_headroom_mv = 77.9232
 switch_ron_ohm = 12.7806
-tail_ua = 330.538
-unity_mhz = 463.331
+tail_ua = 367.858
+unity_mhz = 761.865
 
 [[prediction]]
 corner = "ff_cold"
 
 [prediction.figures]
-bw_mhz = 45.2516
-cm_cmc_crossover_mhz = 14.3669
-cm_error_mv = 2.0273
-cm_net_crossover_mhz = 148.132
-cm_pm_cmc_deg = 84.7591
-cm_pm_deg = 73.0167
-cm_pm_net_deg = 73.0167
-cm_zero_mv = -0.0273043
-crossover_mhz = 88.3847
-current_ma = 1.12701
-first_node_ff = 266.531
-gain_1mhz_db = 38.4102
-gain_5mhz_db = 25.0669
-gain_db = 13.0764
-gbw_mhz = 855.08
-gm_driver_ms = 5.8573
-gm_pair_ms = 1.88916
+bridge_ff = 18.0089
+bw_mhz = 46.1955
+cm_cmc_crossover_mhz = 18.6872
+cm_error_mv = 2.24996
+cm_net_crossover_mhz = 188.339
+cm_pm_cmc_deg = 84.5663
+cm_pm_deg = 76.8159
+cm_pm_net_deg = 76.8159
+cm_zero_mv = -0.249962
+crossover_mhz = 114.802
+current_ma = 1.18193
+first_node_ff = 239.835
+gain_1mhz_db = 39.8279
+gain_5mhz_db = 26.9496
+gain_db = 13.073
+gbw_mhz = 1468.15
+gm_driver_ms = 5.56174
+gm_pair_ms = 2.38619
 headroom_mv = 152.756
-iip3_dbm = 30.6004
-input_cm_v = 1.41985
-loop_factor = 0.10514
-network_ua = 213.512
-nf_db = 18.393
-out_cm_error_mv = 0.0273043
-output_node_ff = 1074.52
+iip3_dbm = 30.4674
+input_cm_v = 1.42406
+loop_factor = 0.0934753
+network_ua = 215.276
+nf_db = 17.926
+out_cm_error_mv = 0.249962
+output_node_ff = 1045.82
 overshoot_pct = 0.0
-pair_ua = 122.651
-pm_deg = 79.8255
-quarter_cc_cm_pm_deg = 13.3737
-quarter_cc_pm_deg = 26.3956
-rn_ohm = 10978.3
-segment_ua = 62.6506
+pair_ua = 158.056
+pm_deg = 84.9816
+quarter_cc_cm_pm_deg = 25.2372
+quarter_cc_pm_deg = 42.3099
+rn_ohm = 9836.78
+segment_ua = 98.0564
 sense_mismatch_mv = 2.0
+source_node_ff = 400.46
+source_pole_mhz = 1780.51
 swing_headroom_mv = 152.756
 switch_ron_ohm = 4.78838
-tail_ua = 336.163
-unity_mhz = 557.844
+tail_ua = 373.332
+unity_mhz = 1020.03

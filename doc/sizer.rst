@@ -1,0 +1,396 @@
+Sizer
+=====
+
+``algorn size`` sizes the whole I/Q slice from the specification: the eight
+mixer switches, the four baseband capacitors and the series-feedback IF
+amplifier that the amplifier study chose. You run it as::
+
+    algorn size --spec specs/if_slice.toml --out DIR
+
+It reads the spec, the corners of ``signoff/iq_slice.limits.toml`` and the
+gm/ID and on-resistance tables under ``tables/``, prints what it read, a
+table of every device and a predicted figure for every row at every corner,
+and writes ``DIR/sizing.toml``. ``algorn emit`` reads that file. The sizer
+takes about 0.2 s. A spec whose row the sizing cannot meet is refused with
+exit code 2 and the name of the row, target or budget, and nothing is
+written. ``make size`` runs it into ``build/views``, and ``make views`` runs
+it before ``algorn emit``.
+
+The closed forms are those of the amplifier study, moved into the crate
+(``src/amplifier/``), and the study's example calls the same functions, so
+the study and the sizer share one model.
+
+The spec
+--------
+
+``specs/if_slice.toml`` has four tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+   * - ``rows``
+     - Every row the sizer predicts, named and bounded as in the limits
+       files: the six binding rows (all required), the project's rows
+       ``switch_ron``, ``switch_ron_spread``, ``mixer_loss``,
+       ``cm_loop_margin``, ``cm_step_overshoot`` and ``startup``, and the
+       stretch rows ``loop_gain_5mhz`` and ``noise_figure``
+   * - ``slice``
+     - supply, source resistance and common mode, duty cycle, LO range and
+       edge, output load and the ``ibias`` current
+   * - ``targets``
+     - the design targets: switch on-resistance, kernel pole, gain, output
+       swing and its margin, current of one amplifier, loop gain at 1 MHz and
+       the least loop margin
+   * - ``budget``
+     - transistor fingers of one amplifier and of the slice, dummies
+       included
+
+Each value carries its unit, so ``bandwidth = { min = "10mV" }`` is refused
+as a voltage where a frequency is wanted. A row the sizer does not know, a
+row it cannot judge (``iq_mismatch``, ``area``, ``switch_ron_sizing``), a
+missing binding row or field, a garbled number and a bound on the wrong side
+are refused with the field's name. The refusal cases are
+``tests/cases/spec_*.toml``, and a test holds every row of the spec to the
+bounds and stretch flag of the limits files.
+
+Mixer switch
+------------
+
+A switch finger is as wide as its gate allows. Its poly is contacted at both
+ends, as the mixer generator draws it, and the Elmore delay to the middle of
+the finger must stay within a fifth of the 50 ps LO edge::
+
+    tau = R_head c W / 2 + r c W^2 / 8
+
+Here ``r`` is the poly's 48.2 ohm/sq over the 0.15 um length, ``c`` the
+largest ``cgg`` of the tables over the corners at ``VGS = VDD - 0.25 V``, and
+``R_head`` the poly contact (152 ohm), its mcon (9.3 ohm) and the poly from
+the diffusion to the contact's centre, which the sizer measures on the drawn
+switch (0.385 um). The resistances are those of Magic's extraction rules for
+sky130A. The widest finger is 11.08 um.
+
+The finger count is the least that keeps the predicted on-resistance after
+extraction under the 13.5 ohm target at every corner. The prediction adds to
+the bare device of the on-resistance table, scaled from its 7 um finger, the
+overhead of the source and drain stripes. Each stripe's licons are counted
+on the drawn switch. The inner stripes carry the current of two fingers and
+the outer ones of one, so the switch sees ``(4n - 2) / n^2`` of one stripe,
+about ``4/n``. The resistance for each licon (394 ohm, with its share
+of diffusion and vias) is taken once from the extracted switch of 18 fingers
+of 7 um (8.594 ohm at tt against 7.168 ohm bare). The strap term is the
+stacked met1 and met2 stripe (1.03 um wide, 0.0625 ohm/sq together), fed
+along its length and tapped by via2 along one half, so ``R = r L / 12``.
+It grows with the square of the finger width at a fixed total width, as
+design review BR-3 says, but the drawn stripes are four times wider than the
+0.23 um strap the review assumed, so it adds only 0.008 ohm at 18 x 7 um and
+0.03 ohm at 9 x 14 um.
+
+.. list-table:: Predicted and extracted on-resistance (ohm), tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Switch
+     - Predicted
+     - Extracted
+   * - 18 x 7 um (the reference)
+     - 8.59 / 13.51 / 5.08
+     - 8.59 / 13.52 / 5.08
+   * - 10 x 12.75 um
+     - 8.46 / 13.32 / 4.98
+     - 8.48 / 13.28 / 5.04
+   * - 11 x 12.75 um
+     - 7.69 / 12.11 / 4.53
+     - 7.67 / 12.03 / 4.53
+   * - 9 x 14 um
+     - 8.54 / 13.46 / 5.03
+     - 8.60 / 13.45 / 5.12
+   * - 10 x 14 um
+     - 7.70 / 12.12 / 4.53
+     - 7.77 / 12.13 / 4.63
+   * - 12 x 11.08 um (the sizing)
+     - 8.12 / 12.78 / 4.79
+     - 8.32 / 12.94 / 4.99
+
+The extracted figures are the ``switch`` bench on each extracted
+``iq_mixer``: the 12 x 11.08 um switch from the run named in the iq_mixer
+notes, the others from ``signoff sim signoff/iq_slice.toml switch`` on the
+gate layout of commit a4efb5a with the spec's switch set by hand. The
+``switch`` bench compares its largest switch with the sizer's prediction at
+its own corner and prints ``ron_sizing_error_pct``, which the row
+``switch_ron_sizing`` holds to 10 % at tt.
+
+Baseband capacitors
+-------------------
+
+Each baseband capacitor is the largest number of 30 x 30 um
+``cap_mim_m3_1`` units whose DI kernel, evaluated exactly by the kernel
+command's code with the predicted switch, keeps its pole at or above the
+35 MHz target at the LO range's ends and middle, at the corner of the largest
+capacitance (ss_hot, MiM high). The LO pulses are taken at their width at
+half swing, ``T/4`` less one 50 ps edge.
+
+.. list-table:: 16 units, ``algorn size`` at commit 2048e37
+   :header-rows: 1
+
+   * - Corner
+     - C (pF)
+     - Lowest pole (MHz)
+     - Highest loss (dB)
+     - Region ratio over the LO range
+   * - tt
+     - 29.09
+     - 44.3
+     - 0.867
+     - 0.46 to 1.45
+   * - ss_hot
+     - 32.64
+     - 36.5
+     - 0.869
+     - 0.38 to 1.20
+   * - ff_cold
+     - 25.73
+     - 53.1
+     - 0.863
+     - 0.56 to 1.74
+
+IF amplifier
+------------
+
+The amplifier is sized in this order, each step from the tables at the
+corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Rule
+   * - feedback network
+     - ``Rg`` one res_high_po unit of 1.41 x 5 um, ``Rf`` the whole number
+       of units nearest to ``(G - 1) / 2``, where ``G`` is the 13 dB gain
+       target plus the kernel loss at tt: two units
+   * - ``vcm``
+     - the slow corner's supply less the 0.4 V swing, the second-stage
+       source's VDSAT and the 75 mV swing margin, rounded down to 10 mV
+   * - nfet bias
+     - ``xnb`` one finger at gm/ID 12.5 for the 20 uA of ``ibias``, with
+       0.2 V across its source resistor
+   * - pfet bias line
+     - ``xpb`` one finger of the mirror unit at gm/ID 9, fed a whole multiple
+       of ``ibias`` by ``xnp``, so every pfet mirror device (``xpb``,
+       ``xtp``, ``xtn``, ``xop``, ``xon``) shares one finger width and its
+       ratio holds whatever the width does to the current density
+   * - second-stage sources
+     - 1.5 times the current the network draws at the full swing at the
+       slow corner, ``0.4 V / (Rf + Rg/2)``, rounded up to whole unit fingers
+   * - tails
+     - what the 1.2 mA target leaves after the bias, the sources and
+       ``ibias_cm``, rounded down to whole unit fingers
+   * - input pair
+     - the tail less the network's current at tt, at gm/ID 11.5
+   * - second-stage drivers
+     - the source current and the network's current, at gm/ID 13.5
+   * - first-stage loads
+     - the fixed part a whole multiple of ``ibias`` and at most half the
+       pair's least current over the corners, the segment on ``cmc`` the rest
+       at gm/ID 12.5, each with 0.2 V across its source resistor at its
+       largest current
+   * - error amplifier
+     - ``ibias_cm`` of half ``ibias`` from ``xpcm``, six devices of one
+       finger at gm/ID 18, sense resistors of eight times ``Rf``
+   * - ``Cc`` and ``Rz``
+     - the smallest square ``Cc`` in 0.5 um steps that keeps 62 degrees on
+       the differential loop and the network's common-mode loop at every
+       corner with twice the specified load, with ``Rz`` placing its zero on
+       the output pole at tt
+   * - sense capacitors
+     - their zero at the network's common-mode crossover at tt
+   * - capacitor at ``cmc``
+     - the smallest that puts the crossover of the loop at ``cmc`` at an
+       eighth of the network's common-mode crossover or less at every
+       corner
+
+The finger plan is the first of a list of (mirror unit, widest other
+finger) pairs, multiples of the tables' 7 um finger from (7, 7) to (28, 42),
+that keeps one amplifier within 60 fingers and the slice within 200. Six
+matched arrays (the pfet bias mirror, the pair, the first-stage loads, the
+drivers, the nfet bias and the error amplifier) are counted with a dummy
+finger at each end, 12 in all.
+
+.. list-table:: ``algorn size`` at commit 2048e37, currents and gm at tt
+   :header-rows: 1
+
+   * - Device
+     - Type, L
+     - Fingers
+     - Current
+     - gm
+   * - ``xnb``
+     - ``nfet_01v8``, 1 um
+     - 1 of 7.15 um
+     - 20 uA
+     - 0.25 mS
+   * - ``xnp``
+     - ``nfet_01v8``, 1 um
+     - 1 of 21.45 um
+     - 60 uA
+     - 0.75 mS
+   * - ``xpb``
+     - ``pfet_01v8``, 0.5 um
+     - 1 of 21 um
+     - 60 uA
+     - 0.55 mS
+   * - ``xpcm``
+     - ``pfet_01v8``, 0.5 um
+     - 1 of 3.5 um
+     - 10 uA
+     - 0.09 mS
+   * - ``xtp``, ``xtn``
+     - ``pfet_01v8``, 0.5 um
+     - 6 of 21 um
+     - 336 uA
+     - 3.09 mS
+   * - ``xip``, ``xin``
+     - ``pfet_01v8``, 0.5 um
+     - 4 of 29.51 um
+     - 179 uA
+     - 2.06 mS
+   * - ``xlp``, ``xln``
+     - ``nfet_01v8``, 1 um
+     - 1 of 21.45 um, 3.33 kohm at the source
+     - 60 uA
+     - 0.75 mS
+   * - ``xsp``, ``xsn``
+     - ``nfet_01v8``, 1 um
+     - 2 of 21.68 um, 1.16 kohm at the source
+     - 119 uA
+     - 1.50 mS
+   * - ``xdp``, ``xdn``
+     - ``nfet_01v8``, 0.5 um
+     - 3 of 25.17 um
+     - 333 uA
+     - 4.49 mS
+   * - ``xop``, ``xon``
+     - ``pfet_01v8``, 0.5 um
+     - 3 of 21 um
+     - 176 uA
+     - 1.62 mS
+   * - error amplifier
+     - ``nfet_01v8`` and ``pfet_01v8``, 1 um
+     - 1 of 6.19 um each
+     - 5 uA a side
+     - 0.09 mS
+   * - ``Cc``, ``Rz``
+     - ``cap_mim_m3_1`` 14 x 14 um, ``res_high_po`` 1.41 x 4.66 um
+     - 0.40 pF, 1.35 kohm
+     -
+     -
+   * - ``cmc`` capacitor, sense
+     - ``cap_mim_m3_1`` 27 x 27 um; 1.41 x 98.1 um with 5.3 x 5.3 um across
+     - 1.47 pF; 22.9 kohm, 59 fF
+     -
+     -
+
+Against the study
+-----------------
+
+The sizer reproduces the study's total widths and currents within 10 % on
+the tails, the pair, the segments, the drivers, the nfet bias and the
+network, and differs where its own rules differ:
+
+- ``xnp`` and ``xpb`` are three times the study's (21 um, 60 uA against
+  7 um, 20 uA), because the pfet mirror shares one 21 um finger. This adds
+  40 uA to each amplifier.
+- The second-stage sources are 63 um and 176 uA against 56 um and 155 uA
+  (+12.5 % and +13.5 %), because 146 uA rounds up to three 21 um fingers.
+  The drivers carry 8 % more with them.
+- The fixed loads carry 60 uA against the study's simulated 67 uA: the model
+  mirrors by width, and the sizer scales the source resistor with the
+  mirror (3.33 kohm against the study's 2.86 kohm).
+- The error amplifier's devices are 6.19 um against 7 um (-12 %), from
+  gm/ID 18 at 5 uA a side.
+- ``Rz`` is 1.35 kohm against 0.74 kohm, because the sizer puts its zero on
+  the output pole. The predicted margin rises from 78.6 to 81.1 degrees at
+  tt.
+- The capacitor at ``cmc`` is 27 x 27 um against 30 x 30 um (-19 %), and
+  the baseband capacitor 29.1 pF against the study's 33 pF at tt (-12 %).
+
+Each amplifier draws a predicted 1.12 mA against the study's 1.04 mA. The
+study's benches will be run on the emitted cells when the amplifier
+schematics are emitted from the sizing (``algorn:prediction``), and every
+row is held there.
+
+Current density at a wider finger
+---------------------------------
+
+The tables hold one 7 um finger, and the sizer reads them for fingers of 21
+to 30 um. ``tests/cases/finger_width.sp`` runs ``.op`` on single fingers of
+7 to 35 um at the 7 um table's VGS for the densities of the pair and tails,
+the drivers and the loads.
+
+.. list-table:: Current per um over that of the 7 um finger, tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Device
+     - 14 um
+     - 21 um
+     - 28 um
+     - 35 um
+   * - ``pfet_01v8`` L 0.5 um, 2.86 uA/um, 0.45 V
+     - 0.966 / 0.975 / 0.956
+     - 0.955 / 0.967 / 0.941
+     - 0.949 / 0.963 / 0.934
+     - 0.946 / 0.961 / 0.930
+   * - ``nfet_01v8`` L 0.5 um, 4.4 uA/um, 0.9 V
+     - 1.010 / 1.017 / 0.999
+     - 1.013 / 1.023 / 0.999
+     - 1.015 / 1.026 / 0.999
+     - 1.016 / 1.027 / 1.000
+   * - ``nfet_01v8`` L 1 um, 2.9 uA/um, 0.45 V
+     - 1.009 / 1.016 / 1.001
+     - 1.012 / 1.021 / 1.001
+     - 1.014 / 1.023 / 1.002
+     - 1.015 / 1.025 / 1.002
+
+The drift follows about ``a + b / W`` and is continuous across the kit's
+bin edge at 7 um (the 7 um finger lies in the 5 to 7 um bin, wider ones in
+the bin from 7.01 um up). At the chosen widths the pfet pair at 29.5 um
+carries 5.2 % less current than the table at tt, so its VSG is about
+``ln(1/0.948) / 11.5`` = 4.6 mV higher than predicted. The pfet mirror keeps
+its ratio, because its diode is a 21 um finger like the devices it feeds.
+The nfet drivers and loads carry 1 to 2 % more. The sizer does not correct
+for the drift.
+
+Hand checks
+-----------
+
+Gate delay of a switch finger, 11.08 um at ff_cold's ``cgg`` of
+1.536 fF/um: the head is 152 + 9.3 + 321.3 x 0.385 = 285.0 ohm, so
+``285.0 x 1.536e-15 x 11.08 / 2`` = 2.43 ps, and the line
+``321.3 x 1.536e-15 x 11.08^2 / 8`` = 7.57 ps, 10.00 ps in all, as the sizer
+prints. ``tests/cases/gate_rc.sp`` splits a finger into 20 kit devices joined
+by their share of the poly and steps the gate from both ends. Without heads,
+a 12.75 um finger reaches 63 % of the step in 6.90, 6.52 and 7.38 ps at tt,
+ss_hot and ff_cold, against 10.03 ps by hand, because the on-state ``cgg``
+is about 30 % above the charge the gate takes over the step
+(1.19 fF/um at ff_cold). The hand rule is the conservative one. With the
+res_high corner's poly (55.6 ohm/sq, and 60.9 ohm/sq at 125 C) the bound
+would fall to 11.6 um without heads; the sizer takes the typical sheet of
+Magic's extraction rules.
+
+GBW at tt: ``gm1 / (2 pi Cc)`` = 2.06 mS / (2 pi x 0.400 pF) = 820 MHz,
+against 819 MHz printed. The loop factor at tt is
+``1 / (1 + Rf (gm1 + 2/Rg))`` = 1 / (1 + 2858 x (2.06 mS + 1.40 mS))
+= 0.0918, as printed.
+
+Size of the slice
+-----------------
+
+The slice holds 216 transistor fingers, dummies included, against the plan's
+200: 96 in the switches and 60 in each amplifier. The plan expected ten
+switch fingers of about 14 um, but the drawn poly heads (285 ohm at each end)
+hold a finger to 11.08 um, so each switch takes twelve. No finger plan in the
+list brings an amplifier to the 52 fingers left: the widest, (28, 42), gives
+54. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
+tt (iq_mixer notes, section Measured figures). The row ``algorn:size`` of
+``signoff/pending`` holds the overrun.

@@ -7,12 +7,14 @@ fully differential IF amplifiers, laid out whole and signed off after
 extraction. The design follows Switched-RC Beamforming Receivers in Advanced
 CMOS, sections 3.1 and 3.2.1.
 
-Today the mixer switch cell `iq_mixer` is built and runs through sign-off, the
-kernel command is built and proven against ngspice, and the gm/ID tables that
-the sizer will read are committed with the command that makes them. The
-amplifier study (doc/amplifier_study.rst) sized both candidate loops of the IF
-amplifier and chose the series-feedback loop. Every other cell, bench and
-command of the release stands as a row in `signoff/pending`.
+Today the sizer sizes the whole slice from `specs/if_slice.toml`: the mixer
+switches, the baseband capacitors and the series-feedback IF amplifier that the
+amplifier study (doc/amplifier_study.rst) chose, with a predicted figure for
+every row at every corner (doc/sizer.rst). The mixer switch cell `iq_mixer` is
+emitted from that sizing and runs through sign-off, the kernel command is built
+and proven against ngspice, and the gm/ID tables that the sizer reads are
+committed with the command that makes them. Every other cell, bench and command
+of the release stands as a row in `signoff/pending`.
 
 ## Commands
 
@@ -20,6 +22,7 @@ command of the release stands as a row in `signoff/pending`.
 | --- | --- |
 | main job: emit every view and run the whole sign-off | `make signoff` |
 | tests that `.ci/run` calls | `make check` |
+| size the slice into `build/views` and print the sizing table | `make size` |
 | the kernel proof alone, with its tables | `make kernel-proof` |
 | regenerate every gm/ID and on-resistance table and its plots | `make tables` |
 | run both candidates of the amplifier study and write its table | `make study` |
@@ -31,16 +34,22 @@ then runs `make signoff`, prints the pending list and its own total CPU time.
 The command line of the tool itself:
 
     algorn kernel --rs 50 --ron 5 --duty 0.25 --c 65p [--flo 200M] [--kind di|se]
-    algorn emit [--spec specs/if_slice.toml] --spice --gds DIR
+    algorn size --spec specs/if_slice.toml [--out DIR] [--limits FILE] [--tables DIR]
+    algorn emit [--sizing FILE] --spice --gds DIR
     algorn tables [--out tables] [--only NAME]... [--against DIR] [--plot DIR] [--jobs N]
 
 `kernel` prints the pole, region, loss and noise factor of one switched-RC
-kernel (doc/kernel.rst). `emit` writes `DIR/spice/iq_mixer.spice` and
-`DIR/gds/iq_mixer.gds`. A wrong or garbled value in the spec or on the command
-line is refused with a message naming the field or argument, and nothing is
-written. `tables` runs the device sweeps and writes the tables described in
-doc/tables.rst. `--lef` is refused, because the LEF writer is not built yet. The
-commands `size` and `verify` are not built yet.
+kernel (doc/kernel.rst). `size` prints the sizing table and the predictions and
+writes `DIR/sizing.toml` (`out` by default); a spec whose row, target or budget
+the sizing cannot meet is refused with exit code 2 and its name (doc/sizer.rst).
+`emit` reads `DIR/sizing.toml`, or the file `--sizing` names, and writes
+`DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds` and `DIR/spice/predicted.spice`,
+which carries the predicted switch on-resistance to the `switch` bench. A wrong
+or garbled value in the spec, the sizing or on the command line is refused with
+a message naming the field or argument, and nothing is written. `tables` runs
+the device sweeps and writes the tables described in doc/tables.rst. `--lef` is
+refused, because the LEF writer is not built yet. The command `verify` is not
+built yet.
 
 ## Sign-off
 
@@ -61,7 +70,7 @@ and the project's own rows:
 | `mixer_loss` (stretch) | `mixer.loss_db` | at most 1 dB |
 | `cm_loop_margin` | `loop_gain.cm_pm_deg` | at least 45 deg |
 | `cm_step_overshoot` | `cm_step.overshoot_pct` | at most 20 % |
-| `switch_ron_sizing` | `switch.ron_sizing_error_pct`, at tt | at most 10 % |
+| `switch_ron_sizing` | `switch.ron_sizing_error_pct`, extracted against the sizer's prediction, at tt | at most 10 % |
 | `startup` | `startup.out_cm_error_mv` | at most 30 mV |
 
 ## Tools
@@ -69,7 +78,7 @@ and the project's own rows:
 | tool | use |
 | --- | --- |
 | `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction and every bench |
-| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study`; ngspice also by `cargo test` for the kernel proof, the bench tests and the table checks, and by `make tables` |
+| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study`; ngspice also by `cargo test` for the kernel proof, the bench tests and the table checks, and by `make tables`; every run has one thread (`set num_threads=1`) |
 | Rust (cargo) | the crate; `.ci/run` finds the toolchain in `/root/.rustup` |
 | sky130A under `$PDK_ROOT` | models, layers and rules |
 | DejaVu Sans (Debian's `fonts-dejavu-core`) | lettering of the plots that `make tables` draws through the `plotters` crate |
@@ -82,10 +91,10 @@ fallback so far.
 
 | folder | contents |
 | --- | --- |
-| `src/` | the crate: units, spec, kernel, device sweeps and table reader, netlists, SPICE emitter, layout generators, ngspice runs |
-| `specs/if_slice.toml` | sizing inputs (the switch width is fixed here until the sizer exists) |
+| `src/` | the crate: units, spec, sizer and sizing file, amplifier model, kernel, device sweeps and table reader, netlists, SPICE emitter, layout generators, ngspice runs |
+| `specs/if_slice.toml` | the specification that `algorn size` reads: rows, slice, design targets and device budget |
 | `tables/` | gm/ID and on-resistance tables, generated by `make tables` |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review and cell notes |
-| `tests/cases/` | golden views, refused inputs and the kernel proof decks written by the project |
+| `tests/cases/` | the golden sizing and views, refused specs and sizings, the kernel proof decks and the finger-width and gate-delay decks, written by the project |
