@@ -159,13 +159,17 @@ Figures of both loops
 ---------------------
 
 Each cell gives the predicted figure and the simulated one. The predictions
-come from the closed forms of ``study/amplifier/predict.rs`` with table
-look-ups at each device's current density. It reads every device size and
+come from the crate's amplifier model (``src/amplifier/``), which the sizer
+uses too, with table look-ups at each device's current density. The example
+``study/amplifier/predict.rs`` calls it. It reads every device size and
 ``vcm`` from the study's own cells and ``op`` deck, so a change of sizing
 reaches the predictions too. The simulations come from the
 decks under ``study/amplifier/``, run by ``signoff sim`` on the schematics.
 ``make study`` runs both and writes the table below. The figures were made by
-``make study`` at commit ac31d91, in 41 s of user CPU time on 8 cores.
+``make study`` at commit 732444a, in 49 s of user CPU time on 8 cores. The
+simulated figures are those of the first run at commit ac31d91, to the last
+digit; the predictions are those of the model after it was moved into the
+crate and its two-stage OTA was solved node by node.
 
 .. include:: amplifier_study_figures.inc
 
@@ -231,9 +235,10 @@ margin at zero output, 119 mV at tt, 118 mV at ss_hot and 121 mV at ff_cold,
 and the second-stage source the least at the swing, 76 mV at ss_hot.
 
 The predictions agree with the simulations within a few percent on gain,
-current, input common mode and the series loop's common-mode error and
-common-mode margin, and within 3 MHz on bandwidth. They differ where the
-closed form leaves a mechanism out:
+current, input common mode and the series loop's common-mode error, within
+1 degree on the series loop's phase margin, within 0.6 dB on the loop gain
+and within 1.8 MHz on bandwidth. They differ where the model leaves a
+mechanism out:
 
 - IIP3 is predicted 1 to 6 dB high for the series loop and 7 to 18 dB high
   for the inverting loop. The closed form takes the third-order term of the
@@ -241,9 +246,13 @@ closed form leaves a mechanism out:
   divides it by the loop gain. The second stage also compresses through the
   drain-voltage dependence of its driver and source, which the five VDS
   points of the tables do not resolve.
-- The series loop's phase margin is predicted about 4 degrees low, because
-  the model puts a pole at ``Rz`` with the first-stage node that the
-  simulation does not show as strongly.
+- The margin of the series loop's network common-mode loop is predicted
+  about 5 degrees high, and the inverting loop's phase margin about 4
+  degrees high. The series model puts one pole at the pair's sources, from
+  the pair's gates and the tails' drains, and leaves out the junction
+  capacitance of the pair's wells and of the tails' drains, which the
+  tables do not hold. Whether that accounts for the whole difference was
+  not traced.
 - The saturation margin at zero output is predicted about 55 mV high on the
   series loop's error-amplifier tail, because the tables have no body effect
   and the error pair's sources sit 0.3 V above ground.

@@ -367,6 +367,188 @@ study notes are those after the fixes.
        capacitor nodes at up to VDD, a 0.5 us supply ramp) all recovered.
      - The ``start_from_vdd`` deck at every corner.
 
+Review of the device and CI budget
+----------------------------------
+
+The plan was revised after the amplifier study to let the sizer choose
+finger widths for a slice of about 200 fingers, and one reviewer worked
+cases through the revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - BR-1
+     - high
+     - At -26 dBm a tone, the two-tone transient with the LO running reads
+       the solver: one amplifier behind eight switches read +1.1 to
+       +17.5 dBm at ss 125 C as the step and reltol changed, three readings
+       under the +3 dBm row on a circuit with about 11 dB of margin.
+     - Tones of -23 dBm each, the output averaged over each LO period before
+       the Fourier sums, reltol and step fixed in the deck, and the spread
+       between two step settings at every corner recorded once as the
+       figure's error.
+     - Not built yet. The ``two_tone`` bench on the extracted slice, held by
+       ``iq_slice:spec:iip3``, whose pending row names this finding.
+   * - BR-2
+     - high
+     - The budget table left out the fault stage, which runs after every
+       other check on half the cores, ``iq_mismatch`` named no LO point and
+       so added three conversion runs, and a start-up read at 3 us cost
+       about 8 CPU-minutes: about 96 CPU-minutes in all.
+     - The locked ``iq_mismatch`` row names 200 MHz, so it shares the
+       ``conversion`` runs of the gain row; start-up is read at 1.3 us; the
+       whole ``.ci/run`` is timed on two cores once the first amplifier and
+       again once the slice is extracted. Every ngspice run of sign-off now
+       has one thread (see NT-1), which halves its CPU time.
+     - The lock copied at commit 89c5214 (``signoff lock``: LOCK PASS) and
+       the CPU total that ``.ci/run`` prints. The two-core timings are held
+       by ``algorn:cell:if_ota`` and ``algorn:cell:iq_slice``.
+   * - BR-3
+     - medium
+     - Wider switch fingers add strap resistance that grows with the square
+       of the finger width at a fixed total. With a 0.23 um met1 strap,
+       9 fingers of 14 um would read about 14.25 ohm at ss 125 C, over the
+       14 ohm row.
+     - The sizer predicts the extracted on-resistance with the overhead of
+       the source and drain stripes as drawn: the licons counted on the
+       switch and a strap of stacked met1 and met2, 1.03 um wide, tapped by
+       via2 along one half. That strap adds 0.03 ohm at 9 x 14 um, and the
+       extracted 9 x 14 um switch reads 13.45 ohm at ss 125 C. The
+       re-fingered mixer was extracted and signed off before its widths
+       landed.
+     - The ``switch`` bench on the extracted ``iq_mixer`` of 12 fingers of
+       11.08 um at every corner (12.94 ohm at ss_hot) and the row
+       ``switch_ron_sizing`` (2.4 % at tt), iq_mixer notes, section Measured
+       figures; the sizer notes, section Mixer switch.
+
+Review of the sizer
+-------------------
+
+One reviewer who had no part in the sizer was given the plan, its review,
+the amplifier study, the sizer and its output, and worked cases through the
+sizing on schematics built from it. The sizing reviewed was that of commit
+2048e37 (``Cc`` 14 x 14 um, ``Rz`` 1.35 kohm, a 21 um mirror unit). Every
+row held on that schematic at every corner. The fixes below changed the
+model and three rules, and the sizing that landed (commit 732444a) differs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SZ-1
+     - high
+     - With ``Cc`` cut to a quarter, ``loop_gain`` read 54.2, 56.0 and
+       52.6 degrees at tt, ss_hot and ff_cold, against 28.2, 30.1 and 26.4
+       predicted, so the ``comp_cap_quarter`` fault would pass at ss_hot and
+       fail by 0.8 and 2.4 degrees elsewhere. The pole of ``Rz`` with the
+       first node holds only for a ``Cc`` far above the node's 258 fF.
+     - The two-stage OTA is solved node by node with ``Rz``, ``Cc`` and the
+       driver's gate-drain capacitance, and the pair's source node adds a
+       pole. With that model the sizer takes a ``Cc`` of 12 x 12 um, and
+       predicts 44.0, 45.9 and 42.3 degrees with a quarter of it. The design
+       was not weakened for the fault; the smaller ``Cc`` comes from the
+       same 62 degree rule with a truer model.
+     - Unit tests of the solve against a three-node solve, its DC gain, its
+       mid-band gain and its poles. The faulted margin on the schematic is
+       held by ``faults:comp_cap_quarter`` and the ``loop_gain`` bench
+       (``iq_slice:spec:phase_margin``).
+   * - SZ-2
+     - medium
+     - The loop's crossover was predicted 21 % high at every corner and the
+       loop gain at 1 MHz 1.6 to 1.8 dB high, because the Miller-pole
+       formula drops ``(C1 + Cc)/(gm2 R2 Cc)``, about 0.12 with the network
+       holding ``gm2 R2`` near 13.5.
+     - The node-by-node solve of SZ-1. On the study's cells it predicts the
+       bandwidth within 0.3 MHz, the loop gain at 1 MHz within 0.5 dB and
+       the phase margin within 1 degree.
+     - The amplifier study notes, section Figures of both loops (``make
+       study`` at commit 732444a).
+   * - SZ-3
+     - medium
+     - The kit's ``cap_mim_m3_1`` and ``res_high_po`` take ``mult`` into
+       their mismatch only: 30 x 30 um with ``mult=16`` reads 1.818 pF, not
+       29 pF. An emitter that wrote the sizing's ``units`` as ``mult`` would
+       give a 1.8 pF baseband capacitor.
+     - The sizing's ``units`` are parallel units. The emitters of
+       ``bb_cap`` and the amplifier cells must write them as ``m`` with
+       ``mult`` beside it, or as separate instances, and read the value
+       back from ngspice in a test.
+     - Not built yet. ``algorn:emit`` and ``algorn:cell:bb_cap``.
+   * - SZ-4
+     - low
+     - At +0.8 V out at ss_hot the tail kept 72 mV of saturation margin,
+       because the sources follow the gates up by 79 mV, and the sizer did
+       not check the tail at the swing.
+     - The least saturation margin at the swing now takes the tail at
+       ``swing / G`` above its zero-output level: 77.9 mV at ss_hot.
+     - The ``swing_headroom_mv`` figure of the sizing; the ``op`` deck of
+       the study on the emitted cells (``algorn:prediction``).
+   * - SZ-5
+     - low
+     - Six arrays of dummies left out the error amplifier's pfet devices,
+       so a 60-finger amplifier needed 62. The slice's budget never refuses:
+       with a budget of 100 the sizer still exits 0.
+     - Seven arrays are counted, 14 dummies, and the sizer takes the plan
+       (28, 35). The slice's overrun is printed and stands in
+       ``algorn:size``, because the plan allows the count to stand with its
+       reason.
+     - ``tests/size.rs``, the finger budget taken at the plan count.
+   * - SZ-6
+     - low
+     - ``xpcm`` is one 3.5 um finger outside the mirror's finger width, and
+       ``ibias_cm`` simulated 11.5, 11.2 and 12.0 uA against 10 uA.
+     - None to the design: the error amplifier takes 15 % more current than
+       predicted, which moves its gain and offset a little. The difference
+       is written in the sizer notes.
+     - The prediction proof on the emitted cells (``algorn:prediction``).
+   * - SZ-7
+     - low
+     - The sizer printed ``switch_ron_spread`` as 0 % and met, with no model
+       behind it.
+     - ``switch_ron_spread`` is a row the sizer cannot judge, and a spec
+       that holds it is refused with the reason. ``startup`` stays the
+       static common-mode error after the loop settles, and the overshoot
+       comes from the margin at ``cmc``, as the study measured them.
+     - ``tests/cases/spec_unjudged_row.toml`` and the spec tests.
+   * - SZ-8
+     - low
+     - The mixer loss is predicted 0.863 dB at ff_cold, where the extracted
+       mixer reads 0.919 dB with 33 pF and 0.911 dB with the sized 25.7 pF.
+     - None: the ideal-switch kernel leaves out the layout's coupling. The
+       error (6 %) is written in the iq_mixer notes.
+     - The ``mixer`` bench at every corner.
+   * - SZ-9
+     - low
+     - The gate resistance of fingers of 21 to 35 um is not modelled. A tail
+       gate of about 110 ohm adds about 35 % to the tail's noise (about
+       0.3 dB of noise figure), and the driver's 270 ohm puts a pole near
+       3 GHz. Reasoned only.
+     - The amplifier layouts contact wide fingers at both ends where it
+       matters, as the mixer's switches are.
+     - ``algorn:cell:if_ota``.
+   * - SZ-10
+     - low
+     - The rule that sized the second-stage sources for the network's
+       current at the swing misread the circuit: the network's DC current
+       flows from the sources of the pair into the outputs and the drivers
+       sink it, and at +0.8 V out at ss_hot ``xdp`` carried 155 uA and
+       ``xop`` 165 uA.
+     - The sources are sized for the current that swings the load at the
+       kernel pole target, with margin 1.5, and their saturation at the
+       swing is checked: two 28 um fingers, 157 uA.
+     - The sizer notes, section IF amplifier.
+
 Findings of the project
 -----------------------
 
@@ -421,3 +603,40 @@ Findings of the project
        on-resistance from the tables, not from the plan's figures.
      - The on-resistance tables, and the test that compares the ``switch``
        bench with them at tt (gm/ID tables notes, section Against the plan).
+   * - G-1
+     - medium
+     - The plan bounds a switch finger at about 14 um with contacts at both
+       ends, and the budget review at 7.6 ps for 14 um. Both left out the
+       poly heads: each end's contact (152 ohm), its mcon and 0.385 um of
+       poly to the diffusion add 285 ohm, and with the on-state ``cgg``
+       (1.536 fF/um at ff_cold) the Elmore delay reaches 10 ps at 11.08 um.
+       Each switch then takes twelve fingers, and the slice 216 against the
+       plan's 200.
+     - The sizer reads the heads off the drawn switch and takes the widest
+       finger that meets 10 ps. The overrun stands in ``algorn:size``. A
+       charge-based capacitance, which the step actually sees, would allow
+       about 30 % more delay.
+     - The hand check and the 20-segment deck ``tests/cases/gate_rc.sp``
+       (sizer notes, section Hand checks).
+   * - NT-1
+     - medium
+     - ngspice starts two threads by default and the second spins: the
+       extracted ``mixer`` transient took 93 CPU-seconds in 47 s of wall
+       time, and 49 CPU-seconds with one thread. Every bench of sign-off ran
+       that way, so the CPU budget counted twice the work.
+     - ``init = ["set num_threads=1"]`` under ``[spice]`` in
+       ``signoff/iq_slice.toml`` and in the study's configurations.
+     - The CPU times of the iq_mixer notes, section Measured figures, and
+       the total that ``.ci/run`` prints.
+   * - T-2
+     - low
+     - The plan gives the kit's top width bin as 7 to 100 um. The 7 um
+       finger of the tables falls in the 5 to 7 um bin, and wider fingers in
+       the bin from 7.01 to 1010 um. The current is continuous across the
+       edge (0.03 %), but a ``pfet_01v8`` finger of 21 to 35 um carries 4.5
+       to 5.4 % less current per um than the 7 um table at tt.
+     - The pfet mirror's diode shares the finger width of the devices it
+       feeds, so its ratios hold; the pair's VSG is 4.5 mV above the
+       prediction. The tables are left at 7 um.
+     - ``tests/cases/finger_width.sp`` (sizer notes, section Current
+       density at a wider finger).

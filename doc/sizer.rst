@@ -16,9 +16,13 @@ exit code 2 and the name of the row, target or budget, and nothing is
 written. ``make size`` runs it into ``build/views``, and ``make views`` runs
 it before ``algorn emit``.
 
-The closed forms are those of the amplifier study, moved into the crate
+The model is that of the amplifier study, moved into the crate
 (``src/amplifier/``), and the study's example calls the same functions, so
-the study and the sizer share one model.
+the study and the sizer share one model. Since the move, the two-stage OTA is
+solved node by node (first-stage node, output, the ``Rz`` and ``Cc`` branch
+and the driver's gate-drain capacitance between them) rather than from its
+approximate poles, and the pair's source node adds a pole to each loop of the
+series-feedback amplifier (design review SZ-1 and SZ-2).
 
 The spec
 --------
@@ -33,9 +37,9 @@ The spec
    * - ``rows``
      - Every row the sizer predicts, named and bounded as in the limits
        files: the six binding rows (all required), the project's rows
-       ``switch_ron``, ``switch_ron_spread``, ``mixer_loss``,
-       ``cm_loop_margin``, ``cm_step_overshoot`` and ``startup``, and the
-       stretch rows ``loop_gain_5mhz`` and ``noise_figure``
+       ``switch_ron``, ``mixer_loss``, ``cm_loop_margin``,
+       ``cm_step_overshoot`` and ``startup``, and the stretch rows
+       ``loop_gain_5mhz`` and ``noise_figure``
    * - ``slice``
      - supply, source resistance and common mode, duty cycle, LO range and
        edge, output load and the ``ibias`` current
@@ -49,7 +53,8 @@ The spec
 
 Each value carries its unit, so ``bandwidth = { min = "10mV" }`` is refused
 as a voltage where a frequency is wanted. A row the sizer does not know, a
-row it cannot judge (``iq_mismatch``, ``area``, ``switch_ron_sizing``), a
+row it cannot judge (``iq_mismatch``, ``area``, ``switch_ron_spread``,
+``switch_ron_sizing``), a
 missing binding row or field, a garbled number and a bound on the wrong side
 are refused with the field's name. The refusal cases are
 ``tests/cases/spec_*.toml``, and a test holds every row of the spec to the
@@ -130,7 +135,7 @@ command's code with the predicted switch, keeps its pole at or above the
 capacitance (ss_hot, MiM high). The LO pulses are taken at their width at
 half swing, ``T/4`` less one 50 ps edge.
 
-.. list-table:: 16 units, ``algorn size`` at commit 2048e37
+.. list-table:: 16 units, ``algorn size`` at commit 732444a
    :header-rows: 1
 
    * - Corner
@@ -181,8 +186,10 @@ corner named.
        ``xtp``, ``xtn``, ``xop``, ``xon``) shares one finger width and its
        ratio holds whatever the width does to the current density
    * - second-stage sources
-     - 1.5 times the current the network draws at the full swing at the
-       slow corner, ``0.4 V / (Rf + Rg/2)``, rounded up to whole unit fingers
+     - 1.5 times the current that swings the 1 pF load by 0.4 V at the
+       35 MHz kernel pole target, ``2 pi f C V``, rounded up to whole unit
+       fingers at the slow corner; the network's DC current flows into the
+       outputs and the drivers sink it, so the sources need not supply it
    * - tails
      - what the 1.2 mA target leaves after the bias, the sources and
        ``ibias_cm``, rounded down to whole unit fingers
@@ -202,7 +209,8 @@ corner named.
      - the smallest square ``Cc`` in 0.5 um steps that keeps 62 degrees on
        the differential loop and the network's common-mode loop at every
        corner with twice the specified load, with ``Rz`` placing its zero on
-       the output pole at tt
+       the output pole at tt,
+       ``Rz = (1 + (C1 + C2)/Cc + C1 C2/Cc^2) / gm2``
    * - sense capacitors
      - their zero at the network's common-mode crossover at tt
    * - capacitor at ``cmc``
@@ -212,12 +220,13 @@ corner named.
 
 The finger plan is the first of a list of (mirror unit, widest other
 finger) pairs, multiples of the tables' 7 um finger from (7, 7) to (28, 42),
-that keeps one amplifier within 60 fingers and the slice within 200. Six
-matched arrays (the pfet bias mirror, the pair, the first-stage loads, the
-drivers, the nfet bias and the error amplifier) are counted with a dummy
-finger at each end, 12 in all.
+that keeps one amplifier within 60 fingers and the slice within 200, or
+else the first that keeps one amplifier within 60. Seven matched arrays (the
+pfet bias mirror, the pair, the first-stage loads, the drivers, the nfet
+bias and the error amplifier's nfet and pfet devices) are counted with a
+dummy finger at each end, 14 in all. The sizing takes the plan (28, 35).
 
-.. list-table:: ``algorn size`` at commit 2048e37, currents and gm at tt
+.. list-table:: ``algorn size`` at commit 732444a, currents and gm at tt
    :header-rows: 1
 
    * - Device
@@ -227,19 +236,19 @@ finger at each end, 12 in all.
      - gm
    * - ``xnb``
      - ``nfet_01v8``, 1 um
-     - 1 of 7.15 um
+     - 1 of 7.15 um, 10 kohm at the source
      - 20 uA
      - 0.25 mS
    * - ``xnp``
      - ``nfet_01v8``, 1 um
-     - 1 of 21.45 um
-     - 60 uA
-     - 0.75 mS
+     - 1 of 28.6 um, 2.5 kohm at the source
+     - 80 uA
+     - 1.00 mS
    * - ``xpb``
      - ``pfet_01v8``, 0.5 um
-     - 1 of 21 um
-     - 60 uA
-     - 0.55 mS
+     - 1 of 28 um
+     - 80 uA
+     - 0.74 mS
    * - ``xpcm``
      - ``pfet_01v8``, 0.5 um
      - 1 of 3.5 um
@@ -247,14 +256,14 @@ finger at each end, 12 in all.
      - 0.09 mS
    * - ``xtp``, ``xtn``
      - ``pfet_01v8``, 0.5 um
-     - 6 of 21 um
-     - 336 uA
-     - 3.09 mS
+     - 5 of 28 um
+     - 373 uA
+     - 3.44 mS
    * - ``xip``, ``xin``
      - ``pfet_01v8``, 0.5 um
-     - 4 of 29.51 um
-     - 179 uA
-     - 2.06 mS
+     - 5 of 28.51 um
+     - 217 uA
+     - 2.49 mS
    * - ``xlp``, ``xln``
      - ``nfet_01v8``, 1 um
      - 1 of 21.45 um, 3.33 kohm at the source
@@ -262,63 +271,93 @@ finger at each end, 12 in all.
      - 0.75 mS
    * - ``xsp``, ``xsn``
      - ``nfet_01v8``, 1 um
-     - 2 of 21.68 um, 1.16 kohm at the source
-     - 119 uA
-     - 1.50 mS
+     - 2 of 28.43 um, 0.95 kohm at the source
+     - 157 uA
+     - 1.97 mS
    * - ``xdp``, ``xdn``
      - ``nfet_01v8``, 0.5 um
-     - 3 of 25.17 um
-     - 333 uA
-     - 4.49 mS
+     - 3 of 23.69 um
+     - 313 uA
+     - 4.22 mS
    * - ``xop``, ``xon``
      - ``pfet_01v8``, 0.5 um
-     - 3 of 21 um
-     - 176 uA
-     - 1.62 mS
+     - 2 of 28 um
+     - 157 uA
+     - 1.44 mS
    * - error amplifier
      - ``nfet_01v8`` and ``pfet_01v8``, 1 um
      - 1 of 6.19 um each
      - 5 uA a side
      - 0.09 mS
    * - ``Cc``, ``Rz``
-     - ``cap_mim_m3_1`` 14 x 14 um, ``res_high_po`` 1.41 x 4.66 um
-     - 0.40 pF, 1.35 kohm
+     - ``cap_mim_m3_1`` 12 x 12 um, ``res_high_po`` 1.41 x 7.2 um
+     - 0.30 pF, 1.94 kohm
      -
      -
    * - ``cmc`` capacitor, sense
-     - ``cap_mim_m3_1`` 27 x 27 um; 1.41 x 98.1 um with 5.3 x 5.3 um across
-     - 1.47 pF; 22.9 kohm, 59 fF
+     - ``cap_mim_m3_1`` 25 x 25 um; 1.41 x 98.1 um with 4.8 x 4.8 um across
+     - 1.27 pF; 22.9 kohm, 49 fF
      -
      -
 
 Against the study
 -----------------
 
-The sizer reproduces the study's total widths and currents within 10 % on
-the tails, the pair, the segments, the drivers, the nfet bias and the
-network, and differs where its own rules differ:
+The sizer keeps the study's loop, network, second stage and bias scheme,
+and its widths and currents differ where its own rules differ:
 
-- ``xnp`` and ``xpb`` are three times the study's (21 um, 60 uA against
-  7 um, 20 uA), because the pfet mirror shares one 21 um finger. This adds
-  40 uA to each amplifier.
-- The second-stage sources are 63 um and 176 uA against 56 um and 155 uA
-  (+12.5 % and +13.5 %), because 146 uA rounds up to three 21 um fingers.
-  The drivers carry 8 % more with them.
-- The fixed loads carry 60 uA against the study's simulated 67 uA: the model
-  mirrors by width, and the sizer scales the source resistor with the
-  mirror (3.33 kohm against the study's 2.86 kohm).
-- The error amplifier's devices are 6.19 um against 7 um (-12 %), from
-  gm/ID 18 at 5 uA a side.
-- ``Rz`` is 1.35 kohm against 0.74 kohm, because the sizer puts its zero on
-  the output pole. The predicted margin rises from 78.6 to 81.1 degrees at
-  tt.
-- The capacitor at ``cmc`` is 27 x 27 um against 30 x 30 um (-19 %), and
-  the baseband capacitor 29.1 pF against the study's 33 pF at tt (-12 %).
+.. list-table:: Total width and current at tt, sizer against study
+   :header-rows: 1
 
-Each amplifier draws a predicted 1.12 mA against the study's 1.04 mA. The
-study's benches will be run on the emitted cells when the amplifier
-schematics are emitted from the sizing (``algorn:prediction``), and every
-row is held there.
+   * - Device
+     - Width (um)
+     - Current (uA)
+     - Why they differ
+   * - ``xnp``, ``xpb``
+     - 28.6 / 7, 28 / 7
+     - 80 / 20
+     - the pfet mirror shares one 28 um finger, so its diode takes four
+       times ``ibias``; this adds 60 uA to each amplifier
+   * - ``xtp``, ``xtn``
+     - 140 / 126 (+11 %)
+     - 373 / 333 (+12 %)
+     - five 28 um fingers are what the 1.2 mA budget leaves, rounded down
+   * - ``xip``, ``xin``
+     - 142.6 / 119 (+20 %)
+     - 217 / 180 (+21 %)
+     - the pair takes the tail less the network's 156 uA, at gm/ID 11.5
+   * - ``xsp``, ``xsn``
+     - 56.9 / 42 (+35 %)
+     - 157 / 114 (+38 %)
+     - the segment carries what the pair has above the fixed load
+   * - ``xlp``, ``xln``
+     - 21.45 / 21
+     - 60 / 67 (simulated)
+     - the model mirrors by width, and the source resistor scales with the
+       mirror (3.33 kohm against 2.86 kohm)
+   * - ``xdp``, ``xdn``
+     - 71.1 / 70
+     - 313 / 308
+     -
+   * - ``xop``, ``xon``
+     - 56 / 56
+     - 157 / 155
+     -
+   * - error amplifier
+     - 6.19 / 7 (-12 %)
+     - 5 / 5.5 a side
+     - gm/ID 18 at half of ``ibias_cm`` a side
+   * - ``Cc``, ``Rz``
+     - 12 x 12 / 14 x 14 um
+     - 1.94 / 0.74 kohm
+     - ``Cc`` is the smallest that keeps 62 degrees with twice the load, and
+       ``Rz`` puts its zero on the output pole
+
+Each amplifier draws a predicted 1.18 mA against the study's 1.04 mA. The
+baseband capacitor is 29.1 pF against the study's 33 pF at tt. The study's
+benches will run on the emitted cells when the amplifier schematics are
+emitted from the sizing, which ``algorn:prediction`` of ``signoff/pending``
+holds, and every row is judged there.
 
 Current density at a wider finger
 ---------------------------------
@@ -354,12 +393,15 @@ the drivers and the loads.
 
 The drift follows about ``a + b / W`` and is continuous across the kit's
 bin edge at 7 um (the 7 um finger lies in the 5 to 7 um bin, wider ones in
-the bin from 7.01 um up). At the chosen widths the pfet pair at 29.5 um
-carries 5.2 % less current than the table at tt, so its VSG is about
-``ln(1/0.948) / 11.5`` = 4.6 mV higher than predicted. The pfet mirror keeps
-its ratio, because its diode is a 21 um finger like the devices it feeds.
+the bin from 7.01 um up). At the chosen widths the pfet pair at 28.5 um
+carries 5.1 % less current than the table at tt, so its VSG is about
+``ln(1/0.949) / 11.5`` = 4.5 mV higher than predicted. The pfet mirror keeps
+its ratio, because its diode is a 28 um finger like the devices it feeds.
 The nfet drivers and loads carry 1 to 2 % more. The sizer does not correct
-for the drift.
+for the drift. ``xpcm`` is one 3.5 um finger, outside the mirror's finger
+width, and a simulation of the sizing reads ``ibias_cm`` 11.5, 11.2 and
+12.0 uA at tt, ss_hot and ff_cold against the 10 uA predicted (design review
+SZ-6).
 
 Hand checks
 -----------
@@ -378,10 +420,14 @@ res_high corner's poly (55.6 ohm/sq, and 60.9 ohm/sq at 125 C) the bound
 would fall to 11.6 um without heads; the sizer takes the typical sheet of
 Magic's extraction rules.
 
-GBW at tt: ``gm1 / (2 pi Cc)`` = 2.06 mS / (2 pi x 0.400 pF) = 820 MHz,
-against 819 MHz printed. The loop factor at tt is
-``1 / (1 + Rf (gm1 + 2/Rg))`` = 1 / (1 + 2858 x (2.06 mS + 1.40 mS))
-= 0.0918, as printed.
+GBW at tt: ``gm1 / (2 pi Cc)`` = 2.49 mS / (2 pi x 0.2952 pF) = 1342 MHz,
+against 1341 MHz printed. The loop factor at tt is
+``1 / (1 + Rf (gm1 + 2/Rg))`` = 1 / (1 + 2858 x (2.49 mS + 1.40 mS))
+= 0.0825, against 0.0826 printed. The two-stage solve is held by unit tests
+to an independent solve that keeps the node between ``Rz`` and ``Cc``
+(agreement to 1e-9), to its DC gain, to ``gm1 / (2 pi f C)`` between the
+poles with ``C = Cc (1 + 1/A2) + C1/A2``, and to the poles of its
+denominator.
 
 Size of the slice
 -----------------
@@ -391,6 +437,6 @@ The slice holds 216 transistor fingers, dummies included, against the plan's
 switch fingers of about 14 um, but the drawn poly heads (285 ohm at each end)
 hold a finger to 11.08 um, so each switch takes twelve. No finger plan in the
 list brings an amplifier to the 52 fingers left: the widest, (28, 42), gives
-54. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
+56. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
 tt (iq_mixer notes, section Measured figures). The row ``algorn:size`` of
 ``signoff/pending`` holds the overrun.
