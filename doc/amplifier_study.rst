@@ -166,7 +166,7 @@ uses too, with table look-ups at each device's current density. The example
 reaches the predictions too. The simulations come from the
 decks under ``study/amplifier/``, run by ``signoff sim`` on the schematics.
 ``make study`` runs both and writes the table below. The figures were made by
-``make study`` at commit 732444a, in 49 s of user CPU time on 8 cores. The
+``make study`` at commit 7152880, in 49 s of user CPU time on 8 cores. The
 simulated figures are those of the first run at commit ac31d91, to the last
 digit; the predictions are those of the model after it was moved into the
 crate and its two-stage OTA was solved node by node.

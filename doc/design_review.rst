@@ -433,9 +433,9 @@ Review of the sizer
 One reviewer who had no part in the sizer was given the plan, its review,
 the amplifier study, the sizer and its output, and worked cases through the
 sizing on schematics built from it. The sizing reviewed was that of commit
-2048e37 (``Cc`` 14 x 14 um, ``Rz`` 1.35 kohm, a 21 um mirror unit). Every
+68fa679 (``Cc`` 14 x 14 um, ``Rz`` 1.35 kohm, a 21 um mirror unit). Every
 row held on that schematic at every corner. The fixes below changed the
-model and three rules, and the sizing that landed (commit 732444a) differs.
+model and three rules, and the sizing that landed (commit 7152880) differs.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +473,7 @@ model and three rules, and the sizing that landed (commit 732444a) differs.
        bandwidth within 0.3 MHz, the loop gain at 1 MHz within 0.5 dB and
        the phase margin within 1 degree.
      - The amplifier study notes, section Figures of both loops (``make
-       study`` at commit 732444a).
+       study`` at commit 7152880).
    * - SZ-3
      - medium
      - The kit's ``cap_mim_m3_1`` and ``res_high_po`` take ``mult`` into

@@ -117,7 +117,7 @@ The figures below come from the netlist that Magic extracts with
      - 0.919
 
 Run: ``signoff run signoff/iq_slice.toml`` on the working tree of commit
-2048e37. The ``switch`` bench reads ``ron_sizing_error_pct`` = 2.4 % at tt
+68fa679. The ``switch`` bench reads ``ron_sizing_error_pct`` = 2.4 % at tt
 against the 10 % of the row ``switch_ron_sizing``. The sizer's loss, from the
 exact kernel with ideal switches at the sized capacitor, is 0.867, 0.869 and
 0.863 dB, 2 to 6 % under the extracted figures (design review SZ-8).

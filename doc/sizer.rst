@@ -120,7 +120,8 @@ design review BR-3 says, but the drawn stripes are four times wider than the
 The extracted figures are the ``switch`` bench on each extracted
 ``iq_mixer``: the 12 x 11.08 um switch from the run named in the iq_mixer
 notes, the others from ``signoff sim signoff/iq_slice.toml switch`` on the
-gate layout of commit a4efb5a with the spec's switch set by hand. The
+gate layout of commit a4efb5a, with each switch size written into the spec
+for its run. The
 ``switch`` bench compares its largest switch with the sizer's prediction at
 its own corner and prints ``ron_sizing_error_pct``, which the row
 ``switch_ron_sizing`` holds to 10 % at tt.
@@ -135,7 +136,7 @@ command's code with the predicted switch, keeps its pole at or above the
 capacitance (ss_hot, MiM high). The LO pulses are taken at their width at
 half swing, ``T/4`` less one 50 ps edge.
 
-.. list-table:: 16 units, ``algorn size`` at commit 732444a
+.. list-table:: 16 units, ``algorn size`` at commit 7152880
    :header-rows: 1
 
    * - Corner
@@ -226,7 +227,7 @@ pfet bias mirror, the pair, the first-stage loads, the drivers, the nfet
 bias and the error amplifier's nfet and pfet devices) are counted with a
 dummy finger at each end, 14 in all. The sizing takes the plan (28, 35).
 
-.. list-table:: ``algorn size`` at commit 732444a, currents and gm at tt
+.. list-table:: ``algorn size`` at commit 7152880, currents and gm at tt
    :header-rows: 1
 
    * - Device
@@ -413,7 +414,7 @@ Gate delay of a switch finger, 11.08 um at ff_cold's ``cgg`` of
 prints. ``tests/cases/gate_rc.sp`` splits a finger into 20 kit devices joined
 by their share of the poly and steps the gate from both ends. Without heads,
 a 12.75 um finger reaches 63 % of the step in 6.90, 6.52 and 7.38 ps at tt,
-ss_hot and ff_cold, against 10.03 ps by hand, because the on-state ``cgg``
+ss_hot and ff_cold, against 10.03 ps from the Elmore rule, because the on-state ``cgg``
 is about 30 % above the charge the gate takes over the step
 (1.19 fF/um at ff_cold). The hand rule is the conservative one. With the
 res_high corner's poly (55.6 ohm/sq, and 60.9 ohm/sq at 125 C) the bound
