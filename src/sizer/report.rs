@@ -51,7 +51,7 @@ const FIGURES: [(&str, &str); 12] = [
     ),
 ];
 
-/// Three significant digits.
+/// Three significant digits, as the tables of the notes give them.
 pub fn figure_text(value: f64) -> String {
     if !value.is_finite() {
         return value.to_string();

@@ -4,6 +4,7 @@ use std::path::Path;
 use std::process::ExitCode;
 
 use algorn::amplifier::{self, Conditions, Corner, ModelError, Parts, Prediction, Tables};
+use algorn::sizer::report::figure_text;
 use algorn::sweep;
 
 /// Mixer pole of `algorn kernel` and on-resistance of the extracted switch
@@ -350,15 +351,6 @@ fn saturation(simulated: &Simulated, loop_name: &str) -> Result<String, String> 
         }
     }
     Ok(text)
-}
-
-/// Three significant digits, as the tables of the notes give them.
-fn figure_text(value: f64) -> String {
-    if value == 0.0 {
-        return "0".to_string();
-    }
-    let digits = (2 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.digits$}")
 }
 
 fn main() -> ExitCode {
