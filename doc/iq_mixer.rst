@@ -116,8 +116,8 @@ The figures below come from the netlist that Magic extracts with
      - 0.107
      - 0.919
 
-Run: ``signoff run signoff/iq_slice.toml`` on the working tree of commit
-68fa679. The ``switch`` bench reads ``ron_sizing_error_pct`` = 2.4 % at tt
+Run: ``.ci/run`` on a clean clone of commit 848dcf3, which took 7.9
+CPU-minutes in all against the budget of 90. The ``switch`` bench reads ``ron_sizing_error_pct`` = 2.4 % at tt
 against the 10 % of the row ``switch_ron_sizing``. The sizer's loss, from the
 exact kernel with ideal switches at the sized capacitor, is 0.867, 0.869 and
 0.863 dB, 2 to 6 % under the extracted figures (design review SZ-8).
@@ -144,8 +144,8 @@ exact kernel with ideal switches at the sized capacitor, is 0.867, 0.869 and
      - 48.8 s
      - 46
 
-Each tt run folder of the ``mixer`` bench (commit 2144140 and the run above)
-was copied and run alone with ``/usr/bin/time -v ngspice -b run.sp`` and a
+Each tt run folder of the ``mixer`` bench (commit 2144140, and the same sizing
+as the run above) was copied and run alone with ``/usr/bin/time -v ngspice -b run.sp`` and a
 ``.spiceinit`` of ``set num_threads=1``. Without that line ngspice starts a
 second thread that spins, and the same run takes 93 CPU-seconds in the same
 47 s of wall time. The 144 CPU-seconds that these notes gave for the old
