@@ -121,7 +121,10 @@ First review
        23.3 dB in its static ``.noise`` at tt. The chosen series-feedback
        loop has no ``Rin`` and reads 18.0 dB, because the current noise of its
        tails and first-stage loads reaches the input through ``Rf / 5 + 1/gm``
-       (amplifier study notes, section Noise figure). The measured row is
+       (amplifier study notes, section Noise figure). The sizer gives the
+       tails what the current target leaves after the second stage and the
+       pair the tail less the network, and predicts 17.9 to 18.3 dB (sizer
+       notes, section IF amplifier). The measured row is
        ``iq_slice:spec:noise_figure``.
    * - DR-11
      - medium
@@ -233,7 +236,10 @@ and written up in the amplifier study notes.
        network's current returns through the second stage, so it does not
        add to the supply current.
      - The ``op`` deck at all three corners: network current 97 to 208 uA a
-       side, amplifier current 1.03 to 1.05 mA.
+       side, amplifier current 1.03 to 1.05 mA. The sizer solves the source
+       level, network current and pair current together at every corner and
+       refuses a tail that the network would take whole
+       (``targets.amplifier_current``); it predicts 97 to 215 uA a side.
    * - AC-2
      - high
      - The error amplifier sees a plant of only ``Rf + 1/gm``. Driving part
@@ -244,7 +250,10 @@ and written up in the amplifier study notes.
        gain at 100 kHz, and its segment carries the spread of the pair's current
        over the corners.
      - The ``op`` deck: 5.2 mV at most with a 1 % sense mismatch, at every
-       corner. The ``loop_gain`` deck: 79.5 to 81.0 degrees at ``cmc``.
+       corner. The ``loop_gain`` deck: 79.5 to 81.0 degrees at ``cmc``. The
+       sizer sizes the capacitor at ``cmc`` so the loop there crosses at an
+       eighth of the network's common-mode crossover or less, with the plant
+       ``Rf + 1/gm`` in its model.
    * - AC-3
      - high
      - Near crossover each source looks like ``1/gm``, so the differential
@@ -257,7 +266,8 @@ and written up in the amplifier study notes.
        loop, which is the worse of the two.
      - The ``loop_gain`` deck: the network's loop 70.7 to 73.4 degrees, the
        differential loop 82.1 to 83.0. The ``closed_loop`` deck: 29.1 to
-       36.7 MHz against a predicted 32.3 to 39.4 MHz.
+       36.7 MHz, against 29.4 to 36.9 MHz from the model as the sizer now
+       uses it. The sizer sizes ``Cc`` for the worse of the two loops.
    * - AC-4
      - medium
      - A network of a few hundred ohms cannot be driven within 1.2 mA; the
@@ -267,7 +277,9 @@ and written up in the amplifier study notes.
        which the estimate left out, sets the figure; source resistors on the
        first-stage loads took it from 24.4 to 18.0 dB.
      - The ``static_noise`` deck at tt: 18.0 dB, against 18.3 dB from the
-       thermal closed form.
+       thermal closed form. The sizer keeps the order: the second stage
+       first, sized for the load's swing (see SZ-10), and the rest of the
+       1.2 mA to the tails.
    * - AC-5
      - medium
      - At the mixer's 137 CPU-s per simulated us, the LO-running transients
@@ -276,8 +288,12 @@ and written up in the amplifier study notes.
        a device of the extracted slice: 134 for one series-loop amplifier,
        166 for the inverting one. The slice benches will be budgeted from
        their measured CPU time.
-     - The amplifier study notes, section Size and cost. The per-bench CPU
-       times are held by ``iq_slice:spec:gain`` and the other slice rows.
+     - The amplifier study notes, section Size and cost. The sizer keeps one
+       amplifier within 60 fingers with its dummies, and the re-fingered
+       mixer runs at 46 CPU-s per simulated us with one thread (iq_mixer
+       notes, section Measured figures). The slice holds 216 fingers against
+       the plan's 200 (G-1), held by ``algorn:size``. The per-bench CPU times
+       are held by ``iq_slice:spec:gain`` and the other slice rows.
 
 Review of the chosen loop
 -------------------------
