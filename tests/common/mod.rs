@@ -40,9 +40,13 @@ pub fn models() -> PathBuf {
     sweep::models_library(Some(&pdk)).unwrap()
 }
 
-/// Run a deck in a scratch folder of its own, because ngspice drops files there.
+/// Run a deck in a scratch folder of its own, because ngspice drops files
+/// there. Tests run side by side and may run the same deck, so each run
+/// takes a number.
 pub fn run_deck(name: &str, deck: &str) -> Result<Figures, SimError> {
-    let scratch = Scratch::new(name);
+    static RUNS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let run = RUNS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let scratch = Scratch::new(&format!("{name}-{run}"));
     ngspice::run("ngspice", deck, scratch.path())
 }
 
