@@ -5,8 +5,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::amplifier::{Part, Parts};
-use crate::spec::{read_toml, SpecError};
+use crate::spec::{read_file, read_toml, SpecError};
 use crate::units::{Ampere, Farad, Metre, Ohm, Second, Siemens, UnitError, Volt};
 
 /// Widest finger the project draws, well inside the top width bin of the
@@ -112,11 +111,7 @@ pub struct Prediction {
 
 impl Sizing {
     pub fn load(path: &Path) -> Result<Sizing, SpecError> {
-        let text = std::fs::read_to_string(path).map_err(|source| SpecError::Read {
-            path: path.to_path_buf(),
-            source,
-        })?;
-        Sizing::parse(&text, path)
+        Sizing::parse(&read_file(path)?, path)
     }
 
     pub fn parse(text: &str, path: &Path) -> Result<Sizing, SpecError> {
@@ -192,46 +187,5 @@ impl Sizing {
             length_nm,
             fingers: mixer.fingers,
         })
-    }
-
-    /// The amplifier's devices as the model reads them, by CELL.INSTANCE.
-    pub fn parts(&self) -> Parts {
-        amplifier_parts(&self.amplifier)
-    }
-
-    pub fn prediction(&self, corner: &str) -> Option<&Prediction> {
-        self.prediction
-            .iter()
-            .find(|prediction| prediction.corner == corner)
-    }
-}
-
-/// The devices of one amplifier as the model reads them.
-pub fn amplifier_parts(amplifier: &Amplifier) -> Parts {
-    let microns = |length: Metre| length.0 * 1e6;
-    let mut parts = Vec::new();
-    for device in &amplifier.transistor {
-        parts.push((
-            format!("{}.{}", device.cell, device.name),
-            Part {
-                width: microns(device.finger_width),
-                length: microns(device.length),
-                count: f64::from(device.fingers),
-            },
-        ));
-    }
-    for passive in amplifier.resistor.iter().chain(&amplifier.capacitor) {
-        parts.push((
-            format!("{}.{}", passive.cell, passive.name),
-            Part {
-                width: microns(passive.width),
-                length: microns(passive.length),
-                count: f64::from(passive.units),
-            },
-        ));
-    }
-    Parts {
-        parts,
-        vcm: amplifier.vcm.0,
     }
 }

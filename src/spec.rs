@@ -256,6 +256,14 @@ struct RowText {
     stretch: bool,
 }
 
+/// The text of a spec or sizing file.
+pub fn read_file(path: &Path) -> Result<String, SpecError> {
+    std::fs::read_to_string(path).map_err(|source| SpecError::Read {
+        path: path.to_path_buf(),
+        source,
+    })
+}
+
 /// Read a TOML file into `T`, naming the key path and line of a failure.
 pub fn read_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Result<T, SpecError> {
     serde_path_to_error::deserialize(toml::Deserializer::new(text)).map_err(|error| {
@@ -279,11 +287,7 @@ pub fn read_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Res
 
 impl Spec {
     pub fn load(path: &Path) -> Result<Spec, SpecError> {
-        let text = std::fs::read_to_string(path).map_err(|source| SpecError::Read {
-            path: path.to_path_buf(),
-            source,
-        })?;
-        Spec::parse(&text, path)
+        Spec::parse(&read_file(path)?, path)
     }
 
     /// Read a spec from `text`, naming `path` in any refusal.

@@ -26,7 +26,7 @@ fn model_name(model: &str) -> &str {
     model.trim_start_matches("sky130_fd_pr__")
 }
 
-/// Figures printed beside the rows, as (figure, label, scale).
+/// Figures printed beside the rows, as (figure, label).
 const FIGURES: [(&str, &str); 12] = [
     ("gm_pair_ms", "gm of the input pair (mS)"),
     ("gm_driver_ms", "gm of the second-stage driver (mS)"),
