@@ -127,6 +127,12 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
             name: mixer.name.clone(),
             text: spice::deck(&mixer, label),
         });
+        for cell in cells::amplifier::amplifier_cells(sizing)? {
+            built.push(View::Spice {
+                name: cell.name.clone(),
+                text: spice::deck(&cell, label),
+            });
+        }
         built.push(View::Spice {
             name: PREDICTED.to_string(),
             text: predicted(sizing, label),

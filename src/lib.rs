@@ -18,3 +18,4 @@ pub mod spice;
 pub mod sweep;
 pub mod tables;
 pub mod units;
+pub mod verify;

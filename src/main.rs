@@ -13,6 +13,7 @@ use algorn::spec::Spec;
 use algorn::sweep::{self, Device};
 use algorn::tables::{self, GmIdTable};
 use algorn::units::{parse, parse_number, Quantity, UnitError, Volt};
+use algorn::verify;
 
 #[derive(Parser)]
 #[command(name = "algorn", version, about)]
@@ -28,6 +29,9 @@ enum Command {
 
     /// Write the SPICE and GDS views of the slice cells from a sizing
     Emit(EmitArgs),
+
+    /// Compare the sizing's predictions with ngspice on the emitted schematics
+    Verify(VerifyArgs),
 
     /// Pole, region, loss and noise factor of one switched-RC kernel
     Kernel(KernelArgs),
@@ -114,6 +118,20 @@ struct SizeArgs {
 }
 
 #[derive(Args)]
+struct VerifyArgs {
+    /// Limits file that holds the corners
+    #[arg(long, default_value = "signoff/iq_slice.limits.toml")]
+    limits: PathBuf,
+
+    /// ngspice program to run
+    #[arg(long, default_value = "ngspice")]
+    ngspice: String,
+
+    /// Folder that holds sizing.toml and the emitted spice/ views
+    dir: PathBuf,
+}
+
+#[derive(Args)]
 struct EmitArgs {
     /// Sizing to read, DIR/sizing.toml where not given
     #[arg(long)]
@@ -157,6 +175,7 @@ fn main() -> ExitCode {
             }
         },
         Command::Size(args) => size(&args),
+        Command::Verify(args) => verify(&args),
         Command::Emit(args) => {
             let views = Views {
                 spice: args.spice,
@@ -179,6 +198,37 @@ fn main() -> ExitCode {
                     ExitCode::from(error.exit_code() as u8)
                 }
             }
+        }
+    }
+}
+
+// Run the proof and print every pair, failing on any that cannot be read
+fn verify(args: &VerifyArgs) -> ExitCode {
+    let models = match sweep::models_library(std::env::var("PDK_ROOT").ok().as_deref()) {
+        Ok(library) => library.parent().map(PathBuf::from).unwrap_or_default(),
+        Err(error) => {
+            eprintln!("algorn verify: {error}");
+            return ExitCode::FAILURE;
+        }
+    };
+    let setup = verify::Setup {
+        dir: args.dir.clone(),
+        limits: args.limits.clone(),
+        models,
+        program: args.ngspice.clone(),
+    };
+    match verify::run(&setup) {
+        Ok(pairs) => {
+            print!("{}", verify::report(&pairs));
+            if verify::passes(&pairs) {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::FAILURE
+            }
+        }
+        Err(error) => {
+            eprintln!("algorn verify: {error}");
+            ExitCode::FAILURE
         }
     }
 }

@@ -24,16 +24,26 @@ impl fmt::Display for NetNameError {
 
 impl std::error::Error for NetNameError {}
 
-/// A net name refused while one cell was built.
+/// A cell that cannot be built: a refused net name, or a sizing that does
+/// not hold the cell's devices.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct CellError {
     pub cell: &'static str,
-    pub net: NetNameError,
+    pub message: String,
+}
+
+impl CellError {
+    pub fn new(cell: &'static str, message: impl Into<String>) -> CellError {
+        CellError {
+            cell,
+            message: message.into(),
+        }
+    }
 }
 
 impl fmt::Display for CellError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "{}: {}", self.cell, self.net)
+        write!(f, "{}: {}", self.cell, self.message)
     }
 }
 
@@ -51,7 +61,7 @@ impl Net {
 
     /// A net of `cell`, whose refusal names the cell.
     pub fn in_cell(cell: &'static str, name: impl Into<String>) -> Result<Net, CellError> {
-        Net::new(name).map_err(|net| CellError { cell, net })
+        Net::new(name).map_err(|net| CellError::new(cell, net.to_string()))
     }
 
     pub fn name(&self) -> &str {
@@ -79,15 +89,45 @@ pub struct Mosfet {
     pub multiplier: u32,
 }
 
+/// A res_high_po or cap_mim_m3_1 of `units` equal parts in parallel.
+///
+/// The kit's subcircuits take `mult` into their mismatch only, so the units
+/// are written as `m` with `mult` beside it.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Passive {
+    pub name: String,
+    /// First terminal: a resistor's end, a capacitor's top plate.
+    pub plus: Net,
+    pub minus: Net,
+    /// A resistor's body; a capacitor has none.
+    pub body: Option<Net>,
+    pub model: String,
+    pub width_nm: i64,
+    pub length_nm: i64,
+    pub units: u32,
+}
+
+/// An instance of another cell, its nets in the cell's port order.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<Net>,
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Device {
     Mosfet(Mosfet),
+    Passive(Passive),
+    Instance(Instance),
 }
 
 impl Device {
     pub fn name(&self) -> &str {
         match self {
             Device::Mosfet(mosfet) => &mosfet.name,
+            Device::Passive(passive) => &passive.name,
+            Device::Instance(instance) => &instance.name,
         }
     }
 }

@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::netlist::{Device, Subckt};
+use crate::netlist::{Device, Net, Subckt};
 
 /// A `.subckt` deck for `subckt`, with a title line naming the spec it came from.
 pub fn deck(subckt: &Subckt, spec_path: &str) -> String {
@@ -37,6 +37,37 @@ pub fn deck(subckt: &Subckt, spec_path: &str) -> String {
                 mosfet.multiplier
             )
             .unwrap(),
+            Device::Passive(passive) => {
+                let body = passive
+                    .body
+                    .as_ref()
+                    .map(|net| format!(" {net}"))
+                    .unwrap_or_default();
+                writeln!(
+                    text,
+                    "x{} {} {}{body} {} w={} l={} mult={} m={}",
+                    passive.name,
+                    passive.plus,
+                    passive.minus,
+                    passive.model,
+                    microns(passive.width_nm),
+                    microns(passive.length_nm),
+                    passive.units,
+                    passive.units
+                )
+                .unwrap()
+            }
+            Device::Instance(instance) => {
+                let nets: Vec<&str> = instance.nets.iter().map(Net::name).collect();
+                writeln!(
+                    text,
+                    "x{} {} {}",
+                    instance.name,
+                    nets.join(" "),
+                    instance.cell
+                )
+                .unwrap()
+            }
         }
     }
 

@@ -43,8 +43,9 @@ fn mixer_switches_follow_the_phases() {
             let switches: Vec<_> = mixer
                 .devices
                 .iter()
-                .map(|device| match device {
-                    Device::Mosfet(mosfet) => mosfet,
+                .filter_map(|device| match device {
+                    Device::Mosfet(mosfet) => Some(mosfet),
+                    _ => None,
                 })
                 .filter(|mosfet| mosfet.gate.name() == lo && mosfet.source.name() == rf)
                 .collect();

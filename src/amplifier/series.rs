@@ -35,8 +35,7 @@ pub fn predict(
     let mirror_width = cells.width("if_cmfb.xmd")?;
 
     // Network and passives
-    let feedback =
-        cells.ohms(corner, "if_feedback.xrfp1")? + cells.ohms(corner, "if_feedback.xrfp2")?;
+    let feedback = feedback_chain(cells, corner)?;
     let across = cells.ohms(corner, "if_feedback.xrg")?;
     let nulling = cells.ohms(corner, "if_ota.xrzp")?;
     let compensation = cells.farads(corner, "if_ota.xccp")? * conditions.compensation_scale;
@@ -186,6 +185,12 @@ pub fn predict(
         conditions.kernel_loss_db,
         conditions.kernel_pole,
     );
+    let (amp_gain_db, amp_bw) = closed_loop(
+        &differential,
+        |_| Complex::new(ideal, 0.0),
+        0.0,
+        f64::INFINITY,
+    );
     let forward = factor * gm2 * second_ohms;
     let iip3_dbm = intercept_dbm(
         &tables.nfet_short,
@@ -293,6 +298,10 @@ pub fn predict(
     let figures = vec![
         ("gain_db", gain_db),
         ("bw_mhz", bw / 1e6),
+        ("amp_gain_db", amp_gain_db),
+        ("amp_bw_mhz", amp_bw / 1e6),
+        ("kernel_pole_mhz", conditions.kernel_pole / 1e6),
+        ("kernel_loss_db", conditions.kernel_loss_db),
         ("iip3_dbm", iip3_dbm),
         ("pm_deg", margin),
         ("crossover_mhz", crossover / 1e6),
@@ -330,4 +339,20 @@ pub fn predict(
         ("output_node_ff", 1e15 * output_node),
     ];
     Ok(Prediction { figures, devices })
+}
+
+/// Rf of one half: the units xrfp1, xrfp2 and on, in series.
+fn feedback_chain(cells: &Parts, corner: &Corner) -> Result<f64, ModelError> {
+    let mut ohms = 0.0;
+    for index in 1.. {
+        let name = format!("if_feedback.xrfp{index}");
+        if cells.part(&name).is_err() {
+            break;
+        }
+        ohms += cells.ohms(corner, &name)?;
+    }
+    if ohms == 0.0 {
+        return Err(ModelError::Parts("no device if_feedback.xrfp1".to_string()));
+    }
+    Ok(ohms)
 }

@@ -407,6 +407,8 @@ units = 1
 corner = "tt"
 
 [prediction.figures]
+amp_bw_mhz = 101.208
+amp_gain_db = 13.9233
 bridge_ff = 17.389
 bw_mhz = 37.9302
 cm_cmc_crossover_mhz = 16.5441
@@ -428,6 +430,8 @@ gm_pair_ms = 2.48801
 headroom_mv = 152.391
 iip3_dbm = 27.2706
 input_cm_v = 1.35669
+kernel_loss_db = 0.866535
+kernel_pole_mhz = 44.2624
 loop_factor = 0.0825568
 network_ua = 156.246
 nf_db = 18.0753
@@ -452,6 +456,8 @@ unity_mhz = 919.761
 corner = "ss_hot"
 
 [prediction.figures]
+amp_bw_mhz = 77.3994
+amp_gain_db = 13.8869
 bridge_ff = 16.8001
 bw_mhz = 30.725
 cm_cmc_crossover_mhz = 13.1806
@@ -473,6 +479,8 @@ gm_pair_ms = 2.41668
 headroom_mv = 154.151
 iip3_dbm = 20.779
 input_cm_v = 1.24023
+kernel_loss_db = 0.869056
+kernel_pole_mhz = 36.5142
 loop_factor = 0.0754154
 network_ua = 96.6174
 nf_db = 18.34
@@ -497,6 +505,8 @@ unity_mhz = 761.865
 corner = "ff_cold"
 
 [prediction.figures]
+amp_bw_mhz = 128.951
+amp_gain_db = 13.9364
 bridge_ff = 18.0089
 bw_mhz = 46.1955
 cm_cmc_crossover_mhz = 18.6872
@@ -518,6 +528,8 @@ gm_pair_ms = 2.38619
 headroom_mv = 152.756
 iip3_dbm = 30.4674
 input_cm_v = 1.42406
+kernel_loss_db = 0.863413
+kernel_pole_mhz = 53.1062
 loop_factor = 0.0934753
 network_ua = 215.276
 nf_db = 17.926

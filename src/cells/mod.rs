@@ -1,5 +1,7 @@
 // Slice cells
 
+pub mod amplifier;
+
 use crate::netlist::{CellError, Device, Mosfet, Net, Subckt};
 use crate::sizing::SwitchSize;
 

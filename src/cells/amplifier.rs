@@ -1,0 +1,388 @@
+// Amplifier cells
+
+use std::collections::BTreeSet;
+
+use crate::netlist::{CellError, Device, Instance, Mosfet, Net, Passive, Subckt};
+use crate::sizing::{self, Sizing, MAX_FINGERS, MAX_FINGER_WIDTH_NM, MIN_FINGER_WIDTH_NM};
+use crate::units::Metre;
+
+pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
+pub const RESISTOR: &str = "sky130_fd_pr__res_high_po";
+pub const CAPACITOR: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// Widths the kit draws res_high_po in, nm.
+pub const RESISTOR_WIDTHS_NM: [i64; 5] = [350, 690, 1410, 2850, 5730];
+
+/// Sides of one cap_mim_m3_1 unit that the project draws, nm.
+pub const MIM_MIN_NM: i64 = 2_000;
+pub const MIM_MAX_NM: i64 = 30_000;
+
+/// Series-feedback OTA: split pfet tails, pfet pair with its body at its
+/// source, degenerated nfet loads with a segment on `cmc`, nfet drivers with
+/// pfet sources, and Miller compensation with nulling resistors.
+pub const OTA_PORTS: [&str; 11] = [
+    "in_p", "in_n", "src_p", "src_n", "out_p", "out_n", "cmc", "ibias", "ibias_cm", "vdd", "vss",
+];
+const OTA: &[(&str, &[&str])] = &[
+    // Bias line
+    ("xnb", &["ibias", "ibias", "nbs", "vss"]),
+    ("xrnb", &["nbs", "vss", "vss"]),
+    ("xnp", &["pbias", "ibias", "nps", "vss"]),
+    ("xrnp", &["nps", "vss", "vss"]),
+    ("xpb", &["pbias", "pbias", "vdd", "vdd"]),
+    ("xpcm", &["ibias_cm", "pbias", "vdd", "vdd"]),
+    // Tails and pair
+    ("xtp", &["src_p", "pbias", "vdd", "vdd"]),
+    ("xtn", &["src_n", "pbias", "vdd", "vdd"]),
+    ("xip", &["d1_p", "in_p", "src_p", "src_p"]),
+    ("xin", &["d1_n", "in_n", "src_n", "src_n"]),
+    // First-stage loads
+    ("xlp", &["d1_p", "ibias", "lfp", "vss"]),
+    ("xln", &["d1_n", "ibias", "lfn", "vss"]),
+    ("xrlp", &["lfp", "vss", "vss"]),
+    ("xrln", &["lfn", "vss", "vss"]),
+    ("xsp", &["d1_p", "cmc", "lsp", "vss"]),
+    ("xsn", &["d1_n", "cmc", "lsn", "vss"]),
+    ("xrsp", &["lsp", "vss", "vss"]),
+    ("xrsn", &["lsn", "vss", "vss"]),
+    // Second stage
+    ("xdp", &["out_p", "d1_p", "vss", "vss"]),
+    ("xdn", &["out_n", "d1_n", "vss", "vss"]),
+    ("xop", &["out_p", "pbias", "vdd", "vdd"]),
+    ("xon", &["out_n", "pbias", "vdd", "vdd"]),
+    // Compensation
+    ("xrzp", &["d1_p", "zp", "vss"]),
+    ("xrzn", &["d1_n", "zn", "vss"]),
+    ("xccp", &["zp", "out_p"]),
+    ("xccn", &["zn", "out_n"]),
+];
+
+/// Sense resistors with a capacitor across each, and an nfet error
+/// amplifier biased from `ibias_cm` alone, its output on `cmc`.
+pub const CMFB_PORTS: [&str; 7] = ["out_p", "out_n", "vcm", "cmc", "ibias_cm", "vdd", "vss"];
+const CMFB: &[(&str, &[&str])] = &[
+    ("xrsp", &["out_p", "sense", "vss"]),
+    ("xrsn", &["out_n", "sense", "vss"]),
+    ("xcsp", &["out_p", "sense"]),
+    ("xcsn", &["out_n", "sense"]),
+    ("xeb", &["ibias_cm", "ibias_cm", "vss", "vss"]),
+    ("xet", &["tail", "ibias_cm", "vss", "vss"]),
+    ("xes", &["cmc", "sense", "tail", "vss"]),
+    ("xer", &["mir", "vcm", "tail", "vss"]),
+    ("xmd", &["mir", "mir", "vdd", "vdd"]),
+    ("xmo", &["cmc", "mir", "vdd", "vdd"]),
+    ("xcc", &["cmc", "vss"]),
+];
+
+/// Rf of each half as a chain of units from the output to the pair's
+/// source, and Rg across the sources.
+pub const FEEDBACK_PORTS: [&str; 5] = ["src_p", "src_n", "out_p", "out_n", "vss"];
+
+pub const AMP_PORTS: [&str; 8] = ["bb_p", "bb_n", "out_p", "out_n", "vcm", "ibias", "vdd", "vss"];
+
+/// One device of a cell, found in the sizing by cell and name.
+struct Sized<'a> {
+    cell: &'static str,
+    sizing: &'a Sizing,
+    used: BTreeSet<String>,
+}
+
+impl<'a> Sized<'a> {
+    fn new(cell: &'static str, sizing: &'a Sizing) -> Sized<'a> {
+        Sized {
+            cell,
+            sizing,
+            used: BTreeSet::new(),
+        }
+    }
+
+    fn error(&self, message: String) -> CellError {
+        CellError::new(self.cell, message)
+    }
+
+    fn nanometres(&self, name: &str, field: &str, value: Metre) -> Result<i64, CellError> {
+        value
+            .to_nm()
+            .map_err(|error| self.error(format!("{name}: {field}: {error}")))
+    }
+
+    fn nets(&self, names: &[&str]) -> Result<Vec<Net>, CellError> {
+        names
+            .iter()
+            .map(|name| Net::in_cell(self.cell, *name))
+            .collect()
+    }
+
+    /// The sized device `name` on `nets`, whatever its kind.
+    fn device(&mut self, name: &str, nets: &[&str]) -> Result<Device, CellError> {
+        let amplifier = &self.sizing.amplifier;
+        let transistor = amplifier
+            .transistor
+            .iter()
+            .find(|device| device.cell == self.cell && device.name == name);
+        let resistor = amplifier
+            .resistor
+            .iter()
+            .find(|device| device.cell == self.cell && device.name == name);
+        let capacitor = amplifier
+            .capacitor
+            .iter()
+            .find(|device| device.cell == self.cell && device.name == name);
+        if !self.used.insert(name.to_string()) {
+            return Err(self.error(format!("{name} is placed twice")));
+        }
+
+        let device = match (transistor, resistor, capacitor) {
+            (Some(transistor), None, None) => self.mosfet(transistor, nets)?,
+            (None, Some(resistor), None) => self.passive(resistor, nets, RESISTOR)?,
+            (None, None, Some(capacitor)) => self.passive(capacitor, nets, CAPACITOR)?,
+            (None, None, None) => {
+                return Err(self.error(format!("the sizing has no device {name}")))
+            }
+            _ => return Err(self.error(format!("the sizing holds {name} twice"))),
+        };
+        Ok(device)
+    }
+
+    fn mosfet(&self, sized: &sizing::Transistor, nets: &[&str]) -> Result<Device, CellError> {
+        let name = &sized.name;
+        if nets.len() != 4 {
+            return Err(self.error(format!("{name} is a transistor in the sizing")));
+        }
+        if sized.model != NFET && sized.model != PFET {
+            return Err(self.error(format!(
+                "{name}: model {} is not {NFET} or {PFET}",
+                sized.model
+            )));
+        }
+        let width_nm = self.nanometres(name, "finger_width", sized.finger_width)?;
+        let length_nm = self.nanometres(name, "length", sized.length)?;
+        if !(MIN_FINGER_WIDTH_NM..=MAX_FINGER_WIDTH_NM).contains(&width_nm) {
+            return Err(self.error(format!(
+                "{name}: finger width {} is outside {} to {}",
+                sized.finger_width,
+                Metre::from_nm(MIN_FINGER_WIDTH_NM),
+                Metre::from_nm(MAX_FINGER_WIDTH_NM)
+            )));
+        }
+        if length_nm < sizing::MIN_LENGTH_NM {
+            return Err(self.error(format!(
+                "{name}: length {} is shorter than {}",
+                sized.length,
+                Metre::from_nm(sizing::MIN_LENGTH_NM)
+            )));
+        }
+        if sized.fingers == 0 || sized.fingers > MAX_FINGERS {
+            return Err(self.error(format!(
+                "{name}: {} fingers is outside 1 to {MAX_FINGERS}",
+                sized.fingers
+            )));
+        }
+        let nets = self.nets(nets)?;
+        Ok(Device::Mosfet(Mosfet {
+            name: name.strip_prefix('x').unwrap_or(name).to_string(),
+            drain: nets[0].clone(),
+            gate: nets[1].clone(),
+            source: nets[2].clone(),
+            body: nets[3].clone(),
+            model: sized.model.clone(),
+            width_nm,
+            length_nm,
+            multiplier: sized.fingers,
+        }))
+    }
+
+    fn passive(
+        &self,
+        sized: &sizing::Passive,
+        nets: &[&str],
+        model: &str,
+    ) -> Result<Device, CellError> {
+        let name = &sized.name;
+        let terminals = if model == RESISTOR { 3 } else { 2 };
+        if nets.len() != terminals {
+            return Err(self.error(format!("{name} is a {} in the sizing", sized.model)));
+        }
+        if sized.model != model {
+            return Err(self.error(format!("{name}: model {} is not {model}", sized.model)));
+        }
+        let width_nm = self.nanometres(name, "width", sized.width)?;
+        let length_nm = self.nanometres(name, "length", sized.length)?;
+        if model == RESISTOR {
+            if !RESISTOR_WIDTHS_NM.contains(&width_nm) {
+                return Err(self.error(format!(
+                    "{name}: width {} is not one the kit draws res_high_po in",
+                    sized.width
+                )));
+            }
+            if length_nm < width_nm {
+                return Err(self.error(format!(
+                    "{name}: length {} is shorter than its width",
+                    sized.length
+                )));
+            }
+        } else {
+            for (field, side, value) in [("width", width_nm, sized.width), ("length", length_nm, sized.length)] {
+                if !(MIM_MIN_NM..=MIM_MAX_NM).contains(&side) {
+                    return Err(self.error(format!(
+                        "{name}: {field} {value} is outside {} to {}",
+                        Metre::from_nm(MIM_MIN_NM),
+                        Metre::from_nm(MIM_MAX_NM)
+                    )));
+                }
+            }
+        }
+        if sized.units == 0 || sized.units > MAX_FINGERS {
+            return Err(self.error(format!(
+                "{name}: {} units is outside 1 to {MAX_FINGERS}",
+                sized.units
+            )));
+        }
+        let nets = self.nets(nets)?;
+        Ok(Device::Passive(Passive {
+            name: name.strip_prefix('x').unwrap_or(name).to_string(),
+            plus: nets[0].clone(),
+            minus: nets[1].clone(),
+            body: nets.get(2).cloned(),
+            model: sized.model.clone(),
+            width_nm,
+            length_nm,
+            units: sized.units,
+        }))
+    }
+
+    /// Refuse a sizing that holds devices of this cell that were not placed.
+    fn finish(self, ports: &[&str], devices: Vec<Device>) -> Result<Subckt, CellError> {
+        let amplifier = &self.sizing.amplifier;
+        let names = amplifier
+            .transistor
+            .iter()
+            .map(|device| (&device.cell, &device.name))
+            .chain(amplifier.resistor.iter().map(|device| (&device.cell, &device.name)))
+            .chain(amplifier.capacitor.iter().map(|device| (&device.cell, &device.name)));
+        for (cell, name) in names {
+            if cell == self.cell && !self.used.contains(name) {
+                return Err(self.error(format!("the sizing's {name} has no place in the cell")));
+            }
+        }
+        Ok(Subckt {
+            name: self.cell.to_string(),
+            ports: self.nets(ports)?,
+            devices,
+        })
+    }
+}
+
+fn from_table(
+    cell: &'static str,
+    ports: &[&str],
+    table: &[(&str, &[&str])],
+    sizing: &Sizing,
+) -> Result<Subckt, CellError> {
+    let mut sized = Sized::new(cell, sizing);
+    let devices = table
+        .iter()
+        .map(|(name, nets)| sized.device(name, nets))
+        .collect::<Result<Vec<_>, _>>()?;
+    sized.finish(ports, devices)
+}
+
+pub fn if_ota(sizing: &Sizing) -> Result<Subckt, CellError> {
+    from_table("if_ota", &OTA_PORTS, OTA, sizing)
+}
+
+pub fn if_cmfb(sizing: &Sizing) -> Result<Subckt, CellError> {
+    from_table("if_cmfb", &CMFB_PORTS, CMFB, sizing)
+}
+
+/// Units of Rf in each half, xrfp1 to xrfpN and xrfn1 to xrfnN in the sizing.
+pub fn feedback_units(sizing: &Sizing) -> u32 {
+    let named = |name: &str| {
+        sizing
+            .amplifier
+            .resistor
+            .iter()
+            .any(|device| device.cell == "if_feedback" && device.name == name)
+    };
+    (1..).take_while(|index| named(&format!("xrfp{index}"))).count() as u32
+}
+
+pub fn if_feedback(sizing: &Sizing) -> Result<Subckt, CellError> {
+    let cell = "if_feedback";
+    let units = feedback_units(sizing);
+    if units == 0 {
+        return Err(CellError::new(cell, "the sizing has no device xrfp1"));
+    }
+
+    // Chain each half from its output to its source
+    let mut sized = Sized::new(cell, sizing);
+    let mut devices = Vec::new();
+    for side in ["p", "n"] {
+        for index in 1..=units {
+            let node = |index: u32| match index {
+                0 => format!("out_{side}"),
+                _ if index == units => format!("src_{side}"),
+                _ => format!("rf{side}{index}"),
+            };
+            let (from, to) = (node(index - 1), node(index));
+            devices.push(sized.device(&format!("xrf{side}{index}"), &[&from, &to, "vss"])?);
+        }
+    }
+    devices.push(sized.device("xrg", &["src_p", "src_n", "vss"])?);
+    sized.finish(&FEEDBACK_PORTS, devices)
+}
+
+/// The OTA, its common-mode cell and its network. `if_cmfb` is fed from the
+/// OTA's `ibias_cm` and from nothing else.
+pub fn if_amp() -> Result<Subckt, CellError> {
+    let cell = "if_amp";
+    let instance = |name: &str, of: &str, nets: &[&str]| -> Result<Device, CellError> {
+        Ok(Device::Instance(Instance {
+            name: name.to_string(),
+            cell: of.to_string(),
+            nets: nets
+                .iter()
+                .map(|net| Net::in_cell(cell, *net))
+                .collect::<Result<_, _>>()?,
+        }))
+    };
+    let devices = vec![
+        instance(
+            "ota",
+            "if_ota",
+            &[
+                "bb_p", "bb_n", "src_p", "src_n", "out_p", "out_n", "cmc", "ibias", "ibias_cm",
+                "vdd", "vss",
+            ],
+        )?,
+        instance(
+            "cmfb",
+            "if_cmfb",
+            &["out_p", "out_n", "vcm", "cmc", "ibias_cm", "vdd", "vss"],
+        )?,
+        instance(
+            "fb",
+            "if_feedback",
+            &["src_p", "src_n", "out_p", "out_n", "vss"],
+        )?,
+    ];
+    Ok(Subckt {
+        name: cell.to_string(),
+        ports: AMP_PORTS
+            .iter()
+            .map(|net| Net::in_cell(cell, *net))
+            .collect::<Result<_, _>>()?,
+        devices,
+    })
+}
+
+/// Every amplifier cell, subcells first.
+pub fn amplifier_cells(sizing: &Sizing) -> Result<Vec<Subckt>, CellError> {
+    Ok(vec![
+        if_ota(sizing)?,
+        if_cmfb(sizing)?,
+        if_feedback(sizing)?,
+        if_amp()?,
+    ])
+}
