@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof tables study size views signoff clean
+.PHONY: all build check kernel-proof tables study size views verify signoff clean
 
 all: signoff
 
@@ -60,6 +60,11 @@ size: build
 views: build
 	./target/release/algorn size --spec $(SPEC) --out $(VIEWS)
 	./target/release/algorn emit --spice --gds $(VIEWS)
+
+# The sizer's gm, unity-gain and bandwidth predictions against ngspice on
+# the emitted schematics
+verify: views
+	./target/release/algorn verify $(VIEWS)
 
 # The whole sign-off; its last line is the verdict
 signoff: views

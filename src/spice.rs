@@ -22,10 +22,12 @@ pub fn deck(subckt: &Subckt, spec_path: &str) -> String {
     // Write devices
     for device in &subckt.devices {
         match device {
-            // Prefix every instance with x, because the kit wraps its models in subcircuits.
+            // Prefix every instance with x, because the kit wraps its models in
+            // subcircuits. The kit scales mismatch by mult alone, so mult
+            // repeats m and the fingers average as the extracted ones do.
             Device::Mosfet(mosfet) => writeln!(
                 text,
-                "x{} {} {} {} {} {} w={} l={} m={}",
+                "x{} {} {} {} {} {} w={} l={} mult={} m={}",
                 mosfet.name,
                 mosfet.drain,
                 mosfet.gate,
@@ -34,6 +36,7 @@ pub fn deck(subckt: &Subckt, spec_path: &str) -> String {
                 mosfet.model,
                 microns(mosfet.width_nm),
                 microns(mosfet.length_nm),
+                mosfet.multiplier,
                 mosfet.multiplier
             )
             .unwrap(),

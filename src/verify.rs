@@ -353,13 +353,251 @@ pub fn run(setup: &Setup) -> Result<Vec<Pair>, VerifyError> {
         let text = deck(&header, corner, &stimulus, kernel_pole, &views);
         let folder = setup.dir.join("verify").join(&corner.name);
         println!("verify: {} at {}", folder.display(), corner.name);
-        let figures = ngspice::run(&setup.program, &text, &folder).map_err(|error| {
-            VerifyError::Run {
+        let figures =
+            ngspice::run(&setup.program, &text, &folder).map_err(|error| VerifyError::Run {
                 corner: corner.name.clone(),
                 error,
-            }
-        })?;
+            })?;
         pairs.extend(self::pairs(&corner.name, &sizing, &figures)?);
     }
     Ok(pairs)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::scratch::Scratch;
+
+    fn pair(predicted: f64, simulated: f64, judged: bool) -> Pair {
+        Pair {
+            corner: "tt".to_string(),
+            figure: "gm_xip_ms".to_string(),
+            predicted,
+            simulated,
+            judged,
+        }
+    }
+
+    #[test]
+    fn the_tolerance_holds_on_both_sides() {
+        for (predicted, holds) in [(1.199, true), (1.201, false), (0.801, true), (0.799, false)] {
+            assert_eq!(pair(predicted, 1.0, true).holds(), holds, "{predicted}");
+        }
+
+        // The error is taken over the simulated figure, in either order
+        assert!((pair(2.0, 1.0, true).error() - 1.0).abs() < 1e-12);
+        assert!((pair(1.0, 2.0, true).error() + 0.5).abs() < 1e-12);
+        assert!(!pair(2.0, 1.0, true).holds());
+        assert!(!pair(1.0, 2.0, true).holds());
+    }
+
+    #[test]
+    fn only_judged_pairs_gate_and_one_must_be_judged() {
+        assert!(!passes(&[]));
+        assert!(!passes(&[pair(2.0, 1.0, false)]));
+        assert!(passes(&[pair(1.1, 1.0, true), pair(2.0, 1.0, false)]));
+        assert!(!passes(&[pair(1.1, 1.0, true), pair(2.0, 1.0, true)]));
+        assert!(!passes(&[pair(2.0, 1.0, true), pair(1.1, 1.0, true)]));
+
+        let text = report(&[pair(1.1, 1.0, true), pair(1.0, 2.0, true)]);
+        assert!(text.contains(" -50.0%  FAILS\n"), "{text}");
+        assert!(text.ends_with("VERIFY FAIL: 1 of 2 judged pairs outside 20 %: tt.gm_xip_ms\n"));
+        let text = report(&[pair(1.1, 1.0, true), pair(2.0, 1.0, false)]);
+        assert!(text.contains(" +100.0%  shown\n"), "{text}");
+        assert!(
+            text.ends_with("VERIFY PASS: 1 judged pairs within 20 %\n"),
+            "{text}"
+        );
+        assert!(report(&[]).ends_with("VERIFY FAIL: no pair was judged\n"));
+    }
+
+    fn sizing() -> Sizing {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing.toml");
+        Sizing::load(&path).unwrap()
+    }
+
+    // Every figure the bench prints, at the predicted values
+    fn printed(sizing: &Sizing, corner: &str) -> String {
+        let prediction = sizing
+            .prediction
+            .iter()
+            .find(|p| p.corner == corner)
+            .unwrap();
+        let mut text = String::new();
+        for device in DEVICES {
+            text.push_str(&format!("gm_{device}_ms = 1.5\n"));
+        }
+        for figure in [
+            "unity_mhz",
+            "amp_bw_mhz",
+            "bw_mhz",
+            "amp_gain_db",
+            "current_ma",
+            "input_cm_v",
+            "tail_ua",
+        ] {
+            text.push_str(&format!("{figure} = {}\n", prediction.figures[figure]));
+        }
+        text
+    }
+
+    #[test]
+    fn pairs_are_judged_at_their_own_corner() {
+        let sizing = sizing();
+        let typical = pairs(
+            TYPICAL,
+            &sizing,
+            &Figures::parse(&printed(&sizing, TYPICAL)).unwrap(),
+        )
+        .unwrap();
+        let judged: Vec<&str> = typical
+            .iter()
+            .filter(|p| p.judged)
+            .map(|p| p.figure.as_str())
+            .collect();
+        assert_eq!(
+            judged,
+            [
+                "gm_xip_ms",
+                "gm_xin_ms",
+                "gm_xdp_ms",
+                "gm_xdn_ms",
+                "gm_xop_ms",
+                "gm_xon_ms",
+                "unity_mhz"
+            ]
+        );
+        let xip = typical.iter().find(|p| p.figure == "gm_xip_ms").unwrap();
+        assert!((xip.predicted - 2.48801).abs() < 1e-9);
+        assert_eq!(xip.simulated, 1.5);
+
+        let slow = pairs(
+            SLOW,
+            &sizing,
+            &Figures::parse(&printed(&sizing, SLOW)).unwrap(),
+        )
+        .unwrap();
+        let judged: Vec<&str> = slow
+            .iter()
+            .filter(|p| p.judged)
+            .map(|p| p.figure.as_str())
+            .collect();
+        assert_eq!(judged, ["bw_mhz"]);
+        let xip = slow.iter().find(|p| p.figure == "gm_xip_ms").unwrap();
+        assert!((xip.predicted - 2.41668).abs() < 1e-9);
+        assert!(!slow.iter().any(|p| p.figure == "gm_xop_ms"));
+    }
+
+    #[test]
+    fn a_figure_not_printed_or_not_predicted_fails() {
+        let sizing = sizing();
+        let text = printed(&sizing, TYPICAL).replace("unity_mhz = ", "unity = ");
+        let error = pairs(TYPICAL, &sizing, &Figures::parse(&text).unwrap()).unwrap_err();
+        assert!(error.to_string().contains("no figure unity_mhz"), "{error}");
+
+        let garbled = printed(&sizing, TYPICAL).replace("gm_xip_ms = 1.5", "gm_xip_ms = 1.5 mS");
+        assert!(Figures::parse(&garbled).is_err());
+
+        let figures = Figures::parse(&printed(&sizing, TYPICAL)).unwrap();
+        let error = pairs("nocorner", &sizing, &figures).unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("no prediction at corner nocorner"),
+            "{error}"
+        );
+
+        let mut lacking = sizing.clone();
+        lacking.prediction[0].figures.remove("amp_bw_mhz");
+        let error = pairs(TYPICAL, &lacking, &figures).unwrap_err();
+        assert!(
+            error.to_string().contains("has no figure amp_bw_mhz"),
+            "{error}"
+        );
+
+        let mut lacking = sizing.clone();
+        lacking
+            .amplifier
+            .transistor
+            .retain(|device| device.name != "xdn");
+        let error = pairs(TYPICAL, &lacking, &figures).unwrap_err();
+        assert!(error.to_string().contains("if_ota.xdn"), "{error}");
+    }
+
+    fn corner(res: Option<&str>) -> Corner {
+        Corner {
+            name: "ss_hot".to_string(),
+            process: "ss".to_string(),
+            vdd: 1.62,
+            temp: 125.0,
+            res: res.map(str::to_string),
+            cap: res.map(str::to_string),
+        }
+    }
+
+    #[test]
+    fn the_header_names_the_corner_files_and_refuses_what_is_missing() {
+        let scratch = Scratch::new("verify-header");
+        let error = corner_header(scratch.path(), &corner(Some("high"))).unwrap_err();
+        assert!(
+            error.to_string().contains("parameters_fet_ss.spice"),
+            "{error}"
+        );
+        let error = corner_header(scratch.path(), &corner(Some("medium"))).unwrap_err();
+        assert!(
+            error.to_string().contains("\"medium\" is not high or low"),
+            "{error}"
+        );
+
+        // A kit folder with every file the header names
+        let models = scratch.join("combined");
+        for file in [
+            "continuous/parameters_fet_ss.spice",
+            "continuous/parameters_res_high.spice",
+            "continuous/parameters_cap_high.spice",
+            "continuous/models_global.spice",
+            "continuous/models_fet.spice",
+            "continuous/models_bjt.spice",
+            "continuous/models_diodes.spice",
+            "continuous/models_resistors.spice",
+            "continuous/models_capacitors.spice",
+            "corners/ss.spice",
+            "corners/ss/specialized_cells.spice",
+            "rescap/res_high__cap_high.spice",
+            "rescap/res_high__cap_high__lin.spice",
+        ] {
+            let path = models.join(file);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(&path, "").unwrap();
+        }
+        let header = corner_header(&models, &corner(Some("high"))).unwrap();
+        assert!(
+            header.contains("rescap/res_high__cap_high__lin.spice\n.temp 125\n"),
+            "{header}"
+        );
+        assert!(corner_header(&models, &corner(None)).is_err());
+
+        let stimulus = Stimulus {
+            vcm: 0.91,
+            bias_current: 20e-6,
+            source_level: 0.25,
+            load: 1e-12,
+        };
+        let text = deck(
+            &header,
+            &corner(Some("high")),
+            &stimulus,
+            36.5e6,
+            Path::new("/views"),
+        );
+        assert!(
+            text.contains(
+                ".param vdd=1.62 vcm=0.91 ibias=0.00002 source_level=0.25 load=0.000000000001\n"
+            ),
+            "{text}"
+        );
+        assert!(text.contains(".csparam fkernel=36500000\n"));
+        assert!(text.contains(".include /views/spice/if_amp.spice\n"));
+        assert!(!text.contains("* amplifier: operating point"));
+    }
 }

@@ -193,3 +193,218 @@ fn io_failures_exit_with_one() {
         stderr(&output)
     );
 }
+
+const AMPLIFIER_CELLS: [&str; 4] = ["if_ota", "if_cmfb", "if_feedback", "if_amp"];
+
+#[test]
+fn amplifier_views_match_golden() {
+    let scratch = Scratch::new("amplifier");
+    let dir = scratch.join("views");
+    let output = algorn(&["emit", "--sizing", SIZING, "--spice", dir.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+
+    for cell in AMPLIFIER_CELLS {
+        let written = std::fs::read_to_string(dir.join(format!("spice/{cell}.spice"))).unwrap();
+        let golden =
+            std::fs::read_to_string(root().join(format!("tests/cases/{cell}.spice"))).unwrap();
+        assert_eq!(written, golden, "{cell}");
+        assert!(written.contains(&format!("\n.subckt {cell} ")), "{cell}");
+    }
+
+    // Every sized device is placed once, and if_cmfb has no bias of its own
+    let ota = std::fs::read_to_string(dir.join("spice/if_ota.spice")).unwrap();
+    let cmfb = std::fs::read_to_string(dir.join("spice/if_cmfb.spice")).unwrap();
+    let instances = |text: &str| text.lines().filter(|line| line.starts_with('x')).count();
+    assert_eq!(instances(&ota), 26);
+    assert_eq!(instances(&cmfb), 11);
+    assert!(cmfb.contains("\nxeb ibias_cm ibias_cm vss vss "));
+    assert!(!cmfb.contains(" ibias "));
+    assert!(ota.contains(
+        "\nxip d1_p in_p src_p src_p sky130_fd_pr__pfet_01v8 w=28.51 l=0.5 mult=5 m=5\n"
+    ));
+    assert!(ota.contains("\nxccp zp out_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1\n"));
+}
+
+// The sizing with the block of device `name` given to `edit`
+fn edit_device(base: &str, name: &str, edit: impl Fn(&str) -> String) -> String {
+    let marker = format!("\nname = \"{name}\"\n");
+    let at = base
+        .find(&marker)
+        .unwrap_or_else(|| panic!("no {name} in the sizing"));
+    let start = base[..at].rfind("\n\n").unwrap() + 2;
+    let end = at + base[at..].find("\n\n").unwrap() + 2;
+    format!(
+        "{}{}{}",
+        &base[..start],
+        edit(&base[start..end]),
+        &base[end..]
+    )
+}
+
+#[test]
+fn amplifier_sizing_faults_are_refused() {
+    let scratch = Scratch::new("amplifier-faults");
+    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
+    let set = |name: &'static str, from: &'static str, to: &'static str| {
+        edit_device(&base, name, move |block: &str| {
+            assert!(block.contains(from), "{name} lacks {from:?}");
+            block.replacen(from, to, 1)
+        })
+    };
+    let cases: Vec<(&str, String, &str)> =
+        vec![
+        (
+            "missing",
+            edit_device(&base, "xdn", |_| String::new()),
+            "if_ota: the sizing has no device xdn",
+        ),
+        (
+            "extra",
+            edit_device(&base, "xdn", |block| {
+                format!("{block}{}", block.replace("\"xdn\"", "\"xdx\""))
+            }),
+            "if_ota: the sizing's xdx has no place in the cell",
+        ),
+        (
+            "twice",
+            edit_device(&base, "xip", |block| format!("{block}{block}")),
+            "if_ota: the sizing holds xip more than once",
+        ),
+        (
+            "polarity",
+            set("xip", "pfet_01v8", "nfet_01v8"),
+            "xip is sized as sky130_fd_pr__nfet_01v8, but its place takes sky130_fd_pr__pfet_01v8",
+        ),
+        (
+            "kind",
+            set("xcc", "cap_mim_m3_1", "res_high_po"),
+            "if_cmfb: xcc is sized as sky130_fd_pr__res_high_po",
+        ),
+        (
+            "narrow",
+            set("xes", "finger_width = \"6.19um\"", "finger_width = \"0.41um\""),
+            "if_cmfb: xes: finger width 410nm is outside",
+        ),
+        (
+            "wide",
+            set("xip", "finger_width = \"28.51um\"", "finger_width = \"100.01um\""),
+            "xip: finger width 100.01um is outside",
+        ),
+        (
+            "short",
+            set("xdp", "length = \"500nm\"", "length = \"140nm\""),
+            "xdp: length 140nm is shorter than 150nm",
+        ),
+        ("no fingers", set("xtp", "fingers = 5", "fingers = 0"), "xtp: 0 fingers"),
+        ("many fingers", set("xtp", "fingers = 5", "fingers = 65"), "xtp: 65 fingers"),
+        (
+            "resistor width",
+            set("xrg", "width = \"1.41um\"", "width = \"1.4um\""),
+            "if_feedback: xrg: width 1.4um is not one the kit draws",
+        ),
+        (
+            "resistor length",
+            set("xrzp", "length = \"7.2um\"", "length = \"1.4um\""),
+            "xrzp: length 1.4um is shorter than its width",
+        ),
+        (
+            "large plate",
+            set("xcc", "width = \"25um\"", "width = \"30.01um\""),
+            "xcc: width 30.01um is outside",
+        ),
+        (
+            "small plate",
+            set("xcsp", "length = \"4.8um\"", "length = \"1.99um\""),
+            "xcsp: length 1.99um is outside",
+        ),
+        ("no units", set("xccn", "units = 1", "units = 0"), "xccn: 0 units"),
+        (
+            "no feedback",
+            edit_device(&edit_device(&base, "xrfp1", |_| String::new()), "xrfp2", |_| {
+                String::new()
+            }),
+            "if_feedback: the sizing has no device xrfp1",
+        ),
+        (
+            "short half",
+            edit_device(&base, "xrfn2", |_| String::new()),
+            "if_feedback: the sizing has no device xrfn2",
+        ),
+    ];
+    for (name, text, expected) in cases {
+        println!("case {name}");
+        let sizing = write_sizing(&scratch, &format!("{}.toml", name.replace(' ', "_")), &text);
+        let dir = scratch.join(&format!("{}_views", name.replace(' ', "_")));
+        let output = algorn(&[
+            "emit",
+            "--sizing",
+            sizing.to_str().unwrap(),
+            "--spice",
+            dir.to_str().unwrap(),
+        ]);
+        assert_refused(&output, 2, expected, &dir);
+    }
+}
+
+// Emit the sizing `text` and run `bench` on if_feedback and if_cmfb
+fn passive_figures(scratch: &Scratch, name: &str, text: &str) -> algorn::ngspice::Figures {
+    let sizing = write_sizing(scratch, &format!("{name}.toml"), text);
+    let dir = scratch.join(&format!("{name}_views"));
+    let output = algorn(&[
+        "emit",
+        "--sizing",
+        sizing.to_str().unwrap(),
+        "--spice",
+        dir.to_str().unwrap(),
+    ]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let deck = format!(
+        "* passive units\n.lib \"{}\" tt\n.include {}\n.include {}\n\
+         xfb sp sn op on 0 if_feedback\n\
+         ifb 0 sp 1m\nvsn sn 0 0\nrop op 0 1g\nron on 0 1g\n\
+         xcm 0 0 0 cmc 0 0 0 if_cmfb\n\
+         icm 0 cmc dc 0 ac 1\n\
+         .control\nop\nlet rg = v(sp) / 1m\necho \"rg_ohm = $&rg\"\n\
+         ac lin 1 1meg 1meg\nlet c = real(imag(1 / v(cmc)) / (2 * pi * 1e6))\n\
+         echo \"cmc_f = $&c\"\n.endc\n.end\n",
+        common::models().display(),
+        dir.join("spice/if_feedback.spice").display(),
+        dir.join("spice/if_cmfb.spice").display()
+    );
+    common::run_deck(name, &deck).unwrap()
+}
+
+/// The kit's passives take mult into their mismatch only, so a unit count
+/// written as mult alone would leave the value as one unit's.
+#[test]
+fn passive_units_reach_the_simulator() {
+    let scratch = Scratch::new("units");
+    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
+    let doubled = edit_device(&base, "xrg", |block| {
+        block.replace("units = 1", "units = 2")
+    });
+    let doubled = edit_device(&doubled, "xcc", |block| {
+        block.replace("units = 1", "units = 2")
+    });
+
+    let one = passive_figures(&scratch, "one", &base);
+    let two = passive_figures(&scratch, "two", &doubled);
+    let rg_ratio = two.get("rg_ohm").unwrap() / one.get("rg_ohm").unwrap();
+    println!("Rg with two units over one: {rg_ratio:.4}");
+    assert!((rg_ratio - 0.5).abs() < 0.005, "{rg_ratio}");
+
+    // One unit more adds one 25 x 25 um plate, 2 fF/um2 by the kit's area term
+    let added = two.get("cmc_f").unwrap() - one.get("cmc_f").unwrap();
+    let typical = algorn::amplifier::Corner::new(&algorn::sweep::Corner {
+        name: "tt".to_string(),
+        process: "tt".to_string(),
+        vdd: 1.8,
+        temp: 27.0,
+        res: None,
+        cap: None,
+    })
+    .unwrap();
+    let plate = typical.mim(25.0, 25.0);
+    println!("one more xcc unit adds {added:.4e} F against {plate:.4e} F");
+    assert!((added / plate - 1.0).abs() < 0.05, "{added} {plate}");
+}

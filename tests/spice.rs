@@ -62,5 +62,5 @@ fn mixer_switches_follow_the_phases() {
     }
 
     let deck = spice::deck(&mixer, "sizes.toml");
-    assert!(deck.contains(" w=5.005 l=0.18 m=3\n"), "{deck}");
+    assert!(deck.contains(" w=5.005 l=0.18 mult=3 m=3\n"), "{deck}");
 }

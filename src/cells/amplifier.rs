@@ -24,62 +24,86 @@ pub const MIM_MAX_NM: i64 = 30_000;
 pub const OTA_PORTS: [&str; 11] = [
     "in_p", "in_n", "src_p", "src_n", "out_p", "out_n", "cmc", "ibias", "ibias_cm", "vdd", "vss",
 ];
-const OTA: &[(&str, &[&str])] = &[
+const OTA: &[(&str, Kind, &[&str])] = &[
     // Bias line
-    ("xnb", &["ibias", "ibias", "nbs", "vss"]),
-    ("xrnb", &["nbs", "vss", "vss"]),
-    ("xnp", &["pbias", "ibias", "nps", "vss"]),
-    ("xrnp", &["nps", "vss", "vss"]),
-    ("xpb", &["pbias", "pbias", "vdd", "vdd"]),
-    ("xpcm", &["ibias_cm", "pbias", "vdd", "vdd"]),
+    ("xnb", Nfet, &["ibias", "ibias", "nbs", "vss"]),
+    ("xrnb", Resistor, &["nbs", "vss", "vss"]),
+    ("xnp", Nfet, &["pbias", "ibias", "nps", "vss"]),
+    ("xrnp", Resistor, &["nps", "vss", "vss"]),
+    ("xpb", Pfet, &["pbias", "pbias", "vdd", "vdd"]),
+    ("xpcm", Pfet, &["ibias_cm", "pbias", "vdd", "vdd"]),
     // Tails and pair
-    ("xtp", &["src_p", "pbias", "vdd", "vdd"]),
-    ("xtn", &["src_n", "pbias", "vdd", "vdd"]),
-    ("xip", &["d1_p", "in_p", "src_p", "src_p"]),
-    ("xin", &["d1_n", "in_n", "src_n", "src_n"]),
+    ("xtp", Pfet, &["src_p", "pbias", "vdd", "vdd"]),
+    ("xtn", Pfet, &["src_n", "pbias", "vdd", "vdd"]),
+    ("xip", Pfet, &["d1_p", "in_p", "src_p", "src_p"]),
+    ("xin", Pfet, &["d1_n", "in_n", "src_n", "src_n"]),
     // First-stage loads
-    ("xlp", &["d1_p", "ibias", "lfp", "vss"]),
-    ("xln", &["d1_n", "ibias", "lfn", "vss"]),
-    ("xrlp", &["lfp", "vss", "vss"]),
-    ("xrln", &["lfn", "vss", "vss"]),
-    ("xsp", &["d1_p", "cmc", "lsp", "vss"]),
-    ("xsn", &["d1_n", "cmc", "lsn", "vss"]),
-    ("xrsp", &["lsp", "vss", "vss"]),
-    ("xrsn", &["lsn", "vss", "vss"]),
+    ("xlp", Nfet, &["d1_p", "ibias", "lfp", "vss"]),
+    ("xln", Nfet, &["d1_n", "ibias", "lfn", "vss"]),
+    ("xrlp", Resistor, &["lfp", "vss", "vss"]),
+    ("xrln", Resistor, &["lfn", "vss", "vss"]),
+    ("xsp", Nfet, &["d1_p", "cmc", "lsp", "vss"]),
+    ("xsn", Nfet, &["d1_n", "cmc", "lsn", "vss"]),
+    ("xrsp", Resistor, &["lsp", "vss", "vss"]),
+    ("xrsn", Resistor, &["lsn", "vss", "vss"]),
     // Second stage
-    ("xdp", &["out_p", "d1_p", "vss", "vss"]),
-    ("xdn", &["out_n", "d1_n", "vss", "vss"]),
-    ("xop", &["out_p", "pbias", "vdd", "vdd"]),
-    ("xon", &["out_n", "pbias", "vdd", "vdd"]),
+    ("xdp", Nfet, &["out_p", "d1_p", "vss", "vss"]),
+    ("xdn", Nfet, &["out_n", "d1_n", "vss", "vss"]),
+    ("xop", Pfet, &["out_p", "pbias", "vdd", "vdd"]),
+    ("xon", Pfet, &["out_n", "pbias", "vdd", "vdd"]),
     // Compensation
-    ("xrzp", &["d1_p", "zp", "vss"]),
-    ("xrzn", &["d1_n", "zn", "vss"]),
-    ("xccp", &["zp", "out_p"]),
-    ("xccn", &["zn", "out_n"]),
+    ("xrzp", Resistor, &["d1_p", "zp", "vss"]),
+    ("xrzn", Resistor, &["d1_n", "zn", "vss"]),
+    ("xccp", Capacitor, &["zp", "out_p"]),
+    ("xccn", Capacitor, &["zn", "out_n"]),
 ];
 
 /// Sense resistors with a capacitor across each, and an nfet error
 /// amplifier biased from `ibias_cm` alone, its output on `cmc`.
 pub const CMFB_PORTS: [&str; 7] = ["out_p", "out_n", "vcm", "cmc", "ibias_cm", "vdd", "vss"];
-const CMFB: &[(&str, &[&str])] = &[
-    ("xrsp", &["out_p", "sense", "vss"]),
-    ("xrsn", &["out_n", "sense", "vss"]),
-    ("xcsp", &["out_p", "sense"]),
-    ("xcsn", &["out_n", "sense"]),
-    ("xeb", &["ibias_cm", "ibias_cm", "vss", "vss"]),
-    ("xet", &["tail", "ibias_cm", "vss", "vss"]),
-    ("xes", &["cmc", "sense", "tail", "vss"]),
-    ("xer", &["mir", "vcm", "tail", "vss"]),
-    ("xmd", &["mir", "mir", "vdd", "vdd"]),
-    ("xmo", &["cmc", "mir", "vdd", "vdd"]),
-    ("xcc", &["cmc", "vss"]),
+const CMFB: &[(&str, Kind, &[&str])] = &[
+    ("xrsp", Resistor, &["out_p", "sense", "vss"]),
+    ("xrsn", Resistor, &["out_n", "sense", "vss"]),
+    ("xcsp", Capacitor, &["out_p", "sense"]),
+    ("xcsn", Capacitor, &["out_n", "sense"]),
+    ("xeb", Nfet, &["ibias_cm", "ibias_cm", "vss", "vss"]),
+    ("xet", Nfet, &["tail", "ibias_cm", "vss", "vss"]),
+    ("xes", Nfet, &["cmc", "sense", "tail", "vss"]),
+    ("xer", Nfet, &["mir", "vcm", "tail", "vss"]),
+    ("xmd", Pfet, &["mir", "mir", "vdd", "vdd"]),
+    ("xmo", Pfet, &["cmc", "mir", "vdd", "vdd"]),
+    ("xcc", Capacitor, &["cmc", "vss"]),
 ];
 
 /// Rf of each half as a chain of units from the output to the pair's
 /// source, and Rg across the sources.
 pub const FEEDBACK_PORTS: [&str; 5] = ["src_p", "src_n", "out_p", "out_n", "vss"];
 
-pub const AMP_PORTS: [&str; 8] = ["bb_p", "bb_n", "out_p", "out_n", "vcm", "ibias", "vdd", "vss"];
+pub const AMP_PORTS: [&str; 8] = [
+    "bb_p", "bb_n", "out_p", "out_n", "vcm", "ibias", "vdd", "vss",
+];
+
+/// What a place in a cell takes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Nfet,
+    Pfet,
+    Resistor,
+    Capacitor,
+}
+
+impl Kind {
+    pub fn model(self) -> &'static str {
+        match self {
+            Kind::Nfet => NFET,
+            Kind::Pfet => PFET,
+            Kind::Resistor => RESISTOR,
+            Kind::Capacitor => CAPACITOR,
+        }
+    }
+}
+
+use Kind::{Capacitor, Nfet, Pfet, Resistor};
 
 /// One device of a cell, found in the sizing by cell and name.
 struct Sized<'a> {
@@ -114,48 +138,53 @@ impl<'a> Sized<'a> {
             .collect()
     }
 
-    /// The sized device `name` on `nets`, whatever its kind.
-    fn device(&mut self, name: &str, nets: &[&str]) -> Result<Device, CellError> {
+    /// The sized device `name` of `kind` on `nets`.
+    fn device(&mut self, name: &str, kind: Kind, nets: &[&str]) -> Result<Device, CellError> {
         let amplifier = &self.sizing.amplifier;
-        let transistor = amplifier
+        let here = |cell: &str, device: &str| cell == self.cell && device == name;
+        let transistors: Vec<_> = amplifier
             .transistor
             .iter()
-            .find(|device| device.cell == self.cell && device.name == name);
-        let resistor = amplifier
+            .filter(|device| here(&device.cell, &device.name))
+            .collect();
+        let passives: Vec<_> = amplifier
             .resistor
             .iter()
-            .find(|device| device.cell == self.cell && device.name == name);
-        let capacitor = amplifier
-            .capacitor
-            .iter()
-            .find(|device| device.cell == self.cell && device.name == name);
+            .chain(&amplifier.capacitor)
+            .filter(|device| here(&device.cell, &device.name))
+            .collect();
         if !self.used.insert(name.to_string()) {
             return Err(self.error(format!("{name} is placed twice")));
         }
+        if transistors.len() + passives.len() > 1 {
+            return Err(self.error(format!("the sizing holds {name} more than once")));
+        }
 
-        let device = match (transistor, resistor, capacitor) {
-            (Some(transistor), None, None) => self.mosfet(transistor, nets)?,
-            (None, Some(resistor), None) => self.passive(resistor, nets, RESISTOR)?,
-            (None, None, Some(capacitor)) => self.passive(capacitor, nets, CAPACITOR)?,
-            (None, None, None) => {
-                return Err(self.error(format!("the sizing has no device {name}")))
+        let model = |model: &str| {
+            if model == kind.model() {
+                Ok(())
+            } else {
+                Err(self.error(format!(
+                    "{name} is sized as {model}, but its place takes {}",
+                    kind.model()
+                )))
             }
-            _ => return Err(self.error(format!("the sizing holds {name} twice"))),
         };
-        Ok(device)
+        match (transistors.first(), passives.first()) {
+            (Some(transistor), _) => {
+                model(&transistor.model)?;
+                self.mosfet(transistor, nets)
+            }
+            (_, Some(passive)) => {
+                model(&passive.model)?;
+                self.passive(passive, nets, kind.model())
+            }
+            _ => Err(self.error(format!("the sizing has no device {name}"))),
+        }
     }
 
     fn mosfet(&self, sized: &sizing::Transistor, nets: &[&str]) -> Result<Device, CellError> {
         let name = &sized.name;
-        if nets.len() != 4 {
-            return Err(self.error(format!("{name} is a transistor in the sizing")));
-        }
-        if sized.model != NFET && sized.model != PFET {
-            return Err(self.error(format!(
-                "{name}: model {} is not {NFET} or {PFET}",
-                sized.model
-            )));
-        }
         let width_nm = self.nanometres(name, "finger_width", sized.finger_width)?;
         let length_nm = self.nanometres(name, "length", sized.length)?;
         if !(MIN_FINGER_WIDTH_NM..=MAX_FINGER_WIDTH_NM).contains(&width_nm) {
@@ -200,13 +229,6 @@ impl<'a> Sized<'a> {
         model: &str,
     ) -> Result<Device, CellError> {
         let name = &sized.name;
-        let terminals = if model == RESISTOR { 3 } else { 2 };
-        if nets.len() != terminals {
-            return Err(self.error(format!("{name} is a {} in the sizing", sized.model)));
-        }
-        if sized.model != model {
-            return Err(self.error(format!("{name}: model {} is not {model}", sized.model)));
-        }
         let width_nm = self.nanometres(name, "width", sized.width)?;
         let length_nm = self.nanometres(name, "length", sized.length)?;
         if model == RESISTOR {
@@ -223,7 +245,10 @@ impl<'a> Sized<'a> {
                 )));
             }
         } else {
-            for (field, side, value) in [("width", width_nm, sized.width), ("length", length_nm, sized.length)] {
+            for (field, side, value) in [
+                ("width", width_nm, sized.width),
+                ("length", length_nm, sized.length),
+            ] {
                 if !(MIM_MIN_NM..=MIM_MAX_NM).contains(&side) {
                     return Err(self.error(format!(
                         "{name}: {field} {value} is outside {} to {}",
@@ -259,8 +284,18 @@ impl<'a> Sized<'a> {
             .transistor
             .iter()
             .map(|device| (&device.cell, &device.name))
-            .chain(amplifier.resistor.iter().map(|device| (&device.cell, &device.name)))
-            .chain(amplifier.capacitor.iter().map(|device| (&device.cell, &device.name)));
+            .chain(
+                amplifier
+                    .resistor
+                    .iter()
+                    .map(|device| (&device.cell, &device.name)),
+            )
+            .chain(
+                amplifier
+                    .capacitor
+                    .iter()
+                    .map(|device| (&device.cell, &device.name)),
+            );
         for (cell, name) in names {
             if cell == self.cell && !self.used.contains(name) {
                 return Err(self.error(format!("the sizing's {name} has no place in the cell")));
@@ -277,13 +312,13 @@ impl<'a> Sized<'a> {
 fn from_table(
     cell: &'static str,
     ports: &[&str],
-    table: &[(&str, &[&str])],
+    table: &[(&str, Kind, &[&str])],
     sizing: &Sizing,
 ) -> Result<Subckt, CellError> {
     let mut sized = Sized::new(cell, sizing);
     let devices = table
         .iter()
-        .map(|(name, nets)| sized.device(name, nets))
+        .map(|(name, kind, nets)| sized.device(name, *kind, nets))
         .collect::<Result<Vec<_>, _>>()?;
     sized.finish(ports, devices)
 }
@@ -305,7 +340,9 @@ pub fn feedback_units(sizing: &Sizing) -> u32 {
             .iter()
             .any(|device| device.cell == "if_feedback" && device.name == name)
     };
-    (1..).take_while(|index| named(&format!("xrfp{index}"))).count() as u32
+    (1..)
+        .take_while(|index| named(&format!("xrfp{index}")))
+        .count() as u32
 }
 
 pub fn if_feedback(sizing: &Sizing) -> Result<Subckt, CellError> {
@@ -326,10 +363,14 @@ pub fn if_feedback(sizing: &Sizing) -> Result<Subckt, CellError> {
                 _ => format!("rf{side}{index}"),
             };
             let (from, to) = (node(index - 1), node(index));
-            devices.push(sized.device(&format!("xrf{side}{index}"), &[&from, &to, "vss"])?);
+            devices.push(sized.device(
+                &format!("xrf{side}{index}"),
+                Resistor,
+                &[&from, &to, "vss"],
+            )?);
         }
     }
-    devices.push(sized.device("xrg", &["src_p", "src_n", "vss"])?);
+    devices.push(sized.device("xrg", Resistor, &["src_p", "src_n", "vss"])?);
     sized.finish(&FEEDBACK_PORTS, devices)
 }
 
