@@ -1,0 +1,18 @@
+# expect: bandwidth
+# The capacitors are sized for a 35 MHz kernel pole, which caps the slice's
+# band, so 60 MHz lies near twice the 30.7 MHz predicted at ss_hot.
+
+[rows]
+gain = { min = "10dB", max = "16dB" }
+bandwidth = { min = "60MHz" }
+iip3 = { min = "3dBm" }
+phase_margin = { min = "55deg" }
+cm_error = { max = "30mV" }
+ota_current = { max = "3mA" }
+switch_ron = { max = "14ohm" }
+mixer_loss = { max = "1dB", stretch = true }
+cm_loop_margin = { min = "45deg" }
+cm_step_overshoot = { max = "20%" }
+startup = { max = "30mV" }
+loop_gain_5mhz = { min = "15dB", stretch = true }
+noise_figure = { max = "6.5dB", stretch = true }

@@ -1,0 +1,18 @@
+# expect: gain
+# The OTA's own gain at 1 MHz is under 58 dB at ss_hot (two-pole unity-gain
+# frequency 762 MHz), so no feedback brings the gain from the source to 80 dB.
+
+[rows]
+gain = { min = "80dB", max = "86dB" }
+bandwidth = { min = "10MHz" }
+iip3 = { min = "3dBm" }
+phase_margin = { min = "55deg" }
+cm_error = { max = "30mV" }
+ota_current = { max = "3mA" }
+switch_ron = { max = "14ohm" }
+mixer_loss = { max = "1dB", stretch = true }
+cm_loop_margin = { min = "45deg" }
+cm_step_overshoot = { max = "20%" }
+startup = { max = "30mV" }
+loop_gain_5mhz = { min = "15dB", stretch = true }
+noise_figure = { max = "6.5dB", stretch = true }
