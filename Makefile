@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof tables study size views signoff clean
+.PHONY: all build check kernel-proof refusals tables study size views signoff clean
 
 all: signoff
 
@@ -21,6 +21,10 @@ check:
 # The kernel command against ideal-switch ngspice transients, with the tables printed
 kernel-proof:
 	$(CARGO) test --release --locked --test kernel proof -- --nocapture --test-threads=1
+
+# The refusal cases of the sizer, one line each with its outcome
+refusals:
+	$(CARGO) test --release --locked --test refusal cases_are_refused -- --nocapture --test-threads=1
 
 # gm/ID and on-resistance tables from ngspice sweeps, with their plots
 tables: build
