@@ -441,3 +441,81 @@ list brings an amplifier to the 52 fingers left: the widest, (28, 42), gives
 56. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
 tt (iq_mixer notes, section Measured figures). The row ``algorn:size`` of
 ``signoff/pending`` holds the overrun.
+
+Refusal cases
+-------------
+
+A spec that the sizer cannot meet is refused with exit code 2 and the name of
+the failing row, target or budget, and a spec that cannot be read is refused
+the same way with the name of the field. A missing table or limits file exits
+with 1 and is no refusal. The cases ``tests/cases/refuse_*.toml`` are spliced
+into ``specs/if_slice.toml`` as the spec cases are, and the first line of
+each, ``# expect: ROW``, gives the row or field that its refusal must name. A
+comment under it says why the value cannot be met. ``make refusals`` sizes
+every case with the release binary and prints one line for each.
+
+A case that is accepted, or refused under another row or under none, is a
+miss. It stays in, and a row ``algorn:refusal:CASE`` of ``signoff/pending``
+gives the reason. The test fails on a miss without such a row, on a listed
+row whose case now refuses as expected, and on a case file that is missing,
+unreadable or without its first line.
+
+.. list-table:: Outcomes of ``make refusals`` at commit 889985e
+   :header-rows: 1
+
+   * - Case
+     - Value
+     - Expected row
+     - Outcome
+   * - ``refuse_gain_80db``
+     - gain 80 to 86 dB
+     - ``gain``
+     - refused as expected
+   * - ``refuse_gain_garbled_table``
+     - gain's inline table left open
+     - ``rows.gain``
+     - refused under no row (listed miss)
+   * - ``refuse_bandwidth_60mhz``
+     - bandwidth at least 60 MHz
+     - ``bandwidth``
+     - refused as expected
+   * - ``refuse_iip3_50dbm``
+     - iip3 at least 50 dBm
+     - ``iip3``
+     - refused as expected
+   * - ``refuse_phase_margin_120deg``
+     - phase_margin at least 120 deg
+     - ``phase_margin``
+     - refused as expected
+   * - ``refuse_phase_margin_garbled``
+     - phase_margin at least ``55.5.5deg``
+     - ``rows.phase_margin.min``
+     - refused as expected
+   * - ``refuse_cm_error_1mv``
+     - cm_error at most 1 mV
+     - ``cm_error``
+     - refused as expected
+   * - ``refuse_ota_current_0p3ma``
+     - ota_current at most 0.3 mA
+     - ``ota_current``
+     - refused as expected
+   * - ``refuse_budget_amplifier_10_fingers``
+     - 10 fingers for one amplifier
+     - ``budget.amplifier_fingers``
+     - refused as expected
+   * - ``refuse_budget_slice_10_fingers``
+     - 10 fingers for the slice
+     - ``budget.slice_fingers``
+     - accepted (listed miss)
+   * - ``refuse_swing_missing``
+     - no ``swing`` in the targets
+     - ``targets.swing``
+     - refused as expected
+
+The slice budget is accepted because the sizer falls back to the first finger
+plan that keeps one amplifier within its budget when no plan keeps the slice
+within its own, and only reports the overrun. The slice's own spec is sized
+through that fallback while ``algorn:size`` stands (section Size of the
+slice), so the sizer cannot refuse the overrun yet. The open inline table is
+refused with the TOML error and its line, and no field is named, because the
+spec reader names a field only in a file that parses.
