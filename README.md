@@ -24,6 +24,7 @@ of the release stands as a row in `signoff/pending`.
 | tests that `.ci/run` calls | `make check` |
 | size the slice into `build/views` and print the sizing table | `make size` |
 | the kernel proof alone, with its tables | `make kernel-proof` |
+| the sizer's refusal cases alone, one line each with its outcome | `make refusals` |
 | regenerate every gm/ID and on-resistance table and its plots | `make tables` |
 | run both candidates of the amplifier study and write its table | `make study` |
 
