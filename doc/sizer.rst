@@ -460,7 +460,7 @@ gives the reason. The test fails on a miss without such a row, on a listed
 row whose case now refuses as expected, and on a case file that is missing,
 unreadable or without its first line.
 
-.. list-table:: Outcomes of ``make refusals`` at commit 889985e
+.. list-table:: Outcomes of ``make refusals`` (``.ci/run``, issue 18 landing)
    :header-rows: 1
 
    * - Case
@@ -474,7 +474,7 @@ unreadable or without its first line.
    * - ``refuse_gain_garbled_table``
      - gain's inline table left open
      - ``rows.gain``
-     - refused under no row (listed miss)
+     - refused as expected
    * - ``refuse_bandwidth_60mhz``
      - bandwidth at least 60 MHz
      - ``bandwidth``
@@ -516,6 +516,6 @@ The slice budget is accepted because the sizer falls back to the first finger
 plan that keeps one amplifier within its budget when no plan keeps the slice
 within its own, and only reports the overrun. The slice's own spec is sized
 through that fallback while ``algorn:size`` stands (section Size of the
-slice), so the sizer cannot refuse the overrun yet. The open inline table is
-refused with the TOML error and its line, and no field is named, because the
-spec reader names a field only in a file that parses.
+slice), so the sizer cannot refuse the overrun yet. A file that does not parse,
+such as the open inline table, has no field path, so the reader names the key
+set on the line of the TOML error with its table.

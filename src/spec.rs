@@ -268,11 +268,18 @@ pub fn read_file(path: &Path) -> Result<String, SpecError> {
 pub fn read_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Result<T, SpecError> {
     serde_path_to_error::deserialize(toml::Deserializer::new(text)).map_err(|error| {
         let field = error.path().to_string();
-        let field = if field == "." { String::new() } else { field };
         let inner = error.into_inner();
         let line = inner
             .span()
             .map(|span| text[..span.start].matches('\n').count() + 1);
+
+        // A file that does not parse has no path, so name the key of the line
+        let field = match field.as_str() {
+            "." => line
+                .and_then(|line| key_on_line(text, line))
+                .unwrap_or_default(),
+            _ => field,
+        };
         let message = match line {
             Some(line) => format!("{} (line {line})", inner.message().trim_end()),
             None => inner.message().trim_end().to_string(),
@@ -282,6 +289,36 @@ pub fn read_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Res
             field,
             message,
         }
+    })
+}
+
+/// The dotted key set on line `line` (counted from 1), with its table.
+fn key_on_line(text: &str, line: usize) -> Option<String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let (key, _) = lines.get(line.checked_sub(1)?)?.split_once('=')?;
+    let key = key.trim();
+    let bare = |word: &str| {
+        !word.is_empty()
+            && word
+                .chars()
+                .all(|character| character.is_ascii_alphanumeric() || "_-.".contains(character))
+    };
+    if !bare(key) {
+        return None;
+    }
+    let table = lines[..line - 1]
+        .iter()
+        .rev()
+        .map(|text| text.trim())
+        .find(|text| text.starts_with('['))
+        .map(|header| {
+            header
+                .trim_matches(|character| character == '[' || character == ']')
+                .trim()
+        });
+    Some(match table {
+        Some(table) if bare(table) => format!("{table}.{key}"),
+        _ => key.to_string(),
     })
 }
 
@@ -447,6 +484,28 @@ mod tests {
             max,
             stretch: false,
         }
+    }
+
+    #[test]
+    fn a_file_that_does_not_parse_names_the_key_of_its_line() {
+        let text = "# spec\n[rows]\ngain = { min = \"10dB\"\nbandwidth = 3\n";
+        assert_eq!(key_on_line(text, 3).as_deref(), Some("rows.gain"));
+        assert_eq!(key_on_line(text, 4).as_deref(), Some("rows.bandwidth"));
+        assert_eq!(key_on_line(text, 1), None);
+        assert_eq!(key_on_line(text, 2), None);
+        assert_eq!(key_on_line(text, 9), None);
+        assert_eq!(key_on_line(text, 0), None);
+        assert_eq!(key_on_line("a = 1\n", 1).as_deref(), Some("a"));
+        assert_eq!(
+            key_on_line("[[cell]]\nname = 1\n", 2).as_deref(),
+            Some("cell.name")
+        );
+
+        let error = read_toml::<toml::Value>(text, Path::new("spec.toml")).unwrap_err();
+        assert!(
+            error.to_string().starts_with("spec.toml: rows.gain: "),
+            "{error}"
+        );
     }
 
     #[test]
