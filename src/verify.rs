@@ -235,6 +235,25 @@ pub fn pairs(corner: &str, sizing: &Sizing, figures: &Figures) -> Result<Vec<Pai
     ] {
         pairs.push(pair(figure, predicted(figure)?, simulated(figure)?, judged));
     }
+
+    // Current that if_ota sources into if_cmfb, from the table at tt
+    if corner == TYPICAL {
+        let source = sizing
+            .amplifier
+            .transistor
+            .iter()
+            .find(|transistor| transistor.cell == "if_ota" && transistor.name == "xpcm")
+            .ok_or_else(|| {
+                VerifyError::Input("the sizing has no transistor if_ota.xpcm".to_string())
+            })?;
+        let figure = "ibias_cm_ua";
+        pairs.push(pair(
+            figure,
+            source.current.0 * 1e6,
+            simulated(figure)?,
+            false,
+        ));
+    }
     Ok(pairs)
 }
 
@@ -427,6 +446,7 @@ mod tests {
         for device in DEVICES {
             text.push_str(&format!("gm_{device}_ms = 1.5\n"));
         }
+        text.push_str("ibias_cm_ua = 10\n");
         for figure in [
             "unity_mhz",
             "amp_bw_mhz",

@@ -19,9 +19,11 @@ op
 let supply = -1000 * i(vsup)
 let input_cm = (v(xamp.src_p) + v(xamp.src_n)) / 2
 let tail = 1e6 * @m.xamp.xota.xtp.msky130_fd_pr__pfet_01v8[id]
+let common_bias = 1e6 * @m.xamp.xota.xpcm.msky130_fd_pr__pfet_01v8[id]
 echo "current_ma = $&supply"
 echo "input_cm_v = $&input_cm"
 echo "tail_ua = $&tail"
+echo "ibias_cm_ua = $&common_bias"
 
 * Transconductance of the pair and the second stage
 foreach dev xip xin xop xon
