@@ -93,7 +93,10 @@ First review
        than 20 %.
      - The sizer predicts the unity-gain frequency of its two-pole model
        with the nulling resistor.
-     - Not built yet. ``algorn:prediction``.
+     - ``algorn verify`` compares it with the 0 dB crossing of the OTA's
+       own gain in ``.ac`` on the emitted cells: 919.8 against 862.6 MHz at
+       tt (amplifier cell notes, section Prediction proof), and the hand
+       check from the ``.op`` values in the sizer notes.
    * - DR-8
      - medium
      - With a loop factor of 0.2 a quarter Cc moves the crossover only to 80
@@ -109,7 +112,9 @@ First review
        spec asking for 60 MHz or 1 mV is accepted.
      - The sizer predicts every binding row or refuses with "cannot judge
        ROW".
-     - Not built yet. ``algorn:refusal``.
+     - The refusal cases of ``make refusals``, one for each binding row
+       (sizer notes, section Refusal cases). The slice budget case is a
+       listed miss.
    * - DR-10
      - medium
      - The noise of ``Rin`` reaches the capacitor node one to one, so the
@@ -240,6 +245,8 @@ and written up in the amplifier study notes.
        level, network current and pair current together at every corner and
        refuses a tail that the network would take whole
        (``targets.amplifier_current``); it predicts 97 to 215 uA a side.
+       ``algorn verify`` holds the predicted IF bandwidth at ss_hot to
+       ``.ac`` on the emitted cells, 30.73 against 30.54 MHz.
    * - AC-2
      - high
      - The error amplifier sees a plant of only ``Rf + 1/gm``. Driving part
@@ -369,9 +376,11 @@ study notes are those after the fixes.
        schematic Monte Carlo gives a device of 18 fingers the mismatch of one
        finger, which is pessimistic and will not match the extracted slice,
        where each finger is its own device.
-     - None in the study. The emitted schematics of the sizer must give the
-       same mismatch as the extracted fingers.
-     - ``algorn:size`` and ``iq_slice:spec:cm_error``.
+     - None in the study. The emitted schematics write ``mult`` beside
+       ``m`` for every transistor, so a device of N fingers gets the
+       mismatch of N averaged fingers, as the extracted netlist does.
+     - The golden views in ``tests/cases``; the 30-sample run of
+       ``common_mode`` is held by ``iq_slice:spec:cm_error``.
    * - RV-7
      - low
      - The start-up deck started the capacitor nodes at 0.25 V, the
@@ -500,7 +509,10 @@ model and three rules, and the sizing that landed (commit 7152880) differs.
        ``bb_cap`` and the amplifier cells must write them as ``m`` with
        ``mult`` beside it, or as separate instances, and read the value
        back from ngspice in a test.
-     - Not built yet. ``algorn:emit`` and ``algorn:cell:bb_cap``.
+     - The amplifier cells write ``mult`` and ``m``; the test
+       ``passive_units_reach_the_simulator`` reads a two-unit ``Rg`` as half
+       and one more ``cmc`` unit as 1.265 pF. ``bb_cap`` is not built yet
+       (``algorn:cell:bb_cap``).
    * - SZ-4
      - low
      - At +0.8 V out at ss_hot the tail kept 72 mV of saturation margin,
@@ -527,7 +539,7 @@ model and three rules, and the sizing that landed (commit 7152880) differs.
      - None to the design: the error amplifier takes 15 % more current than
        predicted, which moves its gain and offset a little. The difference
        is written in the sizer notes.
-     - The prediction proof on the emitted cells (``algorn:prediction``).
+     - ``algorn verify`` prints the pair at tt: 10.0 against 11.55 uA.
    * - SZ-7
      - low
      - The sizer printed ``switch_ron_spread`` as 0 % and met, with no model
