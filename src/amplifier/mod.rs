@@ -166,7 +166,8 @@ pub struct Parts {
 
 impl Parts {
     /// Read the instances of SPICE cells, given as (cell, text), and vcm from
-    /// a deck's line `vref vcm 0 VALUE`.
+    /// a deck's line `vref vcm 0 VALUE` or a parameter file's line
+    /// `.param vcm_level=VALUE`.
     pub fn parse(cells: &[(&str, String)], deck: &str) -> Result<Parts, ModelError> {
         let mut parts = Vec::new();
         for (cell, text) in cells {
@@ -211,9 +212,16 @@ impl Parts {
         }
         let vcm = deck
             .lines()
-            .find_map(|line| line.strip_prefix("vref vcm 0 "))
+            .find_map(|line| {
+                line.strip_prefix("vref vcm 0 ")
+                    .or_else(|| line.strip_prefix(".param vcm_level="))
+            })
             .and_then(|value| value.trim().parse::<f64>().ok())
-            .ok_or_else(|| ModelError::Parts("no line 'vref vcm 0 VALUE'".to_string()))?;
+            .ok_or_else(|| {
+                ModelError::Parts(
+                    "no line 'vref vcm 0 VALUE' or '.param vcm_level=VALUE'".to_string(),
+                )
+            })?;
         Ok(Parts { parts, vcm })
     }
 
@@ -372,6 +380,9 @@ mod tests {
         assert!(garbled.err().unwrap().to_string().contains("w=seven"));
         assert!(Parts::parse(&cell("xtp a b c d sky130_fd_pr__pfet_01v8 l=0.5\n"), &deck).is_err());
         assert!(Parts::parse(&cell(""), "vref vcm 0 high\n").is_err());
+        let parameters = Parts::parse(&cell(""), "* bench\n.param vcm_level=0.91\n").unwrap();
+        assert_eq!(parameters.vcm, 0.91);
+        assert!(Parts::parse(&cell(""), "vref vcm 0 {vcm_level}\n").is_err());
         assert!(Parts::parse(&cell(""), "").is_err());
     }
 }

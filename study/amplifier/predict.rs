@@ -36,8 +36,8 @@ fn conditions(kernel_pole: f64, switch_ohms: f64) -> Conditions {
 }
 
 /// The device instances of one candidate's cells and its vcm, read from the
-/// study's own netlists and op deck so that the predictions follow the
-/// sizing drawn there.
+/// study's own netlists and from its op deck or parameter file, so that the
+/// predictions follow the sizing drawn there.
 fn load_cells(loop_name: &str) -> Result<Parts, ModelError> {
     let folder = Path::new("study/amplifier").join(loop_name);
     let read = |name: &str| {
@@ -49,7 +49,10 @@ fn load_cells(loop_name: &str) -> Result<Parts, ModelError> {
     for cell in ["if_ota", "if_cmfb", "if_feedback"] {
         texts.push((cell, read(&format!("{cell}.spice"))?));
     }
-    let deck = read("op.sp")?;
+    let deck = match loop_name {
+        "series" => read("parameters.spice")?,
+        _ => read("op.sp")?,
+    };
     Parts::parse(&texts, &deck)
 }
 

@@ -1,18 +1,17 @@
 * closed_loop: gain and bandwidth of the series-feedback candidate
 
-* Mixer pole of algorn kernel at each corner (--rs 50 --duty 0.25 --c 33p,
-* with the extracted switch's Ron of 8.59, 13.52 and 5.08 ohm), picked by
-* the corner's supply
-.csparam fkernel={vdd < 1.7 ? 38.0e6 : (vdd > 1.9 ? 43.84e6 : 41.2e6)}
+* Mixer pole of algorn kernel at each corner, from the configuration's
+* parameter file, picked by the corner's supply
+.csparam fkernel={vdd < 1.7 ? fkernel_ss_hot : (vdd > 1.9 ? fkernel_ff_cold : fkernel_tt)}
 .csparam kernel_loss_db=0.91
-.csparam fbench={1 / (2 * 3.14159265 * 110 * 33p)}
+.csparam fbench={1 / (2 * 3.14159265 * 110 * bb_capacitance)}
 
 xota bb_p bb_n src_p src_n out_p out_n cmc ibias ibias_cm vdd 0 if_ota
 xfb src_p src_n out_p out_n 0 if_feedback
 xcm out_p out_n vcm cmc ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 * Capacitor nodes driven differentially behind the mixer's equivalent source
@@ -20,8 +19,8 @@ vbp bias_p 0 dc 0.25 ac 0.5
 vbn bias_n 0 dc 0.25 ac 0.5 180
 rbp bias_p bb_p 110
 rbn bias_n bb_n 110
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 clp out_p 0 1p
 cln out_n 0 1p
 

@@ -5,15 +5,15 @@ xfb src_p src_n out_p out_n 0 if_feedback
 xcm out_p out_n vcm cmc ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 pwl(0 0.92 1u 0.92 1.001u 0.97)
+vref vcm 0 pwl(0 {vcm_level} 1u {vcm_level} 1.001u {vcm_level + 0.05})
 ib vdd ibias 20u
 
 vbp bias_p 0 0.25
 vbn bias_n 0 0.25
 rbp bias_p bb_p 110
 rbn bias_n bb_n 110
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 clp out_p 0 1p
 cln out_n 0 1p
 

@@ -9,7 +9,7 @@ xfb src_p src_n fb_p fb_n 0 if_feedback
 xcm out_p out_n vcm cmc_x ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 * Probes
@@ -28,8 +28,8 @@ vbp bias_p 0 0.25
 vbn bias_n 0 0.25
 rbp bias_p bb_p 110
 rbn bias_n bb_n 110
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 clp out_p 0 1p
 cln out_n 0 1p
 

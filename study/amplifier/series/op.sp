@@ -11,7 +11,7 @@ rmis out_p sense_p 1m
 
 * Supply, bias and reference
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 * Capacitor nodes: the mixer's equivalent source
@@ -19,8 +19,8 @@ vbp bias_p 0 0.25
 vbn bias_n 0 0.25
 rbp bias_p bb_p 110
 rbn bias_n bb_n 110
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 
 * Output load
 clp out_p 0 1p

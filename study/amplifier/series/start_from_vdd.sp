@@ -1,6 +1,6 @@
 * start_from_vdd: series-feedback candidate from outputs at VDD, LO stopped for 1 us
 
-* The capacitor nodes keep their 33 pF alone until the LO starts at 1 us,
+* The capacitor nodes see only their capacitors until the LO starts at 1 us,
 * when a switch in the bench connects the mixer's equivalent source. They
 * start at 0 V, as junction leakage leaves them after a long stop.
 xota bb_p bb_n src_p src_n out_p out_n cmc ibias ibias_cm vdd 0 if_ota
@@ -8,7 +8,7 @@ xfb src_p src_n out_p out_n 0 if_feedback
 xcm out_p out_n vcm cmc ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 vbp bias_p 0 0.25
@@ -18,8 +18,8 @@ slon bias_n lo_n lo 0 lo_switch
 vlo lo 0 pwl(0 0 1u 0 1.001u 1)
 rbp lo_p bb_p 110
 rbn lo_n bb_n 110
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 clp out_p 0 1p
 cln out_n 0 1p
 .model lo_switch sw vt=0.5 vh=0.1 ron=1m roff=1t

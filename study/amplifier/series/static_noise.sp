@@ -15,7 +15,7 @@ xfb src_p src_n out_p out_n 0 if_feedback
 xcm out_p out_n vcm cmc ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 * Source, switches and capacitors
@@ -25,8 +25,8 @@ rsp emf_p rf_p 50
 rsn mid rf_n 50
 rswp rf_p bb_p 7.17
 rswn rf_n bb_n 7.17
-cbp bb_p 0 33p
-cbn bb_n 0 33p
+cbp bb_p 0 {bb_capacitance}
+cbn bb_n 0 {bb_capacitance}
 clp out_p 0 1p
 cln out_n 0 1p
 

@@ -10,7 +10,7 @@ xfb src_p src_n out_p out_n 0 if_feedback
 xcm out_p out_n vcm cmc ibias_cm vdd 0 if_cmfb
 
 vsup vdd 0 {vdd}
-vref vcm 0 0.92
+vref vcm 0 {vcm_level}
 ib vdd ibias 20u
 
 * Two tones on each side
