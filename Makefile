@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study size views verify signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify signoff clean
 
 all: signoff
 
@@ -55,6 +55,18 @@ study:
 	@echo "study: $$(wc -l < build/study/figures.txt) figures in build/study/figures.txt"
 	$(CARGO) run --release --locked --example amplifier_study > build/study/predicted.txt
 	$(CARGO) run --release --locked --example amplifier_study -- build/study/figures.txt > doc/amplifier_study_figures.inc
+
+# The study's own figures, when no run of make study has left them
+build/study/figures.txt:
+	$(MAKE) study
+
+# The series loop's decks on the emitted cells at the sizing's vcm and
+# baseband capacitor, beside the study's own figures
+study-emitted: views build/study/figures.txt
+	study/amplifier/emitted.sh
+	$(CARGO) run --release --locked --example amplifier_study -- --emitted \
+	    build/study/figures.txt build/study_emitted/figures.txt build/study_emitted/cpu.txt \
+	    > doc/amplifier_study_emitted.inc
 
 # The sizing alone, with its table and predictions
 size: build

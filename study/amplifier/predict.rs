@@ -121,10 +121,44 @@ impl Simulated {
 struct Row {
     label: &'static str,
     limit: &'static str,
+    bound: Bound,
     predicted: &'static str,
     simulated: &'static [(&'static str, &'static str)],
     combine: Combine,
     tt_only: bool,
+}
+
+/// The limit of a row as a number, for judging a figure against it.
+#[derive(Clone, Copy)]
+enum Bound {
+    Min(f64),
+    Max(f64),
+    Range(f64, f64),
+    Unbounded,
+}
+
+impl Bound {
+    /// How far a figure lies inside the limit, negative outside it.
+    fn room(self, value: f64) -> Option<f64> {
+        match self {
+            Bound::Min(min) => Some(value - min),
+            Bound::Max(max) => Some(max - value),
+            Bound::Range(min, max) => Some((value - min).min(max - value)),
+            Bound::Unbounded => None,
+        }
+    }
+
+    /// Whether the second figure loses against the first: it fails a limit
+    /// that the first meets, or gives up more than a tenth of the first
+    /// one's room.
+    fn lost(self, first: f64, second: f64) -> bool {
+        match (self.room(first), self.room(second)) {
+            (Some(before), Some(after)) => {
+                (before >= 0.0 && after < 0.0) || before - after > 0.1 * before.abs()
+            }
+            _ => false,
+        }
+    }
 }
 
 #[derive(Clone, Copy)]
@@ -138,6 +172,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "gain, EMF to IF at 1 MHz (dB)",
         limit: "10 to 16",
+        bound: Bound::Range(10.0, 16.0),
         predicted: "gain_db",
         simulated: &[("closed_loop", "gain_db")],
         combine: Combine::One,
@@ -146,6 +181,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "bandwidth (MHz)",
         limit: "at least 10",
+        bound: Bound::Min(10.0),
         predicted: "bw_mhz",
         simulated: &[("closed_loop", "bw_mhz")],
         combine: Combine::One,
@@ -154,6 +190,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "IIP3 (dBm)",
         limit: "at least 3",
+        bound: Bound::Min(3.0),
         predicted: "iip3_dbm",
         simulated: &[("tones", "iip3_dbm")],
         combine: Combine::One,
@@ -162,6 +199,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "phase margin (deg)",
         limit: "at least 55",
+        bound: Bound::Min(55.0),
         predicted: "pm_deg",
         simulated: &[("loop_gain", "pm_deg")],
         combine: Combine::One,
@@ -170,6 +208,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "common-mode margin (deg)",
         limit: "at least 45",
+        bound: Bound::Min(45.0),
         predicted: "cm_pm_deg",
         simulated: &[("loop_gain", "cm_pm_deg")],
         combine: Combine::One,
@@ -178,6 +217,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "common-mode error with 1 % sense mismatch (mV)",
         limit: "at most 30",
+        bound: Bound::Max(30.0),
         predicted: "cm_error_mv",
         simulated: &[("op", "cm_error_mv"), ("op", "sense_mismatch_mv")],
         combine: Combine::Sum,
@@ -186,6 +226,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "current of one OTA with bias and network (mA)",
         limit: "at most 1.2",
+        bound: Bound::Max(1.2),
         predicted: "current_ma",
         simulated: &[("op", "current_ma")],
         combine: Combine::One,
@@ -194,6 +235,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "common-mode step overshoot (%)",
         limit: "at most 20",
+        bound: Bound::Max(20.0),
         predicted: "overshoot_pct",
         simulated: &[("cm_step", "overshoot_pct")],
         combine: Combine::One,
@@ -202,6 +244,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "start-up common-mode error (mV)",
         limit: "at most 30",
+        bound: Bound::Max(30.0),
         predicted: "out_cm_error_mv",
         simulated: &[("start_from_vdd", "out_cm_error_mv")],
         combine: Combine::One,
@@ -210,6 +253,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "least saturation margin, zero and 0.8 V out (mV)",
         limit: "above 0",
+        bound: Bound::Min(0.0),
         predicted: "swing_headroom_mv",
         simulated: &[("op", "headroom_mv"), ("op", "swing_headroom_mv")],
         combine: Combine::Least,
@@ -218,6 +262,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "loop gain at 1 MHz (dB)",
         limit: "28 (budget)",
+        bound: Bound::Min(28.0),
         predicted: "gain_1mhz_db",
         simulated: &[("loop_gain", "gain_1mhz_db")],
         combine: Combine::One,
@@ -226,6 +271,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "loop gain at 5 MHz (dB)",
         limit: "at least 15 (stretch)",
+        bound: Bound::Min(15.0),
         predicted: "gain_5mhz_db",
         simulated: &[("loop_gain", "gain_5mhz_db")],
         combine: Combine::One,
@@ -234,6 +280,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "OTA input common mode (V)",
         limit: "",
+        bound: Bound::Unbounded,
         predicted: "input_cm_v",
         simulated: &[("op", "input_cm_v")],
         combine: Combine::One,
@@ -242,6 +289,7 @@ const ROWS: [Row; 14] = [
     Row {
         label: "DSB noise figure (dB)",
         limit: "at most 6.5 (stretch)",
+        bound: Bound::Max(6.5),
         predicted: "nf_db",
         simulated: &[("static_noise", "nf_db")],
         combine: Combine::One,
@@ -315,6 +363,114 @@ fn comparison(figures: &[Figure], simulated: &Simulated) -> Result<String, Strin
     Ok(text)
 }
 
+/// CPU and wall time of one `signoff sim` run of each bench.
+#[derive(Debug)]
+struct Timing {
+    bench: String,
+    user: f64,
+    system: f64,
+    wall: f64,
+}
+
+/// Read lines of "BENCH USER SYSTEM WALL" in seconds; a line of any other
+/// shape is refused with its number.
+fn parse_timings(text: &str) -> Result<Vec<Timing>, String> {
+    let mut timings = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let seconds: Option<Vec<f64>> = match words.as_slice() {
+            [_, rest @ ..] if rest.len() == 3 => rest
+                .iter()
+                .map(|word| word.parse::<f64>().ok().filter(|value| *value >= 0.0))
+                .collect(),
+            _ => None,
+        };
+        match seconds.as_deref() {
+            Some(&[user, system, wall]) => timings.push(Timing {
+                bench: words[0].to_string(),
+                user,
+                system,
+                wall,
+            }),
+            _ => {
+                return Err(format!(
+                    "line {}: not BENCH USER SYSTEM WALL: {line}",
+                    index + 1
+                ))
+            }
+        }
+    }
+    if timings.is_empty() {
+        return Err("no timings".to_string());
+    }
+    Ok(timings)
+}
+
+/// The study's series loop beside the same decks on the emitted cells, and
+/// the CPU time of each bench on the emitted cells.
+fn emitted_comparison(
+    study: &Simulated,
+    emitted: &Simulated,
+    timings: &[Timing],
+) -> Result<String, String> {
+    let mut text = String::from(
+        ".. Generated by make study-emitted (cargo run --release --example amplifier_study --\n   --emitted build/study/figures.txt build/study_emitted/figures.txt\n   build/study_emitted/cpu.txt); do not edit.\n",
+    );
+    text.push_str(
+        "\n.. list-table:: series loop, study's cells / emitted cells\n   :header-rows: 1\n\n   * - Row\n     - Limit\n     - tt\n     - ss_hot\n     - ff_cold\n     - Lost at\n",
+    );
+    for row in &ROWS {
+        text.push_str(&format!("   * - {}\n     - {}\n", row.label, row.limit));
+        let mut lost = Vec::new();
+        for corner in CORNER_NAMES {
+            if row.tt_only && corner != "tt" {
+                text.push_str("     - \n");
+                continue;
+            }
+            let before = simulated_value(study, "series", corner, row)?;
+            let after = simulated_value(emitted, "emitted", corner, row)?;
+            if row.bound.lost(before, after) {
+                lost.push(corner);
+            }
+            text.push_str(&format!(
+                "     - {} / {}\n",
+                figure_text(before),
+                figure_text(after)
+            ));
+        }
+        text.push_str(&format!("     - {}\n", lost.join(", ")));
+    }
+
+    text.push_str(
+        "\n.. list-table:: One ``signoff sim`` run of each bench on the emitted cells\n   :header-rows: 1\n\n   * - Bench\n     - Corners\n     - CPU time (s)\n     - Wall time (s)\n",
+    );
+    for timing in timings {
+        let mut corners: Vec<&str> = CORNER_NAMES
+            .into_iter()
+            .filter(|corner| {
+                emitted
+                    .lines
+                    .iter()
+                    .any(|line| line.1 == timing.bench && line.2 == *corner)
+            })
+            .collect();
+        if corners.is_empty() {
+            return Err(format!("{}: timed, but no figure of it", timing.bench));
+        }
+        if corners.len() == CORNER_NAMES.len() {
+            corners = vec!["all three"];
+        }
+        text.push_str(&format!(
+            "   * - ``{}``\n     - {}\n     - {:.1}\n     - {:.1}\n",
+            timing.bench,
+            corners.join(", "),
+            timing.user + timing.system,
+            timing.wall
+        ));
+    }
+    Ok(text)
+}
+
 /// VDS and VDSAT of every transistor of one loop at zero output, as the
 /// ``op`` deck prints them.
 fn saturation(simulated: &Simulated, loop_name: &str) -> Result<String, String> {
@@ -354,6 +510,12 @@ fn saturation(simulated: &Simulated, loop_name: &str) -> Result<String, String> 
         }
     }
     Ok(text)
+}
+
+fn read_simulated(path: &str) -> Result<Simulated, String> {
+    std::fs::read_to_string(path)
+        .map_err(|error| format!("{path}: {error}"))
+        .and_then(|text| Simulated::parse(&text).map_err(|error| format!("{path}: {error}")))
 }
 
 fn main() -> ExitCode {
@@ -409,14 +571,38 @@ fn predict_all() -> Result<Vec<Figure>, String> {
     Ok(figures)
 }
 
-// Compare with the simulated figures when a file of them is given, or
-// print every figure and refuse one that could not be worked out
+// Put the emitted cells' figures beside the study's, compare predictions
+// with the simulated figures when a file of them is given, or print every
+// figure and refuse one that could not be worked out
 fn report(figures: &[Figure]) -> ExitCode {
-    if let Some(path) = std::env::args().nth(1) {
-        let table = std::fs::read_to_string(&path)
-            .map_err(|error| format!("{path}: {error}"))
-            .and_then(|text| Simulated::parse(&text).map_err(|error| format!("{path}: {error}")))
-            .and_then(|simulated| comparison(figures, &simulated));
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.first().map(String::as_str) == Some("--emitted") {
+        let table = match &arguments[1..] {
+            [study, emitted, cpu] => read_simulated(study).and_then(|study| {
+                let emitted = read_simulated(emitted)?;
+                let timings = std::fs::read_to_string(cpu)
+                    .map_err(|error| format!("{cpu}: {error}"))
+                    .and_then(|text| {
+                        parse_timings(&text).map_err(|error| format!("{cpu}: {error}"))
+                    })?;
+                emitted_comparison(&study, &emitted, &timings)
+            }),
+            _ => Err("--emitted takes STUDY_FIGURES EMITTED_FIGURES CPU_TIMES".to_string()),
+        };
+        return match table {
+            Ok(table) => {
+                print!("{table}");
+                ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("amplifier_study: {error}");
+                ExitCode::FAILURE
+            }
+        };
+    }
+
+    if let Some(path) = arguments.first() {
+        let table = read_simulated(path).and_then(|simulated| comparison(figures, &simulated));
         return match table {
             Ok(table) => {
                 print!("{table}");
@@ -494,6 +680,76 @@ mod tests {
             .unwrap_err()
             .contains("ff_cold"));
         assert!(saturation(&complete, "inverting").is_err());
+    }
+
+    #[test]
+    fn loss_is_a_failed_limit_or_a_tenth_of_the_room() {
+        let margin = Bound::Min(0.0);
+        assert!(margin.lost(118.9, 95.6));
+        assert!(!margin.lost(75.6, 74.5));
+        assert!(margin.lost(10.0, -1.0));
+        assert!(!margin.lost(75.6, 120.0));
+        let current = Bound::Max(1.2);
+        assert!(current.lost(1.04, 1.18));
+        assert!(!current.lost(1.04, 1.03));
+        let gain = Bound::Range(10.0, 16.0);
+        assert!(!gain.lost(13.16, 13.19));
+        assert!(gain.lost(13.0, 15.0));
+        assert!(gain.lost(13.0, 9.5));
+        let noise = Bound::Max(6.5);
+        assert!(!noise.lost(18.0, 17.7));
+        assert!(noise.lost(18.0, 20.0));
+        assert!(!Bound::Unbounded.lost(1.36, 2.0));
+    }
+
+    #[test]
+    fn timings_are_read_and_garbled_lines_refused() {
+        let timings = parse_timings("op 2.148 0.129 1.527\ntones 3.375 0.177 1.599\n").unwrap();
+        assert_eq!(timings.len(), 2);
+        assert_eq!(timings[1].bench, "tones");
+        assert!((timings[0].user + timings[0].system - 2.277).abs() < 1e-12);
+        assert!(parse_timings("op 2.148 0.129\n")
+            .unwrap_err()
+            .starts_with("line 1"));
+        assert!(parse_timings("op 2.1 0.1 1.5\nop two 0.1 1.5\n")
+            .unwrap_err()
+            .starts_with("line 2"));
+        assert!(parse_timings("op -2.1 0.1 1.5\n").is_err());
+        assert!(parse_timings("").is_err());
+    }
+
+    #[test]
+    fn emitted_table_marks_lost_corners_and_times_each_bench() {
+        let mut study = String::new();
+        let mut emitted = String::new();
+        for corner in ["tt", "ss_hot", "ff_cold"] {
+            for row in &ROWS {
+                if row.tt_only && corner != "tt" {
+                    continue;
+                }
+                for (bench, name) in row.simulated {
+                    study.push_str(&format!("series {bench} {corner} {name} 1.0\n"));
+                    let value = if *name == "current_ma" && corner == "ss_hot" {
+                        1.19
+                    } else {
+                        1.0
+                    };
+                    emitted.push_str(&format!("emitted {bench} {corner} {name} {value}\n"));
+                }
+            }
+        }
+        let study = Simulated::parse(&study).unwrap();
+        let emitted = Simulated::parse(&emitted).unwrap();
+        let timings = parse_timings("op 2.0 0.5 1.5\nstatic_noise 1.0 0.1 1.0\n").unwrap();
+        let text = emitted_comparison(&study, &emitted, &timings).unwrap();
+        assert!(text.starts_with(".. Generated by make study-emitted"));
+        assert!(text.contains("     - 1.00 / 1.19\n     - 1.00 / 1.00\n     - ss_hot\n"));
+        assert!(text.contains("   * - ``op``\n     - all three\n     - 2.5\n     - 1.5\n"));
+        assert!(text.contains("   * - ``static_noise``\n     - tt\n"));
+        let untimed = parse_timings("two_tone 1.0 0.1 1.0\n").unwrap();
+        assert!(emitted_comparison(&study, &emitted, &untimed).is_err());
+        let short = Simulated::parse("emitted op tt current_ma 1.0\n").unwrap();
+        assert!(emitted_comparison(&study, &short, &timings).is_err());
     }
 
     #[test]
