@@ -161,9 +161,10 @@ Figures of both loops
 Each cell gives the predicted figure and the simulated one. The predictions
 come from the crate's amplifier model (``src/amplifier/``), which the sizer
 uses too, with table look-ups at each device's current density. The example
-``study/amplifier/predict.rs`` calls it. It reads every device size and
-``vcm`` from the study's own cells and ``op`` deck, so a change of sizing
-reaches the predictions too. The simulations come from the
+``study/amplifier/predict.rs`` calls it. It reads every device size from the
+study's own cells, and ``vcm`` from the inverting loop's ``op`` deck and the
+series loop's parameter file, so a change of sizing reaches the predictions
+too. The simulations come from the
 decks under ``study/amplifier/``, run by ``signoff sim`` on the schematics.
 ``make study`` runs both and writes the table below. The figures were made by
 ``make study`` at commit 7152880, in 49 s of user CPU time on 8 cores. The
@@ -363,6 +364,87 @@ ff_cold. The LO's start at 1 us charges the capacitor nodes to 0.25 V through
 110 ohm, and the output common mode is back within 30 mV of ``vcm`` 37, 45 and
 33 ns later. At 3 us it stands 1.6, 3.5 and 0.03 mV from ``vcm``. The worst
 corner is ss_hot, with 3.5 mV against the limit of 30 mV.
+
+The decks on the emitted cells
+------------------------------
+
+The sizer sizes the series loop with wider fingers than the study's cells,
+and ``algorn emit --spice`` writes its ``if_ota``, ``if_cmfb`` and
+``if_feedback`` with the same ports and device names. You run the study's
+series-loop decks on those cells with::
+
+    make study-emitted
+
+The target runs ``make views``, and ``make study`` as well when
+``build/study/figures.txt`` is missing. The configuration
+``study/amplifier/series_emitted.toml`` points ``signoff sim --schematic`` at
+``build/views/spice`` and includes a parameter file that
+``study/amplifier/emitted.sh`` writes from ``build/views/sizing.toml``. The
+decks read ``vcm``, the baseband capacitor and the kernel pole from such a
+file, and the study's own configuration includes
+``study/amplifier/series/parameters.spice`` with its own values.
+
+.. list-table:: Bench parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Study's cells
+     - Emitted cells
+   * - ``vcm_level``
+     - 0.92 V
+     - 0.91 V
+   * - ``bb_capacitance``
+     - 33 pF
+     - 29.0887 pF
+   * - ``fkernel_tt``, ``fkernel_ss_hot``, ``fkernel_ff_cold``
+     - 41.2, 38.0 and 43.84 MHz
+     - 46.76, 43.12 and 49.76 MHz
+
+The kernel pole follows the capacitor, because ``closed_loop`` swaps the
+bench's RC pole for it. The script takes it from ``algorn kernel --rs 50
+--duty 0.25`` with the sizing's capacitor and the study's extracted switch of
+8.59, 13.52 and 5.08 ohm, and refuses a kernel loss other than the 0.91 dB
+that the deck holds. Every other line of the decks is the study's, so the
+switch of ``static_noise`` stays at 7.17 ohm. Each deck instantiates the
+three cells as the study does, not ``if_amp``.
+
+The table was made by ``make study-emitted`` at commit da9b875. The study's
+figures beside it come from ``make study`` at the same commit, which gave
+the committed table of the study unchanged after the decks were made to read
+their parameters. Of all the figures the study prints, only ``offset_mv`` of
+the ``op`` bench moved, by about 1e-8 mV. The last column names the corners
+at which the emitted cells lose a row. Their figure then fails a limit that
+the study's figure meets, or gives up more than a tenth of the study's room
+to the limit.
+
+.. include:: amplifier_study_emitted.inc
+
+The CPU time is that of one ``signoff sim`` run, the corners of which run
+side by side, so it exceeds the wall time. The whole target took 12.4 s of
+wall time and 26.5 s of user CPU time with the sizing and the views.
+
+The emitted cells lose two rows, both listed in the design review (ST-1 and
+ST-2). The least saturation margin at zero output falls from 119, 118 and
+120 mV to 95.6, 92.3 and 98.7 mV at tt, ss_hot and ff_cold, always on the
+error amplifier's tail ``xet``. Its VDS falls by 16 to 18 mV, 10 mV of it
+with the lower ``vcm`` and the rest with the 6 to 8 mV more VGS that ``xer``
+of 6.19 um takes, and its VDSAT rises by 6 to 8 mV. At ss_hot the row's least margin lies at the swing,
+74.5 mV against 75.6 mV, so the loss shows at tt and ff_cold only. That
+figure also lies 0.5 mV under the 75 mV swing margin that the sizer sets
+``vcm`` for and 3.4 mV under its prediction of 77.9 mV. One amplifier draws
+1.18 mA at every corner against the study's 1.03 to 1.05 mA, as the sizer
+predicts, which leaves 0.02 mA of the 1.2 mA target.
+
+IIP3 falls by 0.9 dB at tt and ss_hot and rises by 0.8 dB at ff_cold, less
+than a tenth of its room above 3 dBm. The common-mode error and the
+start-up error rise by at most 0.4 mV. Bandwidth gains 5 to 7 MHz, and the
+kernel pole of the smaller capacitor lies 5.1 to 5.9 MHz higher. The
+margins, the loop gain and the noise figure hold or improve.
+
+This run leaves out extraction, Monte Carlo, the emitted mixer switch (whose
+extracted on-resistance is 8.32, 12.94 and 4.99 ohm) and the corner spread
+of the MiM capacitor, since the decks hold an ideal capacitor of the tt value
+at every corner.
 
 Checks of the method
 --------------------
