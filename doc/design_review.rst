@@ -668,3 +668,31 @@ Findings of the project
        prediction. The tables are left at 7 um.
      - ``tests/cases/finger_width.sp`` (sizer notes, section Current
        density at a wider finger).
+   * - ST-1
+     - low
+     - The study's ``op`` deck on the emitted cells gives the error
+       amplifier's tail ``xet`` 95.6, 92.3 and 98.7 mV of saturation margin
+       at zero output at tt, ss_hot and ff_cold, against 119, 118 and 120 mV
+       on the study's cells. ``vcm`` is 10 mV lower and ``xer`` of 6.19 um
+       takes 6 to 8 mV more VGS than the study's 7 um device, so ``xet``
+       loses 16 to 18 mV of VDS, and its VDSAT rises by 6 to 8 mV. The sizer
+       predicts the least margin at tt as 152 mV, 56 mV high, as the model
+       was on the study's cells, because its tables have no body effect.
+     - None in the design yet. The sizer is left as it is, and the margin
+       stays positive at every corner. A fix would have the sizer check
+       ``xet`` at ``vcm`` with the error pair's source level taken from a
+       simulation, or widen the error amplifier's devices.
+     - ``make study-emitted`` (the ``op`` bench), amplifier study notes,
+       section The decks on the emitted cells.
+   * - ST-2
+     - low
+     - One emitted amplifier draws 1.18 mA at every corner against the
+       study's 1.03 to 1.05 mA, and keeps 0.02 mA of the 1.2 mA target where
+       the study kept 0.16 mA.
+     - None. The sizer's tails take what the target leaves after the bias,
+       the second-stage sources and ``ibias_cm``, and the pfet mirror's
+       diode takes four times ``ibias`` (sizer notes, section Against the
+       study). Both amplifiers draw 2.36 mA against the 3 mA of
+       ``ota_current``.
+     - ``make study-emitted`` (the ``op`` bench), and
+       ``iq_slice:spec:ota_current`` once the ``supply`` bench is built.
