@@ -356,9 +356,9 @@ and its widths and currents differ where its own rules differ:
 
 Each amplifier draws a predicted 1.18 mA against the study's 1.04 mA. The
 baseband capacitor is 29.1 pF against the study's 33 pF at tt. The study's
-benches will run on the emitted cells when the amplifier schematics are
-emitted from the sizing, which ``algorn:prediction`` of ``signoff/pending``
-holds, and every row is judged there.
+decks run on the emitted cells with ``make study-emitted``, and the amplifier
+study notes, section The decks on the emitted cells, give every row beside
+the study's figure (design review ST-1 and ST-2).
 
 Current density at a wider finger
 ---------------------------------

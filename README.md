@@ -31,6 +31,7 @@ of the release stands as a row in `signoff/pending`.
 | size, emit and prove the predictions against ngspice | `make verify` |
 | regenerate every gm/ID and on-resistance table and its plots | `make tables` |
 | run both candidates of the amplifier study and write its table | `make study` |
+| run the study's series-loop decks on the emitted cells and write the table beside the study's | `make study-emitted` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
@@ -91,7 +92,7 @@ and the project's own rows:
 | tool | use |
 | --- | --- |
 | `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction and every bench |
-| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study`; ngspice also by `cargo test` for the kernel proof, the bench tests and the table checks, and by `make tables`; every run has one thread (`set num_threads=1`) |
+| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study` and `make study-emitted`; ngspice also by `cargo test` for the kernel proof, the bench tests and the table checks, and by `make tables`; every run has one thread (`set num_threads=1`) |
 | Rust (cargo) | the crate; `.ci/run` finds the toolchain in `/root/.rustup` |
 | sky130A under `$PDK_ROOT` | models, layers and rules |
 | DejaVu Sans (Debian's `fonts-dejavu-core`) | lettering of the plots that `make tables` draws through the `plotters` crate |
