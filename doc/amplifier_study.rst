@@ -408,7 +408,7 @@ that the deck holds. Every other line of the decks is the study's, so the
 switch of ``static_noise`` stays at 7.17 ohm. Each deck instantiates the
 three cells as the study does, not ``if_amp``.
 
-The table was made by ``make study-emitted`` at commit da9b875. The study's
+The table was made by ``make study-emitted`` at commit a3f649b. The study's
 figures beside it come from ``make study`` at the same commit, which gave
 the committed table of the study unchanged after the decks were made to read
 their parameters. Of all the figures the study prints, only ``offset_mv`` of
@@ -420,8 +420,8 @@ to the limit.
 .. include:: amplifier_study_emitted.inc
 
 The CPU time is that of one ``signoff sim`` run, the corners of which run
-side by side, so it exceeds the wall time. The whole target took 12.4 s of
-wall time and 26.5 s of user CPU time with the sizing and the views.
+side by side, so it exceeds the wall time. The whole target took 10.3 s of
+wall time and 22.3 s of user CPU time with the sizing and the views.
 
 The emitted cells lose two rows, both listed in the design review (ST-1 and
 ST-2). The least saturation margin at zero output falls from 119, 118 and
