@@ -232,6 +232,8 @@ pub fn pairs(corner: &str, sizing: &Sizing, figures: &Figures) -> Result<Vec<Pai
         ("current_ma", false),
         ("input_cm_v", false),
         ("tail_ua", false),
+        ("cmc_v", false),
+        ("error_tail_margin_mv", false),
     ] {
         pairs.push(pair(figure, predicted(figure)?, simulated(figure)?, judged));
     }
@@ -260,7 +262,7 @@ pub fn pairs(corner: &str, sizing: &Sizing, figures: &Figures) -> Result<Vec<Pai
 /// The table of every pair, and a last line with the verdict.
 pub fn report(pairs: &[Pair]) -> String {
     let mut text = format!(
-        "{:<8} {:<14} {:>11} {:>11} {:>8}  {}\n",
+        "{:<8} {:<20} {:>11} {:>11} {:>8}  {}\n",
         "corner", "figure", "predicted", "simulated", "error", "judged"
     );
     for pair in pairs {
@@ -270,7 +272,7 @@ pub fn report(pairs: &[Pair]) -> String {
             (true, false) => "FAILS",
         };
         text.push_str(&format!(
-            "{:<8} {:<14} {:>11.4} {:>11.4} {:>+7.1}%  {verdict}\n",
+            "{:<8} {:<20} {:>11.4} {:>11.4} {:>+7.1}%  {verdict}\n",
             pair.corner,
             pair.figure,
             pair.predicted,
@@ -455,6 +457,8 @@ mod tests {
             "current_ma",
             "input_cm_v",
             "tail_ua",
+            "cmc_v",
+            "error_tail_margin_mv",
         ] {
             text.push_str(&format!("{figure} = {}\n", prediction.figures[figure]));
         }

@@ -25,6 +25,14 @@ echo "input_cm_v = $&input_cm"
 echo "tail_ua = $&tail"
 echo "ibias_cm_ua = $&common_bias"
 
+* Level of cmc and the error amplifier's tail margin
+let cmc = v(xamp.cmc)
+let error_vds = @m.xamp.xcmfb.xet.msky130_fd_pr__nfet_01v8[vds]
+let error_vdsat = @m.xamp.xcmfb.xet.msky130_fd_pr__nfet_01v8[vdsat]
+let error_margin = 1000 * (error_vds - error_vdsat)
+echo "cmc_v = $&cmc"
+echo "error_tail_margin_mv = $&error_margin"
+
 * Transconductance of the pair and the second stage
 foreach dev xip xin xop xon
   let gm = 1000 * @m.xamp.xota.{$dev}.msky130_fd_pr__pfet_01v8[gm]

@@ -3,7 +3,8 @@
 use std::f64::consts::PI;
 
 use super::loops::{
-    bias, clamp_vds, closed_loop, intercept_dbm, noise_figure, overshoot, Loop, TwoStage,
+    bias, clamp_vds, closed_loop, intercept_dbm, nfet_body_shift, noise_figure, overshoot, Loop,
+    TwoStage,
 };
 use super::{Conditions, Corner, DevicePoint, ModelError, Parts, Prediction, Tables};
 use crate::kernel::Complex;
@@ -162,6 +163,12 @@ pub fn predict(
     let cm_current = diode_current * cm_source_width / diode_width;
     let error_current = cm_current * error_tail_width / error_diode_width / 2.0;
     let error_input = bias(&tables.nfet_long, error_current / error_width, 0.45)?;
+
+    // Raise the error pair's VGS by the body effect at its tail node
+    let mut error_vgs = error_input.vgs.0;
+    for _ in 0..20 {
+        error_vgs = error_input.vgs.0 + nfet_body_shift(vcm - error_vgs);
+    }
     let error_mirror = bias(&tables.pfet_long, error_current / mirror_width, 0.9)?;
     let error_gm = error_input.gm_id * error_current;
     let error_ohms = 1.0
@@ -230,7 +237,7 @@ pub fn predict(
         2.0 * error_current / error_tail_width,
         0.3,
     )?;
-    let error_tail_margin = vcm - error_input.vgs.0 - error_tail.vdsat.0;
+    let error_tail_margin = vcm - error_vgs - error_tail.vdsat.0;
     let headroom = tail_margin
         .min(pair_margin)
         .min(load_margin)
@@ -253,7 +260,8 @@ pub fn predict(
     // Common-mode error: the error amplifier's systematic offset, from the
     // drain voltages of its mirror and pair, and a 1 % sense mismatch at the
     // swing; the loop holds the rest
-    let cmc_level = segment.vgs.0 + segment_current * segment_source;
+    let segment_drop = segment_current * segment_source;
+    let cmc_level = segment.vgs.0 + nfet_body_shift(segment_drop) + segment_drop;
     let mirror_level = corner.vdd - error_mirror.vgs.0;
     let mirror_gds = error_mirror.gm_id * error_current / error_mirror.gm_gds;
     let input_gds = error_gm / error_input.gm_gds;
@@ -302,6 +310,8 @@ pub fn predict(
         ("amp_bw_mhz", amp_bw / 1e6),
         ("kernel_pole_mhz", conditions.kernel_pole / 1e6),
         ("kernel_loss_db", conditions.kernel_loss_db),
+        ("cmc_v", cmc_level),
+        ("error_tail_margin_mv", 1000.0 * error_tail_margin),
         ("iip3_dbm", iip3_dbm),
         ("pm_deg", margin),
         ("crossover_mhz", crossover / 1e6),

@@ -412,14 +412,16 @@ amp_gain_db = 13.9233
 bridge_ff = 17.389
 bw_mhz = 37.9302
 cm_cmc_crossover_mhz = 16.5441
-cm_error_mv = 3.85207
+cm_error_mv = 4.16888
 cm_net_crossover_mhz = 144.869
 cm_pm_cmc_deg = 83.7037
 cm_pm_deg = 81.5337
 cm_pm_net_deg = 81.5337
-cm_zero_mv = -1.85207
+cm_zero_mv = -2.16888
+cmc_v = 0.908337
 crossover_mhz = 93.7109
 current_ma = 1.17916
+error_tail_margin_mv = 99.5419
 first_node_ff = 231.81
 gain_1mhz_db = 37.8786
 gain_5mhz_db = 25.1107
@@ -427,7 +429,7 @@ gain_db = 13.0567
 gbw_mhz = 1341.19
 gm_driver_ms = 4.22389
 gm_pair_ms = 2.48801
-headroom_mv = 152.391
+headroom_mv = 99.5419
 iip3_dbm = 27.2706
 input_cm_v = 1.35669
 kernel_loss_db = 0.866535
@@ -435,7 +437,7 @@ kernel_pole_mhz = 44.2624
 loop_factor = 0.0825568
 network_ua = 156.246
 nf_db = 18.0753
-out_cm_error_mv = 1.85207
+out_cm_error_mv = 2.16888
 output_node_ff = 1052.83
 overshoot_pct = 0.0
 pair_ua = 216.732
@@ -447,7 +449,7 @@ segment_ua = 156.732
 sense_mismatch_mv = 2.0
 source_node_ff = 391.107
 source_pole_mhz = 1724.17
-swing_headroom_mv = 152.391
+swing_headroom_mv = 99.5419
 switch_ron_ohm = 8.12102
 tail_ua = 372.978
 unity_mhz = 919.761
@@ -461,14 +463,16 @@ amp_gain_db = 13.8869
 bridge_ff = 16.8001
 bw_mhz = 30.725
 cm_cmc_crossover_mhz = 13.1806
-cm_error_mv = 5.54522
+cm_error_mv = 6.09735
 cm_net_crossover_mhz = 107.188
 cm_pm_cmc_deg = 83.2236
 cm_pm_deg = 83.2236
 cm_pm_net_deg = 83.9294
-cm_zero_mv = -3.54522
+cm_zero_mv = -4.09735
+cmc_v = 1.0317
 crossover_mhz = 72.4951
 current_ma = 1.16644
+error_tail_margin_mv = 94.9732
 first_node_ff = 225.076
 gain_1mhz_db = 35.0008
 gain_5mhz_db = 22.84
@@ -476,7 +480,7 @@ gain_db = 13.0179
 gbw_mhz = 1150.32
 gm_driver_ms = 3.02112
 gm_pair_ms = 2.41668
-headroom_mv = 154.151
+headroom_mv = 94.9732
 iip3_dbm = 20.779
 input_cm_v = 1.24023
 kernel_loss_db = 0.869056
@@ -484,7 +488,7 @@ kernel_pole_mhz = 36.5142
 loop_factor = 0.0754154
 network_ua = 96.6174
 nf_db = 18.34
-out_cm_error_mv = 3.54522
+out_cm_error_mv = 4.09735
 output_node_ff = 1060.73
 overshoot_pct = 0.0
 pair_ua = 271.24
@@ -510,14 +514,16 @@ amp_gain_db = 13.9364
 bridge_ff = 18.0089
 bw_mhz = 46.1955
 cm_cmc_crossover_mhz = 18.6872
-cm_error_mv = 2.24996
+cm_error_mv = 2.41366
 cm_net_crossover_mhz = 188.339
 cm_pm_cmc_deg = 84.5663
 cm_pm_deg = 76.8159
 cm_pm_net_deg = 76.8159
-cm_zero_mv = -0.249962
+cm_zero_mv = -0.413663
+cmc_v = 0.802181
 crossover_mhz = 114.802
 current_ma = 1.18193
+error_tail_margin_mv = 104.236
 first_node_ff = 239.835
 gain_1mhz_db = 39.8279
 gain_5mhz_db = 26.9496
@@ -525,7 +531,7 @@ gain_db = 13.073
 gbw_mhz = 1468.15
 gm_driver_ms = 5.56174
 gm_pair_ms = 2.38619
-headroom_mv = 152.756
+headroom_mv = 104.236
 iip3_dbm = 30.4674
 input_cm_v = 1.42406
 kernel_loss_db = 0.863413
@@ -533,7 +539,7 @@ kernel_pole_mhz = 53.1062
 loop_factor = 0.0934753
 network_ua = 215.276
 nf_db = 17.926
-out_cm_error_mv = 0.249962
+out_cm_error_mv = 0.413663
 output_node_ff = 1045.82
 overshoot_pct = 0.0
 pair_ua = 158.056
@@ -545,7 +551,7 @@ segment_ua = 98.0564
 sense_mismatch_mv = 2.0
 source_node_ff = 400.46
 source_pole_mhz = 1780.51
-swing_headroom_mv = 152.756
+swing_headroom_mv = 104.236
 switch_ron_ohm = 4.78838
 tail_ua = 373.332
 unity_mhz = 1020.03
