@@ -143,6 +143,23 @@ pub fn deck(
     kernel_pole: f64,
     views: &Path,
 ) -> String {
+    let mut text = preamble(header, corner, stimulus, kernel_pole, views);
+
+    // Drop the bench's own title line, the header holds one
+    let body = DECK.split_once('\n').map(|(_, rest)| rest).unwrap_or(DECK);
+    text.push_str(body);
+    text
+}
+
+/// The header, the bench's parameters and the emitted cells, ahead of a
+/// bench's body.
+pub fn preamble(
+    header: &str,
+    corner: &Corner,
+    stimulus: &Stimulus,
+    kernel_pole: f64,
+    views: &Path,
+) -> String {
     let mut text = header.to_string();
     text.push_str(&format!(
         ".param vdd={} vcm={} ibias={} source_level={} load={}\n.csparam fkernel={}\n",
@@ -159,10 +176,6 @@ pub fn deck(
             views.join("spice").join(format!("{cell}.spice")).display()
         ));
     }
-
-    // Drop the bench's own title line, the header holds one
-    let body = DECK.split_once('\n').map(|(_, rest)| rest).unwrap_or(DECK);
-    text.push_str(body);
     text
 }
 
