@@ -5,12 +5,12 @@ mod common;
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 
-use algorn::ngspice::Figures;
+use algorn::ngspice::{self, Figures};
 use algorn::sizing::{Prediction, Sizing};
 use algorn::spec::Spec;
 use algorn::sweep;
 use algorn::verify::{self, Stimulus};
-use common::{algorn, models, root, run_deck, Scratch};
+use common::{algorn, models, root, Scratch};
 
 const SIZING: &str = "tests/cases/sizing.toml";
 
@@ -22,7 +22,7 @@ const TOLERANCE: f64 = 0.15;
 struct Emitted {
     sizing: Sizing,
     preamble: String,
-    _scratch: Scratch,
+    scratch: Scratch,
 }
 
 fn emit(name: &str) -> Emitted {
@@ -63,7 +63,7 @@ fn emit(name: &str) -> Emitted {
     Emitted {
         sizing,
         preamble,
-        _scratch: scratch,
+        scratch,
     }
 }
 
@@ -75,22 +75,29 @@ fn typical(sizing: &Sizing) -> &Prediction {
         .expect("the sizing has no prediction at tt")
 }
 
-/// Run a deck of tests/cases with the preamble after its title, and fail
-/// the test on any error of the run.
+/// Run a deck of tests/cases with the preamble after its title, print every
+/// figure of the run, and fail the test on any error of the run.
 fn run_case(emitted: &Emitted, case: &str) -> Figures {
     let text = std::fs::read_to_string(root().join("tests/cases").join(case)).unwrap();
     let (title, body) = text.split_once('\n').unwrap();
     let deck = format!("{title}\n{}{body}", emitted.preamble);
     println!("running {case} on the cells emitted from {SIZING}");
-    run_deck(case.trim_end_matches(".sp"), &deck).unwrap_or_else(|error| panic!("{case}: {error}"))
+    let folder = emitted.scratch.join(case.trim_end_matches(".sp"));
+    let output = ngspice::run_text("ngspice", &deck, &folder)
+        .unwrap_or_else(|error| panic!("{case}: {error}"));
+    let figures = Figures::parse(&output).unwrap_or_else(|error| panic!("{case}: {error}"));
+    for line in output.lines().filter(|line| line.contains(" = ")) {
+        if line.starts_with(|first: char| first.is_ascii_lowercase()) {
+            println!("  {line}");
+        }
+    }
+    figures
 }
 
 fn figure(figures: &Figures, name: &str) -> f64 {
-    let value = figures
+    figures
         .get(name)
-        .unwrap_or_else(|error| panic!("{error}: {figures:?}"));
-    println!("  {name} = {value}");
-    value
+        .unwrap_or_else(|error| panic!("{error}: {figures:?}"))
 }
 
 /// Unity-gain frequency of the two-stage OTA above its first pole, with
