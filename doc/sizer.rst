@@ -430,6 +430,214 @@ to an independent solve that keeps the node between ``Rz`` and ``Cc``
 poles with ``C = Cc (1 + 1/A2) + C1/A2``, and to the poles of its
 denominator.
 
+Hand checks of the amplifier figures
+------------------------------------
+
+Four of the amplifier's predicted figures are worked here by hand at tt, from
+the gm/ID tables, the sizes of the sizing and the ``.op`` of the emitted
+schematic. The sizing is the one that ``algorn size`` writes from
+``specs/if_slice.toml``, the same as ``tests/cases/sizing.toml``. Every figure
+below was printed at commit 491c717 by these commands::
+
+    algorn size --spec specs/if_slice.toml --out build/views
+    algorn emit --spice build/views
+    PDK_ROOT=/opt/pdk algorn verify build/views
+    cargo test --release --locked --test hand_checks -- --nocapture
+
+The test emits the cells of ``tests/cases/sizing.toml`` into a scratch folder
+and runs ``tests/cases/unity_hand.sp`` and ``tests/cases/noise_hand.sp`` on
+them. Each deck expects, after its title, the lines that ``algorn verify``
+writes at the head of ``DIR/verify/tt/run.sp`` up to the cells' ``.include``
+lines, so you can also run it on views of your own. Nothing was run at ss_hot
+or ff_cold, and the noise was simulated at 1 MHz only.
+
+.. list-table:: Hand values at tt
+   :header-rows: 1
+
+   * - Figure
+     - By hand
+     - Sizer
+     - Simulated
+   * - gm of ``xip``
+     - 2.488 mS
+     - 2.488 mS
+     - 2.464 mS, ``.op``
+   * - ``unity_mhz``
+     - 900 MHz, from the ``.op`` values
+     - 920 MHz
+     - 863 MHz, ``.ac``
+   * - ``source_pole_mhz``
+     - 1724 MHz
+     - 1724 MHz
+     - not simulated
+   * - ``nf_db``
+     - 18.08 dB
+     - 18.08 dB
+     - 17.74 dB, ``.noise`` of the emitted cells
+
+**Input pair.** ``xip`` carries the tail's 373.0 uA less the network's
+156.2 uA, which is 216.7 uA on 5 x 28.51 = 142.55 um, or 1.520 uA/um. In the
+``pfet_01v8`` table at tt and L = 0.5 um, this density lies between the rows
+at \|VGS\| = 1.10 and 1.12 V. At \|VDS\| = 0.45 V they hold 1.383 and
+1.734 uA/um with a gm/ID of 11.79 and 10.92 1/V, and at 0.9 V they hold 1.454
+and 1.821 uA/um with 11.74 and 10.88 1/V. Interpolated on the logarithm of the
+density, gm/ID is 11.42 1/V at 0.45 V and 11.57 1/V at 0.9 V, and 11.48 1/V at
+the pair's \|VDS\| of 0.62 V, from its sources at 1.357 V to the driver's gate
+at 0.735 V. So gm = 11.48 x 216.7 uA = 2.488 mS, as the sizer prints. The
+``.op`` of the emitted ``if_amp`` gives 2.464 mS, 1.0 % less, at 213.0 uA,
+because its tail carries 371.2 uA and its network 158.3 uA.
+
+**Unity-gain frequency.** ``tests/cases/unity_hand.sp`` holds the capacitor
+nodes of the emitted ``if_amp`` at the source level, as the bench of
+``algorn verify`` does, runs ``.op`` and prints gm of the pair and the driver,
+``Cc``, ``Rz`` and the capacitances of the two nodes. Each capacitance is
+built from the BSIM4 values of the devices on the node, overlaps and drain
+junctions included. The first-stage node holds the driver's gate, less its
+gate-drain capacitance, and the drains of ``xip``, ``xlp`` and ``xsp``. The
+output node holds the 1 pF load, the sense capacitor and the drains of
+``xdp`` and ``xop``, again less the driver's gate-drain capacitance, which
+bridges the two nodes. The parasitic capacitance of the res_high_po
+resistors is left out. It is under 1 fF on the first-stage node and 8 fF on
+the output, most of it the sense resistor's.
+
+.. list-table:: Node values at tt
+   :header-rows: 1
+
+   * - Value
+     - ``.op``
+     - Sizer
+   * - gm1, gm2
+     - 2.464 mS, 4.243 mS
+     - 2.488 mS, 4.224 mS
+   * - ``Cc``, ``Rz``
+     - 295.2 fF, 1938.7 ohm
+     - 295.2 fF, 1936.1 ohm
+   * - C1, first-stage node
+     - 268.6 fF, of which 36.3 fF drain junctions
+     - 231.8 fF
+   * - C2, output node
+     - 1071.6 fF, of which 18.5 fF drain junctions
+     - 1052.8 fF
+   * - Cb, driver's gate to drain
+     - 17.4 fF
+     - 17.4 fF
+
+With the resistances of both nodes left open, which holds well above the
+first pole, and Cb left out, the OTA's gain is::
+
+    A(f) = GBW / (j f) * (1 + j f/fz) / (1 + j f/p2 - (f/f0)^2)
+
+    GBW = gm1 / (2 pi Cc)
+    fz  = 1 / (2 pi Cc (Rz - 1/gm2))
+    p2  = gm2 Cc / (2 pi (C1 C2 + Cc (C1 + C2)))
+    f0  = 1 / (2 pi sqrt(Rz C1 C2 / gm2))
+
+With the ``.op`` values, GBW = 2.4635 mS / (2 pi x 295.2 fF) = 1328 MHz,
+fz = 1 / (2 pi x 295.2 fF x (1938.7 - 235.7) ohm) = 316.5 MHz, p2 = 291.7 MHz
+and f0 = 438.9 MHz. At 900 MHz the gain is 1.476 x 3.014 / 4.449 = 1.000, so
+the hand value is 900 MHz. ``Rz`` was sized to put fz on the sizer's p2,
+and it lies 8.5 % above the p2 of the ``.op`` values. The third pole,
+1/(2 pi Rz Cs) with Cs the series capacitance of C1, C2 and ``Cc``
+(124.3 fF), lies at 660 MHz, only 2.3 times above p2. The two non-dominant
+poles therefore form a complex pair (Q = 0.66), the zero cancels neither of
+them, and the gain crosses unity at two thirds of the GBW.
+
+The hand value is 2.2 % under the sizer's 920 MHz and 4.3 % over the 863 MHz
+``.ac`` crossing of ``algorn verify``. The same formula on the sizer's own
+node values gives 977 MHz, which the sizer's solve brings down to 920 MHz
+with Cb and the node resistances. The crate's node-by-node solve of the
+``.op`` values with Cb gives 860.5 MHz, 0.2 % from the ``.ac`` crossing. The
+sizer's 6.6 % over the simulation thus comes mostly from the drain junctions,
+which the tables do not hold. The test ``unity_gain_by_hand_lands_near_the_sizer``
+repeats the hand check on the committed sizing. It fails when the hand value
+lies more than 15 % from the sizer's ``unity_mhz``, when ngspice fails, or
+when the deck does not print a value.
+
+**Pole of the pair's sources.** In the differential loop each source node
+sees ``Rf``, half of ``Rg`` and ``1/gm1`` in parallel. ``Rf`` is two units of
+1429.4 ohm, so R = 1 / (0.350 + 1.399 + 2.488 mS) = 236.0 ohm. The node's
+capacitance is the pair's gate, 2.663 fF/um over 142.55 um (``cgg`` at the
+pair's \|VGS\| of 1.107 V and \|VDS\| of 0.62 V), which is 379.6 fF, and the
+tail's gate-drain capacitance, 0.082 fF/um over 140 um at the bias line's
+\|VGS\| of 1.163 V and the tail's \|VDS\| of 0.44 V, which is 11.5 fF. The
+pole lies at 1 / (2 pi x 236.0 ohm x 391.1 fF) = 1724 MHz, the sizer's
+``source_pole_mhz``. ``tests/cases/unity_hand.sp`` prints the same two terms
+from the ``.op`` as 379.9 and 10.8 fF, and also the tail's drain junction of
+26.2 fF, which the tables do not hold. With the junction and the ``.op`` gm,
+the pole falls to 1608 MHz. At the loop's 93.7 MHz crossover it costs 3.1
+degrees, or 3.3 degrees with the junction.
+
+**Noise figure.** The sizer refers each current noise of the first stage to
+the input through ``Rf/5 + 1/gm1`` = 571.8 + 401.9 = 973.7 ohm. It takes the
+drain noise of each transistor as 4kT gm, and a load with the resistor
+``Rs`` at its source adds ``gm / (1 + gm Rs)^2 + (1/Rs) (gm Rs / (1 + gm Rs))^2``.
+One side then has::
+
+    Rn/2 = 1/gm1 + (gm_tail + g_fixed + g_segment) (Rf/5 + 1/gm1)^2 + Rf || Rg/2
+
+The tail has 3.439 mS, the fixed load 0.748 mS on 3334 ohm, which gives
+0.214 mS, and the segment 1.965 mS on 948 ohm, which gives 0.686 mS. The
+middle term is 4.339 mS x 973.7^2 = 4114 ohm, and
+Rn/2 = 401.9 + 4114 + 571.8 = 5088 ohm. With the 8.12 ohm switch and
+sinc(0.25) = 0.9003, the DSB figure is
+10 log10((1 + 8.12/50 + 10175/200) / 0.9003^2) = 18.08 dB, as the sizer
+prints. The amplifier study's ``.noise`` gives 18.0 dB on its own cells with
+its 8.59 ohm switch (the amplifier study, section Noise figure), and its pair
+and tails carry less current than the sizing's.
+
+``tests/cases/noise_hand.sp`` runs the study's static case on the emitted
+cells and splits the input noise resistance by part. Its Rn of 9393 ohm gives
+17.74 dB with the same switch, 0.34 dB under the sizer. The parts show that
+the agreement rests on two errors of about the same size.
+
+.. list-table:: Input noise resistance at tt by part, both sides (ohm)
+   :header-rows: 1
+
+   * - Part
+     - Sizer's formula
+     - Simulated, thermal
+     - Simulated, flicker at 1 MHz
+   * - tails ``xtp``, ``xtn``
+     - 6520
+     - 2146
+     - 710
+   * - pair ``xip``, ``xin``
+     - 804
+     - 798
+     - 190
+   * - loads ``xlp``, ``xln``, ``xsp``, ``xsn``
+     - 571
+     - 926
+     - 2254
+   * - resistors of the loads
+     - 1137
+     - 1265
+     -
+   * - ``Rf`` and ``Rg``
+     - 1144
+     - 1097
+     -
+   * - sum
+     - 10175
+     - 6232
+     - 3154
+
+The second stage and the common-mode circuit add the last 7 ohm of the
+simulated 9393 ohm. The loop holds the pair's current to the loads', so a
+tail's current noise cannot enter the pair. It leaves through the network,
+and the input sees it through ``Rf/5`` alone. From the ``.op`` gm and
+resistances that is 2 x 3.434 mS x (2862.6 ohm / 5)^2 = 2251 ohm, 4.9 % over
+the simulated 2146 ohm. The sizer's ``1/gm1`` in this term makes it 2.9
+times what ``Rf/5`` alone gives. The flicker noise at 1 MHz, which the sizer
+leaves out, adds 3154 ohm, most of it in the loads. Corrected for the tails
+alone, the formula would give 5903 ohm and 15.78 dB, 2 dB under the
+simulation. The channel noise of the loads is simulated 62 % above the
+sizer's term for it, and the cause was not traced. Read the sizer's ``nf_db`` as the sum of these
+two errors until the model refers the tails through ``Rf/5`` and adds the
+loads' flicker noise. The test ``tail_noise_by_hand_matches_the_simulation``
+holds the hand value of the tails within 15 % of the simulated one and prints
+the noise figure of the simulated Rn beside the sizer's.
+
 Size of the slice
 -----------------
 
