@@ -678,12 +678,17 @@ Findings of the project
        loses 16 to 18 mV of VDS, and its VDSAT rises by 6 to 8 mV. The sizer
        predicts the least margin at tt as 152 mV, 56 mV high, as the model
        was on the study's cells, because its tables have no body effect.
-     - None in the design yet. The sizer is left as it is, and the margin
-       stays positive at every corner. A fix would have the sizer check
-       ``xet`` at ``vcm`` with the error pair's source level taken from a
-       simulation, or widen the error amplifier's devices.
-     - ``make study-emitted`` (the ``op`` bench), amplifier study notes,
-       section The decks on the emitted cells.
+     - None to the design, whose margin stays positive at every corner. The
+       model adds the body effect of ``nfet_01v8`` to the error pair, whose
+       sources sit at the tail node, and to the load segments, whose sources
+       sit on their resistors. The fit, 0.43 (sqrt(0.66 + VSB) - sqrt(0.66)),
+       is within 3.1 mV of the kit from 0.1 to 0.4 V at every corner. The
+       predicted margin is now 99.5, 95.0 and 104.2 mV against the simulated
+       95.6, 92.0 and 98.8 mV, and ``cmc`` 0.908, 1.032 and 0.802 V against
+       0.897, 1.024 and 0.797 V.
+     - ``make study-emitted`` (the ``op`` bench); ``tests/model.rs`` holds
+       the fit to ``tests/cases/body_effect.sp``; ``algorn verify`` prints
+       both pairs at every corner.
    * - ST-2
      - low
      - One emitted amplifier draws 1.18 mA at every corner against the
@@ -696,3 +701,43 @@ Findings of the project
        ``ota_current``.
      - ``make study-emitted`` (the ``op`` bench), and
        ``iq_slice:spec:ota_current`` once the ``supply`` bench is built.
+   * - ST-3
+     - low
+     - At ss_hot and 0.8 V differential output the tails keep 74.5 to
+       75.7 mV of saturation margin in the study's ``op`` deck on the
+       emitted cells, against the 75 mV swing margin of the spec's targets
+       and the sizer's 77.9 mV. The 28 um tail fingers carry about 5 % less
+       current per um than the 7 um table at the same VSG (T-2), so the tail
+       runs a few mV more overdrive than the table gives.
+     - None. The target is missed by 0.5 mV and every device stays in
+       saturation at the swing at every corner. The tables stay at 7 um
+       (T-2), so the sizer's swing margin carries this error.
+     - ``make study-emitted`` (the ``op`` bench); the ``common_mode`` bench
+       at plus and minus 0.8 V.
+   * - HC-1
+     - low
+     - The hand check of the noise figure found two errors that cancel. The
+       sizer refers the tails' current noise to the input through
+       ``Rf/5 + 1/gm1``, 2.9 times the ``Rf/5`` through which it reaches the
+       input, because the loop holds the pair's current. It also leaves out
+       flicker noise, which adds 3154 ohm at 1 MHz, most of it from the
+       loads. The sizer's 18.08 dB lies 0.34 dB above the emitted cells'
+       ``.noise``, but corrected for the tails alone it would read 15.8 dB.
+     - None yet. ``nf_db`` only informs the noise-figure stretch row, which
+       stays unmet by 11 dB. The tail term and a flicker term from a
+       ``.noise`` sweep of each device kind come with the ``noise`` bench,
+       and until then the sizer notes tell you to read ``nf_db`` as the sum
+       of the two errors.
+     - ``tail_noise_by_hand_matches_the_simulation`` (sizer notes, section
+       Hand checks of the amplifier figures); ``algorn:stretch:noise_figure``.
+   * - HC-2
+     - low
+     - The tables hold no drain junction capacitance, so the model misses
+       36 fF on the first-stage node, 18 fF on the output and 26 fF on the
+       pair's sources. The predicted unity-gain frequency lies 6.6 % above
+       the ``.ac`` crossing, and the source pole 7 % high, which costs 0.2
+       degrees at the crossover.
+     - None. Both lie well inside the 20 % of the prediction proof, and the
+       node-by-node solve of the ``.op`` values lands within 0.2 % of
+       ``.ac``.
+     - ``algorn verify`` and ``unity_gain_by_hand_lands_near_the_sizer``.
