@@ -170,7 +170,8 @@ decks under ``study/amplifier/``, run by ``signoff sim`` on the schematics.
 ``make study`` at commit 7152880, in 49 s of user CPU time on 8 cores. The
 simulated figures are those of the first run at commit ac31d91, to the last
 digit; the predictions are those of the model after it was moved into the
-crate and its two-stage OTA was solved node by node.
+crate, its two-stage OTA was solved node by node, and the body effect of
+the error pair and the load segments was added.
 
 .. include:: amplifier_study_figures.inc
 
@@ -254,9 +255,11 @@ mechanism out:
   capacitance of the pair's wells and of the tails' drains, which the
   tables do not hold. Whether that accounts for the whole difference was
   not traced.
-- The saturation margin at zero output is predicted about 55 mV high on the
-  series loop's error-amplifier tail, because the tables have no body effect
-  and the error pair's sources sit 0.3 V above ground.
+- The saturation margin at zero output on the series loop's error-amplifier
+  tail was predicted about 55 mV high, because the tables have no body
+  effect and the error pair's sources sit 0.3 V above ground. The model now
+  adds the body effect (design review ST-1), and the table above, rewritten
+  from the same simulations with it, predicts this margin within 2 mV.
 - The inverting loop's common-mode error and common-mode margin are not
   predicted well. The error is the difference of the segment current that
   the loop needs and the one the error amplifier gives at balance, two
