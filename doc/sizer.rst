@@ -433,7 +433,7 @@ denominator.
 Hand checks of the amplifier figures
 ------------------------------------
 
-Four of the amplifier's predicted figures are worked here by hand at tt, from
+Four of the amplifier's predicted figures are worked here in closed form at tt, from
 the gm/ID tables, the sizes of the sizing and the ``.op`` of the emitted
 schematic. The sizing is the one that ``algorn size`` writes from
 ``specs/if_slice.toml``, the same as ``tests/cases/sizing.toml``. Every figure
@@ -455,7 +455,7 @@ or ff_cold, and the noise was simulated at 1 MHz only.
    :header-rows: 1
 
    * - Figure
-     - By hand
+     - Closed form
      - Sizer
      - Simulated
    * - gm of ``xip``

@@ -249,7 +249,7 @@ fn unity_gain_by_hand_lands_near_the_sizer() {
     let sizer = typical(&emitted.sizing).figures["unity_mhz"];
     let error = hand / sizer - 1.0;
     println!(
-        "unity gain by hand {hand:.1} MHz against {sizer:.1} MHz from the sizer, {:+.1} %",
+        "unity gain from the closed form {hand:.1} MHz against {sizer:.1} MHz from the sizer, {:+.1} %",
         100.0 * error
     );
 
@@ -304,7 +304,7 @@ fn tail_noise_by_hand_matches_the_simulation() {
     let simulated = figure(&figures, "rn_tails_thermal_ohm");
     let error = hand / simulated - 1.0;
     println!(
-        "tails by hand {hand:.0} ohm against {simulated:.0} ohm simulated, {:+.1} %",
+        "tails from the closed form {hand:.0} ohm against {simulated:.0} ohm simulated, {:+.1} %",
         100.0 * error
     );
 
