@@ -138,54 +138,71 @@ impl Sizing {
     /// The mixer switch, checked against the kit.
     pub fn switch(&self) -> Result<SwitchSize, (&'static str, String)> {
         let mixer = &self.mixer;
-        let nanometres = |field: &'static str, value: Metre| {
-            value
-                .to_nm()
-                .map_err(|error: UnitError| (field, error.to_string()))
-        };
-        let finger_width_nm = nanometres("mixer.finger_width", mixer.finger_width)?;
-        let length_nm = nanometres("mixer.length", mixer.length)?;
-
-        if finger_width_nm > MAX_FINGER_WIDTH_NM {
-            return Err((
-                "mixer.finger_width",
-                format!(
-                    "{} is wider than {}, the widest finger the project draws",
-                    mixer.finger_width,
-                    Metre::from_nm(MAX_FINGER_WIDTH_NM)
-                ),
-            ));
-        }
-        if finger_width_nm < MIN_FINGER_WIDTH_NM {
-            return Err((
-                "mixer.finger_width",
-                format!(
-                    "{} is narrower than the {} minimum",
-                    mixer.finger_width,
-                    Metre::from_nm(MIN_FINGER_WIDTH_NM)
-                ),
-            ));
-        }
-        if length_nm < MIN_LENGTH_NM {
-            return Err((
-                "mixer.length",
-                format!(
-                    "{} is shorter than the {} minimum",
-                    mixer.length,
-                    Metre::from_nm(MIN_LENGTH_NM)
-                ),
-            ));
-        }
-        if mixer.fingers == 0 || mixer.fingers > MAX_FINGERS {
-            return Err((
-                "mixer.fingers",
-                format!("{} is outside 1 to {MAX_FINGERS}", mixer.fingers),
-            ));
-        }
-        Ok(SwitchSize {
-            finger_width_nm,
-            length_nm,
-            fingers: mixer.fingers,
+        finger_size(mixer.finger_width, mixer.length, mixer.fingers).map_err(|(field, message)| {
+            let field = match field {
+                "finger_width" => "mixer.finger_width",
+                "length" => "mixer.length",
+                _ => "mixer.fingers",
+            };
+            (field, message)
         })
     }
+}
+
+/// A transistor of `fingers` equal fingers, checked against what the project
+/// draws. A refusal names the field: finger_width, length or fingers.
+pub fn finger_size(
+    finger_width: Metre,
+    length: Metre,
+    fingers: u32,
+) -> Result<SwitchSize, (&'static str, String)> {
+    let nanometres = |field: &'static str, value: Metre| {
+        value
+            .to_nm()
+            .map_err(|error: UnitError| (field, error.to_string()))
+    };
+    let finger_width_nm = nanometres("finger_width", finger_width)?;
+    let length_nm = nanometres("length", length)?;
+
+    if finger_width_nm > MAX_FINGER_WIDTH_NM {
+        return Err((
+            "finger_width",
+            format!(
+                "{} is wider than {}, the widest finger the project draws",
+                finger_width,
+                Metre::from_nm(MAX_FINGER_WIDTH_NM)
+            ),
+        ));
+    }
+    if finger_width_nm < MIN_FINGER_WIDTH_NM {
+        return Err((
+            "finger_width",
+            format!(
+                "{} is narrower than the {} minimum",
+                finger_width,
+                Metre::from_nm(MIN_FINGER_WIDTH_NM)
+            ),
+        ));
+    }
+    if length_nm < MIN_LENGTH_NM {
+        return Err((
+            "length",
+            format!(
+                "{} is shorter than the {} minimum",
+                length,
+                Metre::from_nm(MIN_LENGTH_NM)
+            ),
+        ));
+    }
+    if fingers == 0 || fingers > MAX_FINGERS {
+        return Err((
+            "fingers",
+            format!("{fingers} is outside 1 to {MAX_FINGERS}"),
+        ));
+    }
+    Ok(SwitchSize {
+        finger_width_nm,
+        length_nm,
+        fingers,
+    })
 }

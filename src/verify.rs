@@ -478,20 +478,22 @@ mod tests {
         text
     }
 
+    // Pairs of a corner at the printed figures, and the names of the judged ones
+    fn judged_at(sizing: &Sizing, corner: &str) -> (Vec<Pair>, Vec<String>) {
+        let figures = Figures::parse(&printed(sizing, corner)).unwrap();
+        let pairs = pairs(corner, sizing, &figures).unwrap();
+        let judged = pairs
+            .iter()
+            .filter(|pair| pair.judged)
+            .map(|pair| pair.figure.clone())
+            .collect();
+        (pairs, judged)
+    }
+
     #[test]
     fn pairs_are_judged_at_their_own_corner() {
         let sizing = sizing();
-        let typical = pairs(
-            TYPICAL,
-            &sizing,
-            &Figures::parse(&printed(&sizing, TYPICAL)).unwrap(),
-        )
-        .unwrap();
-        let judged: Vec<&str> = typical
-            .iter()
-            .filter(|p| p.judged)
-            .map(|p| p.figure.as_str())
-            .collect();
+        let (typical, judged) = judged_at(&sizing, TYPICAL);
         assert_eq!(
             judged,
             [
@@ -508,17 +510,7 @@ mod tests {
         assert!((xip.predicted - 2.48801).abs() < 1e-9);
         assert_eq!(xip.simulated, 1.5);
 
-        let slow = pairs(
-            SLOW,
-            &sizing,
-            &Figures::parse(&printed(&sizing, SLOW)).unwrap(),
-        )
-        .unwrap();
-        let judged: Vec<&str> = slow
-            .iter()
-            .filter(|p| p.judged)
-            .map(|p| p.figure.as_str())
-            .collect();
+        let (slow, judged) = judged_at(&sizing, SLOW);
         assert_eq!(judged, ["bw_mhz"]);
         let xip = slow.iter().find(|p| p.figure == "gm_xip_ms").unwrap();
         assert!((xip.predicted - 2.41668).abs() < 1e-9);

@@ -251,8 +251,7 @@ fn amplifier_sizing_faults_are_refused() {
             block.replacen(from, to, 1)
         })
     };
-    let cases: Vec<(&str, String, &str)> =
-        vec![
+    let cases: Vec<(&str, String, &str)> = vec![
         (
             "missing",
             edit_device(&base, "xdn", |_| String::new()),
@@ -282,21 +281,37 @@ fn amplifier_sizing_faults_are_refused() {
         ),
         (
             "narrow",
-            set("xes", "finger_width = \"6.19um\"", "finger_width = \"0.41um\""),
-            "if_cmfb: xes: finger width 410nm is outside",
+            set(
+                "xes",
+                "finger_width = \"6.19um\"",
+                "finger_width = \"0.41um\"",
+            ),
+            "if_cmfb: xes.finger_width: 410nm is narrower than the 420nm minimum",
         ),
         (
             "wide",
-            set("xip", "finger_width = \"28.51um\"", "finger_width = \"100.01um\""),
-            "xip: finger width 100.01um is outside",
+            set(
+                "xip",
+                "finger_width = \"28.51um\"",
+                "finger_width = \"100.01um\"",
+            ),
+            "if_ota: xip.finger_width: 100.01um is wider than 100um",
         ),
         (
             "short",
             set("xdp", "length = \"500nm\"", "length = \"140nm\""),
-            "xdp: length 140nm is shorter than 150nm",
+            "if_ota: xdp.length: 140nm is shorter than the 150nm minimum",
         ),
-        ("no fingers", set("xtp", "fingers = 5", "fingers = 0"), "xtp: 0 fingers"),
-        ("many fingers", set("xtp", "fingers = 5", "fingers = 65"), "xtp: 65 fingers"),
+        (
+            "no fingers",
+            set("xtp", "fingers = 5", "fingers = 0"),
+            "if_ota: xtp.fingers: 0 is outside 1 to 64",
+        ),
+        (
+            "many fingers",
+            set("xtp", "fingers = 5", "fingers = 65"),
+            "if_ota: xtp.fingers: 65 is outside 1 to 64",
+        ),
         (
             "resistor width",
             set("xrg", "width = \"1.41um\"", "width = \"1.4um\""),
@@ -317,12 +332,18 @@ fn amplifier_sizing_faults_are_refused() {
             set("xcsp", "length = \"4.8um\"", "length = \"1.99um\""),
             "xcsp: length 1.99um is outside",
         ),
-        ("no units", set("xccn", "units = 1", "units = 0"), "xccn: 0 units"),
+        (
+            "no units",
+            set("xccn", "units = 1", "units = 0"),
+            "xccn: 0 units",
+        ),
         (
             "no feedback",
-            edit_device(&edit_device(&base, "xrfp1", |_| String::new()), "xrfp2", |_| {
-                String::new()
-            }),
+            edit_device(
+                &edit_device(&base, "xrfp1", |_| String::new()),
+                "xrfp2",
+                |_| String::new(),
+            ),
             "if_feedback: the sizing has no device xrfp1",
         ),
         (
@@ -395,15 +416,10 @@ fn passive_units_reach_the_simulator() {
 
     // One unit more adds one 25 x 25 um plate, 2 fF/um2 by the kit's area term
     let added = two.get("cmc_f").unwrap() - one.get("cmc_f").unwrap();
-    let typical = algorn::amplifier::Corner::new(&algorn::sweep::Corner {
-        name: "tt".to_string(),
-        process: "tt".to_string(),
-        vdd: 1.8,
-        temp: 27.0,
-        res: None,
-        cap: None,
-    })
-    .unwrap();
+    let corners =
+        algorn::sweep::read_corners(&root().join("signoff/iq_slice.limits.toml")).unwrap();
+    let tt = corners.iter().find(|corner| corner.name == "tt").unwrap();
+    let typical = algorn::amplifier::Corner::new(tt).unwrap();
     let plate = typical.mim(25.0, 25.0);
     println!("one more xcc unit adds {added:.4e} F against {plate:.4e} F");
     assert!((added / plate - 1.0).abs() < 0.05, "{added} {plate}");

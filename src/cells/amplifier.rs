@@ -3,7 +3,7 @@
 use std::collections::BTreeSet;
 
 use crate::netlist::{CellError, Device, Instance, Mosfet, Net, Passive, Subckt};
-use crate::sizing::{self, Sizing, MAX_FINGERS, MAX_FINGER_WIDTH_NM, MIN_FINGER_WIDTH_NM};
+use crate::sizing::{self, Sizing, MAX_FINGERS};
 use crate::units::Metre;
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
@@ -185,29 +185,8 @@ impl<'a> Sized<'a> {
 
     fn mosfet(&self, sized: &sizing::Transistor, nets: &[&str]) -> Result<Device, CellError> {
         let name = &sized.name;
-        let width_nm = self.nanometres(name, "finger_width", sized.finger_width)?;
-        let length_nm = self.nanometres(name, "length", sized.length)?;
-        if !(MIN_FINGER_WIDTH_NM..=MAX_FINGER_WIDTH_NM).contains(&width_nm) {
-            return Err(self.error(format!(
-                "{name}: finger width {} is outside {} to {}",
-                sized.finger_width,
-                Metre::from_nm(MIN_FINGER_WIDTH_NM),
-                Metre::from_nm(MAX_FINGER_WIDTH_NM)
-            )));
-        }
-        if length_nm < sizing::MIN_LENGTH_NM {
-            return Err(self.error(format!(
-                "{name}: length {} is shorter than {}",
-                sized.length,
-                Metre::from_nm(sizing::MIN_LENGTH_NM)
-            )));
-        }
-        if sized.fingers == 0 || sized.fingers > MAX_FINGERS {
-            return Err(self.error(format!(
-                "{name}: {} fingers is outside 1 to {MAX_FINGERS}",
-                sized.fingers
-            )));
-        }
+        let size = sizing::finger_size(sized.finger_width, sized.length, sized.fingers)
+            .map_err(|(field, message)| self.error(format!("{name}.{field}: {message}")))?;
         let nets = self.nets(nets)?;
         Ok(Device::Mosfet(Mosfet {
             name: name.strip_prefix('x').unwrap_or(name).to_string(),
@@ -216,9 +195,9 @@ impl<'a> Sized<'a> {
             source: nets[2].clone(),
             body: nets[3].clone(),
             model: sized.model.clone(),
-            width_nm,
-            length_nm,
-            multiplier: sized.fingers,
+            width_nm: size.finger_width_nm,
+            length_nm: size.length_nm,
+            multiplier: size.fingers,
         }))
     }
 
