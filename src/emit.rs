@@ -127,7 +127,10 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
             name: mixer.name.clone(),
             text: spice::deck(&mixer, label),
         });
-        for cell in cells::amplifier::amplifier_cells(sizing)? {
+        let mut slice = cells::amplifier::amplifier_cells(sizing)?;
+        slice.push(cells::slice::bb_cap(sizing)?);
+        slice.push(cells::slice::iq_slice()?);
+        for cell in slice {
             built.push(View::Spice {
                 name: cell.name.clone(),
                 text: spice::deck(&cell, label),
@@ -135,7 +138,7 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
         }
         built.push(View::Spice {
             name: PREDICTED.to_string(),
-            text: predicted(sizing, label),
+            text: predicted(sizing, label)?,
         });
     }
     if views.gds {
@@ -153,17 +156,46 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
     Ok(built)
 }
 
-/// The predicted switch on-resistance of each corner as SPICE parameters.
-pub fn predicted(sizing: &Sizing, label: &str) -> String {
+/// Figures of the sizer's predictions that the amplifier benches print
+/// beside their own, as FIGURE_predicted_CORNER.
+pub const BENCH_PREDICTIONS: [&str; 8] = [
+    "pm_deg",
+    "cm_pm_deg",
+    "gain_5mhz_db",
+    "input_cm_v",
+    "tail_ua",
+    "cm_error_mv",
+    "overshoot_pct",
+    "out_cm_error_mv",
+];
+
+/// The sizing's output common-mode level and its predictions at each corner
+/// as SPICE parameters: the switch on-resistance as ron_predicted_CORNER and
+/// the amplifier figures of [`BENCH_PREDICTIONS`].
+pub fn predicted(sizing: &Sizing, label: &str) -> Result<String, EmitError> {
     let mut text = format!(
-        "* Predictions of algorn size, written by algorn emit from {label}
+        "* Output common-mode level and predictions of algorn size, written by
+* algorn emit from {label}
+
+.param vcm_level = {}
 
 "
-    );
+    , sizing.amplifier.vcm.0);
     for (corner, ohms) in &sizing.mixer.ron {
         text.push_str(&format!(".param ron_predicted_{corner} = {}\n", ohms.0));
     }
-    text
+    for prediction in &sizing.prediction {
+        let corner = &prediction.corner;
+        for figure in BENCH_PREDICTIONS {
+            let value = prediction.figures.get(figure).ok_or_else(|| {
+                EmitError::Refused(format!(
+                    "{label}: the prediction at {corner} has no {figure}, which the benches print"
+                ))
+            })?;
+            text.push_str(&format!(".param {figure}_predicted_{corner} = {value}\n"));
+        }
+    }
+    Ok(text)
 }
 
 /// Write built views under `dir`, returning the paths written.

@@ -43,15 +43,23 @@ fn spice_view_matches_golden() {
     assert_eq!(written, golden);
     assert!(!dir.join("gds").exists());
 
-    // Carry the predicted on-resistance of every corner to the benches
+    // Carry vcm and the predictions of every corner to the benches
     let predicted = std::fs::read_to_string(dir.join("spice/predicted.spice")).unwrap();
     println!("{predicted}");
+    assert!(predicted.contains("\n.param vcm_level = 0.91\n"));
     for corner in ["tt", "ss_hot", "ff_cold"] {
         assert!(
             predicted.contains(&format!(".param ron_predicted_{corner} = ")),
             "{corner}"
         );
+        for figure in algorn::emit::BENCH_PREDICTIONS {
+            assert!(
+                predicted.contains(&format!(".param {figure}_predicted_{corner} = ")),
+                "{figure} at {corner}"
+            );
+        }
     }
+    assert!(predicted.contains(".param pm_deg_predicted_tt = 86.9657\n"));
 }
 
 #[test]
@@ -194,7 +202,14 @@ fn io_failures_exit_with_one() {
     );
 }
 
-const AMPLIFIER_CELLS: [&str; 4] = ["if_ota", "if_cmfb", "if_feedback", "if_amp"];
+const AMPLIFIER_CELLS: [&str; 6] = [
+    "if_ota",
+    "if_cmfb",
+    "if_feedback",
+    "if_amp",
+    "bb_cap",
+    "iq_slice",
+];
 
 #[test]
 fn amplifier_views_match_golden() {
@@ -223,6 +238,49 @@ fn amplifier_views_match_golden() {
         "\nxip d1_p in_p src_p src_p sky130_fd_pr__pfet_01v8 w=28.51 l=0.5 mult=5 m=5\n"
     ));
     assert!(ota.contains("\nxccp zp out_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1\n"));
+
+    // The baseband capacitor has its top plate on the mixer's output
+    let cap = std::fs::read_to_string(dir.join("spice/bb_cap.spice")).unwrap();
+    assert!(cap.contains("\nxc top bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=16 m=16\n"));
+    let slice = std::fs::read_to_string(dir.join("spice/iq_slice.spice")).unwrap();
+    assert!(slice.contains("\nxc90 bb_90 vss bb_cap\n"));
+}
+
+#[test]
+fn slice_sizing_faults_are_refused() {
+    let scratch = Scratch::new("slice-faults");
+    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
+    let cases = [
+        (
+            "wide_plate",
+            base.replacen("unit_width = \"30um\"", "unit_width = \"30.01um\"", 1),
+            "bb_cap: xc: width 30.01um is outside 2um to 30um",
+        ),
+        (
+            "no_units",
+            base.replacen("units = 16", "units = 0", 1),
+            "bb_cap: xc: 0 units is outside 1 to 64",
+        ),
+        (
+            "no_prediction",
+            base.replacen("pm_deg = 87.955\n", "", 1),
+            "the prediction at ss_hot has no pm_deg, which the benches print",
+        ),
+    ];
+    for (name, text, expected) in cases {
+        assert_ne!(text, base, "{name} changed nothing");
+        let sizing = write_sizing(&scratch, &format!("{name}.toml"), &text);
+        let dir = scratch.join(&format!("{name}_views"));
+        println!("emitting {name}");
+        let output = algorn(&[
+            "emit",
+            "--sizing",
+            sizing.to_str().unwrap(),
+            "--spice",
+            dir.to_str().unwrap(),
+        ]);
+        assert_refused(&output, 2, expected, &dir);
+    }
 }
 
 // The sizing with the block of device `name` given to `edit`

@@ -288,6 +288,34 @@ impl<'a> Sized<'a> {
     }
 }
 
+/// A `cap_mim_m3_1` array of `cell`, checked as the amplifier's capacitors
+/// are: sides of 2 to 30 um and 1 to 64 units.
+pub(crate) fn mim_array(
+    cell: &'static str,
+    sizing: &Sizing,
+    sized: &sizing::Passive,
+    nets: &[&str],
+) -> Result<Device, CellError> {
+    Sized::new(cell, sizing).passive(sized, nets, CAPACITOR)
+}
+
+/// An instance of cell `of` inside `cell`, on nets in `of`'s port order.
+pub(crate) fn instance(
+    cell: &'static str,
+    name: &str,
+    of: &str,
+    nets: &[&str],
+) -> Result<Device, CellError> {
+    Ok(Device::Instance(Instance {
+        name: name.to_string(),
+        cell: of.to_string(),
+        nets: nets
+            .iter()
+            .map(|net| Net::in_cell(cell, *net))
+            .collect::<Result<_, _>>()?,
+    }))
+}
+
 fn from_table(
     cell: &'static str,
     ports: &[&str],
@@ -357,16 +385,7 @@ pub fn if_feedback(sizing: &Sizing) -> Result<Subckt, CellError> {
 /// OTA's `ibias_cm` and from nothing else.
 pub fn if_amp() -> Result<Subckt, CellError> {
     let cell = "if_amp";
-    let instance = |name: &str, of: &str, nets: &[&str]| -> Result<Device, CellError> {
-        Ok(Device::Instance(Instance {
-            name: name.to_string(),
-            cell: of.to_string(),
-            nets: nets
-                .iter()
-                .map(|net| Net::in_cell(cell, *net))
-                .collect::<Result<_, _>>()?,
-        }))
-    };
+    let instance = |name: &str, of: &str, nets: &[&str]| instance(cell, name, of, nets);
     let devices = vec![
         instance(
             "ota",

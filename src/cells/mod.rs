@@ -1,6 +1,7 @@
 // Slice cells
 
 pub mod amplifier;
+pub mod slice;
 
 use crate::netlist::{CellError, Device, Mosfet, Net, Subckt};
 use crate::sizing::SwitchSize;
