@@ -11,6 +11,9 @@
 .param vcm=0.25
 .param erf=20m
 .param cbb=33p
+.param tsettle=50n
+.csparam erf_v={erf}
+.csparam fif_v={fif}
 
 xdut rf_p rf_n lo_0 lo_90 lo_180 lo_270 bb_0 bb_90 bb_180 bb_270 0 iq_mixer
 
@@ -34,23 +37,23 @@ c270 bb_270 0 {cbb}
 .ic v(bb_0)=0.25 v(bb_90)=0.25 v(bb_180)=0.25 v(bb_270)=0.25
 
 * Settle 50 ns (about 13 kernel time constants), then keep exactly one IF
-* period (200 LO periods). KLU and a saved pair of nodes keep the extracted
+* period. KLU and a saved pair of nodes keep the extracted
 * run short, because the extracted cell holds several thousand resistors.
 .options klu
 .save v(bb_0) v(bb_180)
-.tran 50p 1.05u 0.05u 50p
+.tran 50p {tsettle + 1/fif} {tsettle} 50p
 
 .control
 run
 
-* Take the 1 MHz component of the differential I voltage over the window
+* Take the IF component of the differential I voltage over the window
 linearize v(bb_0) v(bb_180)
 let vi = v(bb_0) - v(bb_180)
-let wt = 2 * pi * 1e6 * time
+let wt = 2 * pi * fif_v * time
 let re = 2 * mean(vi * cos(wt))
 let im = 2 * mean(vi * sin(wt))
 let amp = sqrt(re^2 + im^2)
-let loss = 20 * log10(20m / amp)
+let loss = 20 * log10(erf_v / amp)
 echo "loss_db = $&loss"
 let amp_mv = 1000 * amp
 echo "i_amplitude_mv = $&amp_mv"
