@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin bench-figures signoff clean
 
 all: signoff
 
@@ -81,6 +81,31 @@ views: build
 # the emitted schematics
 verify: views
 	./target/release/algorn verify $(VIEWS)
+
+# The amplifier benches at every corner on the schematics, beside the
+# sizer's predictions, with the CPU time of one run of each
+bench-figures: views
+	tools/bench_figures.sh
+	$(CARGO) run --release --locked --example bench_table -- $(VIEWS)/sizing.toml \
+	    build/bench_figures/figures.txt build/bench_figures/samples.csv \
+	    build/bench_figures/cpu.txt > doc/amplifier_benches.inc
+
+# loop_gain at ff_cold on a copy of the sizing with both halves of Cc cut to
+# a quarter: 5.9 um plates hold 0.248 of the 12 um plates' capacitance at tt
+QUARTER_CC := build/quarter_cc
+faulted-margin: views
+	mkdir -p $(QUARTER_CC)
+	awk '/^name = "xcc[pn]"$$/ { cc = 1 } /^$$/ { cc = 0 } \
+	    cc && /^(width|length) = / { sub(/"[^"]*"/, "\"5.9um\"") } { print }' \
+	    $(VIEWS)/sizing.toml > $(QUARTER_CC)/sizing.toml
+	diff $(VIEWS)/sizing.toml $(QUARTER_CC)/sizing.toml | grep -c '^>' | grep -qx 4
+	./target/release/algorn emit --sizing $(QUARTER_CC)/sizing.toml --spice $(QUARTER_CC)
+	grep -c 'cap_mim_m3_1 w=5.9 l=5.9 ' $(QUARTER_CC)/spice/if_ota.spice | grep -qx 2
+	@# The rows are meant to miss here, so the figures are checked instead
+	signoff sim signoff/iq_slice.toml loop_gain --schematic --corner ff_cold \
+	    -D views=$(QUARTER_CC) --out build/signoff/quarter_cc || true
+	grep -E '^(pm_deg|cm_pm_deg|crossover_mhz) = ' \
+	    build/signoff/quarter_cc/spec/loop_gain/ff_cold/run.log | grep -c . | grep -qx 3
 
 # The whole sign-off; its last line is the verdict
 signoff: views

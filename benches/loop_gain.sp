@@ -26,6 +26,8 @@ izc 0 cmc_y dc 0 ac 0
 * alone; 1 fF leaves the other runs as they are
 chold cmc_y 0 1f
 
+.param cload=1p
+
 * Capacitor nodes: the sized baseband capacitor and the mixer's equivalent
 * source of 110 ohm to 0.25 V, so every node has its DC path
 vbp bias_p 0 0.25
@@ -34,8 +36,8 @@ rbp bias_p bb_p 110
 rbn bias_n bb_n 110
 xcbp bb_p 0 bb_cap
 xcbn bb_n 0 bb_cap
-clp out_p 0 1p
-cln out_n 0 1p
+clp out_p 0 {cload}
+cln out_n 0 {cload}
 
 * The sizer's predictions at this run's corner, told apart by its supply
 .param pick_ss = {vdd < 1.7}
