@@ -3,6 +3,9 @@
 * vcm steps up by 50 mV in 1 ns at 100 ns. The overshoot is the peak of the
 * output common mode past its level at the end, over the step; the settling
 * time is the last time it leaves a 2 % band about that level.
+*
+* On the schematics one tt run takes about 1 CPU-s, of which the transient
+* takes 0.5 CPU-s per simulated us.
 xamp bb_p bb_n out_p out_n vcm ibias vdd 0 if_amp
 
 vsup vdd 0 {vdd}

@@ -5,6 +5,9 @@
 * outputs start at VDD and the baseband capacitor nodes at 0 V, where junction
 * leakage leaves them after a long stop. The read is at 1.3 us: the largest
 * deviation of the I and Q output common modes from vcm.
+*
+* On the schematics one tt run takes about 4 CPU-s, of which the transient
+* takes 1.3 CPU-s per simulated us.
 xdut rf_p rf_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vcm ibias_i ibias_q vdd 0 iq_slice
 
 vsup vdd 0 {vdd}
@@ -41,11 +44,15 @@ clqn q_n 0 1p
 .param pick_ff = {vdd > 1.9}
 .csparam out_cm_error_predicted = {pick_ss ? out_cm_error_mv_predicted_ss_hot : pick_ff ? out_cm_error_mv_predicted_ff_cold : out_cm_error_mv_predicted_tt}
 
+* Print and largest step; 20 ps stops ngspice at an LO edge with a timestep
+* too small, so the reference run takes 25 ps
+.param tmax=1n
+
 * Held during the operating point, then let go at t = 0
 .ic v(i_p)={vdd} v(i_n)={vdd} v(q_p)={vdd} v(q_n)={vdd}
 .ic v(xdut.bb_0)=0 v(xdut.bb_90)=0 v(xdut.bb_180)=0 v(xdut.bb_270)=0
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcm)
-.tran 1n 1.3u 0 1n
+.tran {tmax} 1.3u 0 {tmax}
 
 .control
 run

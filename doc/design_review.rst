@@ -29,12 +29,13 @@ First review
      - A lead capacitor ``Cf = Rin Cin / Rf`` across each ``Rf``, with
        ``Cin`` from the ``cgg`` column of the gm/ID tables. The sizer's
        phase-margin prediction includes the feedback-node pole.
-     - Not built yet. ``iq_slice:spec:phase_margin`` (``loop_gain`` on the
-       extracted amplifier at ff -40 C) and ``algorn:prediction``. Rechecked
-       for the chosen series-feedback loop, which has no ``Rin`` node: its
-       pair's sources see ``Rf``, ``Rg / 2`` and ``1/gm`` in parallel, and the
-       amplifier study's ``loop_gain`` deck reads 82.1 to 83.0 degrees at
-       every corner (amplifier study notes, section Figures of both loops).
+     - Rechecked for the chosen series-feedback loop, which has no ``Rin``
+       node: its pair's sources see ``Rf``, ``Rg / 2`` and ``1/gm`` in
+       parallel. The ``loop_gain`` bench on the emitted schematics reads
+       83.5 degrees at ff_cold and 85.6 and 86.8 at tt and ss_hot, against
+       the sizer's 85.0, 87.0 and 88.0 (IF amplifier bench notes, section
+       Figures at every corner). After extraction,
+       ``iq_slice:spec:phase_margin``.
    * - DR-2
      - high
      - In ``loop_gain`` with only ``bb_cap`` on the capacitor nodes, no DC
@@ -43,8 +44,13 @@ First review
        quarter-Cc fault passes.
      - Each capacitor node gets 110 ohm to 0.25 V beside ``bb_cap``. The
        bench prints the OTA input common mode and the tail current.
-     - Not built yet. ``iq_slice:spec:phase_margin`` and
-       ``faults:comp_cap_quarter``.
+     - ``loop_gain`` feeds each capacitor node from 110 ohm to 0.25 V beside
+       a ``bb_cap``, and the project row ``input_cm_prediction`` holds the
+       printed input common mode within 20 mV of the sizer's: 3.9 to 6.3 mV
+       apart on the schematics. With the quarter ``Cc`` the bench reads 40.2
+       degrees at ff_cold (IF amplifier bench notes, section Compensation
+       cut to a quarter). After extraction, ``iq_slice:spec:phase_margin``
+       and ``faults:comp_cap_quarter``.
    * - DR-3
      - high
      - ``supply`` with the LO held in one phase leaves the Q capacitor nodes
@@ -83,9 +89,11 @@ First review
      - Sense network and error amplifier in their own cell ``if_cmfb``,
        joined at ``cmc``. The error amplifier drives one segment of each
        load.
-     - Not built yet. ``iq_slice:spec:cm_loop_margin`` (at least 45
-       degrees) and ``iq_slice:spec:cm_step_overshoot`` (at most 20 % after
-       a 50 mV step on ``vcm``).
+     - ``loop_gain`` breaks the loop at ``cmc`` and reads 76.4 to 77.5
+       degrees there; ``cm_step`` reads no overshoot after a 50 mV step on
+       ``vcm`` at any corner, settling to 2 % in 22 to 32 ns (IF amplifier
+       bench notes). After extraction, ``iq_slice:spec:cm_loop_margin`` and
+       ``iq_slice:spec:cm_step_overshoot``.
    * - DR-7
      - medium
      - At a 62 degree margin the two-pole unity-gain frequency is 0.53 times
@@ -105,7 +113,12 @@ First review
      - The patch changes the one sized Cc value. The sizer prints the
        faulted margin beside the clean one. A sound design that still lets
        the fault pass is listed as a miss and never weakened.
-     - Not built yet. ``faults:comp_cap_quarter``.
+     - ``make faulted-margin``: the quarter ``Cc`` gives 40.2 degrees at
+       ff_cold against 83.5 as sized, and the sizer predicted 42.3 and 85.0,
+       so the fault fails the row by 15 degrees and no miss is listed (IF
+       amplifier bench notes, section Compensation cut to a quarter). The
+       [[fault]] entry comes with the amplifier layout,
+       ``faults:comp_cap_quarter``.
    * - DR-9
      - medium
      - The sizer has no model for bandwidth, IIP3 or common-mode error, so a
@@ -177,8 +190,11 @@ built parts allow.
        nodes at 0 V, switches the mixer's equivalent source in at 1 us, and
        reads 1.6, 3.5 and 0.03 mV from ``vcm`` at 3 us at tt, ss_hot and
        ff_cold (amplifier study notes, section Start-up of the chosen loop).
-       On the slice, ``iq_slice:spec:startup`` and the ``algorn:cell:if_amp``
-       row.
+       The ``startup`` bench runs the slice schematic with the real mixer,
+       outputs from VDD and the LO started at 1 us, and reads 4.8 to 5.2 mV
+       at 1.3 us; both amplifiers are within 5.3 mV before the LO starts (IF
+       amplifier bench notes, section Start-up). After extraction,
+       ``iq_slice:spec:startup``.
    * - R2-2
      - high
      - The inverting amplifier cannot meet the 6.5 dB noise row at any
@@ -256,7 +272,9 @@ and written up in the amplifier study notes.
        dominant pole at ``cmc`` (1.8 pF), which gives 39 to 41 dB of loop
        gain at 100 kHz, and its segment carries the spread of the pair's current
        over the corners.
-     - The ``op`` deck: 5.2 mV at most with a 1 % sense mismatch, at every
+     - The ``common_mode`` bench on the emitted schematics: 9.4 mV at most
+       over 30 mismatch samples at each corner (IF amplifier bench notes).
+       The study's ``op`` deck: 5.2 mV at most with a 1 % sense mismatch, at every
        corner. The ``loop_gain`` deck: 79.5 to 81.0 degrees at ``cmc``. The
        sizer sizes the capacitor at ``cmc`` so the loop there crosses at an
        eighth of the network's common-mode crossover or less, with the plant
@@ -271,8 +289,11 @@ and written up in the amplifier study notes.
        injection at the differential break, with ``cmc`` held, and the lower
        common-mode margin is the row. ``Cc`` was sized for the network's
        loop, which is the worse of the two.
-     - The ``loop_gain`` deck: the network's loop 70.7 to 73.4 degrees, the
-       differential loop 82.1 to 83.0. The ``closed_loop`` deck: 29.1 to
+     - The ``loop_gain`` bench on the emitted schematics: the network's loop
+       70.7 to 77.3 degrees, the loop at ``cmc`` 76.4 to 77.5 and the
+       differential loop 83.5 to 86.8 (IF amplifier bench notes). The study's
+       deck: the network's loop 70.7 to 73.4 degrees, the differential loop
+       82.1 to 83.0. The ``closed_loop`` deck: 29.1 to
        36.7 MHz, against 29.4 to 36.9 MHz from the model as the sizer now
        uses it. The sizer sizes ``Cc`` for the worse of the two loops.
    * - AC-4
@@ -299,8 +320,12 @@ and written up in the amplifier study notes.
        amplifier within 60 fingers with its dummies, and the re-fingered
        mixer runs at 46 CPU-s per simulated us with one thread (iq_mixer
        notes, section Measured figures). The slice holds 216 fingers against
-       the plan's 200 (G-1), held by ``algorn:size``. The per-bench CPU times
-       are held by ``iq_slice:spec:gain`` and the other slice rows.
+       the plan's 200 (G-1), held by ``algorn:size``. The amplifier benches
+       are timed on the schematics (IF amplifier bench notes, section Figures
+       at every corner): the slice runs ``startup`` at 1.3 CPU-s per
+       simulated us there. The times after extraction are held by
+       ``iq_slice:spec:startup``, ``iq_slice:spec:gain`` and the other slice
+       rows.
 
 Review of the chosen loop
 -------------------------
@@ -432,7 +457,8 @@ cases through the revision.
        again once the slice is extracted. Every ngspice run of sign-off now
        has one thread (see NT-1), which halves its CPU time.
      - The lock copied at commit 89c5214 (``signoff lock``: LOCK PASS) and
-       the CPU total that ``.ci/run`` prints. The two-core timings are held
+       the CPU total that ``.ci/run`` prints. ``startup`` reads at 1.3 us,
+       the last point of its run. The two-core timings are held
        by ``algorn:cell:if_ota`` and ``algorn:cell:iq_slice``.
    * - BR-3
      - medium
@@ -741,3 +767,40 @@ Findings of the project
        node-by-node solve of the ``.op`` values lands within 0.2 % of
        ``.ac``.
      - ``algorn verify`` and ``unity_gain_by_hand_lands_near_the_sizer``.
+   * - LG-1
+     - low
+     - The sizer's common-mode margins lie 6 to 7 degrees above what
+       ``loop_gain`` reads on the emitted schematics at every corner (75.1
+       against 81.5 degrees at tt for the network's loop, 76.4 against 83.7
+       at ``cmc``). ``Cc`` is sized for 62 degrees with twice the load, and
+       with 2 pF on each output the network's loop reads 56.0 degrees at
+       ff_cold.
+     - None to the design: the row needs 45 degrees at the 1 pF load and
+       the bench reads 70.7 at the least. The model's error is recorded
+       here and the margins are judged by the bench.
+     - ``loop_gain`` at every corner and with ``--at cload=2p`` (IF
+       amplifier bench notes, section Margins and the sizer).
+   * - LG-2
+     - medium
+     - ``loop_gain`` reads the tail current through the device probe
+       ``@m.xota.xtp...[id]``. Sign-off renumbers the devices of an
+       extracted netlist, so the probe fails there and voids every run of
+       the bench once ``if_ota`` has a layout.
+     - None yet. The extracted bench needs the tail current from port
+       levels or its own branch, which comes with the OTA layout.
+     - ``algorn:cell:if_ota``.
+   * - LG-3
+     - low
+     - The LO leaves about 6 mV of ripple on the output common mode, so
+       ``startup``'s read at the instant 1.3 us lies up to 4.8 mV from the
+       mean over the last LO period. A reference run with a 20 ps step stops
+       ngspice at an LO edge with "timestep too small" and still prints
+       figures from the point where it stopped.
+     - The row keeps the instant read that the specification names, and the
+       bench prints the mean beside it. The bench takes its read from the
+       last point and prints nothing when that point lies short of 1.3 us;
+       ``cm_step`` does the same at 600 ns. The step was chosen against a
+       25 ps reference.
+     - The ``startup`` fixture tests in ``tests/benches.rs``; ``signoff sim
+       ... startup --at tmax=25p,1n`` (IF amplifier bench notes, section
+       Start-up).

@@ -307,7 +307,7 @@ fn tables(
         text.push_str(&cell(&format!("{cpu:.2}")));
         text.push_str(&cell(&rate));
         text.push_str(&cell(&runs.to_string()));
-        text.push_str(&cell(&format!("{:.1}", cpu * f64::from(runs) / 60.0)));
+        text.push_str(&cell(&format!("{:.2}", cpu * f64::from(runs) / 60.0)));
         text.push_str(&cell(budget));
     }
     Ok(text)

@@ -1,0 +1,178 @@
+IF amplifier benches
+====================
+
+Four benches hold the IF amplifier to its rows before and after layout. Each
+is a plain ngspice deck in ``benches/`` that ``signoff`` runs at every corner
+with the kit's models, the corner's supply and temperature, and the include
+``build/views/spice/predicted.spice``. That include carries ``vcm_level``
+(0.91 V) and the sizer's predictions of each corner, and every bench prints
+the prediction of its figure beside the figure itself. A bench tells its
+corner by the supply, as the ``switch`` bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cells
+     - Stimulus
+     - Figures of the rows
+   * - ``loop_gain``
+     - ``if_ota``, ``if_feedback``, ``if_cmfb``, two ``bb_cap``
+     - ``.op``, then six ``.ac`` runs from 100 kHz to 2 GHz
+     - ``pm_deg``, ``gain_5mhz_db``, ``cm_pm_deg``, ``input_cm_error_mv``
+   * - ``common_mode``
+     - ``if_amp``
+     - ``.op`` at zero and at plus and minus 0.8 V differential output
+     - ``cm_error_mv``
+   * - ``cm_step``
+     - ``if_amp``, two ``bb_cap``
+     - 600 ns transient, ``vcm`` stepped by 50 mV at 100 ns
+     - ``overshoot_pct``
+   * - ``startup``
+     - ``iq_slice``
+     - 1.3 us transient, outputs started at VDD, LO started at 1 us
+     - ``out_cm_error_mv``
+
+Every bench loads each output with 1 pF and feeds ``ibias`` with 20 uA from
+VDD. ``if_cmfb`` takes its bias from the ``ibias_cm`` output of ``if_ota``
+and from nothing else. Where a capacitor node is driven, it sees the mixer's
+equivalent source, 110 ohm to 0.25 V, so every node has its DC path and the
+pair runs at the current it has in the slice.
+
+Loop gain
+---------
+
+``loop_gain`` breaks the differential loop between the OTA's outputs and
+``if_feedback``, with the 1 pF load on the OTA's side, and the error
+amplifier's loop at ``cmc`` between ``if_cmfb`` and ``if_ota``. Each break
+holds a 0 V source and a current source, and Tian's two injections give the
+loop gain whatever the impedances on either side:
+``T = (Tv Ti - 1) / (Tv + Ti + 2)``. The differential loop is driven in
+antiphase on both wires. The series loop's network closes a common-mode loop
+of its own, so the same break is also driven in phase, with ``cmc`` held by
+a 1 F capacitor that is 1 fF in every other run. ``cm_pm_deg`` is the lower
+of the network's margin and the margin at ``cmc``. The bench prints the
+pair's source level as the OTA input common mode (the gates sit at 0.25 V)
+and the tail current of ``xtp``.
+
+The bench also prints the margin that the voltage injection alone gives,
+``pm_voltage_injection_deg``. At tt it reads 90.8 degrees at 103.4 MHz
+against Tian's 85.6 degrees at 88.7 MHz, because near crossover the network
+does not load the OTA's output lightly enough for one injection to stand for
+the loop. The hand check of the loop gain (sizer notes, section Hand checks
+of the amplifier figures) and the fixture tests in ``tests/benches.rs``,
+whose loops have a closed-form margin, hold the method itself.
+
+Common mode
+-----------
+
+``common_mode`` solves the operating point at zero input, takes a second
+point at 0.16 V between the capacitor nodes, and moves the input by one
+secant step to plus and minus 0.8 V at the output. The outputs land within
+1 mV of 0.8 V at every corner and in every sample. ``cm_error_mv`` is the
+largest of the three deviations of the output common mode from ``vcm``. The
+row runs 30 fixed-seed mismatch samples at each corner. The sense resistors
+are linear, so the deviation at the swing differs from that at zero input by
+less than 0.01 mV without mismatch.
+
+``cm_step`` steps ``vcm`` by 50 mV in 1 ns and reads the overshoot of the
+output common mode over the step, and the settling time to 2 % of the step.
+The level after the step is the last point of the run, and a run that stops
+short prints no figure.
+
+Start-up
+--------
+
+``startup`` runs the whole slice schematic: ``iq_mixer``, four ``bb_cap`` and
+both amplifiers, each with its own 20 uA bias. The supply, the biases and
+``vcm`` are up from the start and all four LO phases are low. The outputs
+are held at VDD and the capacitor nodes at 0 V while the operating point is
+solved, and let go at t = 0. ``lo_0`` rises at 1 us and the phases run at
+200 MHz with 50 ps edges, as in the ``mixer`` bench. The source is 50 ohm on
+each side to 0.25 V with no signal. ``out_cm_error_mv`` is the larger
+deviation of the I and Q output common modes from ``vcm`` at 1.3 us, the
+last point of the run. The read is that short because the LO-running time of
+the slice is what CI pays for. Both amplifiers are back within 5.3 mV of
+``vcm`` before the LO starts (``held_i_cm_mv`` at 0.99 us), because the
+capacitor nodes of the series loop see only the pair's gates, so the tails
+never starve.
+
+The LO leaves a ripple of about 6 mV peak to peak on the output common mode
+at tt, so the read at one instant lies up to 4.8 mV from the mean over the
+last LO period, which the bench prints as ``out_cm_mean_error_mv``. The mean
+lies within 0.21 mV of the sizer's static prediction at every corner.
+
+The bench's 1 ns print and largest step (the parameter ``tmax``) was chosen
+against a reference run at tt with 25 ps (``signoff sim
+signoff/iq_slice.toml startup --schematic --corner tt --at tmax=25p,1n``).
+The instant read moves by 0.13 mV (4.82 against 4.69 mV) and the mean by
+0.2 uV. A 20 ps step stops ngspice at 1.046 us with "timestep too small" at
+an LO edge, so the reference was taken at 25 ps. A run that stops short of
+1.3 us prints no ``out_cm_error_mv``.
+
+Figures at every corner
+-----------------------
+
+The table is written by ``make bench-figures`` from the sizing of
+``build/views``, which runs each bench at every corner on the schematics, the
+``common_mode`` row with its 30 samples, and one more run of each bench at tt
+for its CPU time. Each cell holds the simulated figure and the sizer's
+prediction. Every row holds at every corner.
+
+.. include:: amplifier_benches.inc
+
+The CPU times were taken with the machine shared by other runs, so they are
+upper bounds. The schematics run far below the plan's budget rows, because
+each device is written once with ``m``. The slice benches are budgeted from
+the extracted netlists, where every finger is its own device, so these
+rates are the floor of what ``startup`` will cost after extraction. The
+schematic slice runs at 1.3 CPU-s per simulated us, against the 34 CPU-s
+per us that the plan measured for a multi-finger slice with a 50 ps step.
+
+Margins and the sizer
+---------------------
+
+The simulated phase margin is 83.5 to 86.8 degrees, above the 62 to 72
+degree band of the plan's amplifier budget. The sizer grows ``Cc`` until the
+worse of the differential margin and the network's common-mode margin holds
+62 degrees with twice the 1 pF load, and the network's loop is the worse of
+the two. With 2 pF on each output (``signoff sim signoff/iq_slice.toml
+loop_gain --schematic --at cload=2p``) the bench reads 73.3 to 76.7 degrees
+differential and 56.0 to 62.6 degrees for the network, so ``Cc`` is where the
+rule puts it. The sizer's common-mode margins lie 6 to 7 degrees above the
+simulated ones at every corner (design review LG-1), so the 62 degrees it
+aims for with twice the load come out as 56.0 degrees at ff_cold.
+
+The loop gain at 1 MHz is 34.4 to 39.3 dB against the 28 dB target, and at
+5 MHz 22.4 to 26.5 dB against the 15 dB of the stretch row. The input common
+mode lies within 6.4 mV of its prediction at every corner, against the
+20 mV of the ``input_cm_prediction`` row. No size was changed for these
+benches.
+
+Compensation cut to a quarter
+-----------------------------
+
+``make faulted-margin`` cuts both halves of ``Cc`` in a copy of the sizing
+from 12 um to 5.9 um plates, which hold 0.248 of the capacitance at tt, emits
+the copy into ``build/quarter_cc`` and runs ``loop_gain`` on it at ff_cold.
+
+.. list-table:: ``loop_gain`` at ff_cold, simulated / predicted
+   :header-rows: 1
+
+   * - Sizing
+     - ``pm_deg``
+     - ``crossover_mhz``
+     - ``cm_pm_deg``
+   * - as sized
+     - 83.5 / 85.0
+     - 108.5 / 114.8
+     - 70.7 / 76.8
+   * - ``Cc`` at a quarter
+     - 40.2 / 42.3
+     - 234.0
+     - 22.1 / 25.2
+
+The faulted margin falls 15 degrees below the 55 degree row, and the
+network's common-mode margin 23 degrees below its 45, so the fault is caught
+by both rows. The predictions are the sizing's ``quarter_cc_pm_deg`` and
+``quarter_cc_cm_pm_deg``.

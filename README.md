@@ -12,9 +12,12 @@ switches, the baseband capacitors and the series-feedback IF amplifier that the
 amplifier study (doc/amplifier_study.rst) chose, with a predicted figure for
 every row at every corner (doc/sizer.rst). The mixer switch cell `iq_mixer` is
 emitted from that sizing and runs through sign-off. The schematics of the IF
-amplifier cells `if_ota`, `if_cmfb`, `if_feedback` and `if_amp` are emitted
-from it too, and `algorn verify` holds the sizer's gm, unity-gain and bandwidth
-predictions to ngspice on them (doc/amplifier_cells.rst). The kernel command is
+amplifier cells `if_ota`, `if_cmfb`, `if_feedback` and `if_amp`, the baseband
+capacitor `bb_cap` and the slice `iq_slice` are emitted from it too, and
+`algorn verify` holds the sizer's gm, unity-gain and bandwidth predictions to
+ngspice on them (doc/amplifier_cells.rst). The loop-gain, common-mode,
+vcm-step and start-up benches meet their rows on those schematics at every
+corner (doc/amplifier_benches.rst). The kernel command is
 built and proven against ngspice, and the gm/ID tables that the sizer reads are
 committed with the command that makes them. Every other cell, bench and command
 of the release stands as a row in `signoff/pending`.
@@ -32,6 +35,8 @@ of the release stands as a row in `signoff/pending`.
 | regenerate every gm/ID and on-resistance table and its plots | `make tables` |
 | run both candidates of the amplifier study and write its table | `make study` |
 | run the study's series-loop decks on the emitted cells and write the table beside the study's | `make study-emitted` |
+| run the amplifier benches on the schematics at every corner, time them and write their table | `make bench-figures` |
+| run `loop_gain` at ff_cold on a copy of the sizing with `Cc` cut to a quarter | `make faulted-margin` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
@@ -52,10 +57,11 @@ kernel (doc/kernel.rst). `size` prints the sizing table and the predictions and
 writes `DIR/sizing.toml` (`out` by default); a spec whose row, target or budget
 the sizing cannot meet is refused with exit code 2 and its name (doc/sizer.rst).
 `emit` reads `DIR/sizing.toml`, or the file `--sizing` names, and writes
-`DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds`, the amplifier schematics
-`DIR/spice/if_ota.spice`, `if_cmfb.spice`, `if_feedback.spice` and
-`if_amp.spice`, and `DIR/spice/predicted.spice`, which carries the predicted
-switch on-resistance to the `switch` bench. A wrong
+`DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds`, the schematics
+`DIR/spice/if_ota.spice`, `if_cmfb.spice`, `if_feedback.spice`,
+`if_amp.spice`, `bb_cap.spice` and `iq_slice.spice`, and
+`DIR/spice/predicted.spice`, which carries `vcm` and the sizer's predictions
+of every corner to the benches. A wrong
 or garbled value in the spec, the sizing or on the command line is refused with
 a message naming the field or argument, and nothing is written. `tables` runs
 the device sweeps and writes the tables described in doc/tables.rst. `--lef` is
@@ -82,7 +88,8 @@ and the project's own rows:
 | `switch_ron` | `switch.ron_ohm`, largest switch on-resistance | at most 14 ohm |
 | `switch_ron_spread` | `switch.ron_spread_pct` | at most 2 % |
 | `mixer_loss` (stretch) | `mixer.loss_db` | at most 1 dB |
-| `cm_loop_margin` | `loop_gain.cm_pm_deg` | at least 45 deg |
+| `cm_loop_margin` | `loop_gain.cm_pm_deg`, the lower of the network's and the error amplifier's common-mode margins | at least 45 deg |
+| `input_cm_prediction` | `loop_gain.input_cm_error_mv`, OTA input common mode against the sizer's | at most 20 mV |
 | `cm_step_overshoot` | `cm_step.overshoot_pct` | at most 20 % |
 | `switch_ron_sizing` | `switch.ron_sizing_error_pct`, extracted against the sizer's prediction, at tt | at most 10 % |
 | `startup` | `startup.out_cm_error_mv` | at most 30 mV |
@@ -112,4 +119,5 @@ fallback so far.
 | `verify/` | the ngspice deck of `algorn verify`, built into the binary |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, sizer notes and cell notes |
+| `tools/` | the script and table writer of `make bench-figures` |
 | `tests/cases/` | the golden sizing and views, refused specs and sizings, the kernel proof decks and the finger-width and gate-delay decks, written by the project |
