@@ -179,8 +179,9 @@ pub fn predicted(sizing: &Sizing, label: &str) -> Result<String, EmitError> {
 
 .param vcm_level = {}
 
-"
-    , sizing.amplifier.vcm.0);
+",
+        sizing.amplifier.vcm.0
+    );
     for (corner, ohms) in &sizing.mixer.ron {
         text.push_str(&format!(".param ron_predicted_{corner} = {}\n", ohms.0));
     }

@@ -92,7 +92,10 @@ mod tests {
         assert_eq!(nets("amp_i")[5], "ibias_i");
         assert_eq!(nets("amp_q")[5], "ibias_q");
         for phase in PHASES {
-            assert_eq!(nets(&format!("c{phase}")), [format!("bb_{phase}"), "vss".into()]);
+            assert_eq!(
+                nets(&format!("c{phase}")),
+                [format!("bb_{phase}"), "vss".into()]
+            );
         }
     }
 }
