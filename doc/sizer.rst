@@ -433,11 +433,12 @@ denominator.
 Hand checks of the amplifier figures
 ------------------------------------
 
-Four of the amplifier's predicted figures are worked here in closed form at tt, from
-the gm/ID tables, the sizes of the sizing and the ``.op`` of the emitted
-schematic. The sizing is the one that ``algorn size`` writes from
-``specs/if_slice.toml``, the same as ``tests/cases/sizing.toml``. Every figure
-below was printed at commit 491c717 by these commands::
+Four of the amplifier's predicted figures, the differential loop gain and the
+output common mode are worked here in closed form at tt, from the gm/ID
+tables, the sizes of the sizing and the ``.op`` of the emitted schematic. The
+sizing is the one that ``algorn size`` writes from ``specs/if_slice.toml``,
+the same as ``tests/cases/sizing.toml``. Every figure of the first four
+checks was printed at commit 491c717 by these commands::
 
     algorn size --spec specs/if_slice.toml --out build/views
     algorn emit --spice build/views
@@ -445,11 +446,14 @@ below was printed at commit 491c717 by these commands::
     cargo test --release --locked --test hand_checks -- --nocapture
 
 The test emits the cells of ``tests/cases/sizing.toml`` into a scratch folder
-and runs ``tests/cases/unity_hand.sp`` and ``tests/cases/noise_hand.sp`` on
-them. Each deck expects, after its title, the lines that ``algorn verify``
-writes at the head of ``DIR/verify/tt/run.sp`` up to the cells' ``.include``
-lines, so you can also run it on views of your own. Nothing was run at ss_hot
-or ff_cold, and the noise was simulated at 1 MHz only.
+and runs ``tests/cases/unity_hand.sp``, ``tests/cases/noise_hand.sp`` and
+``tests/cases/cm_hand.sp`` on them. The loop gain and the common mode are
+held to the benches ``loop_gain`` and ``common_mode`` rather than to the
+sizer, and the test runs those benches on the same cells. Each deck expects,
+after its title, the lines that ``algorn verify`` writes at the head of
+``DIR/verify/tt/run.sp`` up to the cells' ``.include`` lines, so you can also
+run it on views of your own. Nothing was run at ss_hot or ff_cold, and the
+noise was simulated at 1 MHz only.
 
 .. list-table:: Hand values at tt
    :header-rows: 1
@@ -637,6 +641,213 @@ two errors until the model refers the tails through ``Rf/5`` and adds the
 loads' flicker noise. The test ``tail_noise_by_hand_matches_the_simulation``
 holds the hand value of the tails within 15 % of the simulated one and prints
 the noise figure of the simulated Rn beside the sizer's.
+
+**Differential loop gain.** A volt at one output drives ``Rf`` into the
+pair's source, which sees the pair's ``1/gm1``, half of ``Rg``, the tail's
+gds and the node's capacitance Cs. The pair turns the source voltage into
+drain current, so the first-stage node receives::
+
+    i1 / vout = gm1 / (1 + Rf (gm1 + 2/Rg + gds_tail + j w Cs))
+
+Without the tail and Cs this is gm1 times the plan's loop factor
+``1 / (gm1 Rf + 1 + 2 Rf/Rg)``, which is 0.0830 from the ``.op`` values
+against the sizer's 0.0826. The tail's 55.0 uS lowers it to 0.0819. The OTA
+turns the current into the output voltage through its two nodes, and the
+loop gain is::
+
+    T(f) = i1 / vout x (gm2 - Yb) / (Y1 Y2 + Yb (Y1 + Y2) + Yb gm2)
+
+    Y1 = G1 + j w C1
+    Y2 = G2 + j w C2 + 1/Zl
+    Yb = j w Cc / (1 + j w Rz Cc) + j w Cb
+    Zl = Rf + 1 / (gm1 + 2/Rg + gds_tail + j w Cs)
+
+C1, C2, ``Cc``, ``Rz`` and Cb are those of the unity-gain check. G1 holds
+the loads and the pair, each with its gds divided by
+``1 + (gm + gmbs + gds) Rs`` for the resistance Rs at its source. That is
+1.34 uS for ``xlp`` on 3339 ohm, 3.97 uS for ``xsp`` on 949 ohm and
+10.18 uS for ``xip`` on the 555 ohm of the network, so G1 = 15.5 uS. G2 holds
+the gds of ``xdp`` and ``xop`` and one sense resistor of ``if_cmfb``, whose
+far end is at rest in this loop: 35.5 + 13.5 + 43.7 = 92.6 uS. Zl is the
+network's input impedance, 3118 ohm at low frequency. Cs is the pair's
+whole gate, the tail's gate-drain capacitance and its drain junction,
+379.9 + 10.8 + 26.2 = 417.0 fF.
+
+The hand column is printed by the test and the simulated column by the
+bench, after ``make views``::
+
+    cargo test --release --locked --test hand_checks loop_gain -- --nocapture
+    signoff sim signoff/iq_slice.toml loop_gain --schematic --corner tt
+
+.. list-table:: Differential loop gain at tt
+   :header-rows: 1
+
+   * - Figure
+     - Closed form
+     - ``loop_gain.sp``
+     - Gap
+   * - ``gain_1mhz_db``
+     - 37.17 dB
+     - 37.36 dB
+     - -0.19 dB
+   * - ``gain_5mhz_db``
+     - 24.62 dB
+     - 24.67 dB
+     - -0.05 dB
+   * - ``crossover_mhz``
+     - 88.2 MHz
+     - 88.7 MHz
+     - -0.5 %
+   * - ``pm_deg``
+     - 86.1 deg
+     - 85.6 deg
+     - +0.5 deg
+   * - ``crossover_voltage_injection_mhz``
+     - 103.2 MHz
+     - 103.4 MHz
+     - -0.1 %
+   * - ``pm_voltage_injection_deg``
+     - 91.4 deg
+     - 90.8 deg
+     - +0.6 deg
+   * - voltage injection's margin over Tian's
+     - 5.25 deg
+     - 5.19 deg
+     - +0.06 deg
+
+The closed form leaves out the drain junction of ``xip`` (24.4 fF), which
+joins the first-stage node to the pair's source because the pair's body is
+tied to its source. It also leaves out the pair's gds as a path between the
+two nodes, the baseband capacitor and 110 ohm source on the pair's gates,
+which it takes as AC ground, and the parasitic capacitance of the
+res_high_po resistors. Together these leave the hand gain 0.19 dB low at
+1 MHz and the margin 0.5 deg high. The test's own run of the bench reads
+85.46 deg and 88.64 MHz, because it runs ngspice without the compatibility
+mode ``hsa`` that sign-off's runs select. The test
+``loop_gain_by_hand_matches_tian`` fails when a gain lies more than 1 dB
+from the bench's, a crossover more than 15 %, or a margin more than
+3 deg. A factor of 2 in the loop gain moves the gains by 6 dB, and a loop of
+the wrong sense moves the margin by 180 deg.
+
+A voltage injection alone reads ``Tv = T + (1 + T) Zs/Zl``, where Zs is the
+OTA's output impedance with its input at rest and Zl the network's input
+impedance. Tian's combination removes the second term. From the same values::
+
+    Zs = 1 / (G2' + j w C2 + Yb (Y1 + gm2) / (Y1 + Yb))
+
+Here G2' is G2 without the network. At the hand crossover of 88.2 MHz, Zs is
+420 ohm at -11.5 deg, mostly the driver's gm2 seen through ``Cc`` and the
+load capacitor, and Zl is 3117 ohm. The ratio is 0.135 at -11.2 deg, so the
+network's input impedance is only 7.4 times the OTA's output impedance at the
+break. There ``1 + T`` is 1.37 at -47 deg, and the added term is 0.18 of T.
+It raises Tv's magnitude, so Tv crosses unity later and with more phase left.
+The hand form puts the voltage injection's margin 5.25 deg above Tian's, and
+the bench reads 5.19 deg.
+
+The sizer's ``gain_1mhz_db`` of 37.88 dB lies 0.52 dB over the bench and its
+``crossover_mhz`` of 93.7 MHz lies 5.7 % over. ``series::predict`` loads the
+output node with ``Rf + Rg/2`` (3578 ohm) instead of the network's input
+impedance ``Rf + (Rg/2 || 1/gm1)`` (3118 ohm), and it leaves out the sense
+resistors, so the node holds 3045 ohm instead of 2419 ohm. With the sizer's
+load in the closed form, the gains rise by 0.71 and 0.30 dB, to 37.88 and
+24.92 dB, and the crossover by 3.4 %, to 91.2 MHz.
+
+**Output common mode at zero input.** The error amplifier is a
+five-transistor OTA. ``xes`` takes the sense node, the mean of the outputs,
+and drives cmc against ``xmo``, while ``xer`` takes vcm and feeds the diode
+``xmd``. The segments ``xsp`` need cmc at 0.897 V to sink the pair's current,
+and the diode holds ``mir`` at 0.649 V, so the drains of each matched pair
+lie 247.8 mV apart. ``xes`` then carries more current than ``xer`` at the same
+VGS, and ``xmo`` less than ``xmd``. The loop balances the currents by driving
+the sense node below vcm, by the offset current over the error pair's gm::
+
+    Vout,cm - vcm = -(cmc - mir) (gds_pair + gds_mirror) / gm_error x T/(1 + T)
+
+Each gds is the mean of the matched pair's values at its two drain voltages,
+because the offset current is the integral of gds across the gap. The loop
+gain T is the error amplifier's gain into cmc times the plant, the output
+common mode per volt at cmc. A rise at cmc adds segment current, which the
+network's own loop sends out through ``Rf`` and the pair's ``1/gm1``::
+
+    A = gm_xes / (gds_xes + gds_xmo)
+    P = gm_xsp / (1 + (gm_xsp + gmbs_xsp + gds_xsp) Rs) x (1/gm1 + Rf (1 + gds_tail/gm1))
+
+.. list-table:: ``.op`` values of the common-mode loop at tt
+   :header-rows: 1
+
+   * - Value
+     - ``xes``, ``xmo`` (drains at cmc)
+     - ``xer``, ``xmd`` (drains at ``mir``)
+   * - gm of the error pair
+     - 96.21 uS
+     - 96.67 uS
+   * - gds of the error pair
+     - 0.555 uS
+     - 0.686 uS
+   * - gds of the mirror
+     - 0.167 uS
+     - 0.137 uS
+
+The gds means add up to 0.772 uS, so the offset current is 191.4 nA and the
+offset at the sense node 1.985 mV. A is 133.4, and with the segment's
+0.598 mS and 3332 ohm behind it P is 1.993, so T is 266 (48.5 dB) and the
+output lies 1.977 mV under vcm. Seen as a finite-gain error, the outputs
+would sit 494 mV under vcm if cmc were held at ``mir``, and the loop divides
+that to 1.85 mV. That view takes the gds at cmc alone and comes out 6 %
+under the mean over both drains.
+
+The bench's ``cm_cmc_dc_db`` is read at 100 kHz, above the pole of cmc. The
+node holds the 1265 fF capacitor ``xcc``, both segments' gates and 3.8 fF of
+drains. Each segment's resistor bootstraps its gate-source capacitance by
+``(1 + gmbs Rs) / (1 + (gm + gmbs + gds) Rs)`` = 0.43, so the gates add
+2 x 168.4 fF and cmc holds 1606 fF. On the error amplifier's 1.386 Mohm this
+puts the pole at 71.5 kHz and the gain at 100 kHz 4.7 dB under the DC gain.
+With the bench's sweeps started at 10 Hz, the loop reads 48.44 dB at 10 Hz
+and falls by 3 dB at 71.0 kHz.
+
+The hand column is printed by the test, and the simulated column by the
+benches after ``make views``::
+
+    cargo test --release --locked --test hand_checks output_common_mode -- --nocapture
+    signoff sim signoff/iq_slice.toml common_mode --schematic --corner tt --samples 0
+    signoff sim signoff/iq_slice.toml loop_gain --schematic --corner tt
+
+.. list-table:: Output common mode at tt, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Closed form
+     - Simulated
+     - Gap
+   * - ``cm_zero_mv``
+     - -1.977 mV
+     - -1.948 mV, ``common_mode.sp``
+     - +1.5 %
+   * - ``cm_cmc_dc_db``, at 100 kHz
+     - 43.78 dB
+     - 43.66 dB, ``loop_gain.sp``
+     - +0.12 dB
+   * - loop gain around cmc at DC
+     - 48.49 dB
+     - 48.44 dB, ``loop_gain.sp`` swept from 10 Hz
+     - +0.05 dB
+
+The closed form leaves out the curvature of gds between the two drain
+voltages and the error tail's gds (3.55 uS), which lets the error pair's
+common mode move its current. The test
+``output_common_mode_by_hand_matches_the_bench`` fails when the hand value
+lies more than 15 % from ``cm_zero_mv`` or has the other sign, and when the
+hand gain at 100 kHz lies more than 1 dB from ``cm_cmc_dc_db``.
+
+The sizer predicts -2.17 mV, 11 % over the bench. Its ``cm_zero`` in
+``series::predict`` takes the error pair's gds at VDS = 0.45 V, the side of
+``xer``, and the mirror's at 0.9 V, the side of ``xmo``, which is the larger
+gds of each pair. With the ``.op`` values that choice gives -2.189 mV, 10.7 %
+over the mean of both drains. The sizer's own levels and table values nearly
+cancel beyond that: its ``cmc_v`` of 0.908 V lies 11.5 mV over the ``.op``
+and widens the drain gap by 3 %, and its gds over gm lies 4 % under the
+``.op``'s. Its common-mode loop also puts the segments' whole gates on cmc,
+which would move the pole from 71.5 to 59.7 kHz.
 
 Size of the slice
 -----------------

@@ -75,5 +75,33 @@ let tail_junction = 1e15 * @m.xamp.xota.xtp.msky130_fd_pr__pfet_01v8[capbd]
 echo "pair_gate_ff = $&pair_gate"
 echo "tail_drain_ff = $&tail_drain"
 echo "tail_junction_ff = $&tail_junction"
+
+* Print the output conductances on the three nodes
+foreach dev xip xtp xop
+  let gds = 1e3 * @m.xamp.xota.{$dev}.msky130_fd_pr__pfet_01v8[gds]
+  echo "gds_{$dev}_ms = $&gds"
+end
+let gds = 1e3 * @m.xamp.xota.xdp.msky130_fd_pr__nfet_01v8[gds]
+echo "gds_xdp_ms = $&gds"
+foreach dev xlp xsp
+  let gm = 1e3 * @m.xamp.xota.{$dev}.msky130_fd_pr__nfet_01v8[gm]
+  let gmbs = 1e3 * @m.xamp.xota.{$dev}.msky130_fd_pr__nfet_01v8[gmbs]
+  let gds = 1e3 * @m.xamp.xota.{$dev}.msky130_fd_pr__nfet_01v8[gds]
+  echo "gm_{$dev}_ms = $&gm"
+  echo "gmbs_{$dev}_ms = $&gmbs"
+  echo "gds_{$dev}_ms = $&gds"
+end
+
+* Print the loads' source resistors, the network and the sense resistor
+foreach name xrlp xrsp
+  let r = @r.xamp.xota.{$name}.rbody[resistance] + @r.xamp.xota.{$name}.rhead[resistance]
+  echo "{$name}_ohm = $&r"
+end
+let rf = @r.xamp.xfb.xrfp1.rbody[resistance] + @r.xamp.xfb.xrfp1.rhead[resistance] + @r.xamp.xfb.xrfp2.rbody[resistance] + @r.xamp.xfb.xrfp2.rhead[resistance]
+let rg = @r.xamp.xfb.xrg.rbody[resistance] + @r.xamp.xfb.xrg.rhead[resistance]
+let sense = @r.xamp.xcmfb.xrsp.rbody[resistance] + @r.xamp.xcmfb.xrsp.rhead[resistance]
+echo "rf_ohm = $&rf"
+echo "rg_ohm = $&rg"
+echo "sense_ohm = $&sense"
 .endc
 .end
