@@ -59,18 +59,19 @@ echo "input_cm_error_mv = $&input_cm_error"
 echo "tail_ua = $&tail"
 echo "tail_predicted_ua = $&tail_predicted"
 
-* Differential: voltage run, then current run
+* Differential: voltage run, then current run; every sweep starts at 10 Hz,
+* below the pole at cmc, so the loop there shows its DC gain
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
 alter @vzn[acphase] = 180
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let tv_dm = -(v(out_p) - v(out_n)) / (v(fb_p) - v(fb_n))
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
 alter @izn[acphase] = 180
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let ix = (-i(vzp) + i(vzn)) / 2
 let ti_dm = -ix / (ix + 1)
 
@@ -81,14 +82,14 @@ alter @izn[acmag] = 0
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
 alter @vzn[acphase] = 0
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let tv_net = -(v(out_p) + v(out_n)) / (v(fb_p) + v(fb_n))
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
 alter @izn[acphase] = 0
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let ix = (-i(vzp) - i(vzn)) / 2
 let ti_net = -ix / (ix + 1)
 
@@ -97,11 +98,11 @@ alter chold = 1f
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
 alter @vzc[acmag] = 1
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let tv_cmc = -v(cmc_x) / v(cmc_y)
 alter @vzc[acmag] = 0
 alter @izc[acmag] = 1
-ac dec 50 100k 2g
+ac dec 50 10 2g
 let ix = -i(vzc)
 let ti_cmc = -ix / (ix + 1)
 
@@ -127,7 +128,10 @@ meas ac net_crossover when net_db=0 fall=1
 meas ac net_phase find net_deg when net_db=0 fall=1
 meas ac cmc_crossover when cmc_db=0 fall=1
 meas ac cmc_phase find cmc_deg when cmc_db=0 fall=1
-meas ac cmc_dc_db find cmc_db at=100e3
+meas ac cmc_dc_db find cmc_db at=10
+meas ac cmc_100khz_db find cmc_db at=100e3
+let cmc_3db = cmc_dc_db - 3
+meas ac cmc_pole when cmc_db=$&cmc_3db fall=1
 
 * A margin is 180 degrees plus the phase at crossover, the phase taken in
 * (-360, 0]; the common-mode margin is the lower of the two loops'
@@ -155,5 +159,8 @@ echo "cm_net_crossover_mhz = $&net_crossover_mhz"
 echo "cm_pm_cmc_deg = $&pm_cmc"
 echo "cm_cmc_crossover_mhz = $&cmc_crossover_mhz"
 echo "cm_cmc_dc_db = $&cmc_dc_db"
+echo "cm_cmc_gain_100khz_db = $&cmc_100khz_db"
+let cmc_pole_khz = cmc_pole / 1e3
+echo "cm_cmc_pole_khz = $&cmc_pole_khz"
 .endc
 .end

@@ -767,6 +767,33 @@ Findings of the project
        node-by-node solve of the ``.op`` values lands within 0.2 % of
        ``.ac``.
      - ``algorn verify`` and ``unity_gain_by_hand_lands_near_the_sizer``.
+   * - HC-3
+     - low
+     - The hand check of the loop gain found that ``series::predict`` loads
+       the output node with ``Rf + Rg/2`` (3578 ohm) where the network's
+       input is ``Rf + (Rg/2 || 1/gm1)`` (3118 ohm), and leaves out the
+       sense resistors (22.9 kohm each). The node reads 3045 ohm against
+       2419 ohm, which raises the loop gain at 1 MHz by 0.7 dB and the
+       crossover by 3.4 %. The sizer predicts 37.9 dB and 93.7 MHz at tt
+       against 37.4 dB and 88.7 MHz from ``loop_gain``.
+     - None yet. Every figure it moves lies well inside the 20 % of the
+       prediction proof, and the benches judge the rows.
+     - ``loop_gain_by_hand_matches_tian`` (sizer notes, section Hand checks
+       of the amplifier figures).
+   * - HC-4
+     - low
+     - The hand check of the output common mode found that
+       ``series::predict`` takes the error pair's and the mirror's gds at the
+       drain with the larger VDS of each pair, where the offset follows the
+       mean over both drains. It predicts -2.17 mV at tt against -1.95 mV
+       from ``common_mode``, 11 % high. It also puts the load segments' whole
+       gate capacitance on ``cmc``, where their source resistors leave 0.43
+       of it, so it places the pole at ``cmc`` at 59.7 kHz against the
+       70.4 kHz that ``loop_gain`` reads.
+     - None yet. The error is small against the 30 mV row, and the sizer
+       errs high on both.
+     - ``output_common_mode_by_hand_matches_the_bench`` (sizer notes,
+       section Hand checks of the amplifier figures).
    * - LG-1
      - low
      - The sizer's common-mode margins lie 6 to 7 degrees above what

@@ -796,14 +796,14 @@ would sit 494 mV under vcm if cmc were held at ``mir``, and the loop divides
 that to 1.85 mV. That view takes the gds at cmc alone and comes out 6 %
 under the mean over both drains.
 
-The bench's ``cm_cmc_dc_db`` is read at 100 kHz, above the pole of cmc. The
+The bench prints the loop around cmc at 10 Hz (``cm_cmc_dc_db``) and at
+100 kHz (``cm_cmc_gain_100khz_db``), which lies above the pole of cmc. The
 node holds the 1265 fF capacitor ``xcc``, both segments' gates and 3.8 fF of
 drains. Each segment's resistor bootstraps its gate-source capacitance by
 ``(1 + gmbs Rs) / (1 + (gm + gmbs + gds) Rs)`` = 0.43, so the gates add
 2 x 168.4 fF and cmc holds 1606 fF. On the error amplifier's 1.386 Mohm this
 puts the pole at 71.5 kHz and the gain at 100 kHz 4.7 dB under the DC gain.
-With the bench's sweeps started at 10 Hz, the loop reads 48.44 dB at 10 Hz
-and falls by 3 dB at 71.0 kHz.
+The bench reads the pole at 70.4 kHz (``cm_cmc_pole_khz``).
 
 The hand column is printed by the test, and the simulated column by the
 benches after ``make views``::
@@ -823,13 +823,13 @@ benches after ``make views``::
      - -1.977 mV
      - -1.948 mV, ``common_mode.sp``
      - +1.5 %
-   * - ``cm_cmc_dc_db``, at 100 kHz
+   * - ``cm_cmc_gain_100khz_db``, at 100 kHz
      - 43.78 dB
      - 43.66 dB, ``loop_gain.sp``
      - +0.12 dB
-   * - loop gain around cmc at DC
+   * - ``cm_cmc_dc_db``, at 10 Hz
      - 48.49 dB
-     - 48.44 dB, ``loop_gain.sp`` swept from 10 Hz
+     - 48.44 dB, ``loop_gain.sp``
      - +0.05 dB
 
 The closed form leaves out the curvature of gds between the two drain
@@ -837,7 +837,7 @@ voltages and the error tail's gds (3.55 uS), which lets the error pair's
 common mode move its current. The test
 ``output_common_mode_by_hand_matches_the_bench`` fails when the hand value
 lies more than 15 % from ``cm_zero_mv`` or has the other sign, and when the
-hand gain at 100 kHz lies more than 1 dB from ``cm_cmc_dc_db``.
+hand gain at 100 kHz lies more than 1 dB from ``cm_cmc_gain_100khz_db``.
 
 The sizer predicts -2.17 mV, 11 % over the bench. Its ``cm_zero`` in
 ``series::predict`` takes the error pair's gds at VDS = 0.45 V, the side of

@@ -684,7 +684,7 @@ fn output_common_mode_by_hand_matches_the_bench() {
     let cmc_farads = femto("xcc_ff") + 2.0 * segment_gate + femto("cmc_drains_ff");
     let pole = error_gds / (2.0 * PI * cmc_farads);
 
-    // loop_gain.sp reads cm_cmc_dc_db at 100 kHz, which lies above this pole
+    // loop_gain.sp reads cm_cmc_gain_100khz_db at 100 kHz, which lies above this pole
     let at_bench = loop_dc / (1.0 + (100e3 / pole).powi(2)).sqrt();
     println!(
         "error amplifier {error_gain:.1}, plant {plant:.3}, loop gain {:.2} dB at DC; \
@@ -706,7 +706,7 @@ fn output_common_mode_by_hand_matches_the_bench() {
     let loop_gap = gap(
         "cmc loop gain at 100 kHz",
         20.0 * at_bench.log10(),
-        figure(&loops, "cm_cmc_dc_db"),
+        figure(&loops, "cm_cmc_gain_100khz_db"),
         "dB",
     );
 
