@@ -37,20 +37,30 @@ echo "input_cm_predicted_v = $&input_cm_predicted"
 set out_zero = "$&out_zero"
 set cm_zero = "$&cm_zero"
 
-* Find the input of each swing by one secant step from a first try, on
-* either side of the output at zero input; each op starts a new plot, so
-* figures pass between them as variables
-alter vbp dc = 0.25 + first_step / 2
-alter vbn dc = 0.25 - first_step / 2
-op
-let slope = (v(out_p) - v(out_n) - $out_zero) / first_step
-let in_plus = (target - $out_zero) / slope
-let in_minus = (-target - $out_zero) / slope
-set in_plus = "$&in_plus"
-set in_minus = "$&in_minus"
+* Find the input of each swing by two secant steps from a first try on its
+* own side of zero input; each op starts a new plot, so figures pass between
+* them as variables
+foreach side 1 -1
+  let x1 = $side * first_step
+  set x1 = "$&x1"
+  alter vbp dc = 0.25 + $x1 / 2
+  alter vbn dc = 0.25 - $x1 / 2
+  op
+  let y1 = v(out_p) - v(out_n)
+  let x2 = $x1 + ($side * target - y1) * $x1 / (y1 - $out_zero)
+  set y1 = "$&y1"
+  set x2 = "$&x2"
+  alter vbp dc = 0.25 + $x2 / 2
+  alter vbn dc = 0.25 - $x2 / 2
+  op
+  let y2 = v(out_p) - v(out_n)
+  let x3 = $x2 + ($side * target - y2) * ($x2 - $x1) / (y2 - $y1)
+  set input_{$side} = "$&x3"
+end
 
-alter vbp dc = 0.25 + $in_plus / 2
-alter vbn dc = 0.25 - $in_plus / 2
+* Solve each swing
+alter vbp dc = 0.25 + $input_1 / 2
+alter vbn dc = 0.25 - $input_1 / 2
 op
 let cm_plus = 1000 * ((v(out_p) + v(out_n)) / 2 - v(vcm))
 let out_plus = v(out_p) - v(out_n)
@@ -58,8 +68,8 @@ echo "out_plus_v = $&out_plus"
 echo "cm_plus_mv = $&cm_plus"
 set cm_plus = "$&cm_plus"
 
-alter vbp dc = 0.25 + $in_minus / 2
-alter vbn dc = 0.25 - $in_minus / 2
+alter vbp dc = 0.25 + $input_-1 / 2
+alter vbn dc = 0.25 - $input_-1 / 2
 op
 let cm_minus = 1000 * ((v(out_p) + v(out_n)) / 2 - v(vcm))
 let out_minus = v(out_p) - v(out_n)

@@ -57,19 +57,23 @@ and the tail current of ``xtp``.
 
 The bench also prints the margin that the voltage injection alone gives,
 ``pm_voltage_injection_deg``. At tt it reads 90.8 degrees at 103.4 MHz
-against Tian's 85.6 degrees at 88.7 MHz, because near crossover the network
-does not load the OTA's output lightly enough for one injection to stand for
-the loop. The hand check of the loop gain (sizer notes, section Hand checks
-of the amplifier figures) and the fixture tests in ``tests/benches.rs``,
-whose loops have a closed-form margin, hold the method itself.
+against Tian's 85.6 degrees at 88.7 MHz. A voltage injection alone reads
+``Tv = T + (1 + T) Zs / Zl``, and at crossover the OTA's output impedance
+``Zs`` (420 ohm) is 0.135 of the network's input impedance ``Zl``
+(3118 ohm), which predicts a margin 5.25 degrees above Tian's against the
+5.19 degrees simulated. The closed form of the loop from the ``.op`` values
+gives 86.1 degrees at 88.2 MHz and 24.6 dB at 5 MHz, against Tian's 85.6
+degrees and 24.7 dB (sizer notes, section Hand checks of the amplifier
+figures). The fixture tests in ``tests/benches.rs`` run the bench on loops
+whose margin has a closed form.
 
 Common mode
 -----------
 
-``common_mode`` solves the operating point at zero input, takes a second
-point at 0.16 V between the capacitor nodes, and moves the input by one
-secant step to plus and minus 0.8 V at the output. The outputs land within
-1 mV of 0.8 V at every corner and in every sample. ``cm_error_mv`` is the
+``common_mode`` solves the operating point at zero input, then finds the
+input of each swing by two secant steps from a first try of 0.16 V between
+the capacitor nodes on its own side. The outputs land within 0.01 mV of
+plus and minus 0.8 V at every corner and in every sample. ``cm_error_mv`` is the
 largest of the three deviations of the output common mode from ``vcm``. The
 row runs 30 fixed-seed mismatch samples at each corner. The sense resistors
 are linear, so the deviation at the swing differs from that at zero input by

@@ -681,12 +681,13 @@ fn loop_gain_bench_gives_no_margin_without_a_cell() {
 // Output common mode
 
 /// Values of if_amp_cm_curve, whose differential output is
-/// offset + gain vin - cube vin^3 and whose common-mode error is
+/// offset + gain vin + square vin^2 - cube vin^3 and whose common-mode error is
 /// a + b vd + c vd^2.
 #[derive(Clone, Copy)]
 struct Curve {
     offset: f64,
     gain: f64,
+    square: f64,
     cube: f64,
     a: f64,
     b: f64,
@@ -696,6 +697,7 @@ struct Curve {
 const LINEAR: Curve = Curve {
     offset: 0.0,
     gain: 5.0,
+    square: 0.0,
     cube: 0.0,
     a: 0.0,
     b: 0.0,
@@ -707,6 +709,7 @@ impl Curve {
         let values = [
             ("amp_offset", self.offset),
             ("amp_gain", self.gain),
+            ("amp_square", self.square),
             ("amp_cube", self.cube),
             ("amp_cm_a", self.a),
             ("amp_cm_b", self.b),
@@ -786,6 +789,20 @@ fn common_mode_bench_reaches_the_swing_with_a_compressing_gain() {
     check(&figures, "out_plus_v", 0.8, 1e-3);
     check(&figures, "out_minus_v", -0.8, 1e-3);
     check(&figures, "input_cm_v", 0.25, 1e-6);
+}
+
+#[test]
+fn common_mode_bench_reaches_both_swings_with_an_uneven_gain() {
+    // The square term makes the gain 3.7 % larger at +0.8 V than at -0.8 V,
+    // so the positive side's slope alone would leave -0.8 V 28 mV short
+    let curve = Curve {
+        gain: 4.6,
+        square: 0.5,
+        ..LINEAR
+    };
+    let figures = curve.bench().run().unwrap();
+    check(&figures, "out_plus_v", 0.8, 1e-3);
+    check(&figures, "out_minus_v", -0.8, 1e-3);
 }
 
 #[test]
@@ -874,7 +891,8 @@ fn startup_bench_reads_an_output_held_40_mv_off() {
 
 #[test]
 fn startup_bench_gives_no_error_from_a_run_that_stops_before_the_read() {
-    let bench = offsets(18.0, -7.0).edit(".tran 1n 1.3u 0 1n", ".tran 1n 1.2u 0 1n");
+    let bench =
+        offsets(18.0, -7.0).edit(".tran {tmax} 1.3u 0 {tmax}", ".tran {tmax} 1.2u 0 {tmax}");
     assert_no_figure(bench.run(), "out_cm_error_mv");
 }
 

@@ -2,9 +2,9 @@
 
 .subckt if_amp bb_p bb_n out_p out_n vcm ibias vdd vss
 
-* Differential output with offset and cubic compression
+* Differential output with offset, an uneven square term and cubic compression
 bin input vss v = v(bb_p) - v(bb_n)
-bdiff diff vss v = amp_offset + amp_gain * v(input) - amp_cube * v(input) * v(input) * v(input)
+bdiff diff vss v = amp_offset + amp_gain * v(input) + amp_square * v(input) * v(input) - amp_cube * v(input) * v(input) * v(input)
 
 * Common mode of vcm + a + b vd + c vd^2
 bcm cm vss v = v(vcm) + amp_cm_a + amp_cm_b * v(diff) + amp_cm_c * v(diff) * v(diff)
