@@ -5,7 +5,7 @@
 * time is the last time it leaves a 2 % band about that level.
 *
 * On the schematics one tt run takes about 1 CPU-s, of which the transient
-* takes 0.5 CPU-s per simulated us.
+* takes 0.4 CPU-s per simulated us.
 xamp bb_p bb_n out_p out_n vcm ibias vdd 0 if_amp
 
 vsup vdd 0 {vdd}

@@ -7,7 +7,7 @@
 * deviation of the I and Q output common modes from vcm.
 *
 * On the schematics one tt run takes about 4 CPU-s, of which the transient
-* takes 1.3 CPU-s per simulated us.
+* takes 1.2 CPU-s per simulated us.
 xdut rf_p rf_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vcm ibias_i ibias_q vdd 0 iq_slice
 
 vsup vdd 0 {vdd}

@@ -125,12 +125,12 @@ prediction. Every row holds at every corner.
 
 .. include:: amplifier_benches.inc
 
-The CPU times were taken with the machine shared by other runs, so they are
-upper bounds. The schematics run far below the plan's budget rows, because
+The timed runs went one after another, one ngspice run at a time. The
+schematics run far below the plan's budget rows, because
 each device is written once with ``m``. The slice benches are budgeted from
 the extracted netlists, where every finger is its own device, so these
 rates are the floor of what ``startup`` will cost after extraction. The
-schematic slice runs at 1.3 CPU-s per simulated us, against the 34 CPU-s
+schematic slice runs at 1.2 CPU-s per simulated us, against the 34 CPU-s
 per us that the plan measured for a multi-finger slice with a 50 ps step.
 
 Margins and the sizer

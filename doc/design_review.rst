@@ -322,7 +322,7 @@ and written up in the amplifier study notes.
        notes, section Measured figures). The slice holds 216 fingers against
        the plan's 200 (G-1), held by ``algorn:size``. The amplifier benches
        are timed on the schematics (IF amplifier bench notes, section Figures
-       at every corner): the slice runs ``startup`` at 1.3 CPU-s per
+       at every corner): the slice runs ``startup`` at 1.2 CPU-s per
        simulated us there. The times after extraction are held by
        ``iq_slice:spec:startup``, ``iq_slice:spec:gain`` and the other slice
        rows.
