@@ -246,43 +246,6 @@ fn amplifier_views_match_golden() {
     assert!(slice.contains("\nxc90 bb_90 vss bb_cap\n"));
 }
 
-#[test]
-fn slice_sizing_faults_are_refused() {
-    let scratch = Scratch::new("slice-faults");
-    let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
-    let cases = [
-        (
-            "wide_plate",
-            base.replacen("unit_width = \"30um\"", "unit_width = \"30.01um\"", 1),
-            "bb_cap: xc: width 30.01um is outside 2um to 30um",
-        ),
-        (
-            "no_units",
-            base.replacen("units = 16", "units = 0", 1),
-            "bb_cap: xc: 0 units is outside 1 to 64",
-        ),
-        (
-            "no_prediction",
-            base.replacen("pm_deg = 87.955\n", "", 1),
-            "the prediction at ss_hot has no pm_deg, which the benches print",
-        ),
-    ];
-    for (name, text, expected) in cases {
-        assert_ne!(text, base, "{name} changed nothing");
-        let sizing = write_sizing(&scratch, &format!("{name}.toml"), &text);
-        let dir = scratch.join(&format!("{name}_views"));
-        println!("emitting {name}");
-        let output = algorn(&[
-            "emit",
-            "--sizing",
-            sizing.to_str().unwrap(),
-            "--spice",
-            dir.to_str().unwrap(),
-        ]);
-        assert_refused(&output, 2, expected, &dir);
-    }
-}
-
 // The sizing with the block of device `name` given to `edit`
 fn edit_device(base: &str, name: &str, edit: impl Fn(&str) -> String) -> String {
     let marker = format!("\nname = \"{name}\"\n");
@@ -300,7 +263,7 @@ fn edit_device(base: &str, name: &str, edit: impl Fn(&str) -> String) -> String 
 }
 
 #[test]
-fn amplifier_sizing_faults_are_refused() {
+fn cell_sizing_faults_are_refused() {
     let scratch = Scratch::new("amplifier-faults");
     let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
     let set = |name: &'static str, from: &'static str, to: &'static str| {
@@ -409,9 +372,25 @@ fn amplifier_sizing_faults_are_refused() {
             edit_device(&base, "xrfn2", |_| String::new()),
             "if_feedback: the sizing has no device xrfn2",
         ),
+        (
+            "wide baseband plate",
+            base.replacen("unit_width = \"30um\"", "unit_width = \"30.01um\"", 1),
+            "bb_cap: xc: width 30.01um is outside 2um to 30um",
+        ),
+        (
+            "no baseband units",
+            base.replacen("units = 16", "units = 0", 1),
+            "bb_cap: xc: 0 units is outside 1 to 64",
+        ),
+        (
+            "no bench prediction",
+            base.replacen("pm_deg = 87.955\n", "", 1),
+            "the prediction at ss_hot has no pm_deg, which the benches print",
+        ),
     ];
     for (name, text, expected) in cases {
         println!("case {name}");
+        assert_ne!(text, base, "{name} changed nothing");
         let sizing = write_sizing(&scratch, &format!("{}.toml", name.replace(' ', "_")), &text);
         let dir = scratch.join(&format!("{}_views", name.replace(' ', "_")));
         let output = algorn(&[

@@ -384,7 +384,7 @@ fn jomega(frequency: f64) -> Complex {
 fn gap(name: &str, hand: f64, simulated: f64, unit: &str) -> f64 {
     let gap = hand - simulated;
     println!(
-        "{name}: {hand:.3} {unit} by hand against {simulated:.3} {unit} simulated, \
+        "{name}: {hand:.3} {unit} in closed form against {simulated:.3} {unit} simulated, \
          {gap:+.3} {unit} ({:+.1} %)",
         100.0 * (hand / simulated - 1.0)
     );
