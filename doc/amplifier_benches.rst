@@ -117,8 +117,8 @@ an LO edge, so the reference was taken at 25 ps. A run that stops short of
 Figures at every corner
 -----------------------
 
-The table is written by ``make bench-figures`` from the sizing of
-``build/views``, which runs each bench at every corner on the schematics, the
+The table is written by ``make bench-figures`` (run at commit 8c439cb) from
+the sizing of ``build/views``, which runs each bench at every corner on the schematics, the
 ``common_mode`` row with its 30 samples, and one more run of each bench at tt
 for its CPU time. Each cell holds the simulated figure and the sizer's
 prediction. Every row holds at every corner.
