@@ -148,6 +148,11 @@ const BENCHES: [(&str, u32, f64, &str); 4] = [
 
 type Figures = BTreeMap<(String, String, String), f64>;
 
+/// A finite number; nan and inf parse as f64 but are no figure.
+fn finite(text: &str) -> Option<f64> {
+    text.parse::<f64>().ok().filter(|value| value.is_finite())
+}
+
 /// Read lines of BENCH CORNER FIGURE VALUE.
 fn parse_figures(text: &str) -> Result<Figures, String> {
     let mut figures = Figures::new();
@@ -159,9 +164,8 @@ fn parse_figures(text: &str) -> Result<Figures, String> {
                 number + 1
             ));
         };
-        let value: f64 = value
-            .parse()
-            .map_err(|_| format!("line {}: {value:?} is not a number", number + 1))?;
+        let value = finite(value)
+            .ok_or_else(|| format!("line {}: {value:?} is not a number", number + 1))?;
         figures.insert((bench.into(), corner.into(), figure.into()), value);
     }
     Ok(figures)
@@ -186,9 +190,7 @@ fn parse_samples(text: &str, row_name: &str) -> Result<BTreeMap<String, (f64, us
             .split_once(" sample ")
             .map(|(corner, _)| corner)
             .ok_or_else(|| format!("{line:?} names no sample"))?;
-        let value: f64 = value
-            .parse()
-            .map_err(|_| format!("{line:?}: {value:?} is not a number"))?;
+        let value = finite(value).ok_or_else(|| format!("{line:?}: {value:?} is not a number"))?;
         let entry = worst.entry(corner.to_string()).or_insert((f64::MIN, 0));
         entry.0 = entry.0.max(value);
         entry.1 += 1;
@@ -201,10 +203,13 @@ fn parse_timings(text: &str) -> Result<BTreeMap<String, (f64, f64)>, String> {
     let mut timings = BTreeMap::new();
     for line in text.lines() {
         let fields: Vec<&str> = line.split_whitespace().collect();
-        let numbers: Result<Vec<f64>, _> =
-            fields.iter().skip(1).map(|field| field.parse()).collect();
+        let numbers: Option<Vec<f64>> = fields
+            .iter()
+            .skip(1)
+            .map(|field| finite(field).filter(|seconds| *seconds >= 0.0))
+            .collect();
         match (fields.first(), numbers) {
-            (Some(bench), Ok(numbers)) if numbers.len() == 3 => {
+            (Some(bench), Some(numbers)) if numbers.len() == 3 => {
                 timings.insert(bench.to_string(), (numbers[0] + numbers[1], numbers[2]));
             }
             _ => return Err(format!("{line:?} is not BENCH USER SYSTEM TRANSIENT")),
@@ -351,7 +356,15 @@ mod tests {
         assert!(parse_figures("loop_gain tt pm_deg\n").is_err());
         assert!(parse_figures("loop_gain tt pm_deg eighty\n").is_err());
         assert!(parse_timings("startup 4.1 0.05\n").is_err());
+        assert!(parse_timings("startup 4.1 -0.05 1.6\n").is_err());
+        assert!(parse_figures("loop_gain tt pm_deg nan\n").is_err());
+        assert!(parse_figures("loop_gain tt pm_deg inf\n").is_err());
         assert!(parse_samples("row,where\n", "cm_error").is_err());
+        assert!(parse_samples(
+            "row,where,value,unit,netlist\ncm_error,tt sample 1,NaN,mV,schematic\n",
+            "cm_error"
+        )
+        .is_err());
         assert!(parse_samples(
             "row,where,value,unit,netlist\ncm_error,tt,1,mV,schematic\n",
             "cm_error"
