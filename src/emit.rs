@@ -6,7 +6,6 @@ use std::path::{Path, PathBuf};
 use gds21::GdsLibrary;
 
 use crate::cells;
-use crate::layout;
 use crate::netlist::CellError;
 use crate::sizing::Sizing;
 use crate::spec::SpecError;
@@ -143,15 +142,15 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
     }
     if views.gds {
         // Encode here, so a failing encoder leaves no half-written folder
-        let library: GdsLibrary = layout::iq_mixer(&size);
-        let mut bytes = Vec::new();
-        library
-            .write(&mut bytes)
-            .map_err(|error| EmitError::Refused(format!("iq_mixer GDS: {error}")))?;
-        built.push(View::Gds {
-            cell: mixer.name.clone(),
-            bytes,
-        });
+        for cell in cells::drawn(sizing)? {
+            let name = cell.name().to_string();
+            let library: GdsLibrary = cell.layout.to_gds(&name);
+            let mut bytes = Vec::new();
+            library
+                .write(&mut bytes)
+                .map_err(|error| EmitError::Refused(format!("{name} GDS: {error}")))?;
+            built.push(View::Gds { cell: name, bytes });
+        }
     }
     Ok(built)
 }

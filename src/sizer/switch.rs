@@ -3,7 +3,7 @@
 use super::{CornerKit, SizeError};
 use crate::layout::geometry::Rect;
 use crate::layout::layers::Layer;
-use crate::layout::mixer;
+use crate::cells::mixer;
 use crate::sizing::SwitchSize;
 use crate::spec::Spec;
 use crate::units::{Volt, GRID_NM};

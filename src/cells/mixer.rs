@@ -1,14 +1,66 @@
 // Quadrature mixer switches
 
-use super::contacts::{add_cuts, add_sparse_cuts, VIA1, VIA2, VIA3};
-use super::geometry::{Cell, Library, Orientation, Rect, Transform};
-use super::layers::Layer;
-use super::mosfet::{Nfet, NfetLayout, RING_M1_WIDTH, TAP_WIDTH};
-use super::rules::*;
+use gds21::GdsLibrary;
+
+use crate::layout::contacts::{add_cuts, add_sparse_cuts, VIA1, VIA2, VIA3};
+use crate::layout::geometry::{Cell, Library, Orientation, Rect, Transform};
+use crate::layout::layers::Layer;
+use crate::layout::mosfet::{Nfet, NfetLayout, RING_M1_WIDTH, TAP_WIDTH};
+use crate::layout::rules::*;
+use crate::netlist::{CellError, Device, Mosfet, Net, Subckt};
 use crate::sizing::SwitchSize;
+
+use super::PHASES;
 
 pub const TOP: &str = "iq_mixer";
 pub const SWITCH: &str = "iq_mixer_switch";
+
+pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
+
+/// The 4-phase passive mixer: during phase k, `rf_p` reaches `bb_k` and
+/// `rf_n` reaches the opposite phase.
+pub fn iq_mixer(size: &SwitchSize) -> Result<Subckt, CellError> {
+    let net = |name: &str| Net::in_cell(TOP, name);
+    let phase_net = |prefix: &str, phase: u32| net(&format!("{prefix}_{phase}"));
+
+    // List ports in cell order
+    let mut ports = vec![net("rf_p")?, net("rf_n")?];
+    for prefix in ["lo", "bb"] {
+        for &phase in &PHASES {
+            ports.push(phase_net(prefix, phase)?);
+        }
+    }
+    ports.push(net("vss")?);
+
+    // Place one switch per side and phase
+    let mut devices = Vec::new();
+    for (side, rf, offset) in [("p", "rf_p", 0), ("n", "rf_n", 180)] {
+        for &phase in &PHASES {
+            devices.push(Device::Mosfet(Mosfet {
+                name: format!("{side}{phase}"),
+                drain: phase_net("bb", (phase + offset) % 360)?,
+                gate: phase_net("lo", phase)?,
+                source: net(rf)?,
+                body: net("vss")?,
+                model: NFET_MODEL.to_string(),
+                width_nm: size.finger_width_nm,
+                length_nm: size.length_nm,
+                multiplier: size.fingers,
+            }));
+        }
+    }
+
+    Ok(Subckt {
+        name: TOP.to_string(),
+        ports,
+        devices,
+    })
+}
+
+/// The eight switches as a GDS library whose top structure is `iq_mixer`.
+pub fn gds(size: &SwitchSize) -> GdsLibrary {
+    draw(size).library.to_gds(TOP)
+}
 
 /// Licon columns on each source and drain. Magic charges 185 ohm for each diffusion licon, the
 /// largest part of the extracted on-resistance, and three columns balance that against width.
@@ -309,7 +361,36 @@ pub fn draw(size: &SwitchSize) -> Mixer {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::tests::NOMINAL;
+
+    /// The switch drawn before the sizer chose wider fingers
+    pub(crate) const NOMINAL: SwitchSize = SwitchSize {
+        finger_width_nm: 7000,
+        length_nm: 150,
+        fingers: 18,
+    };
+
+    fn bytes(library: &GdsLibrary) -> Vec<u8> {
+        let mut out = Vec::new();
+        library.write(&mut out).expect("GDS writes to memory");
+        out
+    }
+
+    #[test]
+    fn same_size_gives_same_bytes() {
+        println!("drawing the mixer twice");
+        assert_eq!(bytes(&gds(&NOMINAL)), bytes(&gds(&NOMINAL)));
+    }
+
+    #[test]
+    fn library_has_units_and_top() {
+        let library = gds(&NOMINAL);
+        // A database unit of 1 nm, which is 1e-3 of the 1 um user unit
+        assert_eq!((library.units.0, library.units.1), (1e-3, 1e-9));
+        let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names.last(), Some(&"iq_mixer"));
+        let reread = GdsLibrary::from_bytes(&bytes(&library)).expect("the GDS reads back");
+        assert_eq!(reread.structs.len(), library.structs.len());
+    }
 
     #[test]
     fn plates_hold_via2_on_every_stripe() {
@@ -346,7 +427,7 @@ mod tests {
                 };
                 let mixer = draw(&size);
                 let top = mixer.library.cell(TOP).expect("top cell");
-                let schematic = crate::cells::iq_mixer(&size).unwrap();
+                let schematic = iq_mixer(&size).unwrap();
                 assert_eq!(TOP, schematic.name);
                 let ports = schematic.ports;
                 for port in &ports {
