@@ -1,9 +1,9 @@
 // Mixer switch sizing
 
 use super::{CornerKit, SizeError};
+use crate::cells::mixer;
 use crate::layout::geometry::Rect;
 use crate::layout::layers::Layer;
-use crate::cells::mixer;
 use crate::sizing::SwitchSize;
 use crate::spec::Spec;
 use crate::units::{Volt, GRID_NM};
