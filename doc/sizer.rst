@@ -879,7 +879,7 @@ gives the reason. The test fails on a miss without such a row, on a listed
 row whose case now refuses as expected, and on a case file that is missing,
 unreadable or without its first line.
 
-.. list-table:: Outcomes of ``make refusals`` (``.ci/run``, issue 18 landing)
+.. list-table:: Outcomes of ``make refusals`` (``.ci/run``, issue 24 landing)
    :header-rows: 1
 
    * - Case
@@ -930,6 +930,22 @@ unreadable or without its first line.
      - no ``swing`` in the targets
      - ``targets.swing``
      - refused as expected
+   * - ``refuse_supply_1p2v``
+     - a 1.2 V supply
+     - ``slice.supply``
+     - refused as expected
+   * - ``refuse_supply_1p79v``
+     - a 1.79 V supply, 10 mV under the typical corner's
+     - ``slice.supply``
+     - refused as expected
+   * - ``refuse_lo_edge_2ns``
+     - LO edges of 2 ns
+     - ``slice.lo_edge``
+     - refused as expected
+   * - ``refuse_lo_edge_834ps``
+     - LO edges of 834 ps, 1 ps over the quarter period at 300 MHz
+     - ``slice.lo_edge``
+     - refused as expected
 
 The slice budget is accepted because the sizer falls back to the first finger
 plan that keeps one amplifier within its budget when no plan keeps the slice
@@ -938,3 +954,13 @@ through that fallback while ``algorn:size`` stands (section Size of the
 slice), so the sizer cannot refuse the overrun yet. A file that does not parse,
 such as the open inline table, has no field path, so the reader names the key
 set on the line of the TOML error with its table.
+
+The supply is not sized from the spec, because every corner of the limits
+file carries its own (1.62, 1.8 and 1.98 V). A spec whose ``slice.supply`` is
+not the typical corner's is refused under that field, so a 1.2 V spec is no
+longer sized for 1.8 V without a word. The LO edge is taken off the pulse of
+every LO point, and a spec whose ``slice.lo_edge`` leaves no pulse at
+``slice.lo_max`` is refused under ``slice.lo_edge`` with the pulse it leaves
+(-1.17 ns for 2 ns edges at 300 MHz). An edge of 833 ps, 0.3 ps inside, passes
+that check and is refused under ``targets.mixer_pole``, because so short a
+pulse puts the kernel pole under 35 MHz with a single capacitor unit.

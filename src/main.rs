@@ -261,7 +261,9 @@ fn size(args: &SizeArgs) -> ExitCode {
         Err(error) => {
             eprintln!("algorn size: {}: {error}", args.spec.display());
             return match error {
-                SizeError::Row { .. } => ExitCode::from(EXIT_REFUSED as u8),
+                SizeError::Row { .. } | SizeError::Field { .. } => {
+                    ExitCode::from(EXIT_REFUSED as u8)
+                }
                 SizeError::Input(_) => ExitCode::FAILURE,
             };
         }

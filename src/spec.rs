@@ -448,6 +448,22 @@ impl Spec {
                 format!("{} is below lo_min {}", slice.lo_max, slice.lo_min),
             ));
         }
+
+        // Keep a pulse at the fastest LO once one edge is taken off
+        let pulse = Second(slice.duty / slice.lo_max.0 - slice.lo_edge.0);
+        if pulse.0 <= 0.0 {
+            return Err(refuse(
+                "slice.lo_edge",
+                format!(
+                    "{} at slice.lo_max {} leaves a pulse of {} ({} of the {} period less one edge), which must be above zero",
+                    slice.lo_edge,
+                    slice.lo_max,
+                    Second(crate::sizer::significant(pulse.0)),
+                    slice.duty,
+                    Second(crate::sizer::significant(1.0 / slice.lo_max.0)),
+                ),
+            ));
+        }
         if targets.phase_margin.0 >= 90.0 {
             return Err(refuse(
                 "targets.phase_margin",
@@ -506,6 +522,30 @@ mod tests {
             error.to_string().starts_with("spec.toml: rows.gain: "),
             "{error}"
         );
+    }
+
+    #[test]
+    fn lo_edge_must_leave_a_pulse_at_the_fastest_lo() {
+        let base = read_file(Path::new(concat!(
+            env!("CARGO_MANIFEST_DIR"),
+            "/specs/if_slice.toml"
+        )))
+        .unwrap();
+        let with_edge =
+            |edge: &str| base.replace("lo_edge = \"50ps\"", &format!("lo_edge = \"{edge}\""));
+        assert_ne!(with_edge("833ps"), base, "the spec sets lo_edge to 50ps");
+
+        // Check a quarter of 3.333 ns less 833 ps, and less 834 ps
+        println!("lo_edge of 833 ps and 834 ps at 300 MHz");
+        assert!(Spec::parse(&with_edge("833ps"), Path::new("spec.toml")).is_ok());
+        let error = Spec::parse(&with_edge("834ps"), Path::new("spec.toml")).unwrap_err();
+        let text = error.to_string();
+        assert!(
+            text.starts_with("spec.toml: slice.lo_edge: 834ps"),
+            "{text}"
+        );
+        assert!(text.contains("slice.lo_max 300MHz"), "{text}");
+        assert!(text.contains("pulse of -666.667fs"), "{text}");
     }
 
     #[test]

@@ -11,7 +11,7 @@ use algorn::spec::{Class, ROWS};
 use common::{root, splice, Scratch};
 
 /// The refusal cases under tests/cases, each spliced into the slice's spec.
-const CASES: [&str; 11] = [
+const CASES: [&str; 15] = [
     "refuse_gain_80db",
     "refuse_gain_garbled_table",
     "refuse_bandwidth_60mhz",
@@ -23,6 +23,10 @@ const CASES: [&str; 11] = [
     "refuse_budget_amplifier_10_fingers",
     "refuse_budget_slice_10_fingers",
     "refuse_swing_missing",
+    "refuse_supply_1p2v",
+    "refuse_supply_1p79v",
+    "refuse_lo_edge_2ns",
+    "refuse_lo_edge_834ps",
 ];
 
 /// Key of a listed miss in signoff/pending, followed by the case's name.

@@ -27,6 +27,11 @@ pub const CAPACITOR_UNIT_UM: f64 = 30.0;
 pub enum SizeError {
     /// A row or target the sizing cannot meet.
     Row { row: &'static str, message: String },
+    /// A field of the spec that the limits file contradicts.
+    Field {
+        field: &'static str,
+        message: String,
+    },
     /// A table, limits file or model that could not be read or evaluated.
     Input(String),
 }
@@ -49,6 +54,7 @@ impl fmt::Display for SizeError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             SizeError::Row { row, message } => write!(f, "cannot meet {row}: {message}"),
+            SizeError::Field { field, message } => write!(f, "{field}: {message}"),
             SizeError::Input(message) => f.write_str(message),
         }
     }
@@ -140,6 +146,24 @@ impl Kit {
             fast: by_supply(|vdd, best| vdd > best),
         })
     }
+}
+
+/// Refuse a supply other than the typical corner's, because every corner of
+/// the limits file sets its own and the sizing follows those.
+pub fn check_supply(spec: &Spec, typical: &Corner) -> Result<(), SizeError> {
+    let supply = spec.slice.supply.0;
+    if (supply - typical.vdd).abs() > 1e-6 * typical.vdd {
+        return Err(SizeError::Field {
+            field: "slice.supply",
+            message: format!(
+                "{} is not the {} of the typical corner {} in the limits file, whose corners the sizing follows",
+                spec.slice.supply,
+                Volt(typical.vdd),
+                typical.name
+            ),
+        });
+    }
+    Ok(())
 }
 
 /// The baseband capacitors and the kernel they make at each corner.
@@ -283,6 +307,7 @@ pub struct RowPrediction {
 /// Size the slice from the spec.
 pub fn size(spec: &Spec, spec_path: &Path, kit: &Kit) -> Result<Sized, SizeError> {
     let roles = kit.roles()?;
+    check_supply(spec, &roles.typical.corner)?;
     let switch = switch::size(spec, &kit.corners)?;
     let capacitors = size_capacitors(spec, kit, &switch)?;
 
@@ -517,5 +542,36 @@ pub fn sizing(sized: &Sized) -> Sizing {
             capacitor: capacitor.into_iter().map(passive).collect(),
         },
         prediction,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn supply_must_be_the_typical_corners() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut spec = Spec::load(&root.join("specs/if_slice.toml")).unwrap();
+        let corners = sweep::read_corners(&root.join("signoff/iq_slice.limits.toml")).unwrap();
+        let typical = corners
+            .iter()
+            .find(|corner| corner.process == "tt")
+            .unwrap();
+        let typical = Corner::new(typical).unwrap();
+        assert_eq!(typical.vdd, 1.8);
+
+        // Check the supply at the corner's and 10 mV to either side
+        for (supply, holds) in [(1.8, true), (1.79, false), (1.81, false), (1.2, false)] {
+            println!("supply {supply} V against the typical corner's 1.8 V");
+            spec.slice.supply = Volt(supply);
+            match check_supply(&spec, &typical) {
+                Ok(()) => assert!(holds, "{supply} V is accepted"),
+                Err(error) => {
+                    assert!(!holds, "{supply} V is refused: {error}");
+                    assert!(error.to_string().starts_with("slice.supply: "), "{error}");
+                }
+            }
+        }
     }
 }
