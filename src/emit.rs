@@ -157,7 +157,7 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
 
 /// Figures of the sizer's predictions that the amplifier benches print
 /// beside their own, as FIGURE_predicted_CORNER.
-pub const BENCH_PREDICTIONS: [&str; 8] = [
+pub const BENCH_PREDICTIONS: [&str; 9] = [
     "pm_deg",
     "cm_pm_deg",
     "gain_5mhz_db",
@@ -166,6 +166,7 @@ pub const BENCH_PREDICTIONS: [&str; 8] = [
     "cm_error_mv",
     "overshoot_pct",
     "out_cm_error_mv",
+    "amp_gain_db",
 ];
 
 /// The sizing's output common-mode level and its predictions at each corner

@@ -6,9 +6,11 @@ use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul};
 use std::sync::OnceLock;
 
+use algorn::amplifier;
 use algorn::emit::{self, BENCH_PREDICTIONS};
 use algorn::ngspice::Figures;
-use algorn::sizing::Sizing;
+use algorn::sizing::{Passive, Sizing};
+use algorn::sweep;
 use algorn::tables::RonTable;
 use algorn::units::{Ohm, Volt};
 use common::{models, root, run_deck};
@@ -896,15 +898,143 @@ fn startup_bench_gives_no_error_from_a_run_that_stops_before_the_read() {
     assert_no_figure(bench.run(), "out_cm_error_mv");
 }
 
+// Amplifier gain
+
+/// if_amp_one_pole with a differential gain behind one pole.
+fn one_pole(gain: f64, pole_hz: f64) -> Bench {
+    let values = [
+        ("closed_gain", gain),
+        ("closed_r", 1e3),
+        ("closed_c", 1.0 / (2.0 * PI * 1e3 * pole_hz)),
+    ];
+    let cells = ["if_amp_one_pole.spice", "bb_cap_ideal.spice"];
+    Bench::fixture("amp_gain.sp", &cells, &values)
+}
+
+/// The prediction of amp_gain_db at tt in the golden sizing.
+fn gain_predicted_tt() -> f64 {
+    let sizing = Sizing::load(&root().join("tests/cases/sizing.toml")).unwrap();
+    let tt = sizing
+        .prediction
+        .iter()
+        .find(|prediction| prediction.corner == "tt")
+        .unwrap();
+    tt.figures["amp_gain_db"]
+}
+
+#[test]
+fn amp_gain_bench_matches_a_one_pole_gain() {
+    // A gain of 5 with its pole at 2 MHz reads 1 dB low and 26.6 degrees late at 1 MHz
+    let figures = one_pole(5.0, 2e6).run().unwrap();
+    let expected = 20.0 * 5.0f64.log10() - 10.0 * 1.25f64.log10();
+    check(&figures, "amp_gain_db", expected, 1e-3);
+    check(&figures, "amp_phase_deg", -0.5f64.atan().to_degrees(), 0.01);
+    let predicted = check(&figures, "amp_gain_predicted_db", gain_predicted_tt(), 1e-9);
+    check(
+        &figures,
+        "gain_error_db",
+        (expected - predicted).abs(),
+        1e-3,
+    );
+}
+
+#[test]
+fn amp_gain_bench_reads_past_the_row_on_either_side() {
+    // Gains 0.51 dB above and below the prediction, with the pole far off
+    let predicted = gain_predicted_tt();
+    for offset in [0.51, -0.51] {
+        let gain = 10f64.powf((predicted + offset) / 20.0);
+        let figures = one_pole(gain, 1e12).run().unwrap();
+        check(&figures, "amp_gain_db", predicted + offset, 1e-3);
+        let read = check(&figures, "gain_error_db", 0.51, 1e-3);
+        assert!(read > 0.5, "{read} dB is within the row");
+    }
+}
+
+#[test]
+fn amp_gain_bench_gives_no_error_without_a_cell() {
+    for cell in ["if_amp_one_pole.spice", "bb_cap_ideal.spice"] {
+        let bench = one_pole(5.0, 2e6).without_cell(cell);
+        assert_no_figure(bench.run(), "gain_error_db");
+    }
+}
+
+#[test]
+fn amp_gain_bench_matches_the_closed_form_on_the_emitted_cells() {
+    // Take Rf, Rg and Cc at tt from the golden sizing's sizes
+    let sizing = Sizing::load(&root().join("tests/cases/sizing.toml")).unwrap();
+    let corners = sweep::read_corners(&root().join("signoff/iq_slice.limits.toml")).unwrap();
+    let tt = corners.iter().find(|corner| corner.name == "tt").unwrap();
+    let corner = amplifier::Corner::new(tt).unwrap();
+    let amplifier = &sizing.amplifier;
+    let ohms = |passive: &Passive| {
+        corner.resistor(passive.length.0 * 1e6, passive.width.0 * 1e6) / f64::from(passive.units)
+    };
+    let feedback: f64 = amplifier
+        .resistor
+        .iter()
+        .filter(|passive| passive.cell == "if_feedback" && passive.name.starts_with("xrfp"))
+        .map(ohms)
+        .sum();
+    let across = amplifier
+        .resistor
+        .iter()
+        .find(|passive| passive.cell == "if_feedback" && passive.name == "xrg")
+        .map(ohms)
+        .unwrap();
+    let compensation = amplifier
+        .capacitor
+        .iter()
+        .find(|passive| passive.cell == "if_ota" && passive.name == "xccp")
+        .map(|passive| {
+            corner.mim(passive.width.0 * 1e6, passive.length.0 * 1e6) * f64::from(passive.units)
+        })
+        .unwrap();
+    let gm = sizing
+        .prediction
+        .iter()
+        .find(|prediction| prediction.corner == "tt")
+        .unwrap()
+        .figures["gm_pair_ms"]
+        * 1e-3;
+
+    // The OTA is past its dominant pole at 1 MHz, so T = -j beta gm / (2 pi f Cc)
+    let ideal = 1.0 + 2.0 * feedback / across;
+    let beta = 1.0 / (1.0 + feedback * (gm + 2.0 / across));
+    let loop_gain = beta * gm / (2.0 * PI * 1e6 * compensation);
+    let closed = ideal * loop_gain / (1.0 + loop_gain * loop_gain).sqrt();
+    let hand_db = 20.0 * closed.log10();
+    println!(
+        "Rf {feedback:.0} ohm, Rg {across:.0} ohm, gm {:.3} mS, Cc {:.3} pF: \
+         ideal {ideal:.3}, loop gain {loop_gain:.1} at 1 MHz, {hand_db:.3} dB by hand",
+        gm * 1e3,
+        compensation * 1e12
+    );
+
+    // The tail's and the pair's output conductances, left out here, move
+    // the simulated gain by about 0.1 dB
+    let cells = [
+        "if_amp.spice",
+        "if_ota.spice",
+        "if_cmfb.spice",
+        "if_feedback.spice",
+        "bb_cap.spice",
+    ];
+    let figures = Bench::new("amp_gain.sp", &cells).run().unwrap();
+    check(&figures, "amp_gain_db", hand_db, 0.3);
+}
+
 // Predictions and vcm from the include
 
-/// Each amplifier bench on its fixture, with the figure its row reads.
-fn amplifier_benches() -> [(Bench, &'static str); 4] {
+/// Each amplifier bench on its fixture, with the prediction it prints
+/// beside the figure its row reads.
+fn amplifier_benches() -> [(Bench, &'static str); 5] {
     [
         (LOOP.bench(), "pm_deg"),
         (LINEAR.bench(), "cm_error_mv"),
         (second_order(4e-12), "overshoot_pct"),
         (offsets(18.0, -7.0), "out_cm_error_mv"),
+        (one_pole(5.0, 2e6), "amp_gain_db"),
     ]
 }
 
@@ -951,8 +1081,8 @@ fn amplifier_benches_print_the_prediction_of_their_corner() {
 #[test]
 fn amplifier_benches_fail_on_a_missing_or_garbled_include() {
     let include = predicted(|_| {});
-    for (bench, row) in amplifier_benches() {
-        let own = format!(".param {row}_predicted_tt = ");
+    for (bench, prediction) in amplifier_benches() {
+        let own = format!(".param {prediction}_predicted_tt = ");
         let vcm = ".param vcm_level = ";
         let changed = |change: &dyn Fn(&str) -> Option<String>| {
             let text: String = include
