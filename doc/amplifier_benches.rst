@@ -1,7 +1,7 @@
 IF amplifier benches
 ====================
 
-Four benches hold the IF amplifier to its rows before and after layout. Each
+Five benches hold the IF amplifier to its rows before and after layout. Each
 is a plain ngspice deck in ``benches/`` that ``signoff`` runs at every corner
 with the kit's models, the corner's supply and temperature, and the include
 ``build/views/spice/predicted.spice``. That include carries ``vcm_level``
@@ -32,6 +32,10 @@ corner by the supply, as the ``switch`` bench does.
      - ``iq_slice``
      - 1.3 us transient, outputs started at VDD, LO started at 1 us
      - ``out_cm_error_mv``
+   * - ``amp_gain``
+     - ``if_amp``, two ``bb_cap``
+     - ``.op``, then one ``.ac`` point at 1 MHz
+     - ``gain_error_db``
 
 Every bench loads each output with 1 pF and feeds ``ibias`` with 20 uA from
 VDD. ``if_cmfb`` takes its bias from the ``ibias_cm`` output of ``if_ota``
@@ -114,6 +118,55 @@ The instant read moves by 0.13 mV (4.82 against 4.69 mV) and the mean by
 an LO edge, so the reference was taken at 25 ps. A run that stops short of
 1.3 us prints no ``out_cm_error_mv``.
 
+Closed-loop gain
+----------------
+
+``amp_gain`` drives the capacitor nodes of ``if_amp`` in antiphase through
+the mixer's equivalent source and reads the differential gain from
+``bb_p``, ``bb_n`` to ``out_p``, ``out_n`` at 1 MHz, with 1 pF on each output.
+That is the sizer's ``amp_gain_db``, ``(1 + 2 Rf / Rg) T / (1 + T)`` with no
+mixer loss and no kernel pole. The bench prints the gain (``amp_gain_db``),
+the prediction of its corner (``amp_gain_predicted_db``), their absolute
+difference (``gain_error_db``) and the phase of the gain. The row
+``amp_gain_prediction`` allows 0.5 dB. It is there because the locked gain
+row spans 10 to 16 dB, which leaves room for a wrong feedback network (see
+the last section).
+
+.. list-table:: ``amp_gain`` on the schematics
+   :header-rows: 1
+
+   * - Corner
+     - ``amp_gain_db``
+     - ``amp_gain_predicted_db``
+     - ``gain_error_db``
+   * - tt
+     - 14.102
+     - 13.923
+     - 0.179
+   * - ss_hot
+     - 14.176
+     - 13.887
+     - 0.289
+   * - ff_cold
+     - 14.059
+     - 13.936
+     - 0.122
+
+The figures come from ``signoff sim signoff/iq_slice.toml amp_gain
+--schematic`` at commit 0ac3f74, and the bench is not in the generated table
+below. The simulated gain lies above the prediction at every corner, because
+the sizer's closed form leaves out the output conductance of the tail at the
+pair's source (55 uS at tt in an ``.op`` of the bench). The loop holds the
+source at the gate voltage, so ``Rf`` carries the tail's signal current as
+well as that of ``Rg``. One tt run takes 0.4 to 0.9 CPU-s (0.69 CPU-s on
+average over ten runs on a loaded machine).
+
+On the golden cells at tt the closed form from the sizing's ``Rf``
+(2859 ohm), ``Rg`` (1429 ohm), pair ``gm`` (2.488 mS) and ``Cc`` (0.295 pF)
+gives a loop gain of 110.7 at 1 MHz and 13.979 dB, against 14.102 dB
+simulated (test ``amp_gain_bench_matches_the_closed_form_on_the_emitted_cells``,
+which allows 0.3 dB).
+
 Figures at every corner
 -----------------------
 
@@ -180,3 +233,50 @@ The faulted margin falls 15 degrees below the 55 degree row, and the
 network's common-mode margin 23 degrees below its 45, so the fault is caught
 by both rows. The predictions are the sizing's ``quarter_cc_pm_deg`` and
 ``quarter_cc_cm_pm_deg``.
+
+Rf unit at twice its length
+---------------------------
+
+``make faulted-gain`` draws ``xrfn1`` of ``if_feedback`` at twice its length
+(10 um against 5 um) in a copy of the sizing, checks that exactly one length
+changed, emits the copy into ``build/double_xrfn1`` and runs ``amp_gain`` on
+it at every corner. ``make faulted-gain RF_UNIT=xrfp1`` doubles another unit.
+The copy keeps the sizing's predictions, so the bench compares the faulted
+gain with the gain the sizer expects.
+
+.. list-table:: ``amp_gain`` with ``xrfn1`` doubled, against the sizing as sized
+   :header-rows: 1
+
+   * - Corner
+     - ``amp_gain_db`` as sized
+     - ``amp_gain_db`` faulted
+     - ``gain_error_db`` as sized
+     - ``gain_error_db`` faulted
+   * - tt
+     - 14.102
+     - 15.222
+     - 0.179
+     - 1.298
+   * - ss_hot
+     - 14.176
+     - 15.307
+     - 0.289
+     - 1.420
+   * - ff_cold
+     - 14.059
+     - 15.170
+     - 0.122
+     - 1.234
+
+The faulted figures come from ``make faulted-gain`` at commit 0ac3f74, and
+``RF_UNIT=xrfp1`` and ``RF_UNIT=xrfn2`` gave the same figures to six digits.
+The faulted gain is 1.11 to 1.13 dB higher, and ``gain_error_db`` lies
+0.73 to 0.92 dB past the 0.5 dB row at every corner. The sizer predicts a
+conversion gain of 13.02 to 13.07 dB, so a rise of this size stays inside
+the locked 10 to 16 dB row, and only ``amp_gain_prediction`` catches it.
+
+A unit drawn at twice its length does not read twice the resistance,
+because the heads of a ``res_high_po`` do not grow with it. At tt the sizer's
+resistor model gives 2581 ohm against 1429 ohm, so the ideal differential
+gain ``1 + (Rfp + Rfn) / Rg`` goes from 5 to 5.81, a rise of 1.30 dB.
+
