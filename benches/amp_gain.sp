@@ -32,7 +32,9 @@ cln out_n 0 1p
 op
 let input_cm = (v(bb_p) + v(bb_n)) / 2
 let output_cm = (v(out_p) + v(out_n)) / 2
+let source_cm = (v(xamp.src_p) + v(xamp.src_n)) / 2
 echo "bb_cm_v = $&input_cm"
+echo "input_cm_v = $&source_cm"
 echo "out_cm_v = $&output_cm"
 
 * Gain and phase at 1 MHz, from the nodes to the outputs

@@ -603,6 +603,78 @@ model and three rules, and the sizing that landed (commit 7152880) differs.
        swing is checked: two 28 um fingers, 157 uA.
      - The sizer notes, section IF amplifier.
 
+Review of the layout plan
+-------------------------
+
+The plan gained its Layout section and a new order of work once every cell
+had a schematic and the schematic benches met every gating row. One reviewer,
+who was given only the requirements, the plan and the emitted schematics,
+worked cases through the revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - high
+     - Both planted faults were to go "where the design is sized". A Miller
+       capacitor cut to a quarter inside the sizer's plate search is grown
+       back to 12 um by the search, so the fault vanishes. A cut after the
+       search makes the sizer predict 42.3 to 45.9 degrees against the
+       55 degree row, so it refuses and writes no views, and sign-off counts
+       the failed build as a crash rather than a catch. The sizing holds no
+       nets, so an open sense resistor cannot be written there at all.
+     - The compensation fault cuts both plates to 5.9 um where the emitters
+       read the judged sizing, so the sizer's judgement is untouched and
+       both views carry the cut. The sense fault moves the sense end of one
+       sense resistor onto a net of its own in the ``if_cmfb`` topology,
+       which both emitters read. On the emitted schematics ``common_mode``
+       then reads 397 to 403 mV at the three corners, and only 8 to 24 mV at
+       zero output.
+     - ``make faulted-margin`` on the schematics (IF amplifier bench notes,
+       section Compensation cut to a quarter). The ``[[fault]]`` entries
+       come with the OTA and common-mode layouts:
+       ``faults:comp_cap_quarter`` and ``faults:cm_sense_open``.
+   * - LR-2
+     - medium
+     - The input pair has 5 fingers a side. In two rows of four wells one
+       side must split 3 + 2, which leaves the two centroids about 1.3 um
+       apart, so the pair cannot be drawn common-centroid. Two rows with a
+       dummy at each end also bring 4 dummies where the sizer counts 2, so
+       one amplifier holds 62 fingers, not 60.
+     - The pair takes an even finger count a side (for example 4 of
+       35.6 um), other matched pairs do where the budget allows, and the
+       sizer counts every dummy as it is drawn.
+     - Not built yet. A sizer test of the pair's finger count, a centroid
+       test of the matched-row generator and LVS of ``if_ota``, held by
+       ``algorn:cell:if_ota``.
+   * - LR-3
+     - low
+     - The budget table charged 8 CPU-s of model loading to every ngspice
+       start, so the 90-sample Monte Carlo and its fault were costed at 14
+       and 16 CPU-minutes. Under sign-off's own model header a start costs
+       about 0.24 CPU-s and a ``common_mode`` run 0.45 CPU-s in all. The
+       reviewer's rescaling of the schematic slice to 55 CPU-s per us does
+       not hold, because the timed deck loads the kit's whole library, which
+       was measured at 8.0 CPU-s in the same deck. The rate stands at about
+       40 CPU-s per us.
+     - The plan's budget table is rebuilt from measured per-run times
+       (64 CPU-minutes in all) and counts the rebuild of each faulted copy.
+       ``.ci/run`` is timed on two cores again once ``conversion`` and
+       ``two_tone`` land, and the slice is timed finger by finger with its
+       dummies at 100, 200 and 300 MHz before ``conversion`` lands.
+     - The CPU total that ``.ci/run`` prints and the per-run times of the IF
+       amplifier bench notes. The two-core timings are held by
+       ``algorn:cell:if_ota`` and ``algorn:cell:iq_slice``, the slice's rate
+       by ``iq_slice:spec:gain``.
+
+RESISTOR_LENGTH_PARAGRAPH
+
 Findings of the project
 -----------------------
 

@@ -94,6 +94,7 @@ and the project's own rows:
 | `cm_step_overshoot` | `cm_step.overshoot_pct` | at most 20 % |
 | `switch_ron_sizing` | `switch.ron_sizing_error_pct`, extracted against the sizer's prediction, at tt | at most 10 % |
 | `startup` | `startup.out_cm_error_mv` | at most 30 mV |
+| `amp_gain_prediction` | `amp_gain.gain_error_db`, closed-loop gain of `if_amp` at 1 MHz against the sizer's | at most 0.5 dB |
 
 ## Tools
 
