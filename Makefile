@@ -75,7 +75,7 @@ size: build
 # The sizing, then every view of every cell drawn so far
 views: build
 	./target/release/algorn size --spec $(SPEC) --out $(VIEWS)
-	./target/release/algorn emit --spice --gds $(VIEWS)
+	./target/release/algorn emit --spice --gds --lef $(VIEWS)
 
 # The sizer's gm, unity-gain and bandwidth predictions against ngspice on
 # the emitted schematics

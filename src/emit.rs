@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use gds21::GdsLibrary;
 
 use crate::cells;
+use crate::lef::{self, LefError};
 use crate::netlist::CellError;
 use crate::sizing::Sizing;
 use crate::spec::SpecError;
@@ -29,6 +30,7 @@ pub struct Views {
 pub enum View {
     Spice { name: String, text: String },
     Gds { cell: String, bytes: Vec<u8> },
+    Lef { cell: String, text: String },
 }
 
 impl View {
@@ -37,6 +39,7 @@ impl View {
         match self {
             View::Spice { name, .. } => PathBuf::from("spice").join(format!("{name}.spice")),
             View::Gds { cell, .. } => PathBuf::from("gds").join(format!("{cell}.gds")),
+            View::Lef { cell, .. } => PathBuf::from("lef").join(format!("{cell}.lef")),
         }
     }
 }
@@ -49,6 +52,8 @@ pub enum EmitError {
     Spec(SpecError),
     /// A cell whose netlist cannot be built.
     Cell(CellError),
+    /// A drawn cell whose layout cannot be abstracted.
+    Lef(LefError),
     /// A view that cannot be written.
     Write { path: PathBuf, message: String },
 }
@@ -60,6 +65,7 @@ impl EmitError {
             EmitError::Spec(SpecError::Refused { .. }) => EXIT_REFUSED,
             EmitError::Spec(SpecError::Read { .. }) => EXIT_IO,
             EmitError::Cell(_) => EXIT_REFUSED,
+            EmitError::Lef(_) => EXIT_REFUSED,
             EmitError::Write { .. } => EXIT_IO,
         }
     }
@@ -71,6 +77,7 @@ impl fmt::Display for EmitError {
             EmitError::Refused(message) => f.write_str(message),
             EmitError::Spec(error) => write!(f, "{error}"),
             EmitError::Cell(error) => write!(f, "{error}"),
+            EmitError::Lef(error) => write!(f, "{error}"),
             EmitError::Write { path, message } => {
                 write!(f, "{}: cannot write: {message}", path.display())
             }
@@ -92,16 +99,17 @@ impl From<CellError> for EmitError {
     }
 }
 
+impl From<LefError> for EmitError {
+    fn from(error: LefError) -> EmitError {
+        EmitError::Lef(error)
+    }
+}
+
 /// Refuse view choices that cannot be met, before any input is read.
 pub fn check_views(views: Views) -> Result<(), EmitError> {
-    if views.lef {
+    if !views.spice && !views.gds && !views.lef {
         return Err(EmitError::Refused(
-            "--lef: the LEF writer is not built yet, so nothing was written".to_string(),
-        ));
-    }
-    if !views.spice && !views.gds {
-        return Err(EmitError::Refused(
-            "no view asked for: give --spice, --gds or both".to_string(),
+            "no view asked for: give --spice, --gds, --lef or several".to_string(),
         ));
     }
     Ok(())
@@ -140,16 +148,27 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
             text: predicted(sizing, label)?,
         });
     }
-    if views.gds {
+    if views.gds || views.lef {
         // Encode here, so a failing encoder leaves no half-written folder
         for cell in cells::drawn(sizing)? {
             let name = cell.name().to_string();
-            let library: GdsLibrary = cell.layout.to_gds(&name);
-            let mut bytes = Vec::new();
-            library
-                .write(&mut bytes)
-                .map_err(|error| EmitError::Refused(format!("{name} GDS: {error}")))?;
-            built.push(View::Gds { cell: name, bytes });
+            if views.gds {
+                let library: GdsLibrary = cell.layout.to_gds(&name);
+                let mut bytes = Vec::new();
+                library
+                    .write(&mut bytes)
+                    .map_err(|error| EmitError::Refused(format!("{name} GDS: {error}")))?;
+                built.push(View::Gds {
+                    cell: name.clone(),
+                    bytes,
+                });
+            }
+            if views.lef {
+                built.push(View::Lef {
+                    cell: name,
+                    text: lef::text(&cell)?,
+                });
+            }
         }
     }
     Ok(built)
@@ -218,7 +237,7 @@ pub fn write(dir: &Path, views: &[View]) -> Result<Vec<PathBuf>, EmitError> {
 
         // Write the file
         let contents = match view {
-            View::Spice { text, .. } => text.as_bytes(),
+            View::Spice { text, .. } | View::Lef { text, .. } => text.as_bytes(),
             View::Gds { bytes, .. } => bytes.as_slice(),
         };
         std::fs::write(&path, contents).map_err(|error| failed(error.to_string()))?;

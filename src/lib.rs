@@ -5,6 +5,7 @@ pub mod cells;
 pub mod emit;
 pub mod kernel;
 pub mod layout;
+pub mod lef;
 pub mod measure;
 pub mod netlist;
 pub mod ngspice;

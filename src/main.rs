@@ -27,7 +27,7 @@ enum Command {
     /// Size the slice from a spec and write DIR/sizing.toml
     Size(SizeArgs),
 
-    /// Write the SPICE and GDS views of the slice cells from a sizing
+    /// Write the SPICE, GDS and LEF views of the slice cells from a sizing
     Emit(EmitArgs),
 
     /// Compare the sizing's predictions with ngspice on the emitted schematics
@@ -145,7 +145,7 @@ struct EmitArgs {
     #[arg(long)]
     gds: bool,
 
-    /// Write DIR/lef/<cell>.lef (not built yet, refused)
+    /// Write DIR/lef/<cell>.lef for every drawn cell
     #[arg(long)]
     lef: bool,
 

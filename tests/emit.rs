@@ -5,7 +5,7 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::Output;
 
-use common::{algorn, cases, root, splice, Scratch};
+use common::{algorn, algorn_in, cases, root, splice, Scratch};
 
 const SIZING: &str = "tests/cases/sizing.toml";
 
@@ -101,6 +101,88 @@ fn gds_view_holds_the_mixer() {
 }
 
 #[test]
+fn lef_alone_writes_only_the_abstracts() {
+    let scratch = Scratch::new("lef-alone");
+    let dir = scratch.join("views");
+    let output = algorn(&["emit", "--sizing", SIZING, "--lef", dir.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let folders: Vec<String> = std::fs::read_dir(&dir)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    assert_eq!(folders, ["lef"]);
+    let text = std::fs::read_to_string(dir.join("lef/iq_mixer.lef")).unwrap();
+    assert!(text.contains("\nMACRO iq_mixer\n"));
+    assert!(text.contains("\n    FOREIGN iq_mixer  ;\n"));
+}
+
+/// The user's first two commands on a fresh clone: size into the default
+/// out/ and emit every view from it. The clone is stood in for by a copy of
+/// what the two commands read, the spec, the locked limits and the tables.
+#[test]
+fn size_then_emit_runs_in_a_fresh_clone() {
+    let scratch = Scratch::new("fresh-clone");
+    let clone = scratch.path();
+    for folder in ["specs", "tables", "signoff"] {
+        std::fs::create_dir_all(clone.join(folder)).unwrap();
+    }
+    std::fs::copy(
+        root().join("specs/if_slice.toml"),
+        clone.join("specs/if_slice.toml"),
+    )
+    .unwrap();
+    std::fs::copy(
+        root().join("signoff/iq_slice.limits.toml"),
+        clone.join("signoff/iq_slice.limits.toml"),
+    )
+    .unwrap();
+    let mut tables = 0;
+    for entry in std::fs::read_dir(root().join("tables")).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|extension| extension == "csv") {
+            std::fs::copy(&path, clone.join("tables").join(path.file_name().unwrap())).unwrap();
+            tables += 1;
+        }
+    }
+    println!("copied the spec, the limits and {tables} tables");
+
+    let output = algorn_in(clone, &["size", "--spec", "specs/if_slice.toml"]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let output = algorn_in(clone, &["emit", "--spice", "--gds", "--lef", "out/"]);
+    assert!(output.status.success(), "{}", stderr(&output));
+
+    // Check every expected view
+    let sizing = algorn::sizing::Sizing::load(&clone.join("out/sizing.toml")).unwrap();
+    let mut expected = vec![
+        "sizing.toml".to_string(),
+        "spice/predicted.spice".to_string(),
+    ];
+    for cell in ["iq_mixer"].iter().chain(&AMPLIFIER_CELLS) {
+        expected.push(format!("spice/{cell}.spice"));
+    }
+    for cell in algorn::cells::drawn(&sizing).unwrap() {
+        expected.push(format!("gds/{}.gds", cell.name()));
+        expected.push(format!("lef/{}.lef", cell.name()));
+    }
+    let printed = String::from_utf8_lossy(&output.stdout);
+    for file in &expected {
+        let path = clone.join("out").join(file);
+        let size = std::fs::metadata(&path)
+            .unwrap_or_else(|_| panic!("{} was not written", path.display()))
+            .len();
+        println!("{file}: {size} bytes");
+        assert!(size > 0, "{file} is empty");
+        if file != "sizing.toml" {
+            assert!(
+                printed.contains(&format!("wrote out/{file}\n")),
+                "{file} not reported"
+            );
+        }
+    }
+    assert_eq!(printed.lines().count(), expected.len() - 1);
+}
+
+#[test]
 fn committed_refusal_cases_write_nothing() {
     let scratch = Scratch::new("cases");
     let base = std::fs::read_to_string(root().join(SIZING)).unwrap();
@@ -115,6 +197,7 @@ fn committed_refusal_cases_write_nothing() {
             sizing.to_str().unwrap(),
             "--spice",
             "--gds",
+            "--lef",
             dir.to_str().unwrap(),
         ]);
         assert_refused(&output, 2, &format!("{}: ", sizing.display()), &dir);
@@ -152,9 +235,6 @@ fn view_flags_are_checked() {
     let scratch = Scratch::new("flags");
     let dir = scratch.join("views");
     let dir_text = dir.to_str().unwrap();
-
-    let output = algorn(&["emit", "--sizing", SIZING, "--spice", "--lef", dir_text]);
-    assert_refused(&output, 2, "LEF writer is not built yet", &dir);
 
     let output = algorn(&["emit", "--sizing", SIZING, dir_text]);
     assert_refused(&output, 2, "--spice, --gds", &dir);

@@ -119,6 +119,24 @@ impl Rect {
     pub fn contains_point(&self, x: i64, y: i64) -> bool {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
+
+    /// The parts of this rectangle outside `other`: full-width bands below and
+    /// above it, then the pieces left and right of it.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        let Some(common) = self.intersection(other) else {
+            return vec![*self];
+        };
+        let pieces = [
+            Rect::new(self.x0, self.y0, self.x1, common.y0),
+            Rect::new(self.x0, common.y1, self.x1, self.y1),
+            Rect::new(self.x0, common.y0, common.x0, common.y1),
+            Rect::new(common.x1, common.y0, self.x1, common.y1),
+        ];
+        pieces
+            .into_iter()
+            .filter(|piece| !piece.is_empty())
+            .collect()
+    }
 }
 
 /// Placement of a cell, applied before the shift.
@@ -396,6 +414,37 @@ impl Library {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn subtraction_leaves_the_outside() {
+        let plate = Rect::new(0, 0, 100, 50);
+        let cases = [
+            (Rect::new(200, 0, 300, 50), vec![plate]),
+            (Rect::new(-10, -10, 110, 60), vec![]),
+            (Rect::new(100, 0, 150, 50), vec![plate]),
+            (
+                Rect::new(40, 10, 60, 20),
+                vec![
+                    Rect::new(0, 0, 100, 10),
+                    Rect::new(0, 20, 100, 50),
+                    Rect::new(0, 10, 40, 20),
+                    Rect::new(60, 10, 100, 20),
+                ],
+            ),
+            (
+                Rect::new(-5, 30, 20, 80),
+                vec![Rect::new(0, 0, 100, 30), Rect::new(20, 30, 100, 50)],
+            ),
+        ];
+        for (hole, expected) in cases {
+            println!("{plate:?} less {hole:?}");
+            let pieces = plate.minus(&hole);
+            assert_eq!(pieces, expected);
+            let area: i64 = pieces.iter().map(Rect::area).sum();
+            let taken = plate.intersection(&hole).map_or(0, |common| common.area());
+            assert_eq!(area + taken, plate.area());
+        }
+    }
 
     #[test]
     fn mirrors_compose() {

@@ -34,6 +34,23 @@ pub fn algorn(arguments: &[&str]) -> Output {
     output
 }
 
+/// Run the algorn binary from `dir`, as a user would from a clone, and echo what it said.
+pub fn algorn_in(dir: &Path, arguments: &[&str]) -> Output {
+    let output = Command::new(env!("CARGO_BIN_EXE_algorn"))
+        .args(arguments)
+        .current_dir(dir)
+        .output()
+        .unwrap();
+    println!(
+        "{}: algorn {} -> {:?}\n{}",
+        dir.display(),
+        arguments.join(" "),
+        output.status.code(),
+        String::from_utf8_lossy(&output.stderr).trim_end()
+    );
+    output
+}
+
 /// The kit's model library under PDK_ROOT, /opt/pdk where it is unset.
 pub fn models() -> PathBuf {
     let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());

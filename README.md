@@ -48,7 +48,7 @@ The command line of the tool itself:
 
     algorn kernel --rs 50 --ron 5 --duty 0.25 --c 65p [--flo 200M] [--kind di|se]
     algorn size --spec specs/if_slice.toml [--out DIR] [--limits FILE] [--tables DIR]
-    algorn emit [--sizing FILE] --spice --gds DIR
+    algorn emit [--sizing FILE] [--spice] [--gds] [--lef] DIR
     algorn verify [--limits FILE] [--ngspice PROGRAM] DIR
     algorn tables [--out tables] [--only NAME]... [--against DIR] [--plot DIR] [--jobs N]
 
@@ -56,16 +56,21 @@ The command line of the tool itself:
 kernel (doc/kernel.rst). `size` prints the sizing table and the predictions and
 writes `DIR/sizing.toml` (`out` by default); a spec whose row, target or budget
 the sizing cannot meet is refused with exit code 2 and its name (doc/sizer.rst).
-`emit` reads `DIR/sizing.toml`, or the file `--sizing` names, and writes
-`DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds`, the schematics
+`emit` reads `DIR/sizing.toml`, or the file `--sizing` names, and writes the
+views asked for: `DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds`,
+`DIR/lef/iq_mixer.lef`, the schematics
 `DIR/spice/if_ota.spice`, `if_cmfb.spice`, `if_feedback.spice`,
 `if_amp.spice`, `bb_cap.spice` and `iq_slice.spice`, and
 `DIR/spice/predicted.spice`, which carries `vcm` and the sizer's predictions
-of every corner to the benches. A wrong
+of every corner to the benches. Every drawn cell gets a GDS and a LEF abstract,
+which is one `CLASS BLOCK` macro of the layout's bounding box. Its pins are the
+schematic's ports, each on the metal under its label in the top cell, and the
+rest of the metal from `li1` to `met5` is obstruction. A wrong
 or garbled value in the spec, the sizing or on the command line is refused with
-a message naming the field or argument, and nothing is written. `tables` runs
-the device sweeps and writes the tables described in doc/tables.rst. `--lef` is
-refused, because the LEF writer is not built yet. `verify` runs
+a message naming the field or argument, and so is a layout whose port has no
+label or whose label lies on no metal. In every case nothing is written.
+`tables` runs the device sweeps and writes the tables described in
+doc/tables.rst. `verify` runs
 `verify/amplifier.sp` on the views in `DIR` at every corner of the limits file
 (PDK_ROOT must be set), prints each predicted figure beside its simulated
 value, and exits with 1 when a judged pair is more than 20 % apart or a figure
