@@ -112,8 +112,10 @@ and the project's own rows:
 | DejaVu Sans (Debian's `fonts-dejavu-core`) | lettering of the plots that `make tables` draws through the `plotters` crate |
 
 The layout is drawn in Rust through the `gds21` crate, version 3.0.0-pre.2,
-which is the version crates.io serves. No generator has needed the Magic Tcl
-fallback so far.
+which is the version crates.io serves, and the LEF abstracts are written
+through `lef21` of the same version. That `lef21` writes a semicolon after
+the MACRO name, which its own reader refuses, so the writer takes it out. No
+generator has needed the Magic Tcl fallback so far.
 
 ## Layout
 
