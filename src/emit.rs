@@ -127,7 +127,7 @@ pub fn build(sizing: &Sizing, label: &str, views: Views) -> Result<Vec<View>, Em
             text: spice::deck(&mixer, label),
         });
         let mut slice = cells::amplifier::amplifier_cells(sizing)?;
-        slice.push(cells::slice::bb_cap(sizing)?);
+        slice.push(cells::bb_cap::bb_cap(sizing)?);
         slice.push(cells::slice::iq_slice()?);
         for cell in slice {
             built.push(View::Spice {

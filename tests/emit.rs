@@ -74,7 +74,7 @@ fn sizing_in_the_output_folder_is_read_by_default() {
 }
 
 #[test]
-fn gds_view_holds_the_mixer() {
+fn gds_views_hold_the_mixer_and_the_capacitor() {
     let scratch = Scratch::new("gds");
     let dir = scratch.join("views");
     let output = algorn(&[
@@ -98,6 +98,16 @@ fn gds_view_holds_the_mixer() {
         "cells in the library: {names:?}"
     );
     assert!(dir.join("spice/iq_mixer.spice").exists());
+
+    // The baseband capacitor, its array cell last
+    let library = gds21::GdsLibrary::load(dir.join("gds/bb_cap.gds")).unwrap();
+    let names: Vec<&str> = library
+        .structs
+        .iter()
+        .map(|cell| cell.name.as_str())
+        .collect();
+    println!("bb_cap.gds holds {names:?}");
+    assert_eq!(names, ["bb_cap_unit", "bb_cap"]);
 }
 
 #[test]

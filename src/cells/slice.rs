@@ -1,37 +1,14 @@
-// Slice cells: the baseband capacitor and the I/Q slice
+// I/Q slice
 
 use crate::netlist::{CellError, Net, Subckt};
-use crate::sizing::{self, Sizing};
 
-use super::amplifier::{instance, mim_array, AMP_PORTS, CAPACITOR};
+use super::amplifier::{instance, AMP_PORTS};
 use super::PHASES;
-
-pub const BB_CAP_PORTS: [&str; 2] = ["top", "bot"];
 
 pub const SLICE_PORTS: [&str; 15] = [
     "rf_p", "rf_n", "lo_0", "lo_90", "lo_180", "lo_270", "i_p", "i_n", "q_p", "q_n", "vcm",
     "ibias_i", "ibias_q", "vdd", "vss",
 ];
-
-/// One baseband capacitor: the sizing's array of `cap_mim_m3_1` units, its
-/// top plate on `top`.
-pub fn bb_cap(sizing: &Sizing) -> Result<Subckt, CellError> {
-    let cell = "bb_cap";
-    let array = &sizing.bb_cap;
-    let sized = sizing::Passive {
-        cell: cell.to_string(),
-        name: "xc".to_string(),
-        model: CAPACITOR.to_string(),
-        width: array.unit_width,
-        length: array.unit_length,
-        units: array.units,
-    };
-    Ok(Subckt {
-        name: cell.to_string(),
-        ports: nets(cell, &BB_CAP_PORTS)?,
-        devices: vec![mim_array(cell, sizing, &sized, &BB_CAP_PORTS)?],
-    })
-}
 
 /// The mixer, a baseband capacitor from each of its four outputs to `vss`,
 /// and an amplifier for I (phases 0 and 180) and for Q (90 and 270), each

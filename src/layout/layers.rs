@@ -22,6 +22,9 @@ pub enum Layer {
     Met4,
     Via4,
     Met5,
+
+    // MiM capacitor
+    Capm,
 }
 
 /// GDS purpose of pin shapes on a routing layer.
@@ -31,7 +34,7 @@ pub const PIN_PURPOSE: i16 = 16;
 pub const LABEL_PURPOSE: i16 = 5;
 
 impl Layer {
-    pub const ALL: [Layer; 19] = [
+    pub const ALL: [Layer; 20] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -51,6 +54,7 @@ impl Layer {
         Layer::Met4,
         Layer::Via4,
         Layer::Met5,
+        Layer::Capm,
     ];
 
     /// GDS layer and datatype of drawn shapes.
@@ -75,6 +79,7 @@ impl Layer {
             Layer::Met4 => (71, 20),
             Layer::Via4 => (71, 44),
             Layer::Met5 => (72, 20),
+            Layer::Capm => (89, 44),
         }
     }
 
@@ -100,6 +105,7 @@ impl Layer {
             Layer::Met4 => "met4",
             Layer::Via4 => "via4",
             Layer::Met5 => "met5",
+            Layer::Capm => "capm",
         }
     }
 

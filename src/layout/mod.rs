@@ -3,5 +3,6 @@
 pub mod contacts;
 pub mod geometry;
 pub mod layers;
+pub mod mim;
 pub mod mosfet;
 pub mod rules;

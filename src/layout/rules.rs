@@ -111,6 +111,19 @@ pub const M4_AREA: Rule = rule("m4.4a", 240_000);
 /// Width above which the wide-metal spacings apply (m1.3ab, m2.3ab, m3.3cd, m4.5ab).
 pub const WIDE_METAL: Rule = rule("m1.3ab", 3000);
 
+// MiM capacitor
+pub const CAPM_WIDTH: Rule = rule("capm.1", 1000);
+pub const CAPM_SPACE: Rule = rule("capm.2a", 840);
+pub const BOTTOM_PLATE_SPACE: Rule = rule("capm.2b", 1200);
+pub const M3_ENCLOSES_CAPM: Rule = rule("capm.3", 140);
+pub const CAPM_ENCLOSES_VIA3: Rule = rule("capm.4", 140);
+pub const CAPM_VIA3_SPACE: Rule = rule("capm.5", 140);
+pub const CAPM_M3_SPACE: Rule = rule("capm.11", 500);
+/// Magic's full rules keep unrelated met3 1.34 um from a capm, where the KLayout deck asks 0.5 um.
+pub const CAPM_UNRELATED_M3_SPACE: Rule = rule("capm.11", 1340);
+/// Magic's via2 grown by its met2 enclosure (via2.4) and spaced 0.1 um from a capm.
+pub const CAPM_VIA2_SPACE: Rule = rule("capm.8", 140);
+
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
     GRID,
@@ -181,6 +194,16 @@ pub const TABLE: &[Rule] = &[
     M4_ENCLOSES_VIA3,
     M4_AREA,
     WIDE_METAL,
+    // MiM capacitor
+    CAPM_WIDTH,
+    CAPM_SPACE,
+    BOTTOM_PLATE_SPACE,
+    M3_ENCLOSES_CAPM,
+    CAPM_ENCLOSES_VIA3,
+    CAPM_VIA3_SPACE,
+    CAPM_M3_SPACE,
+    CAPM_UNRELATED_M3_SPACE,
+    CAPM_VIA2_SPACE,
 ];
 
 #[cfg(test)]

@@ -1,0 +1,130 @@
+// Baseband capacitor
+
+use crate::layout::geometry::Library;
+use crate::layout::layers::Layer;
+use crate::layout::mim::{MimArray, MimLayout};
+use crate::netlist::{CellError, Net, Subckt};
+use crate::sizing::{self, Sizing};
+use crate::units::Metre;
+
+use super::amplifier::{mim_array, CAPACITOR};
+
+pub const TOP: &str = "bb_cap";
+
+pub const BB_CAP_PORTS: [&str; 2] = ["top", "bot"];
+
+/// One baseband capacitor: the sizing's array of `cap_mim_m3_1` units, its
+/// top plate on `top`.
+pub fn bb_cap(sizing: &Sizing) -> Result<Subckt, CellError> {
+    let array = &sizing.bb_cap;
+    let sized = sizing::Passive {
+        cell: TOP.to_string(),
+        name: "xc".to_string(),
+        model: CAPACITOR.to_string(),
+        width: array.unit_width,
+        length: array.unit_length,
+        units: array.units,
+    };
+    Ok(Subckt {
+        name: TOP.to_string(),
+        ports: BB_CAP_PORTS
+            .iter()
+            .map(|name| Net::in_cell(TOP, *name))
+            .collect::<Result<_, _>>()?,
+        devices: vec![mim_array(TOP, sizing, &sized, &BB_CAP_PORTS)?],
+    })
+}
+
+/// The sizing's units as a MiM array, the unit's width along x.
+pub fn array(sizing: &Sizing) -> Result<MimArray, CellError> {
+    let sized = &sizing.bb_cap;
+    let nanometres = |field: &str, value: Metre| {
+        value
+            .to_nm()
+            .map_err(|error| CellError::new(TOP, format!("{field}: {error}")))
+    };
+    Ok(MimArray {
+        unit_width: nanometres("unit_width", sized.unit_width)?,
+        unit_length: nanometres("unit_length", sized.unit_length)?,
+        units: sized.units,
+    })
+}
+
+/// The array with `top` labelled on its met4 terminal and `bot` on its met3
+/// terminal, at the right and left edges of the cell.
+pub fn draw(sizing: &Sizing) -> Result<MimLayout, CellError> {
+    let mut layout = array(sizing)?
+        .draw(TOP)
+        .map_err(|error| CellError::new(TOP, error.to_string()))?;
+    let cell = layout
+        .library
+        .cells
+        .last_mut()
+        .expect("the array cell comes last");
+    cell.add_port(Layer::Met4, "top", layout.top, layout.top);
+    cell.add_port(Layer::Met3, "bot", layout.bottom, layout.bottom);
+    Ok(layout)
+}
+
+/// The drawing alone, as `cells::drawn` takes it.
+pub fn library(sizing: &Sizing) -> Result<Library, CellError> {
+    Ok(draw(sizing)?.library)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+
+    fn sizing() -> Sizing {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing.toml");
+        Sizing::load(&path).unwrap()
+    }
+
+    #[test]
+    fn drawing_matches_the_schematic() {
+        let sizing = sizing();
+        let schematic = bb_cap(&sizing).unwrap();
+        let layout = draw(&sizing).unwrap();
+        let Device::Passive(device) = &schematic.devices[0] else {
+            panic!("bb_cap holds {:?}", schematic.devices[0]);
+        };
+        let capm = layout.capm.len() as u32;
+        println!(
+            "{} units of {} x {} nm drawn as {} rows of {}, {:.1} x {:.1} um",
+            capm,
+            device.width_nm,
+            device.length_nm,
+            layout.rows,
+            layout.columns,
+            layout.bounds.width() as f64 / 1e3,
+            layout.bounds.height() as f64 / 1e3
+        );
+        assert_eq!(capm, device.units);
+        for capm in &layout.capm {
+            assert_eq!(
+                (capm.width(), capm.height()),
+                (device.width_nm, device.length_nm)
+            );
+        }
+    }
+
+    #[test]
+    fn ports_are_labelled_once_at_the_edges() {
+        let layout = draw(&sizing()).unwrap();
+        let top = layout.library.cell(TOP).unwrap();
+        let names: Vec<&str> = top.labels.iter().map(|label| label.text.as_str()).collect();
+        assert_eq!(names, BB_CAP_PORTS);
+        for label in &top.labels {
+            let layer = if label.text == "top" {
+                Layer::Met4
+            } else {
+                Layer::Met3
+            };
+            assert_eq!(label.layer, layer, "{}", label.text);
+        }
+        let bounds = layout.bounds;
+        assert!(top.pins.iter().any(|pin| pin.rect.x1 == bounds.x1));
+        assert!(top.pins.iter().any(|pin| pin.rect.x0 == bounds.x0));
+    }
+}
