@@ -74,7 +74,7 @@ fn sizing_in_the_output_folder_is_read_by_default() {
 }
 
 #[test]
-fn gds_view_holds_the_mixer() {
+fn gds_view_holds_the_drawn_cells() {
     let scratch = Scratch::new("gds");
     let dir = scratch.join("views");
     let output = algorn(&[
@@ -98,6 +98,16 @@ fn gds_view_holds_the_mixer() {
         "cells in the library: {names:?}"
     );
     assert!(dir.join("spice/iq_mixer.spice").exists());
+
+    // The feedback network is drawn too, its row under its top cell
+    let library = gds21::GdsLibrary::load(dir.join("gds/if_feedback.gds")).unwrap();
+    let names: Vec<&str> = library
+        .structs
+        .iter()
+        .map(|cell| cell.name.as_str())
+        .collect();
+    println!("if_feedback.gds holds {names:?}");
+    assert_eq!(names.last(), Some(&"if_feedback"));
 }
 
 #[test]

@@ -2,9 +2,12 @@
 
 use std::collections::BTreeSet;
 
+use crate::layout::resistor::KIT_WIDTHS;
 use crate::netlist::{CellError, Device, Instance, Mosfet, Net, Passive, Subckt};
 use crate::sizing::{self, Sizing, MAX_FINGERS};
 use crate::units::Metre;
+
+pub use super::feedback::{feedback_units, if_feedback, FEEDBACK_PORTS};
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
 pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
@@ -12,7 +15,13 @@ pub const RESISTOR: &str = "sky130_fd_pr__res_high_po";
 pub const CAPACITOR: &str = "sky130_fd_pr__cap_mim_m3_1";
 
 /// Widths the kit draws res_high_po in, nm.
-pub const RESISTOR_WIDTHS_NM: [i64; 5] = [350, 690, 1410, 2850, 5730];
+pub const RESISTOR_WIDTHS_NM: [i64; 5] = [
+    KIT_WIDTHS[0].0.nm,
+    KIT_WIDTHS[1].0.nm,
+    KIT_WIDTHS[2].0.nm,
+    KIT_WIDTHS[3].0.nm,
+    KIT_WIDTHS[4].0.nm,
+];
 
 /// Sides of one cap_mim_m3_1 unit that the project draws, nm.
 pub const MIM_MIN_NM: i64 = 2_000;
@@ -75,10 +84,6 @@ const CMFB: &[(&str, Kind, &[&str])] = &[
     ("xcc", Capacitor, &["cmc", "vss"]),
 ];
 
-/// Rf of each half as a chain of units from the output to the pair's
-/// source, and Rg across the sources.
-pub const FEEDBACK_PORTS: [&str; 5] = ["src_p", "src_n", "out_p", "out_n", "vss"];
-
 pub const AMP_PORTS: [&str; 8] = [
     "bb_p", "bb_n", "out_p", "out_n", "vcm", "ibias", "vdd", "vss",
 ];
@@ -106,14 +111,14 @@ impl Kind {
 use Kind::{Capacitor, Nfet, Pfet, Resistor};
 
 /// One device of a cell, found in the sizing by cell and name.
-struct Sized<'a> {
+pub(crate) struct Sized<'a> {
     cell: &'static str,
     sizing: &'a Sizing,
     used: BTreeSet<String>,
 }
 
 impl<'a> Sized<'a> {
-    fn new(cell: &'static str, sizing: &'a Sizing) -> Sized<'a> {
+    pub(crate) fn new(cell: &'static str, sizing: &'a Sizing) -> Sized<'a> {
         Sized {
             cell,
             sizing,
@@ -139,7 +144,12 @@ impl<'a> Sized<'a> {
     }
 
     /// The sized device `name` of `kind` on `nets`.
-    fn device(&mut self, name: &str, kind: Kind, nets: &[&str]) -> Result<Device, CellError> {
+    pub(crate) fn device(
+        &mut self,
+        name: &str,
+        kind: Kind,
+        nets: &[&str],
+    ) -> Result<Device, CellError> {
         let amplifier = &self.sizing.amplifier;
         let here = |cell: &str, device: &str| cell == self.cell && device == name;
         let transistors: Vec<_> = amplifier
@@ -257,7 +267,7 @@ impl<'a> Sized<'a> {
     }
 
     /// Refuse a sizing that holds devices of this cell that were not placed.
-    fn finish(self, ports: &[&str], devices: Vec<Device>) -> Result<Subckt, CellError> {
+    pub(crate) fn finish(self, ports: &[&str], devices: Vec<Device>) -> Result<Subckt, CellError> {
         let amplifier = &self.sizing.amplifier;
         let names = amplifier
             .transistor
@@ -336,49 +346,6 @@ pub fn if_ota(sizing: &Sizing) -> Result<Subckt, CellError> {
 
 pub fn if_cmfb(sizing: &Sizing) -> Result<Subckt, CellError> {
     from_table("if_cmfb", &CMFB_PORTS, CMFB, sizing)
-}
-
-/// Units of Rf in each half, xrfp1 to xrfpN and xrfn1 to xrfnN in the sizing.
-pub fn feedback_units(sizing: &Sizing) -> u32 {
-    let named = |name: &str| {
-        sizing
-            .amplifier
-            .resistor
-            .iter()
-            .any(|device| device.cell == "if_feedback" && device.name == name)
-    };
-    (1..)
-        .take_while(|index| named(&format!("xrfp{index}")))
-        .count() as u32
-}
-
-pub fn if_feedback(sizing: &Sizing) -> Result<Subckt, CellError> {
-    let cell = "if_feedback";
-    let units = feedback_units(sizing);
-    if units == 0 {
-        return Err(CellError::new(cell, "the sizing has no device xrfp1"));
-    }
-
-    // Chain each half from its output to its source
-    let mut sized = Sized::new(cell, sizing);
-    let mut devices = Vec::new();
-    for side in ["p", "n"] {
-        for index in 1..=units {
-            let node = |index: u32| match index {
-                0 => format!("out_{side}"),
-                _ if index == units => format!("src_{side}"),
-                _ => format!("rf{side}{index}"),
-            };
-            let (from, to) = (node(index - 1), node(index));
-            devices.push(sized.device(
-                &format!("xrf{side}{index}"),
-                Resistor,
-                &[&from, &to, "vss"],
-            )?);
-        }
-    }
-    devices.push(sized.device("xrg", Resistor, &["src_p", "src_n", "vss"])?);
-    sized.finish(&FEEDBACK_PORTS, devices)
 }
 
 /// The OTA, its common-mode cell and its network. `if_cmfb` is fed from the

@@ -1,6 +1,7 @@
 // Slice cells, each with its topology and its drawing
 
 pub mod amplifier;
+pub mod feedback;
 pub mod mixer;
 pub mod slice;
 
@@ -31,8 +32,15 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
     let switch = sizing
         .switch()
         .map_err(|(field, message)| CellError::new("iq_mixer", format!("{field}: {message}")))?;
-    Ok(vec![Drawn {
-        layout: mixer::draw(&switch).library,
-        schematic: iq_mixer(&switch)?,
-    }])
+    let feedback = feedback::draw(sizing)?;
+    Ok(vec![
+        Drawn {
+            layout: mixer::draw(&switch).library,
+            schematic: iq_mixer(&switch)?,
+        },
+        Drawn {
+            layout: feedback.library,
+            schematic: feedback.schematic,
+        },
+    ])
 }

@@ -22,6 +22,10 @@ pub enum Layer {
     Met4,
     Via4,
     Met5,
+
+    // Precision resistor
+    PolyRes,
+    Rpm,
 }
 
 /// GDS purpose of pin shapes on a routing layer.
@@ -31,7 +35,7 @@ pub const PIN_PURPOSE: i16 = 16;
 pub const LABEL_PURPOSE: i16 = 5;
 
 impl Layer {
-    pub const ALL: [Layer; 19] = [
+    pub const ALL: [Layer; 21] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -51,6 +55,9 @@ impl Layer {
         Layer::Met4,
         Layer::Via4,
         Layer::Met5,
+        // Precision resistor
+        Layer::PolyRes,
+        Layer::Rpm,
     ];
 
     /// GDS layer and datatype of drawn shapes.
@@ -75,6 +82,9 @@ impl Layer {
             Layer::Met4 => (71, 20),
             Layer::Via4 => (71, 44),
             Layer::Met5 => (72, 20),
+            // Precision resistor
+            Layer::PolyRes => (66, 13),
+            Layer::Rpm => (86, 20),
         }
     }
 
@@ -100,6 +110,9 @@ impl Layer {
             Layer::Met4 => "met4",
             Layer::Via4 => "via4",
             Layer::Met5 => "met5",
+            // Precision resistor
+            Layer::PolyRes => "poly.res",
+            Layer::Rpm => "rpm",
         }
     }
 

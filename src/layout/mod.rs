@@ -4,4 +4,5 @@ pub mod contacts;
 pub mod geometry;
 pub mod layers;
 pub mod mosfet;
+pub mod resistor;
 pub mod rules;

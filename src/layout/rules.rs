@@ -2,7 +2,7 @@
 
 /// One rule value in nanometres (square nanometres for an area), with its SkyWater rule name as
 /// the kit's KLayout deck (sky130A_mr.drc) or, for rules that deck leaves out, Magic's full rules
-/// print it.
+/// print it. Rules that neither deck checks are named as in the SkyWater periphery rules.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
     pub name: &'static str,
@@ -111,6 +111,24 @@ pub const M4_AREA: Rule = rule("m4.4a", 240_000);
 /// Width above which the wide-metal spacings apply (m1.3ab, m2.3ab, m3.3cd, m4.5ab).
 pub const WIDE_METAL: Rule = rule("m1.3ab", 3000);
 
+// Precision resistor
+pub const RPM_WIDTH: Rule = rule("rpm.1a", 1270);
+pub const PRES_WIDTH_0P35: Rule = rule("rpm.1b", 350);
+pub const PRES_WIDTH_0P69: Rule = rule("rpm.1c", 690);
+pub const PRES_WIDTH_1P41: Rule = rule("rpm.1d", 1410);
+pub const PRES_WIDTH_2P85: Rule = rule("rpm.1e", 2850);
+pub const PRES_WIDTH_5P73: Rule = rule("rpm.1f", 5730);
+pub const RPM_ENCLOSES_PRES: Rule = rule("rpm.3", 200);
+pub const PSDM_ENCLOSES_PRES: Rule = rule("rpm.4", 110);
+pub const NPC_ENCLOSES_PRES: Rule = rule("rpm.5", 95);
+pub const PRES_DIFF_SPACE: Rule = rule("poly.9", 480);
+pub const SLOT_WIDTH: Rule = rule("licon.1b", 190);
+pub const SLOT_LENGTH: Rule = rule("licon.1c", 2000);
+pub const SLOT_SPACE: Rule = rule("licon.2c", 510);
+/// Contact head past the resistor body as Magic reads it, which counts the last 80 nm of the
+/// poly.res marker as head.
+pub const PRES_HEAD: Rule = rule("licon.1c + li.5", 2160);
+
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
     GRID,
@@ -181,6 +199,21 @@ pub const TABLE: &[Rule] = &[
     M4_ENCLOSES_VIA3,
     M4_AREA,
     WIDE_METAL,
+    // Precision resistor
+    RPM_WIDTH,
+    PRES_WIDTH_0P35,
+    PRES_WIDTH_0P69,
+    PRES_WIDTH_1P41,
+    PRES_WIDTH_2P85,
+    PRES_WIDTH_5P73,
+    RPM_ENCLOSES_PRES,
+    PSDM_ENCLOSES_PRES,
+    NPC_ENCLOSES_PRES,
+    PRES_DIFF_SPACE,
+    SLOT_WIDTH,
+    SLOT_LENGTH,
+    SLOT_SPACE,
+    PRES_HEAD,
 ];
 
 #[cfg(test)]
