@@ -74,7 +74,7 @@ fn sizing_in_the_output_folder_is_read_by_default() {
 }
 
 #[test]
-fn gds_views_hold_the_mixer_and_the_capacitor() {
+fn gds_views_hold_every_drawn_cell() {
     let scratch = Scratch::new("gds");
     let dir = scratch.join("views");
     let output = algorn(&[
@@ -108,6 +108,16 @@ fn gds_views_hold_the_mixer_and_the_capacitor() {
         .collect();
     println!("bb_cap.gds holds {names:?}");
     assert_eq!(names, ["bb_cap_unit", "bb_cap"]);
+
+    // The feedback network, its row under its top cell
+    let library = gds21::GdsLibrary::load(dir.join("gds/if_feedback.gds")).unwrap();
+    let names: Vec<&str> = library
+        .structs
+        .iter()
+        .map(|cell| cell.name.as_str())
+        .collect();
+    println!("if_feedback.gds holds {names:?}");
+    assert_eq!(names.last(), Some(&"if_feedback"));
 }
 
 #[test]

@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod bb_cap;
+pub mod feedback;
 pub mod mixer;
 pub mod slice;
 
@@ -32,6 +33,7 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
     let switch = sizing
         .switch()
         .map_err(|(field, message)| CellError::new("iq_mixer", format!("{field}: {message}")))?;
+    let feedback = feedback::draw(sizing)?;
     Ok(vec![
         Drawn {
             layout: mixer::draw(&switch).library,
@@ -40,6 +42,10 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         Drawn {
             layout: bb_cap::library(sizing)?,
             schematic: bb_cap::bb_cap(sizing)?,
+        },
+        Drawn {
+            layout: feedback.library,
+            schematic: feedback.schematic,
         },
     ])
 }

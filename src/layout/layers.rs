@@ -25,6 +25,9 @@ pub enum Layer {
 
     // MiM capacitor
     Capm,
+    // Precision resistor
+    PolyRes,
+    Rpm,
 }
 
 /// GDS purpose of pin shapes on a routing layer.
@@ -34,7 +37,7 @@ pub const PIN_PURPOSE: i16 = 16;
 pub const LABEL_PURPOSE: i16 = 5;
 
 impl Layer {
-    pub const ALL: [Layer; 20] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -55,6 +58,9 @@ impl Layer {
         Layer::Via4,
         Layer::Met5,
         Layer::Capm,
+        // Precision resistor
+        Layer::PolyRes,
+        Layer::Rpm,
     ];
 
     /// GDS layer and datatype of drawn shapes.
@@ -80,6 +86,9 @@ impl Layer {
             Layer::Via4 => (71, 44),
             Layer::Met5 => (72, 20),
             Layer::Capm => (89, 44),
+            // Precision resistor
+            Layer::PolyRes => (66, 13),
+            Layer::Rpm => (86, 20),
         }
     }
 
@@ -106,6 +115,9 @@ impl Layer {
             Layer::Via4 => "via4",
             Layer::Met5 => "met5",
             Layer::Capm => "capm",
+            // Precision resistor
+            Layer::PolyRes => "poly.res",
+            Layer::Rpm => "rpm",
         }
     }
 

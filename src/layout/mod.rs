@@ -5,4 +5,5 @@ pub mod geometry;
 pub mod layers;
 pub mod mim;
 pub mod mosfet;
+pub mod resistor;
 pub mod rules;

@@ -2,7 +2,7 @@
 
 /// One rule value in nanometres (square nanometres for an area), with its SkyWater rule name as
 /// the kit's KLayout deck (sky130A_mr.drc) or, for rules that deck leaves out, Magic's full rules
-/// print it.
+/// print it. Rules that neither deck checks are named as in the SkyWater periphery rules.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
     pub name: &'static str,
@@ -123,6 +123,23 @@ pub const CAPM_M3_SPACE: Rule = rule("capm.11", 500);
 pub const CAPM_UNRELATED_M3_SPACE: Rule = rule("capm.11", 1340);
 /// Magic's via2 grown by its met2 enclosure (via2.4) and spaced 0.1 um from a capm.
 pub const CAPM_VIA2_SPACE: Rule = rule("capm.8", 140);
+// Precision resistor
+pub const RPM_WIDTH: Rule = rule("rpm.1a", 1270);
+pub const PRES_WIDTH_0P35: Rule = rule("rpm.1b", 350);
+pub const PRES_WIDTH_0P69: Rule = rule("rpm.1c", 690);
+pub const PRES_WIDTH_1P41: Rule = rule("rpm.1d", 1410);
+pub const PRES_WIDTH_2P85: Rule = rule("rpm.1e", 2850);
+pub const PRES_WIDTH_5P73: Rule = rule("rpm.1f", 5730);
+pub const RPM_ENCLOSES_PRES: Rule = rule("rpm.3", 200);
+pub const PSDM_ENCLOSES_PRES: Rule = rule("rpm.4", 110);
+pub const NPC_ENCLOSES_PRES: Rule = rule("rpm.5", 95);
+pub const PRES_DIFF_SPACE: Rule = rule("poly.9", 480);
+pub const SLOT_WIDTH: Rule = rule("licon.1b", 190);
+pub const SLOT_LENGTH: Rule = rule("licon.1c", 2000);
+pub const SLOT_SPACE: Rule = rule("licon.2c", 510);
+/// Contact head past the resistor body as Magic reads it, which counts the last 80 nm of the
+/// poly.res marker as head.
+pub const PRES_HEAD: Rule = rule("licon.1c + li.5", 2160);
 
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
@@ -204,6 +221,21 @@ pub const TABLE: &[Rule] = &[
     CAPM_M3_SPACE,
     CAPM_UNRELATED_M3_SPACE,
     CAPM_VIA2_SPACE,
+    // Precision resistor
+    RPM_WIDTH,
+    PRES_WIDTH_0P35,
+    PRES_WIDTH_0P69,
+    PRES_WIDTH_1P41,
+    PRES_WIDTH_2P85,
+    PRES_WIDTH_5P73,
+    RPM_ENCLOSES_PRES,
+    PSDM_ENCLOSES_PRES,
+    NPC_ENCLOSES_PRES,
+    PRES_DIFF_SPACE,
+    SLOT_WIDTH,
+    SLOT_LENGTH,
+    SLOT_SPACE,
+    PRES_HEAD,
 ];
 
 #[cfg(test)]
