@@ -929,6 +929,7 @@ fn amp_gain_bench_matches_a_one_pole_gain() {
     let expected = 20.0 * 5.0f64.log10() - 10.0 * 1.25f64.log10();
     check(&figures, "amp_gain_db", expected, 1e-3);
     check(&figures, "amp_phase_deg", -0.5f64.atan().to_degrees(), 0.01);
+    check(&figures, "input_cm_v", 1.25, 1e-9);
     let predicted = check(&figures, "amp_gain_predicted_db", gain_predicted_tt(), 1e-9);
     check(
         &figures,

@@ -9,4 +9,8 @@ c1 pole vss {closed_c}
 ep out_p vcm pole vss 0.5
 en out_n vcm pole vss -0.5
 rbias ibias vss 10k
+
+* Pair sources, unequal so the bench must take their mean
+vsp src_p vss 1.2
+vsn src_n vss 1.3
 .ends
