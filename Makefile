@@ -108,27 +108,29 @@ faulted-margin: views
 	    build/signoff/quarter_cc/spec/loop_gain/ff_cold/run.log | grep -c . | grep -qx 3
 
 # amp_gain at every corner on a copy of the sizing with one Rf unit of
-# if_feedback drawn at twice its length, xrfn1 unless RF_UNIT names another
+# if_feedback drawn at RF_FACTOR times its length, twice unless set, xrfn1
+# unless RF_UNIT names another
 RF_UNIT ?= xrfn1
-DOUBLE_RF := build/double_$(RF_UNIT)
+RF_FACTOR ?= 2
+SCALED_RF := build/scaled_$(RF_UNIT)_$(RF_FACTOR)
 faulted-gain: views
-	rm -rf $(DOUBLE_RF) build/signoff/double_$(RF_UNIT)
-	mkdir -p $(DOUBLE_RF)
-	awk '/^name = "$(RF_UNIT)"$$/ { rf = 1 } /^$$/ { rf = 0 } \
+	rm -rf $(SCALED_RF) build/signoff/scaled_$(RF_UNIT)_$(RF_FACTOR)
+	mkdir -p $(SCALED_RF)
+	awk -v factor=$(RF_FACTOR) '/^name = "$(RF_UNIT)"$$/ { rf = 1 } /^$$/ { rf = 0 } \
 	    rf && /^length = "[0-9.]+um"$$/ { match($$0, /[0-9.]+/); \
-	        sub(/[0-9.]+/, 2 * substr($$0, RSTART, RLENGTH)) } { print }' \
-	    $(VIEWS)/sizing.toml > $(DOUBLE_RF)/sizing.toml
-	diff $(VIEWS)/sizing.toml $(DOUBLE_RF)/sizing.toml | grep -c '^> length = ' | grep -qx 1
-	diff $(VIEWS)/sizing.toml $(DOUBLE_RF)/sizing.toml | grep -c '^[<>]' | grep -qx 2
-	./target/release/algorn emit --sizing $(DOUBLE_RF)/sizing.toml --spice $(DOUBLE_RF)
-	diff $(VIEWS)/spice/if_feedback.spice $(DOUBLE_RF)/spice/if_feedback.spice | grep -c '^> $(RF_UNIT) ' | grep -qx 1
+	        sub(/[0-9.]+/, sprintf("%g", factor * substr($$0, RSTART, RLENGTH))) } { print }' \
+	    $(VIEWS)/sizing.toml > $(SCALED_RF)/sizing.toml
+	diff $(VIEWS)/sizing.toml $(SCALED_RF)/sizing.toml | grep -c '^> length = ' | grep -qx 1
+	diff $(VIEWS)/sizing.toml $(SCALED_RF)/sizing.toml | grep -c '^[<>]' | grep -qx 2
+	./target/release/algorn emit --sizing $(SCALED_RF)/sizing.toml --spice $(SCALED_RF)
+	diff $(VIEWS)/spice/if_feedback.spice $(SCALED_RF)/spice/if_feedback.spice | grep -c '^> $(RF_UNIT) ' | grep -qx 1
 	@# The row is meant to miss here, so the figures are checked instead
 	signoff sim signoff/iq_slice.toml amp_gain --schematic \
-	    -D views=$(DOUBLE_RF) --out build/signoff/double_$(RF_UNIT) || true
+	    -D views=$(SCALED_RF) --out build/signoff/scaled_$(RF_UNIT)_$(RF_FACTOR) || true
 	for corner in tt ss_hot ff_cold; do \
-	    log=build/signoff/double_$(RF_UNIT)/spec/amp_gain/$$corner/run.log; \
+	    log=build/signoff/scaled_$(RF_UNIT)_$(RF_FACTOR)/spec/amp_gain/$$corner/run.log; \
 	    grep -E '^(amp_gain_db|gain_error_db) = ' $$log | grep -c . | grep -qx 2 || exit 1; \
-	    echo "faulted-gain: $(RF_UNIT) at $$corner" $$(grep -E '^(amp_gain_db|gain_error_db) = ' $$log); \
+	    echo "faulted-gain: $(RF_UNIT) at $(RF_FACTOR) times its length at $$corner" $$(grep -E '^(amp_gain_db|gain_error_db) = ' $$log); \
 	done
 
 # The whole sign-off; its last line is the verdict

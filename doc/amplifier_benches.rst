@@ -234,13 +234,14 @@ network's common-mode margin 23 degrees below its 45, so the fault is caught
 by both rows. The predictions are the sizing's ``quarter_cc_pm_deg`` and
 ``quarter_cc_cm_pm_deg``.
 
-Rf unit at twice its length
----------------------------
+Rf unit at another length
+-------------------------
 
 ``make faulted-gain`` draws ``xrfn1`` of ``if_feedback`` at twice its length
 (10 um against 5 um) in a copy of the sizing, checks that exactly one length
-changed, emits the copy into ``build/double_xrfn1`` and runs ``amp_gain`` on
-it at every corner. ``make faulted-gain RF_UNIT=xrfp1`` doubles another unit.
+changed, emits the copy into ``build/scaled_xrfn1_2`` and runs ``amp_gain`` on
+it at every corner. ``make faulted-gain RF_UNIT=xrfp1`` takes another unit,
+and ``RF_FACTOR=0.75`` another length.
 The copy keeps the sizing's predictions, so the bench compares the faulted
 gain with the gain the sizer expects.
 
@@ -280,3 +281,42 @@ because the heads of a ``res_high_po`` do not grow with it. At tt the sizer's
 resistor model gives 2581 ohm against 1429 ohm, so the ideal differential
 gain ``1 + (Rfp + Rfn) / Rg`` goes from 5 to 5.81, a rise of 1.30 dB.
 
+The row catches a longer unit more easily than a shorter one, because the
+bench reads 0.12 to 0.29 dB above the sizer's prediction on the cells as
+sized (the sizer leaves out the tails' output conductance at the pair's
+sources, design review AG-1). The same target with other factors (``make
+faulted-gain RF_FACTOR=F`` at commit e87028f) reads:
+
+.. list-table:: ``gain_error_db`` with ``xrfn1`` at other lengths
+   :header-rows: 1
+
+   * - Factor
+     - tt
+     - ss_hot
+     - ff_cold
+     - Caught
+   * - 0.5
+     - 0.628
+     - 0.535
+     - 0.672
+     - at every corner
+   * - 0.75
+     - 0.197
+     - 0.094
+     - 0.248
+     - no
+   * - 1.3
+     - 0.571
+     - 0.686
+     - 0.511
+     - at every corner
+   * - 1.5
+     - 0.803
+     - 0.920
+     - 0.740
+     - at every corner
+
+A unit at 0.75 of its length lowers the gain by 0.38 to 0.41 dB and passes
+every gating row. Even a prediction with no error would leave it inside the
+0.5 dB row, so it stands as a listed miss in ``signoff/pending``
+(``algorn:fault_class:rf_unit_short``).

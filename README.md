@@ -37,7 +37,7 @@ of the release stands as a row in `signoff/pending`.
 | run the study's series-loop decks on the emitted cells and write the table beside the study's | `make study-emitted` |
 | run the amplifier benches on the schematics at every corner, time them and write their table | `make bench-figures` |
 | run `loop_gain` at ff_cold on a copy of the sizing with `Cc` cut to a quarter | `make faulted-margin` |
-| run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length; at commit 0ac3f74 it read `gain_error_db` of 1.23 to 1.42 dB against the row's 0.5 dB (IF amplifier benches, section Rf unit at twice its length) | `make faulted-gain` |
+| run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length (or `RF_FACTOR` times); at commit 0ac3f74 it read `gain_error_db` of 1.23 to 1.42 dB against the row's 0.5 dB (IF amplifier benches, section Rf unit at another length) | `make faulted-gain` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
