@@ -285,7 +285,7 @@ The row catches a longer unit more easily than a shorter one, because the
 bench reads 0.12 to 0.29 dB above the sizer's prediction on the cells as
 sized (the sizer leaves out the tails' output conductance at the pair's
 sources, design review AG-1). The same target with other factors (``make
-faulted-gain RF_FACTOR=F`` at commit e87028f) reads:
+faulted-gain RF_FACTOR=F`` at commit 0c460cb) reads:
 
 .. list-table:: ``gain_error_db`` with ``xrfn1`` at other lengths
    :header-rows: 1

@@ -673,7 +673,26 @@ worked cases through the revision.
        ``algorn:cell:if_ota`` and ``algorn:cell:iq_slice``, the slice's rate
        by ``iq_slice:spec:gain``.
 
-RESISTOR_LENGTH_PARAGRAPH
+The reviewer also reported, from the kit's Magic files and without a run,
+that ``res_high_po`` is extracted 0.16 um longer than drawn, which would put
+the 2.91 um degeneration resistors 5.5 % off in LVS. Extraction shows that
+the extracted ``l`` is the length of the ``poly.res`` marker (66/13). Magic
+takes 80 nm at each end of the marker as contact head and adds the 0.16 um
+back on its device line, so ``l=l+0.16`` applies to Magic's own resistor
+layer and not to any GDS layer. The resistor row draws the marker at the
+sized length. ``extracted_lengths_are_the_sized_ones`` and
+``a_longer_rfn1_extracts_at_its_length`` hold every extracted unit of
+``if_feedback`` to its sized length to the nanometre, and a marker drawn
+0.16 um long fails LVS (if_feedback notes, section Drawn and extracted
+length).
+
+The reviewer also confirmed that the four wells of the pair add about 34 fF
+to each source against about 391 fF already there (under half a degree of
+margin), that the Miller capacitor's plate order matches the schematic, that
+MiM units of one size merge under ``m`` in LVS (``bb_cap`` matches as one
+device of 16 units), and that extracting the slice with ``c`` drops the
+1.33 ohm of switch contacts and straps, which moves the kernel pole by
+2.3 %.
 
 Findings of the project
 -----------------------
@@ -903,3 +922,53 @@ Findings of the project
      - The ``startup`` fixture tests in ``tests/benches.rs``; ``signoff sim
        ... startup --at tmax=25p,1n`` (IF amplifier bench notes, section
        Start-up).
+
+   * - PX-1
+     - low
+     - Magic counts the met4 top plate of every ``cap_mim_m3_1`` unit over
+       its met3 bottom plate as wiring capacitance (84.03 aF/um2 and an edge
+       term) in parallel with the device, although the capm top plate lies
+       between the two metals at the met4 potential and the kit's model
+       already holds the unit's whole capacitance. ``sky130A.tech`` keeps the
+       MiM layer on its own plane after ``metal5``, so it never stands
+       between ``metal3`` and ``metal4``. The extracted ``bb_cap`` reads
+       30.39 pF against the model's 29.09 pF, 4.48 % high, and the 12 um
+       Miller capacitors will read 4 to 5 % high in the same way.
+     - None to the layout, and no sign-off item fails on it. Every bench on
+       an extracted ``bb_cap`` sees a kernel pole about 4 % lower than the
+       sizer's, which errs towards the bandwidth row's side.
+     - ``extracted_capacitance_matches_the_closed_form`` measures the device
+       part (29.0887 pF, within 0.1 %) and the wiring part (1.3042 pF)
+       apart (bb_cap notes, section Magic's wiring between the plates).
+   * - RL-1
+     - low
+     - LVS merges resistors in series before it compares sizes within 1 %,
+       so one unit of a long chain drawn 0.16 um off could pass: 0.16 um in
+       a chain of four 5 um units is 0.8 %. The slotted licons of the
+       resistor heads and their 0.51 um spacing (licon.2c) are checked by
+       neither the kit's KLayout deck nor Magic's rules.
+     - The extracted length of every unit is checked against the sizing by
+       the project's own test, and the head contacts by the generator's
+       unit tests.
+     - ``extracted_lengths_are_the_sized_ones`` and the ``layout::resistor``
+       unit tests (if_feedback notes, section Tests).
+   * - AG-1
+     - medium
+     - ``amp_gain`` reads the closed-loop gain of ``if_amp`` 0.18, 0.29 and
+       0.12 dB above the sizer's ``amp_gain_db`` at tt, ss_hot and ff_cold,
+       because the sizer leaves out the tails' output conductance at the
+       pair's sources (55 uS at tt). The bias uses up to 58 % of the
+       0.5 dB of ``amp_gain_prediction``, so one ``Rf`` unit at 1.3 times its
+       length reads 0.51 to 0.69 dB and fails, while one at 0.75 times reads
+       0.09 to 0.25 dB and passes every gating row. The random fault draw
+       that led to the row found its three survivors at twice the length,
+       where the gain rises 1.11 to 1.13 dB (the draw's note said about
+       1.6 dB, which leaves out the unit's heads, 221 ohm of 1429 ohm, that
+       do not grow with its length).
+     - None yet. The unit at 0.75 of its length would pass even with no
+       bias, because it lowers the gain by only 0.38 to 0.41 dB. It stands
+       as a listed miss. The tail conductance belongs in the sizer's gain
+       model.
+     - ``make faulted-gain`` with ``RF_FACTOR`` of 0.5, 0.75, 1.3 and 2
+       (IF amplifier bench notes, section Rf unit at another length);
+       ``algorn:fault_class:rf_unit_short``.
