@@ -10,17 +10,19 @@ CMOS, sections 3.1 and 3.2.1.
 Today the sizer sizes the whole slice from `specs/if_slice.toml`: the mixer
 switches, the baseband capacitors and the series-feedback IF amplifier that the
 amplifier study (doc/amplifier_study.rst) chose, with a predicted figure for
-every row at every corner (doc/sizer.rst). The mixer switch cell `iq_mixer` is
-emitted from that sizing and runs through sign-off. The schematics of the IF
-amplifier cells `if_ota`, `if_cmfb`, `if_feedback` and `if_amp`, the baseband
-capacitor `bb_cap` and the slice `iq_slice` are emitted from it too, and
-`algorn verify` holds the sizer's gm, unity-gain and bandwidth predictions to
-ngspice on them (doc/amplifier_cells.rst). The loop-gain, common-mode,
-vcm-step and start-up benches meet their rows on those schematics at every
-corner (doc/amplifier_benches.rst). The kernel command is
-built and proven against ngspice, and the gm/ID tables that the sizer reads are
-committed with the command that makes them. Every other cell, bench and command
-of the release stands as a row in `signoff/pending`.
+every row at every corner (doc/sizer.rst). Three cells are drawn from that
+sizing and pass DRC, LVS, extraction and the LEF check of sign-off: the mixer
+switches `iq_mixer` (doc/iq_mixer.rst), the baseband capacitor `bb_cap`
+(doc/bb_cap.rst) and the feedback network `if_feedback`
+(doc/if_feedback.rst). The schematics of the other IF amplifier cells
+`if_ota`, `if_cmfb` and `if_amp` and of the slice `iq_slice` are emitted from
+it too, and `algorn verify` holds the sizer's gm, unity-gain and bandwidth
+predictions to ngspice on them (doc/amplifier_cells.rst). The loop-gain,
+common-mode, vcm-step, start-up and closed-loop gain benches meet their rows
+on those schematics at every corner (doc/amplifier_benches.rst). The kernel
+command is built and proven against ngspice, and the gm/ID tables that the
+sizer reads are committed with the command that makes them. Every other cell,
+bench and command of the release stands as a row in `signoff/pending`.
 
 ## Commands
 
@@ -37,7 +39,7 @@ of the release stands as a row in `signoff/pending`.
 | run the study's series-loop decks on the emitted cells and write the table beside the study's | `make study-emitted` |
 | run the amplifier benches on the schematics at every corner, time them and write their table | `make bench-figures` |
 | run `loop_gain` at ff_cold on a copy of the sizing with `Cc` cut to a quarter | `make faulted-margin` |
-| run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length (or `RF_FACTOR` times); at commit 0ac3f74 it read `gain_error_db` of 1.23 to 1.42 dB against the row's 0.5 dB (IF amplifier benches, section Rf unit at another length) | `make faulted-gain` |
+| run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length (or `RF_FACTOR` times) | `make faulted-gain` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
@@ -58,10 +60,10 @@ kernel (doc/kernel.rst). `size` prints the sizing table and the predictions and
 writes `DIR/sizing.toml` (`out` by default); a spec whose row, target or budget
 the sizing cannot meet is refused with exit code 2 and its name (doc/sizer.rst).
 `emit` reads `DIR/sizing.toml`, or the file `--sizing` names, and writes the
-views asked for: `DIR/spice/iq_mixer.spice`, `DIR/gds/iq_mixer.gds`,
-`DIR/lef/iq_mixer.lef`, the schematics
-`DIR/spice/if_ota.spice`, `if_cmfb.spice`, `if_feedback.spice`,
-`if_amp.spice`, `bb_cap.spice` and `iq_slice.spice`, and
+views asked for: the schematic of every cell in `DIR/spice` (`iq_mixer`,
+`bb_cap`, `if_ota`, `if_cmfb`, `if_feedback`, `if_amp` and `iq_slice`), the
+layout and LEF of every drawn cell in `DIR/gds` and `DIR/lef` (`iq_mixer`,
+`bb_cap` and `if_feedback`), and
 `DIR/spice/predicted.spice`, which carries `vcm` and the sizer's predictions
 of every corner to the benches. Every drawn cell gets a GDS and a LEF abstract,
 which is one `CLASS BLOCK` macro of the layout's bounding box. Its pins are the
@@ -105,8 +107,8 @@ and the project's own rows:
 
 | tool | use |
 | --- | --- |
-| `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction and every bench |
-| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study` and `make study-emitted`; ngspice also by `cargo test` for the kernel proof, the bench tests and the table checks, and by `make tables`; every run has one thread (`set num_threads=1`) |
+| `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction, the LEF check and every bench; `cargo test` also calls `signoff extract` for the extracted netlists of `bb_cap` and `if_feedback` |
+| ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study` and `make study-emitted`; ngspice also by `cargo test` for the kernel proof, the bench tests, the table checks and the hand checks of `bb_cap` and `if_feedback`, and by `make tables`; every run has one thread (`set num_threads=1`) |
 | Rust (cargo) | the crate; `.ci/run` finds the toolchain in `/root/.rustup` |
 | sky130A under `$PDK_ROOT` | models, layers and rules |
 | DejaVu Sans (Debian's `fonts-dejavu-core`) | lettering of the plots that `make tables` draws through the `plotters` crate |
@@ -121,7 +123,9 @@ generator has needed the Magic Tcl fallback so far.
 
 | folder | contents |
 | --- | --- |
-| `src/` | the crate: units, spec, sizer and sizing file, amplifier model, kernel, device sweeps and table reader, netlists, SPICE emitter, layout generators, ngspice runs |
+| `src/` | the crate: units, spec, sizer and sizing file, amplifier model, kernel, device sweeps and table reader, netlists, SPICE and LEF emitters, ngspice runs |
+| `src/layout/` | device generators (the nfet, the MiM array, the resistor row), geometry, contacts, layers and rules |
+| `src/cells/` | each cell's topology with its drawing beside it |
 | `specs/if_slice.toml` | the specification that `algorn size` reads: rows, slice, design targets and device budget |
 | `tables/` | gm/ID and on-resistance tables, generated by `make tables` |
 | `benches/` | ngspice decks that `signoff` runs |
