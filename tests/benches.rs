@@ -1007,7 +1007,7 @@ fn amp_gain_bench_matches_the_closed_form_on_the_emitted_cells() {
     let hand_db = 20.0 * closed.log10();
     println!(
         "Rf {feedback:.0} ohm, Rg {across:.0} ohm, gm {:.3} mS, Cc {:.3} pF: \
-         ideal {ideal:.3}, loop gain {loop_gain:.1} at 1 MHz, {hand_db:.3} dB by hand",
+         ideal {ideal:.3}, loop gain {loop_gain:.1} at 1 MHz, {hand_db:.3} dB in closed form",
         gm * 1e3,
         compensation * 1e12
     );

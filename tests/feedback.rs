@@ -341,7 +341,7 @@ fn rf_unit_meets_the_sheet_resistance() {
         .expect("the schematic has rfp1");
     let hand = unit_by_hand(width as f64 / 1e3, length as f64 / 1e3, corner.temp);
     println!(
-        "rfp1 at tt: {simulated:.2} ohm simulated, {hand:.2} ohm by hand ({:+.3} %), Rf {half:.2} ohm",
+        "rfp1 at tt: {simulated:.2} ohm simulated, {hand:.2} ohm in closed form ({:+.3} %), Rf {half:.2} ohm",
         (simulated / hand - 1.0) * 100.0
     );
     assert!(agrees(simulated, hand), "{simulated} against {hand}");
