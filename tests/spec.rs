@@ -113,12 +113,15 @@ fn refused_specs_name_the_field() {
 
 #[test]
 fn duty_is_taken_at_the_edge() {
+    // A duty of 0.0001 is inside (0, 0.25] but leaves no pulse after the
+    // 50 ps edge at 300 MHz, which needs a duty above 0.015
     let base = slice_spec();
-    for (duty, accepted) in [
-        ("0.25", true),
-        ("0.2501", false),
-        ("0.0001", true),
-        ("0", false),
+    for (duty, refused_by) in [
+        ("0.25", None),
+        ("0.2501", Some("slice.duty")),
+        ("0.016", None),
+        ("0.0001", Some("slice.lo_edge")),
+        ("0", Some("slice.duty")),
     ] {
         let text = base.replace("duty = 0.25", &format!("duty = {duty}"));
         let result = Spec::parse(&text, Path::new("duty.toml"));
@@ -126,7 +129,16 @@ fn duty_is_taken_at_the_edge() {
             "duty {duty}: {:?}",
             result.as_ref().err().map(|error| error.to_string())
         );
-        assert_eq!(result.is_ok(), accepted, "duty {duty}");
+        match (result, refused_by) {
+            (Ok(_), None) => {}
+            (Err(error), Some(field)) => assert!(
+                error
+                    .to_string()
+                    .starts_with(&format!("duty.toml: {field}: ")),
+                "duty {duty}: {error}"
+            ),
+            (result, _) => panic!("duty {duty}: {:?}", result.err().map(|e| e.to_string())),
+        }
     }
 }
 
