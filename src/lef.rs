@@ -63,7 +63,7 @@ pub fn pin_use(name: &str) -> LefPinUse {
 }
 
 /// Pins from the top cell's labels, and the rest of the routing metal as obstruction.
-pub fn cell_abstractof(drawn: &Drawn) -> Result<Abstract, LefError> {
+pub fn abstract_of(drawn: &Drawn) -> Result<Abstract, LefError> {
     let cell = drawn.name();
     let refuse = |message: String| LefError {
         cell: cell.to_string(),
@@ -220,7 +220,7 @@ pub fn library(cell_abstract: &Abstract) -> LefLibrary {
 
 /// The LEF text of a drawn cell.
 pub fn text(drawn: &Drawn) -> Result<String, LefError> {
-    let cell_abstract = cell_abstractof(drawn)?;
+    let cell_abstract = abstract_of(drawn)?;
     let refuse = |message: String| LefError {
         cell: cell_abstract.cell.clone(),
         message,
@@ -335,7 +335,7 @@ mod tests {
 
     #[test]
     fn pins_follow_the_schematic_and_their_labels() {
-        let cell_abstract = cell_abstractof(&sample(false)).unwrap();
+        let cell_abstract = abstract_of(&sample(false)).unwrap();
         let names: Vec<&str> = cell_abstract
             .pins
             .iter()
@@ -376,7 +376,7 @@ mod tests {
     #[test]
     fn all_metal_lies_under_a_pin_or_an_obstruction() {
         let drawn = sample(false);
-        let cell_abstract = cell_abstractof(&drawn).unwrap();
+        let cell_abstract = abstract_of(&drawn).unwrap();
         let pins: Vec<Shape> = cell_abstract
             .pins
             .iter()
