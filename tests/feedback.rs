@@ -3,17 +3,15 @@
 mod common;
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use algorn::cells::amplifier::{if_feedback, FEEDBACK_PORTS};
 use algorn::netlist::Device;
 use algorn::sizing::Sizing;
 use algorn::sweep;
 use algorn::verify;
-use common::{algorn, models, root, run_deck, Scratch};
+use common::{emit_and_extract, models, root, run_deck, Scratch};
 
 const SIZING: &str = "tests/cases/sizing.toml";
-const CONFIG: &str = "signoff/iq_slice.toml";
 const CELL: &str = "if_feedback";
 
 /// Largest gap between the simulated unit and its closed form, the tolerance of LVS.
@@ -178,36 +176,7 @@ fn read(path: &Path) -> Result<String, String> {
 
 /// Emit the views of a sizing and extract the network with sign-off's extraction.
 fn extract(scratch: &Scratch, sizing: &Path) -> String {
-    let views = scratch.join("views");
-    let output = algorn(&[
-        "emit",
-        "--sizing",
-        sizing.to_str().unwrap(),
-        "--spice",
-        "--gds",
-        views.to_str().unwrap(),
-    ]);
-    assert!(output.status.success(), "emit failed");
-
-    let to = scratch.join("extracted");
-    println!("extracting {CELL} from {}", views.display());
-    let output = Command::new("signoff")
-        .args(["extract", CONFIG, CELL, "-j", "1", "-D"])
-        .arg(format!("views={}", views.display()))
-        .arg("--out")
-        .arg(scratch.join("signoff"))
-        .arg("--to")
-        .arg(&to)
-        .current_dir(root())
-        .output()
-        .unwrap_or_else(|error| panic!("signoff extract cannot start: {error}"));
-    assert!(
-        output.status.success(),
-        "signoff extract failed:\n{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let netlist = read(&to.join(format!("{CELL}.spice"))).unwrap();
+    let (_, netlist) = emit_and_extract(scratch, sizing, CELL);
     for line in netlist.lines().filter(|line| line.contains("res_high_po")) {
         println!("  {line}");
     }

@@ -3,7 +3,6 @@
 mod common;
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use algorn::amplifier::Corner;
 use algorn::cells::bb_cap;
@@ -13,7 +12,7 @@ use algorn::ngspice::{self, Figures};
 use algorn::sizing::Sizing;
 use algorn::sweep;
 use algorn::verify;
-use common::{algorn, root, Scratch};
+use common::{emit_and_extract, root, Scratch};
 
 const SIZING: &str = "tests/cases/sizing.toml";
 const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
@@ -271,39 +270,7 @@ fn read_extracted(text: &str) -> Result<Extracted, String> {
 
 /// Emit the committed sizing's views into `scratch` and extract bb_cap there.
 fn extract(scratch: &Scratch) -> (PathBuf, String) {
-    let views = std::path::absolute(scratch.join("views")).unwrap();
-    let output = algorn(&[
-        "emit",
-        "--sizing",
-        SIZING,
-        "--spice",
-        "--gds",
-        views.to_str().unwrap(),
-    ]);
-    assert!(output.status.success(), "emit failed");
-
-    let folder = scratch.join("extracted");
-    println!("extracting bb_cap from {}", views.display());
-    let output = Command::new("signoff")
-        .args(["extract", "signoff/iq_slice.toml", "bb_cap", "-D"])
-        .arg(format!("views={}", views.display()))
-        .arg("--to")
-        .arg(&folder)
-        .arg("--out")
-        .arg(scratch.join("signoff"))
-        .current_dir(root())
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start signoff: {error}"));
-    println!("{}", String::from_utf8_lossy(&output.stdout).trim_end());
-    assert!(
-        output.status.success(),
-        "signoff extract failed:\n{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let netlist = folder.join("bb_cap.spice");
-    let text = std::fs::read_to_string(&netlist)
-        .unwrap_or_else(|error| panic!("{}: {error}", netlist.display()));
-    (netlist, text)
+    emit_and_extract(scratch, &root().join(SIZING), "bb_cap")
 }
 
 /// The capacitance between the plates and from each plate to ground, from

@@ -51,6 +51,45 @@ pub fn algorn_in(dir: &Path, arguments: &[&str]) -> Output {
     output
 }
 
+/// Emit the views of `sizing` into `scratch` and extract `cell` from them with
+/// sign-off's extraction, returning the path and text of the netlist.
+pub fn emit_and_extract(scratch: &Scratch, sizing: &Path, cell: &str) -> (PathBuf, String) {
+    let views = std::path::absolute(scratch.join("views")).unwrap();
+    let output = algorn(&[
+        "emit",
+        "--sizing",
+        sizing.to_str().unwrap(),
+        "--spice",
+        "--gds",
+        views.to_str().unwrap(),
+    ]);
+    assert!(output.status.success(), "emit failed");
+
+    // Extract into the scratch folder, away from build/
+    let to = scratch.join("extracted");
+    println!("extracting {cell} from {}", views.display());
+    let output = Command::new("signoff")
+        .args(["extract", "signoff/iq_slice.toml", cell, "-j", "1", "-D"])
+        .arg(format!("views={}", views.display()))
+        .arg("--out")
+        .arg(scratch.join("signoff"))
+        .arg("--to")
+        .arg(&to)
+        .current_dir(root())
+        .output()
+        .unwrap_or_else(|error| panic!("signoff extract cannot start: {error}"));
+    println!("{}", String::from_utf8_lossy(&output.stdout).trim_end());
+    assert!(
+        output.status.success(),
+        "signoff extract failed:\n{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let netlist = to.join(format!("{cell}.spice"));
+    let text = std::fs::read_to_string(&netlist)
+        .unwrap_or_else(|error| panic!("{}: {error}", netlist.display()));
+    (netlist, text)
+}
+
 /// The kit's model library under PDK_ROOT, /opt/pdk where it is unset.
 pub fn models() -> PathBuf {
     let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
