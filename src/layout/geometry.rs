@@ -120,6 +120,13 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
+    /// Whether every edge lies on a grid of `grid` nm.
+    pub fn is_on_grid(&self, grid: i64) -> bool {
+        [self.x0, self.y0, self.x1, self.y1]
+            .iter()
+            .all(|value| value % grid == 0)
+    }
+
     /// The parts of this rectangle outside `other`: full-width bands below and
     /// above it, then the pieces left and right of it.
     pub fn minus(&self, other: &Rect) -> Vec<Rect> {
@@ -443,6 +450,20 @@ mod tests {
             let area: i64 = pieces.iter().map(Rect::area).sum();
             let taken = plate.intersection(&hole).map_or(0, |common| common.area());
             assert_eq!(area + taken, plate.area());
+        }
+    }
+
+    #[test]
+    fn grid_check_takes_every_edge() {
+        println!("checking rectangles against the 5 nm grid");
+        assert!(Rect::new(-5, 0, 10, 15).is_on_grid(5));
+        for off in [
+            Rect::new(1, 0, 10, 15),
+            Rect::new(0, -1, 10, 15),
+            Rect::new(0, 0, 11, 15),
+            Rect::new(0, 0, 10, 16),
+        ] {
+            assert!(!off.is_on_grid(5), "{off:?}");
         }
     }
 

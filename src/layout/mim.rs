@@ -356,10 +356,7 @@ mod tests {
         for array in examples() {
             let layout = array.draw("mim").unwrap();
             for shape in layout.library.flatten("mim") {
-                let r = shape.rect;
-                for value in [r.x0, r.y0, r.x1, r.y1] {
-                    assert_eq!(value % GRID.nm, 0, "{shape:?} of {array:?}");
-                }
+                assert!(shape.rect.is_on_grid(GRID.nm), "{shape:?} of {array:?}");
             }
         }
         println!("every shape of {} arrays on the grid", examples().len());

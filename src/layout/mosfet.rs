@@ -510,15 +510,12 @@ mod tests {
                 let two_ends = both_ends(fingers, width).draw("nfet");
                 for shape in one_end.cell.shapes.iter().chain(&two_ends.cell.shapes) {
                     assert!(!shape.rect.is_empty(), "{shape:?}");
-                    for value in [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1] {
-                        assert_eq!(
-                            value % GRID.nm,
-                            0,
-                            "{} {:?} off grid",
-                            shape.layer.name(),
-                            shape.rect
-                        );
-                    }
+                    assert!(
+                        shape.rect.is_on_grid(GRID.nm),
+                        "{} {:?} off grid",
+                        shape.layer.name(),
+                        shape.rect
+                    );
                 }
             }
         }

@@ -447,15 +447,12 @@ mod tests {
             ] {
                 let drawn = row(width.nm, &lengths).draw("row").unwrap();
                 for shape in &drawn.cell.shapes {
-                    for value in [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1] {
-                        assert_eq!(
-                            value % GRID.nm,
-                            0,
-                            "{} {:?}",
-                            shape.layer.name(),
-                            shape.rect
-                        );
-                    }
+                    assert!(
+                        shape.rect.is_on_grid(GRID.nm),
+                        "{} {:?}",
+                        shape.layer.name(),
+                        shape.rect
+                    );
                 }
             }
         }
