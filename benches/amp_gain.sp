@@ -5,8 +5,8 @@
 * the sizer defines amp_gain_db. The ratio is taken to the node voltages
 * themselves, so the source and the capacitors ahead of them drop out.
 *
-* On the schematics one tt run takes 0.4 to 0.9 CPU-s (0.69 CPU-s on average
-* over ten runs on a loaded machine).
+* On the schematics one tt run takes 0.42 to 0.81 CPU-s, 0.65 CPU-s on
+* average over ten runs on an idle machine.
 xamp bb_p bb_n out_p out_n vcm ibias vdd 0 if_amp
 
 vsup vdd 0 {vdd}

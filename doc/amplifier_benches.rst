@@ -158,8 +158,9 @@ below. The simulated gain lies above the prediction at every corner, because
 the sizer's closed form leaves out the output conductance of the tail at the
 pair's source (55 uS at tt in an ``.op`` of the bench). The loop holds the
 source at the gate voltage, so ``Rf`` carries the tail's signal current as
-well as that of ``Rg``. One tt run takes 0.4 to 0.9 CPU-s (0.69 CPU-s on
-average over ten runs on a loaded machine).
+well as that of ``Rg``. One tt run of ngspice on the deck that ``signoff
+sim`` writes takes 0.42 to 0.81 CPU-s, 0.65 CPU-s on average over ten runs at
+commit 83f042b on an otherwise idle machine.
 
 On the golden cells at tt the closed form from the sizing's ``Rf``
 (2859 ohm), ``Rg`` (1429 ohm), pair ``gm`` (2.488 mS) and ``Cc`` (0.295 pF)
