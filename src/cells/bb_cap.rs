@@ -3,9 +3,8 @@
 use crate::layout::geometry::Library;
 use crate::layout::layers::Layer;
 use crate::layout::mim::{MimArray, MimLayout};
-use crate::netlist::{CellError, Net, Subckt};
+use crate::netlist::{CellError, Device, Net, Subckt};
 use crate::sizing::{self, Sizing};
-use crate::units::Metre;
 
 use super::amplifier::{mim_array, CAPACITOR};
 
@@ -35,25 +34,30 @@ pub fn bb_cap(sizing: &Sizing) -> Result<Subckt, CellError> {
     })
 }
 
-/// The sizing's units as a MiM array, the unit's width along x.
-pub fn array(sizing: &Sizing) -> Result<MimArray, CellError> {
-    let sized = &sizing.bb_cap;
-    let nanometres = |field: &str, value: Metre| {
-        value
-            .to_nm()
-            .map_err(|error| CellError::new(TOP, format!("{field}: {error}")))
-    };
-    Ok(MimArray {
-        unit_width: nanometres("unit_width", sized.unit_width)?,
-        unit_length: nanometres("unit_length", sized.unit_length)?,
-        units: sized.units,
-    })
+/// The schematic's capacitor as a MiM array, the unit's width along x.
+fn array(schematic: &Subckt) -> Result<MimArray, CellError> {
+    match schematic.devices.as_slice() {
+        [Device::Passive(device)] => Ok(MimArray {
+            unit_width: device.width_nm,
+            unit_length: device.length_nm,
+            units: device.units,
+        }),
+        devices => Err(CellError::new(
+            TOP,
+            format!(
+                "the schematic holds {} devices, not one capacitor",
+                devices.len()
+            ),
+        )),
+    }
 }
 
-/// The array with `top` labelled on its met4 terminal and `bot` on its met3
-/// terminal, at the right and left edges of the cell.
+/// The schematic's array with `top` labelled on its met4 terminal and `bot`
+/// on its met3 terminal, at the right and left edges of the cell. The array
+/// is taken from the schematic, so both views carry the same checked size.
 pub fn draw(sizing: &Sizing) -> Result<MimLayout, CellError> {
-    let mut layout = array(sizing)?
+    let schematic = bb_cap(sizing)?;
+    let mut layout = array(&schematic)?
         .draw(TOP)
         .map_err(|error| CellError::new(TOP, error.to_string()))?;
     let cell = layout
@@ -74,7 +78,7 @@ pub fn library(sizing: &Sizing) -> Result<Library, CellError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::netlist::Device;
+    use crate::units::Metre;
 
     fn sizing() -> Sizing {
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing.toml");
@@ -107,6 +111,21 @@ mod tests {
                 (device.width_nm, device.length_nm)
             );
         }
+    }
+
+    #[test]
+    fn drawing_refuses_what_the_schematic_refuses() {
+        // A 30.01 um side passes capm.1 but not the project's 30 um plate
+        let mut sizing = sizing();
+        sizing.bb_cap.unit_width = Metre(30.01e-6);
+        let schematic = bb_cap(&sizing).unwrap_err().to_string();
+        let drawing = draw(&sizing)
+            .err()
+            .expect("the drawing is refused")
+            .to_string();
+        println!("refused: {drawing}");
+        assert_eq!(drawing, schematic);
+        assert!(drawing.contains("width 30.01um is outside"), "{drawing}");
     }
 
     #[test]
