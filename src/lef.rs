@@ -9,7 +9,7 @@ use lef21::{
 };
 
 use crate::cells::Drawn;
-use crate::layout::geometry::{Rect, Shape};
+use crate::layout::geometry::{bounding, Rect, Shape};
 use crate::layout::layers::Layer;
 
 /// Layers that an abstract carries, each named as in the kit's technology LEF.
@@ -74,10 +74,7 @@ pub fn abstract_of(drawn: &Drawn) -> Result<Abstract, LefError> {
         .cell(cell)
         .ok_or_else(|| refuse("the layout has no cell of that name".to_string()))?;
     let shapes = drawn.layout.flatten(cell);
-    let bounds = shapes
-        .iter()
-        .map(|shape| shape.rect)
-        .reduce(|a, b| a.union(&b))
+    let bounds = bounding(shapes.iter().map(|shape| shape.rect))
         .ok_or_else(|| refuse("the layout has no shapes".to_string()))?;
 
     // Refuse labels that name no port

@@ -369,12 +369,7 @@ pub fn draw(sizing: &Sizing) -> Result<Feedback, CellError> {
     let mut library = Library::default();
     library.cells.push(row.cell.clone());
     library.cells.push(top);
-    let bounds = library
-        .flatten(TOP)
-        .iter()
-        .map(|shape| shape.rect)
-        .reduce(|a, b| a.union(&b))
-        .expect("the network has shapes");
+    let bounds = library.bounds(TOP).expect("the network has shapes");
     Ok(Feedback {
         library,
         row,

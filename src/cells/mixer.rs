@@ -345,12 +345,7 @@ pub fn draw(size: &SwitchSize) -> Mixer {
     let mut library = Library::default();
     library.cells.push(switch.device.cell.clone());
     library.cells.push(top);
-    let bounds = library
-        .flatten(TOP)
-        .iter()
-        .map(|shape| shape.rect)
-        .reduce(|a, b| a.union(&b))
-        .expect("the mixer has shapes");
+    let bounds = library.bounds(TOP).expect("the mixer has shapes");
     Mixer {
         library,
         switch,

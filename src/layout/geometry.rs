@@ -146,6 +146,11 @@ impl Rect {
     }
 }
 
+/// The smallest rectangle holding every one given, none for none.
+pub fn bounding(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {
+    rects.into_iter().reduce(|a, b| a.union(&b))
+}
+
 /// Placement of a cell, applied before the shift.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Orientation {
@@ -319,10 +324,7 @@ impl Cell {
 
     /// Bounding box of the cell's own shapes, without its instances.
     pub fn own_bounds(&self) -> Option<Rect> {
-        self.shapes
-            .iter()
-            .map(|shape| shape.rect)
-            .reduce(|a, b| a.union(&b))
+        bounding(self.shapes.iter().map(|shape| shape.rect))
     }
 
     fn to_gds(&self) -> GdsStruct {
@@ -385,6 +387,11 @@ pub struct Library {
 impl Library {
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|cell| cell.name == name)
+    }
+
+    /// Bounding box of every shape under `top`, in top's coordinates.
+    pub fn bounds(&self, top: &str) -> Option<Rect> {
+        bounding(self.flatten(top).iter().map(|shape| shape.rect))
     }
 
     /// Every shape under `top`, in top's coordinates.
@@ -451,6 +458,28 @@ mod tests {
             let taken = plate.intersection(&hole).map_or(0, |common| common.area());
             assert_eq!(area + taken, plate.area());
         }
+    }
+
+    #[test]
+    fn bounds_take_the_extremes_in_either_order() {
+        println!("bounding rectangles given in both orders");
+        let left = Rect::new(-30, 5, 0, 10);
+        let right = Rect::new(10, -20, 40, 0);
+        let both = Rect::new(-30, -20, 40, 10);
+        assert_eq!(bounding([left, right]), Some(both));
+        assert_eq!(bounding([right, left]), Some(both));
+        assert_eq!(bounding([]), None);
+
+        // Check the library's bounds through a mirrored instance
+        let mut inner = Cell::new("inner");
+        inner.add(Layer::Met1, right);
+        let mut top = Cell::new("top");
+        top.add(Layer::Met1, left);
+        top.place(&inner, Transform::new(Orientation::MirrorY, 0, 0));
+        let library = Library {
+            cells: vec![inner, top],
+        };
+        assert_eq!(library.bounds("top"), Some(Rect::new(-40, -20, 0, 10)));
     }
 
     #[test]

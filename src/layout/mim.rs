@@ -177,12 +177,7 @@ impl MimArray {
         let mut library = Library::default();
         library.cells.push(unit);
         library.cells.push(cell);
-        let bounds = library
-            .flatten(name)
-            .iter()
-            .map(|shape| shape.rect)
-            .reduce(|a, b| a.union(&b))
-            .expect("the array has shapes");
+        let bounds = library.bounds(name).expect("the array has shapes");
         Ok(MimLayout {
             library,
             rows,
