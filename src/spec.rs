@@ -156,6 +156,13 @@ pub struct Slice {
     pub bias_current: Ampere,
 }
 
+impl Slice {
+    /// Duty of the LO pulses at half swing, one edge less than the nominal.
+    pub fn pulse_duty(&self, lo: Hertz) -> f64 {
+        self.duty - self.lo_edge.0 * lo.0
+    }
+}
+
 /// Design targets of the plan, inside the rows.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -450,7 +457,7 @@ impl Spec {
         }
 
         // Keep a pulse at the fastest LO once one edge is taken off
-        let pulse = Second(slice.duty / slice.lo_max.0 - slice.lo_edge.0);
+        let pulse = Second(slice.pulse_duty(slice.lo_max) / slice.lo_max.0);
         if pulse.0 <= 0.0 {
             return Err(refuse(
                 "slice.lo_edge",

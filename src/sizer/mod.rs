@@ -194,7 +194,7 @@ pub fn lo_points(spec: &Spec) -> [f64; 3] {
 
 /// Duty cycle of the LO pulses at half swing, less one edge.
 pub fn pulse_duty(spec: &Spec, lo: f64) -> f64 {
-    spec.slice.duty - spec.slice.lo_edge.0 * lo
+    spec.slice.pulse_duty(Hertz(lo))
 }
 
 /// Lowest pole and highest loss of the DI kernel over the LO points.
