@@ -4,6 +4,7 @@ pub mod amplifier;
 pub mod bb_cap;
 pub mod feedback;
 pub mod mixer;
+pub mod rows;
 pub mod slice;
 
 pub use mixer::{iq_mixer, NFET_MODEL};
