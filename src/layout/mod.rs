@@ -6,4 +6,5 @@ pub mod layers;
 pub mod mim;
 pub mod mosfet;
 pub mod resistor;
+pub mod row;
 pub mod rules;

@@ -141,6 +141,14 @@ pub const SLOT_SPACE: Rule = rule("licon.2c", 510);
 /// poly.res marker as head.
 pub const PRES_HEAD: Rule = rule("licon.1c + li.5", 2160);
 
+// Wells of the matched row
+pub const NWELL_WIDTH: Rule = rule("nwell.1", 840);
+pub const NWELL_SPACE: Rule = rule("nwell.2a", 1270);
+pub const NWELL_ENCLOSES_PDIFF: Rule = rule("difftap.8", 180);
+pub const NDIFF_NWELL_SPACE: Rule = rule("difftap.9", 340);
+pub const NWELL_ENCLOSES_NTAP: Rule = rule("difftap.10", 180);
+pub const PTAP_NWELL_SPACE: Rule = rule("difftap.11", 130);
+
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
     GRID,
@@ -236,6 +244,13 @@ pub const TABLE: &[Rule] = &[
     SLOT_LENGTH,
     SLOT_SPACE,
     PRES_HEAD,
+    // Wells of the matched row
+    NWELL_WIDTH,
+    NWELL_SPACE,
+    NWELL_ENCLOSES_PDIFF,
+    NDIFF_NWELL_SPACE,
+    NWELL_ENCLOSES_NTAP,
+    PTAP_NWELL_SPACE,
 ];
 
 #[cfg(test)]
