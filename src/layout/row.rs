@@ -31,9 +31,9 @@ pub const HEAD_OFFSET: i64 = 300;
 pub const TAP_TOP: i64 = -800;
 pub const TAP_HEIGHT: i64 = LICON_SIZE.nm + 2 * TAP_ENCLOSES_LICON_ONE_WAY.nm;
 
-/// Length of the tap strip past the outer islands of a segment, where its met1 column drops to
-/// the body track clear of the fingers' own columns.
-pub const TAP_END: i64 = 500;
+/// Length of the tap strip past the outer islands of a segment. A tap column rises there beside
+/// the islands, and the strip's met1 column drops to the body track clear of the fingers' own.
+pub const TAP_END: i64 = 700;
 
 /// Space between the tap strips of neighbouring wells.
 pub const SEGMENT_GAP: i64 = NWELL_SPACE.nm + 2 * NWELL_ENCLOSES_NTAP.nm;
@@ -346,7 +346,16 @@ impl Row {
 
             // Tap strip with a column to the body track at each end
             let tap = Rect::new(tap_x0, TAP_TOP - TAP_HEIGHT, x, TAP_TOP);
-            draw_tap(&mut cell, &tap, tap_implant, body, &mut columns);
+            let sides = draw_tap(&mut cell, &tap, span.y1, tap_implant, body, &mut columns);
+            for island in &islands {
+                let reach = tap_distance(island, &[tap, sides[0], sides[1]]);
+                if reach > TAP_REACH.nm {
+                    return Err(RowError(format!(
+                        "{}: a finger lies {} nm from the tap, past {} of {} nm; split the row",
+                        self.pattern, reach, TAP_REACH.name, TAP_REACH.nm
+                    )));
+                }
+            }
             taps.push(tap);
 
             if self.polarity == Polarity::Pfet {
@@ -541,10 +550,53 @@ fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, columns: &mut Vec<Column>) 
     island
 }
 
-/// A tap strip under li, with an mcon and a met1 column to the body track at each end.
-fn draw_tap(cell: &mut Cell, tap: &Rect, implant: Layer, body: &str, columns: &mut Vec<Column>) {
-    cell.add(Layer::Tap, *tap);
-    cell.add(implant, tap.grow(IMPLANT_ENCLOSURE.nm));
+/// A tap strip under li, with a tap column rising at each end to `top` and a met1 column to the
+/// body track dropping from each end. Returns the two tap columns.
+fn draw_tap(
+    cell: &mut Cell,
+    tap: &Rect,
+    top: i64,
+    implant: Layer,
+    body: &str,
+    columns: &mut Vec<Column>,
+) -> [Rect; 2] {
+    let sides = [
+        Rect::new(tap.x0, tap.y1, tap.x0 + TAP_HEIGHT, top),
+        Rect::new(tap.x1 - TAP_HEIGHT, tap.y1, tap.x1, top),
+    ];
+    for rect in [*tap, sides[0], sides[1]] {
+        cell.add(Layer::Tap, rect);
+        cell.add(implant, rect.grow(IMPLANT_ENCLOSURE.nm));
+    }
+
+    // Contact the tap columns along their height
+    let margin = TAP_ENCLOSES_LICON_ONE_WAY.nm;
+    for side in &sides {
+        let licon_x = side.x0 + margin;
+        let ys = cut_positions(
+            tap.y1 + LICON_SPACE.nm,
+            top - margin,
+            LICON_SIZE.nm,
+            LICON_SPACE.nm,
+        );
+        for &y in &ys {
+            cell.add(
+                Layer::Licon,
+                Rect::new(licon_x, y, licon_x + LICON_SIZE.nm, y + LICON_SIZE.nm),
+            );
+        }
+        if let Some(&last) = ys.last() {
+            cell.add(
+                Layer::Li,
+                Rect::new(
+                    licon_x,
+                    tap.y0 + margin,
+                    licon_x + LICON_SIZE.nm,
+                    last + LICON_SIZE.nm + LI_ENCLOSES_LICON_ONE_WAY.nm,
+                ),
+            );
+        }
+    }
 
     // Licons along the strip, the two at the ends placed exactly
     let margin = TAP_ENCLOSES_LICON_ONE_WAY.nm;
@@ -584,6 +636,35 @@ fn draw_tap(cell: &mut Cell, tap: &Rect, implant: Layer, body: &str, columns: &m
             side: Side::Below,
         });
     }
+    sides
+}
+
+/// Farthest distance from a point of `island` to the nearest of `taps`, rounded up to a nm.
+/// The island lies between the tap columns and above the strip, so its farthest point lies on
+/// its top edge, at a corner or where it crosses the middle between the columns.
+fn tap_distance(island: &Rect, taps: &[Rect]) -> i64 {
+    let middle = taps.iter().map(Rect::centre_x).sum::<i64>() / taps.len() as i64;
+    let points = [
+        (island.x0, island.y1),
+        (island.x1, island.y1),
+        (middle.clamp(island.x0, island.x1), island.y1),
+        (island.x0, island.y0),
+        (island.x1, island.y0),
+    ];
+    let distance = |(x, y): (i64, i64), tap: &Rect| {
+        let dx = (tap.x0 - x).max(x - tap.x1).max(0) as f64;
+        let dy = (tap.y0 - y).max(y - tap.y1).max(0) as f64;
+        dx.hypot(dy)
+    };
+    points
+        .iter()
+        .map(|&point| {
+            taps.iter()
+                .map(|tap| distance(point, tap))
+                .fold(f64::INFINITY, f64::min)
+        })
+        .fold(0.0, f64::max)
+        .ceil() as i64
 }
 
 impl RowLayout {
@@ -1000,6 +1081,38 @@ mod tests {
             let (x, _) = layout.centroid('A').unwrap();
             assert!((x - layout.centre_x()).abs() > 1000.0);
         }
+    }
+
+    #[test]
+    fn tap_reach_is_held_at_its_limit() {
+        let strip = Rect::new(0, TAP_TOP - TAP_HEIGHT, 40_000, TAP_TOP);
+        let taps = [
+            strip,
+            Rect::new(0, TAP_TOP, TAP_HEIGHT, 20_000),
+            Rect::new(40_000 - TAP_HEIGHT, TAP_TOP, 40_000, 20_000),
+        ];
+        for (top, reach) in [(14_200, 15_000), (14_205, 15_005)] {
+            let island = Rect::new(19_500, 0, 20_500, top);
+            println!(
+                "island top at {top} nm: {} nm from the tap",
+                tap_distance(&island, &taps)
+            );
+            assert_eq!(tap_distance(&island, &taps), reach);
+        }
+
+        // A wide, tall row leaves its middle fingers out of reach
+        let pattern = format!("d {}d", "A ".repeat(30));
+        let row = Row {
+            polarity: Polarity::Nfet,
+            pattern,
+            fingers: [('A', Finger::new("g", "s", "dr", 20_000, 500))]
+                .into_iter()
+                .collect(),
+            bodies: vec!["vss".to_string()],
+        };
+        let error = row.draw("wide").expect_err("out of reach");
+        println!("{error}");
+        assert!(error.0.contains("LU.2"));
     }
 
     #[test]

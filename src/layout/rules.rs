@@ -148,6 +148,8 @@ pub const NWELL_ENCLOSES_PDIFF: Rule = rule("difftap.8", 180);
 pub const NDIFF_NWELL_SPACE: Rule = rule("difftap.9", 340);
 pub const NWELL_ENCLOSES_NTAP: Rule = rule("difftap.10", 180);
 pub const PTAP_NWELL_SPACE: Rule = rule("difftap.11", 130);
+/// Farthest any diffusion may lie from a tap of the other type, LU.3 for p-diffusion alike.
+pub const TAP_REACH: Rule = rule("LU.2", 15_000);
 
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
@@ -251,6 +253,7 @@ pub const TABLE: &[Rule] = &[
     NDIFF_NWELL_SPACE,
     NWELL_ENCLOSES_NTAP,
     PTAP_NWELL_SPACE,
+    TAP_REACH,
 ];
 
 #[cfg(test)]
