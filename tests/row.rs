@@ -120,8 +120,10 @@ fn schematic(ports: &[String], devices: &[Device]) -> String {
     text
 }
 
-/// Every transistor of a netlist as (terminals, model, width, length), sizes in nm.
-fn transistors(netlist: &str) -> Result<Vec<([String; 4], String, i64, i64)>, String> {
+/// One extracted transistor: terminals, model, width and length in nm.
+type Extracted = ([String; 4], String, i64, i64);
+
+fn transistors(netlist: &str) -> Result<Vec<Extracted>, String> {
     let mut found = Vec::new();
     for line in netlist.lines().map(str::trim) {
         if !line.contains("fet_01v8") {
