@@ -507,13 +507,13 @@ mod tests {
             ]
         );
         let xip = typical.iter().find(|p| p.figure == "gm_xip_ms").unwrap();
-        assert!((xip.predicted - 2.48801).abs() < 1e-9);
+        assert!((xip.predicted - 2.06002).abs() < 1e-9);
         assert_eq!(xip.simulated, 1.5);
 
         let (slow, judged) = judged_at(&sizing, SLOW);
         assert_eq!(judged, ["bw_mhz"]);
         let xip = slow.iter().find(|p| p.figure == "gm_xip_ms").unwrap();
-        assert!((xip.predicted - 2.41668).abs() < 1e-9);
+        assert!((xip.predicted - 2.04831).abs() < 1e-9);
         assert!(!slow.iter().any(|p| p.figure == "gm_xop_ms"));
     }
 

@@ -59,7 +59,7 @@ fn spice_view_matches_golden() {
             );
         }
     }
-    assert!(predicted.contains(".param pm_deg_predicted_tt = 86.9657\n"));
+    assert!(predicted.contains(".param pm_deg_predicted_tt = 87.4804\n"));
 }
 
 #[test]
@@ -335,7 +335,7 @@ fn amplifier_views_match_golden() {
     assert!(cmfb.contains("\nxeb ibias_cm ibias_cm vss vss "));
     assert!(!cmfb.contains(" ibias "));
     assert!(ota.contains(
-        "\nxip d1_p in_p src_p src_p sky130_fd_pr__pfet_01v8 w=28.51 l=0.5 mult=5 m=5\n"
+        "\nxip d1_p in_p src_p src_p sky130_fd_pr__pfet_01v8 w=59.02 l=0.5 mult=2 m=2\n"
     ));
     assert!(ota.contains("\nxccp zp out_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1\n"));
 
@@ -413,7 +413,7 @@ fn cell_sizing_faults_are_refused() {
             "wide",
             set(
                 "xip",
-                "finger_width = \"28.51um\"",
+                "finger_width = \"59.02um\"",
                 "finger_width = \"100.01um\"",
             ),
             "if_ota: xip.finger_width: 100.01um is wider than 100um",
@@ -425,12 +425,12 @@ fn cell_sizing_faults_are_refused() {
         ),
         (
             "no fingers",
-            set("xtp", "fingers = 5", "fingers = 0"),
+            set("xtp", "fingers = 2", "fingers = 0"),
             "if_ota: xtp.fingers: 0 is outside 1 to 64",
         ),
         (
             "many fingers",
-            set("xtp", "fingers = 5", "fingers = 65"),
+            set("xtp", "fingers = 2", "fingers = 65"),
             "if_ota: xtp.fingers: 65 is outside 1 to 64",
         ),
         (
@@ -440,12 +440,12 @@ fn cell_sizing_faults_are_refused() {
         ),
         (
             "resistor length",
-            set("xrzp", "length = \"7.2um\"", "length = \"1.4um\""),
+            set("xrzp", "length = \"6.82um\"", "length = \"1.4um\""),
             "xrzp: length 1.4um is shorter than its width",
         ),
         (
             "large plate",
-            set("xcc", "width = \"25um\"", "width = \"30.01um\""),
+            set("xcc", "width = \"24um\"", "width = \"30.01um\""),
             "xcc: width 30.01um is outside",
         ),
         (
@@ -484,7 +484,7 @@ fn cell_sizing_faults_are_refused() {
         ),
         (
             "no bench prediction",
-            base.replacen("pm_deg = 87.955\n", "", 1),
+            base.replacen("pm_deg = 88.4704\n", "", 1),
             "the prediction at ss_hot has no pm_deg, which the benches print",
         ),
     ];
@@ -551,13 +551,13 @@ fn passive_units_reach_the_simulator() {
     println!("Rg with two units over one: {rg_ratio:.4}");
     assert!((rg_ratio - 0.5).abs() < 0.005, "{rg_ratio}");
 
-    // One unit more adds one 25 x 25 um plate, 2 fF/um2 by the kit's area term
+    // One unit more adds one 24 x 24 um plate, 2 fF/um2 by the kit's area term
     let added = two.get("cmc_f").unwrap() - one.get("cmc_f").unwrap();
     let corners =
         algorn::sweep::read_corners(&root().join("signoff/iq_slice.limits.toml")).unwrap();
     let tt = corners.iter().find(|corner| corner.name == "tt").unwrap();
     let typical = algorn::amplifier::Corner::new(tt).unwrap();
-    let plate = typical.mim(25.0, 25.0);
+    let plate = typical.mim(24.0, 24.0);
     println!("one more xcc unit adds {added:.4e} F against {plate:.4e} F");
     assert!((added / plate - 1.0).abs() < 0.05, "{added} {plate}");
 }

@@ -223,6 +223,63 @@ fn amplifier_finger_budget_is_taken_at_the_plan_count() {
 }
 
 #[test]
+fn matched_pairs_take_even_fingers() {
+    let sized = size_with(|_| {}).unwrap();
+    let devices = &sized.amplifier.devices;
+    let fingers = |name: &str| {
+        devices
+            .iter()
+            .find(|device| device.name == name)
+            .map(|device| (device.fingers, device.finger))
+            .unwrap()
+    };
+
+    // Check each OTA pair for equal, even sides
+    for (first, second) in [
+        ("xip", "xin"),
+        ("xtp", "xtn"),
+        ("xop", "xon"),
+        ("xdp", "xdn"),
+        ("xlp", "xln"),
+        ("xsp", "xsn"),
+    ] {
+        let (count, width) = fingers(first);
+        println!("{first}/{second}: {count} fingers of {width} um a side");
+        assert_eq!(fingers(second), (count, width), "{first}/{second}");
+        assert!(count >= 2 && count % 2 == 0, "{first} has {count} fingers");
+    }
+
+    // Check the error pair, which stays at one finger
+    assert_eq!(fingers("xes").0, 1);
+    assert_eq!(fingers("xer").0, 1);
+}
+
+#[test]
+fn dummies_follow_the_drawn_rows() {
+    let sized = size_with(|_| {}).unwrap();
+    let design = &sized.amplifier;
+    let fingers = design
+        .devices
+        .iter()
+        .map(|device| (device.name.clone(), device.fingers))
+        .collect();
+    let rows = algorn::cells::rows::amplifier_rows(&fingers).unwrap();
+    let drawn = algorn::cells::rows::dummies(&rows);
+    let devices: u32 = design.devices.iter().map(|device| device.fingers).sum();
+    println!(
+        "{} rows with {drawn} dummies, {devices} device fingers, {} in all",
+        rows.len(),
+        design.fingers()
+    );
+    assert_eq!(design.dummies, drawn);
+    assert_eq!(design.fingers(), devices + drawn);
+    assert_eq!(
+        sized.slice_fingers,
+        8 * sized.switch.size.fingers + 2 * design.fingers()
+    );
+}
+
+#[test]
 fn binding_row_past_its_prediction_is_refused_by_name() {
     // The predicted current of both amplifiers against a limit just under it
     let sized = size_with(|_| {}).unwrap();

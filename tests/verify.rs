@@ -83,20 +83,20 @@ fn a_prediction_off_by_two_fails() {
     let cases = [
         (
             "gm",
-            "gm = \"2.48801mS\"",
-            "gm = \"4.97602mS\"",
+            "gm = \"2.06002mS\"",
+            "gm = \"4.12004mS\"",
             "tt.gm_xip_ms",
         ),
         (
             "unity",
-            "unity_mhz = 919.761",
-            "unity_mhz = 459.88",
+            "unity_mhz = 841.931",
+            "unity_mhz = 420.97",
             "tt.unity_mhz",
         ),
         (
             "bandwidth",
-            "bw_mhz = 30.725",
-            "bw_mhz = 61.45",
+            "bw_mhz = 30.1626",
+            "bw_mhz = 60.33",
             "ss_hot.bw_mhz",
         ),
     ];

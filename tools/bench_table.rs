@@ -413,7 +413,7 @@ mod tests {
         let text = tables(&sizing, &figures, &samples, &timings).unwrap();
         println!("{text}");
         assert!(
-            text.contains("     - 1.0 / 85.0\n"),
+            text.contains("     - 1.0 / 85.8\n"),
             "ff_cold pm_deg beside its prediction"
         );
 

@@ -1,9 +1,11 @@
 // IF amplifier sizing
 
+use std::collections::BTreeMap;
 use std::f64::consts::PI;
 
 use super::{CornerKit, SizeError};
 use crate::amplifier::{series, Conditions, Corner, Part, Parts, Prediction};
+use crate::cells::rows;
 use crate::tables::{GmIdTable, Point};
 use crate::units::Volt;
 
@@ -41,13 +43,6 @@ pub const MARGIN_LOAD_FACTOR: f64 = 2.0;
 /// Largest side of one cap_mim_m3_1, and the smallest, um.
 pub const MIM_MAX_UM: f64 = 30.0;
 pub const MIM_MIN_UM: f64 = 2.0;
-
-/// Dummy fingers at each end of each matched array: the pfet bias mirror
-/// (diode, tails, sources, ibias_cm), the input pair, the first-stage
-/// loads, the second-stage drivers, the nfet bias, and the error amplifier's
-/// nfet and pfet devices.
-pub const ARRAYS: u32 = 7;
-pub const DUMMIES_PER_ARRAY: u32 = 2;
 
 /// Finger widths tried, smallest first, as (mirror unit, widest other
 /// finger) in um: multiples of the tables' 7 um finger.
@@ -168,10 +163,27 @@ fn ceil_length(length: f64) -> f64 {
     (length * 100.0 - 1e-6).ceil() / 100.0
 }
 
-/// Fingers of at most `widest` um that make `width` um, and their width.
-fn fingers_of(width: f64, widest: f64) -> (u32, f64) {
-    let count = (width / widest - 1e-9).ceil().max(1.0) as u32;
+/// Fingers a side of a matched pair that make `width` um: the even count
+/// nearest to `width / widest`, ties to the fewer, at least 2.
+fn even_fingers_of(width: f64, widest: f64) -> (u32, f64) {
+    let halves = (width / widest / 2.0 - 0.5 - 1e-9).ceil().max(1.0) as u32;
+    let count = 2 * halves;
     (count, round_width(width / f64::from(count)))
+}
+
+/// Dummy fingers of one amplifier, as the row plans of its cells place them.
+pub fn drawn_dummies(devices: &[Device]) -> Result<u32, SizeError> {
+    let fingers: BTreeMap<String, u32> = devices
+        .iter()
+        .map(|device| (device.name.clone(), device.fingers))
+        .collect();
+    let plans = rows::amplifier_rows(&fingers).map_err(|error| {
+        SizeError::row(
+            "budget.amplifier_fingers",
+            format!("the rows of if_ota and if_cmfb cannot be planned, so their dummies cannot be counted: {error}"),
+        )
+    })?;
+    Ok(rows::dummies(&plans))
 }
 
 /// Gate voltage and figures of a diode-connected device at `gm_id`.
@@ -521,7 +533,7 @@ fn size_plan(
             ),
         ));
     }
-    let pair = fingers_of(pair_current / pair_point.id_w, widest);
+    let pair = even_fingers_of(pair_current / pair_point.id_w, widest);
 
     // Second-stage driver at its gm/ID
     let driver_point = typical
@@ -530,9 +542,12 @@ fn size_plan(
         .at_gm_id(DRIVER_GM_ID, Volt(vcm))
         .map_err(SizeError::table)?;
     let driver_current = f64::from(sources) * per_source + network;
-    let driver = fingers_of(driver_current / driver_point.id_w, widest);
+    let driver = even_fingers_of(driver_current / driver_point.id_w, widest);
 
     // Error amplifier: one finger each at its gm/ID
+    // The error pair stays at one finger a side. Its finger is already
+    // narrower than the tables' 7 um, and halving it would move each finger
+    // into another model bin.
     let error_point = typical
         .tables
         .nfet_long
@@ -541,20 +556,25 @@ fn size_plan(
     let error_width = round_width(cm_current / 2.0 / error_point.id_w);
 
     // Devices but the loads, which follow the pair's current over the corners
+    // Tails and sources are counted in diode fingers above. Their fingers
+    // keep the diode's current density at any width, so the mirror ratio
+    // is the width ratio.
     let sink_width = round_width(f64::from(ratio) * bias_width);
+    let tail_fingers = even_fingers_of(f64::from(tails) * unit, widest);
+    let source_fingers = even_fingers_of(f64::from(sources) * unit, widest);
     let mut devices = vec![
         device("if_ota", "xnb", NFET, 1.0, (1, bias_width)),
         device("if_ota", "xnp", NFET, 1.0, (1, sink_width)),
         device("if_ota", "xpb", PFET, 0.5, (1, unit)),
         device("if_ota", "xpcm", PFET, 0.5, (1, cm_width)),
-        device("if_ota", "xtp", PFET, 0.5, (tails, unit)),
-        device("if_ota", "xtn", PFET, 0.5, (tails, unit)),
+        device("if_ota", "xtp", PFET, 0.5, tail_fingers),
+        device("if_ota", "xtn", PFET, 0.5, tail_fingers),
         device("if_ota", "xip", PFET, 0.5, pair),
         device("if_ota", "xin", PFET, 0.5, pair),
         device("if_ota", "xdp", NFET, 0.5, driver),
         device("if_ota", "xdn", NFET, 0.5, driver),
-        device("if_ota", "xop", PFET, 0.5, (sources, unit)),
-        device("if_ota", "xon", PFET, 0.5, (sources, unit)),
+        device("if_ota", "xop", PFET, 0.5, source_fingers),
+        device("if_ota", "xon", PFET, 0.5, source_fingers),
     ];
     for name in ["xeb", "xet", "xes", "xer"] {
         devices.push(device("if_cmfb", name, NFET, 1.0, (1, error_width)));
@@ -595,7 +615,7 @@ fn size_plan(
         .nfet_long
         .at_gm_id(LOAD_GM_ID, Volt(0.45))
         .map_err(SizeError::table)?;
-    let trial_segment = fingers_of((pair_current - bias_current) / load_point.id_w, widest);
+    let trial_segment = even_fingers_of((pair_current - bias_current) / load_point.id_w, widest);
     let provisional_loads = [
         device("if_ota", "xlp", NFET, 1.0, (1, bias_width)),
         device("if_ota", "xln", NFET, 1.0, (1, bias_width)),
@@ -618,7 +638,7 @@ fn size_plan(
 
     // Fixed loads from ibias, segments for the rest of the pair's current
     let fixed_ratio = ((FIXED_SHARE * least_pair / bias_current).floor() as u32).max(1);
-    let fixed = fingers_of(f64::from(fixed_ratio) * bias_width, widest);
+    let fixed = even_fingers_of(f64::from(fixed_ratio) * bias_width, widest);
     let fixed_current = f64::from(fixed_ratio) * bias_current;
     let segment_current = pair_current - fixed_current;
     if segment_current <= 0.0 || least_pair <= fixed_current {
@@ -630,7 +650,7 @@ fn size_plan(
             ),
         ));
     }
-    let segment = fingers_of(segment_current / load_point.id_w, widest);
+    let segment = even_fingers_of(segment_current / load_point.id_w, widest);
     let segment_ohms = DEGENERATION_V / (most_pair - fixed_current);
     let after_pair = devices
         .iter()
@@ -658,11 +678,12 @@ fn size_plan(
     passives.push(resistor("if_ota", "xrsp", length_for(segment_ohms)));
     passives.push(resistor("if_ota", "xrsn", length_for(segment_ohms)));
 
+    let dummies = drawn_dummies(&devices)?;
     Ok(Design {
         vcm,
         devices,
         passives,
-        dummies: ARRAYS * DUMMIES_PER_ARRAY,
+        dummies,
         plan: (unit, widest),
         feedback_units,
         predictions: Vec::new(),
@@ -856,10 +877,100 @@ mod tests {
     }
 
     #[test]
-    fn fingers_split_at_the_widest_finger() {
-        assert_eq!(fingers_of(42.0, 21.0), (2, 21.0));
-        assert_eq!(fingers_of(42.01, 21.0), (3, 14.0));
-        assert_eq!(fingers_of(20.0, 21.0), (1, 20.0));
-        assert_eq!(fingers_of(118.04, 35.0), (4, 29.51));
+    fn even_fingers_take_the_nearest_even_count() {
+        for (width, expected) in [
+            (20.0, (2, 10.0)),
+            (35.0, (2, 17.5)),
+            (105.0, (2, 52.5)),
+            (105.01, (4, 26.25)),
+            (140.0, (4, 35.0)),
+            (175.0, (4, 43.75)),
+            (175.01, (6, 29.17)),
+            (245.0, (6, 40.83)),
+            (245.01, (8, 30.63)),
+            (142.55, (4, 35.64)),
+            (40.0098, (2, 20.0)),
+            (40.0102, (2, 20.01)),
+        ] {
+            let fingers = even_fingers_of(width, 35.0);
+            println!(
+                "{width} um over 35 um fingers: {} of {} um",
+                fingers.0, fingers.1
+            );
+            assert_eq!(fingers, expected, "{width} um");
+        }
+    }
+
+    fn devices(changes: &[(&str, u32)]) -> Vec<Device> {
+        let mut devices: Vec<Device> = [
+            ("if_ota", &["xnb", "xnp", "xpb", "xpcm"][..], 1),
+            ("if_ota", &["xtp", "xtn", "xip", "xin"][..], 4),
+            (
+                "if_ota",
+                &["xlp", "xln", "xsp", "xsn", "xdp", "xdn", "xop", "xon"][..],
+                2,
+            ),
+            (
+                "if_cmfb",
+                &["xeb", "xet", "xes", "xer", "xmd", "xmo"][..],
+                1,
+            ),
+        ]
+        .iter()
+        .flat_map(|(cell, names, fingers)| {
+            names
+                .iter()
+                .map(|name| device(cell, name, NFET, 1.0, (*fingers, 7.0)))
+        })
+        .collect();
+        for (name, fingers) in changes {
+            let device = devices
+                .iter_mut()
+                .find(|device| device.name == *name)
+                .unwrap();
+            device.fingers = *fingers;
+        }
+        devices
+    }
+
+    #[test]
+    fn dummies_are_counted_from_the_rows() {
+        for changes in [
+            vec![],
+            vec![("xip", 6), ("xin", 6)],
+            vec![("xtp", 5), ("xtn", 5)],
+        ] {
+            let devices = devices(&changes);
+            let fingers = devices
+                .iter()
+                .map(|device| (device.name.clone(), device.fingers))
+                .collect();
+            let rows = rows::amplifier_rows(&fingers).unwrap();
+            let counted = drawn_dummies(&devices).unwrap();
+            println!("{changes:?}: {counted} dummies in {} rows", rows.len());
+            assert_eq!(counted, rows::dummies(&rows));
+            assert_eq!(counted, 14);
+        }
+    }
+
+    #[test]
+    fn rows_that_cannot_be_planned_are_refused() {
+        for (changes, expected) in [
+            (vec![("xip", 5), ("xin", 5)], "not 5 and 5"),
+            (vec![("xip", 4), ("xin", 2)], "not 4 and 2"),
+            (vec![("xip", 2), ("xin", 4)], "not 2 and 4"),
+            (vec![("xdp", 2), ("xdn", 3)], "xdp has 2"),
+            (vec![("xes", 0)], "xes has no fingers"),
+        ] {
+            match drawn_dummies(&devices(&changes)) {
+                Err(SizeError::Row { row, message }) => {
+                    println!("{changes:?}: refused, {message}");
+                    assert_eq!(row, "budget.amplifier_fingers");
+                    assert!(message.contains("cannot be planned"), "{message}");
+                    assert!(message.contains(expected), "{message}");
+                }
+                other => panic!("{changes:?} gave {other:?}"),
+            }
+        }
     }
 }

@@ -151,7 +151,7 @@ pub fn text(sized: &Sized, spec: &Spec, kit: &Kit) -> String {
     .unwrap();
     writeln!(
         out,
-        "  fingers of {} um in the bias mirror and at most {} um elsewhere; {} fingers with {} dummies",
+        "  finger plan of {} um mirror units and {} um widest fingers, matched pairs in even counts; {} fingers with {} dummies",
         design.plan.0,
         design.plan.1,
         design.fingers(),

@@ -11,5 +11,5 @@ xes cmc sense tail vss sky130_fd_pr__nfet_01v8 w=6.19 l=1 mult=1 m=1
 xer mir vcm tail vss sky130_fd_pr__nfet_01v8 w=6.19 l=1 mult=1 m=1
 xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=6.19 l=1 mult=1 m=1
 xmo cmc mir vdd vdd sky130_fd_pr__pfet_01v8 w=6.19 l=1 mult=1 m=1
-xcc cmc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1 m=1
+xcc cmc vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=1 m=1
 .ends

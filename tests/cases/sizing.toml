@@ -38,20 +38,20 @@ cell = "if_ota"
 name = "xnp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "28.6um"
+finger_width = "21.45um"
 fingers = 1
-current = "80uA"
-gm = "998.315uS"
+current = "60uA"
+gm = "748.736uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xpb"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28um"
+finger_width = "21um"
 fingers = 1
-current = "80uA"
-gm = "735.115uS"
+current = "60uA"
+gm = "551.336uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
@@ -68,120 +68,120 @@ cell = "if_ota"
 name = "xtp"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28um"
-fingers = 5
-current = "372.978uA"
-gm = "3.43867mS"
+finger_width = "63um"
+fingers = 2
+current = "335.682uA"
+gm = "3.09483mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xtn"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28um"
-fingers = 5
-current = "372.978uA"
-gm = "3.43867mS"
+finger_width = "63um"
+fingers = 2
+current = "335.682uA"
+gm = "3.09483mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xip"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28.51um"
-fingers = 5
-current = "216.732uA"
-gm = "2.48801mS"
+finger_width = "59.02um"
+fingers = 2
+current = "179.44uA"
+gm = "2.06002mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xin"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28.51um"
-fingers = 5
-current = "216.732uA"
-gm = "2.48801mS"
+finger_width = "59.02um"
+fingers = 2
+current = "179.44uA"
+gm = "2.06002mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xlp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "21.45um"
-fingers = 1
-current = "60uA"
-gm = "748.062uS"
+finger_width = "10.73um"
+fingers = 2
+current = "60.028uA"
+gm = "748.545uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xln"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "21.45um"
-fingers = 1
-current = "60uA"
-gm = "748.062uS"
+finger_width = "10.73um"
+fingers = 2
+current = "60.028uA"
+gm = "748.545uS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xsp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "28.43um"
+finger_width = "21.68um"
 fingers = 2
-current = "156.732uA"
-gm = "1.96525mS"
+current = "119.412uA"
+gm = "1.49808mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xsn"
 model = "sky130_fd_pr__nfet_01v8"
 length = "1um"
-finger_width = "28.43um"
+finger_width = "21.68um"
 fingers = 2
-current = "156.732uA"
-gm = "1.96525mS"
+current = "119.412uA"
+gm = "1.49808mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xdp"
 model = "sky130_fd_pr__nfet_01v8"
 length = "500nm"
-finger_width = "23.69um"
-fingers = 3
-current = "312.932uA"
-gm = "4.22389mS"
+finger_width = "37.75um"
+fingers = 2
+current = "332.514uA"
+gm = "4.48785mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xdn"
 model = "sky130_fd_pr__nfet_01v8"
 length = "500nm"
-finger_width = "23.69um"
-fingers = 3
-current = "312.932uA"
-gm = "4.22389mS"
+finger_width = "37.75um"
+fingers = 2
+current = "332.514uA"
+gm = "4.48785mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xop"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28um"
+finger_width = "31.5um"
 fingers = 2
-current = "156.686uA"
-gm = "1.44411mS"
+current = "176.272uA"
+gm = "1.62463mS"
 
 [[amplifier.transistor]]
 cell = "if_ota"
 name = "xon"
 model = "sky130_fd_pr__pfet_01v8"
 length = "500nm"
-finger_width = "28um"
+finger_width = "31.5um"
 fingers = 2
-current = "156.686uA"
-gm = "1.44411mS"
+current = "176.272uA"
+gm = "1.62463mS"
 
 [[amplifier.transistor]]
 cell = "if_cmfb"
@@ -256,7 +256,7 @@ cell = "if_ota"
 name = "xrnp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "9.65um"
+length = "13.27um"
 units = 1
 
 [[amplifier.resistor]]
@@ -264,7 +264,7 @@ cell = "if_ota"
 name = "xrzp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "7.2um"
+length = "6.82um"
 units = 1
 
 [[amplifier.resistor]]
@@ -272,7 +272,7 @@ cell = "if_ota"
 name = "xrzn"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "7.2um"
+length = "6.82um"
 units = 1
 
 [[amplifier.resistor]]
@@ -352,7 +352,7 @@ cell = "if_ota"
 name = "xrsp"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "2.91um"
+length = "3.83um"
 units = 1
 
 [[amplifier.resistor]]
@@ -360,7 +360,7 @@ cell = "if_ota"
 name = "xrsn"
 model = "sky130_fd_pr__res_high_po"
 width = "1.41um"
-length = "2.91um"
+length = "3.83um"
 units = 1
 
 [[amplifier.capacitor]]
@@ -399,159 +399,159 @@ units = 1
 cell = "if_cmfb"
 name = "xcc"
 model = "sky130_fd_pr__cap_mim_m3_1"
-width = "25um"
-length = "25um"
+width = "24um"
+length = "24um"
 units = 1
 
 [[prediction]]
 corner = "tt"
 
 [prediction.figures]
-amp_bw_mhz = 101.208
-amp_gain_db = 13.9233
-bridge_ff = 17.389
-bw_mhz = 37.9302
-cm_cmc_crossover_mhz = 16.5441
-cm_error_mv = 4.16888
-cm_net_crossover_mhz = 144.869
-cm_pm_cmc_deg = 83.7037
-cm_pm_deg = 81.5337
-cm_pm_net_deg = 81.5337
-cm_zero_mv = -2.16888
-cmc_v = 0.908337
-crossover_mhz = 93.7109
-current_ma = 1.17916
+amp_bw_mhz = 91.6085
+amp_gain_db = 13.9277
+bridge_ff = 18.4729
+bw_mhz = 37.107
+cm_cmc_crossover_mhz = 15.6017
+cm_error_mv = 4.06161
+cm_net_crossover_mhz = 140.635
+cm_pm_cmc_deg = 83.937
+cm_pm_deg = 82.0671
+cm_pm_net_deg = 82.0671
+cm_zero_mv = -2.06161
+cmc_v = 0.895696
+crossover_mhz = 86.0084
+current_ma = 1.12374
 error_tail_margin_mv = 99.5419
-first_node_ff = 231.81
-gain_1mhz_db = 37.8786
-gain_5mhz_db = 25.1107
-gain_db = 13.0567
-gbw_mhz = 1341.19
-gm_driver_ms = 4.22389
-gm_pair_ms = 2.48801
+first_node_ff = 239.034
+gain_1mhz_db = 37.5113
+gain_5mhz_db = 24.4419
+gain_db = 13.0611
+gbw_mhz = 1110.47
+gm_driver_ms = 4.48785
+gm_pair_ms = 2.06002
 headroom_mv = 99.5419
-iip3_dbm = 27.2706
-input_cm_v = 1.35669
+iip3_dbm = 28.4142
+input_cm_v = 1.35667
 kernel_loss_db = 0.866535
 kernel_pole_mhz = 44.2624
-loop_factor = 0.0825568
-network_ua = 156.246
-nf_db = 18.0753
-out_cm_error_mv = 2.16888
-output_node_ff = 1052.83
+loop_factor = 0.0918334
+network_ua = 156.242
+nf_db = 18.3026
+out_cm_error_mv = 2.06161
+output_node_ff = 1053.31
 overshoot_pct = 0.0
-pair_ua = 216.732
-pm_deg = 86.9657
-quarter_cc_cm_pm_deg = 30.3084
-quarter_cc_pm_deg = 43.9767
-rn_ohm = 10175.2
-segment_ua = 156.732
+pair_ua = 179.44
+pm_deg = 87.4804
+quarter_cc_cm_pm_deg = 31.5479
+quarter_cc_pm_deg = 46.9265
+rn_ohm = 10734.3
+segment_ua = 119.412
 sense_mismatch_mv = 2.0
-source_node_ff = 391.107
-source_pole_mhz = 1724.17
+source_node_ff = 324.682
+source_pole_mhz = 1867.11
 swing_headroom_mv = 99.5419
 switch_ron_ohm = 8.12102
-tail_ua = 372.978
-unity_mhz = 919.761
+tail_ua = 335.682
+unity_mhz = 841.931
 
 [[prediction]]
 corner = "ss_hot"
 
 [prediction.figures]
-amp_bw_mhz = 77.3994
-amp_gain_db = 13.8869
-bridge_ff = 16.8001
-bw_mhz = 30.725
-cm_cmc_crossover_mhz = 13.1806
-cm_error_mv = 6.09735
-cm_net_crossover_mhz = 107.188
-cm_pm_cmc_deg = 83.2236
-cm_pm_deg = 83.2236
-cm_pm_net_deg = 83.9294
-cm_zero_mv = -4.09735
-cmc_v = 1.0317
-crossover_mhz = 72.4951
-current_ma = 1.16644
+amp_bw_mhz = 71.5945
+amp_gain_db = 13.8938
+bridge_ff = 17.8475
+bw_mhz = 30.1626
+cm_cmc_crossover_mhz = 12.4416
+cm_error_mv = 6.17874
+cm_net_crossover_mhz = 105.336
+cm_pm_cmc_deg = 83.5477
+cm_pm_deg = 83.5477
+cm_pm_net_deg = 84.5352
+cm_zero_mv = -4.17874
+cmc_v = 1.04027
+crossover_mhz = 67.981
+current_ma = 1.11067
 error_tail_margin_mv = 94.9732
-first_node_ff = 225.076
-gain_1mhz_db = 35.0008
-gain_5mhz_db = 22.84
-gain_db = 13.0179
-gbw_mhz = 1150.32
-gm_driver_ms = 3.02112
-gm_pair_ms = 2.41668
+first_node_ff = 231.92
+gain_1mhz_db = 34.8814
+gain_5mhz_db = 22.3511
+gain_db = 13.0247
+gbw_mhz = 974.975
+gm_driver_ms = 3.2499
+gm_pair_ms = 2.04831
 headroom_mv = 94.9732
-iip3_dbm = 20.779
-input_cm_v = 1.24023
+iip3_dbm = 22.3517
+input_cm_v = 1.24422
 kernel_loss_db = 0.869056
 kernel_pole_mhz = 36.5142
-loop_factor = 0.0754154
-network_ua = 96.6174
-nf_db = 18.34
-out_cm_error_mv = 4.09735
-output_node_ff = 1060.73
+loop_factor = 0.0833274
+network_ua = 97.7847
+nf_db = 18.4359
+out_cm_error_mv = 4.17874
+output_node_ff = 1061.23
 overshoot_pct = 0.0
-pair_ua = 271.24
-pm_deg = 87.955
-quarter_cc_cm_pm_deg = 34.3973
-quarter_cc_pm_deg = 45.9498
-rn_ohm = 10810.4
-segment_ua = 211.24
+pair_ua = 232.754
+pm_deg = 88.4704
+quarter_cc_cm_pm_deg = 35.5294
+quarter_cc_pm_deg = 48.4148
+rn_ohm = 11057.6
+segment_ua = 172.726
 sense_mismatch_mv = 2.0
-source_node_ff = 387.37
-source_pole_mhz = 1593.97
-swing_headroom_mv = 77.9232
+source_node_ff = 323.88
+source_pole_mhz = 1725.42
+swing_headroom_mv = 73.9422
 switch_ron_ohm = 12.7806
-tail_ua = 367.858
-unity_mhz = 761.865
+tail_ua = 330.538
+unity_mhz = 712.977
 
 [[prediction]]
 corner = "ff_cold"
 
 [prediction.figures]
-amp_bw_mhz = 128.951
-amp_gain_db = 13.9364
-bridge_ff = 18.0089
-bw_mhz = 46.1955
-cm_cmc_crossover_mhz = 18.6872
-cm_error_mv = 2.41366
-cm_net_crossover_mhz = 188.339
-cm_pm_cmc_deg = 84.5663
-cm_pm_deg = 76.8159
-cm_pm_net_deg = 76.8159
-cm_zero_mv = -0.413663
-cmc_v = 0.802181
-crossover_mhz = 114.802
-current_ma = 1.18193
+amp_bw_mhz = 111.828
+amp_gain_db = 13.9398
+bridge_ff = 19.1313
+bw_mhz = 44.802
+cm_cmc_crossover_mhz = 16.9257
+cm_error_mv = 2.15526
+cm_net_crossover_mhz = 179.898
+cm_pm_cmc_deg = 84.9238
+cm_pm_deg = 77.3965
+cm_pm_net_deg = 77.3965
+cm_zero_mv = -0.155261
+cmc_v = 0.770509
+crossover_mhz = 101.692
+current_ma = 1.12701
 error_tail_margin_mv = 104.236
-first_node_ff = 239.835
-gain_1mhz_db = 39.8279
-gain_5mhz_db = 26.9496
-gain_db = 13.073
-gbw_mhz = 1468.15
-gm_driver_ms = 5.56174
-gm_pair_ms = 2.38619
+first_node_ff = 247.372
+gain_1mhz_db = 39.1799
+gain_5mhz_db = 25.9726
+gain_db = 13.0764
+gbw_mhz = 1162.34
+gm_driver_ms = 5.85703
+gm_pair_ms = 1.88916
 headroom_mv = 104.236
-iip3_dbm = 30.4674
-input_cm_v = 1.42406
+iip3_dbm = 31.0003
+input_cm_v = 1.41985
 kernel_loss_db = 0.863413
 kernel_pole_mhz = 53.1062
-loop_factor = 0.0934753
-network_ua = 215.276
-nf_db = 17.926
-out_cm_error_mv = 0.413663
-output_node_ff = 1045.82
+loop_factor = 0.10514
+network_ua = 213.512
+nf_db = 18.3929
+out_cm_error_mv = 0.155261
+output_node_ff = 1046.3
 overshoot_pct = 0.0
-pair_ua = 158.056
-pm_deg = 84.9816
-quarter_cc_cm_pm_deg = 25.2372
-quarter_cc_pm_deg = 42.3099
-rn_ohm = 9836.78
-segment_ua = 98.0564
+pair_ua = 122.651
+pm_deg = 85.7617
+quarter_cc_cm_pm_deg = 26.5262
+quarter_cc_pm_deg = 46.1406
+rn_ohm = 10978.2
+segment_ua = 62.6226
 sense_mismatch_mv = 2.0
-source_node_ff = 400.46
-source_pole_mhz = 1780.51
+source_node_ff = 330.902
+source_pole_mhz = 1915.73
 swing_headroom_mv = 104.236
 switch_ron_ohm = 4.78838
-tail_ua = 373.332
-unity_mhz = 1020.03
+tail_ua = 336.163
+unity_mhz = 900.128
