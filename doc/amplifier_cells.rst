@@ -35,8 +35,10 @@ Ports
 -----
 
 Levels and currents are from ``algorn verify`` on the sizing of
-``tests/cases/sizing.toml`` (``make verify`` at commit 36ed501), at tt with
-the ss_hot and ff_cold values in parentheses where they differ.
+``tests/cases/sizing.toml`` (``make verify`` at commit 36ed501, before the
+matched pairs took even finger counts), at tt with the ss_hot and ff_cold
+values in parentheses where they differ. They have not been read again for
+the sizing of commit 703edd4.
 
 .. list-table:: ``if_ota``
    :header-rows: 1
@@ -81,7 +83,7 @@ the ss_hot and ff_cold values in parentheses where they differ.
      - output common-mode reference, 0.91 V
    * - ``cmc``
      - output
-     - error amplifier output, loaded by 25 x 25 um of MiM
+     - error amplifier output, loaded by 24 x 24 um of MiM
    * - ``ibias_cm``
      - input
      - the current sourced by ``if_ota``, sunk by the diode ``xeb``; the
@@ -153,7 +155,7 @@ is not printed, a missing view or kit file and a corner missing from the
 limits file end the command with exit code 1, as does a judged pair outside
 20 %. ``.ci/run`` calls ``make verify``.
 
-.. list-table:: ``make verify`` at commit 36ed501
+.. list-table:: ``make verify`` at commit 703edd4
    :header-rows: 1
 
    * - Corner
@@ -164,75 +166,76 @@ limits file end the command with exit code 1, as does a judged pair outside
      - Judged
    * - tt
      - gm of ``xip``, ``xin`` (mS)
-     - 2.488
-     - 2.464
-     - +1.0 %
+     - 2.060
+     - 2.000
+     - +3.0 %
      - yes
    * - tt
      - gm of ``xdp``, ``xdn`` (mS)
-     - 4.224
-     - 4.243
-     - -0.5 %
+     - 4.488
+     - 4.490
+     - -0.0 %
      - yes
    * - tt
      - gm of ``xop``, ``xon`` (mS)
-     - 1.444
-     - 1.440
-     - +0.3 %
+     - 1.625
+     - 1.612
+     - +0.8 %
      - yes
    * - tt
      - unity-gain frequency (MHz)
-     - 919.8
-     - 862.6
-     - +6.6 %
+     - 841.9
+     - 784.3
+     - +7.3 %
      - yes
    * - tt
      - amplifier bandwidth (MHz)
-     - 101.2
-     - 99.7
-     - +1.5 %
+     - 91.6
+     - 89.2
+     - +2.7 %
      - no
    * - tt
      - IF bandwidth with the kernel pole (MHz)
-     - 37.93
-     - 37.69
-     - +0.6 %
+     - 37.11
+     - 36.76
+     - +0.9 %
      - no
    * - tt
      - ``ibias_cm`` (uA)
      - 10.0
-     - 11.55
-     - -13.4 %
+     - 11.49
+     - -12.9 %
      - no
    * - ss_hot
      - IF bandwidth with the kernel pole (MHz)
-     - 30.73
-     - 30.54
-     - +0.6 %
+     - 30.16
+     - 29.94
+     - +0.7 %
      - yes
    * - ss_hot
      - unity-gain frequency (MHz)
-     - 761.9
-     - 704.2
-     - +8.2 %
+     - 713.0
+     - 661.5
+     - +7.8 %
      - no
    * - ff_cold
      - unity-gain frequency (MHz)
-     - 1020.0
-     - 977.2
-     - +4.4 %
+     - 900.1
+     - 845.4
+     - +6.5 %
      - no
    * - ff_cold
      - IF bandwidth with the kernel pole (MHz)
-     - 46.20
-     - 45.94
-     - +0.6 %
+     - 44.80
+     - 44.30
+     - +1.1 %
      - no
 
-Supply current, input common mode and tail current agree within 1.4 % at
-every corner. ``ibias_cm`` is 13 % under its simulated value. The sizer
-gives it the mirror ratio of ``xpcm``, one 3.5 um finger beside the 28 um
-fingers of the diode, and so narrow a finger carries more than its width's
+Supply current and input common mode agree within 1.8 % at every corner,
+and the tail current within 2.6 %. ``ibias_cm`` is 13 % under its simulated
+value. The sizer gives it the mirror ratio of ``xpcm``, one 3.5 um finger
+beside the 21 um finger of the diode, and so narrow a finger carries more
+than its width's
 share of the current (design review SZ-6). The proof is tested with
 predictions doubled or halved in a copy of the sizing, and each fails under
 its own name (``tests/verify.rs``).

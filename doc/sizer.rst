@@ -183,9 +183,9 @@ corner named.
        0.2 V across its source resistor
    * - pfet bias line
      - ``xpb`` one finger of the mirror unit at gm/ID 9, fed a whole multiple
-       of ``ibias`` by ``xnp``, so every pfet mirror device (``xpb``,
-       ``xtp``, ``xtn``, ``xop``, ``xon``) shares one finger width and its
-       ratio holds whatever the width does to the current density
+       of ``ibias`` by ``xnp``; the other pfet mirror devices (``xtp``,
+       ``xtn``, ``xop``, ``xon``) are counted in these unit fingers and
+       then drawn in even counts, so their ratio is a width ratio
    * - second-stage sources
      - 1.5 times the current that swings the 1 pF load by 0.4 V at the
        35 MHz kernel pole target, ``2 pi f C V``, rounded up to whole unit
@@ -222,12 +222,43 @@ corner named.
 The finger plan is the first of a list of (mirror unit, widest other
 finger) pairs, multiples of the tables' 7 um finger from (7, 7) to (28, 42),
 that keeps one amplifier within 60 fingers and the slice within 200, or
-else the first that keeps one amplifier within 60. Seven matched arrays (the
-pfet bias mirror, the pair, the first-stage loads, the drivers, the nfet
-bias and the error amplifier's nfet and pfet devices) are counted with a
-dummy finger at each end, 14 in all. The sizing takes the plan (28, 35).
+else the first that keeps one amplifier within 60. The pfet mirror devices
+are sized in whole mirror units, and the other devices by their total width.
 
-.. list-table:: ``algorn size`` at commit 7152880, currents and gm at tt
+Every matched pair of the OTA takes an even number of fingers a side, so
+that its row can be drawn symmetric about its centre. This covers the input
+pair ``xip``/``xin``, the tails ``xtp``/``xtn``, the sources ``xop``/``xon``,
+the drivers ``xdp``/``xdn``, the fixed loads ``xlp``/``xln`` and the
+segments ``xsp``/``xsn``. The count is the even number nearest to the
+device's total width over the plan's widest finger, at least 2, and each
+finger is the total over the count rounded to 10 nm. A tie goes to the fewer
+fingers, so a total of exactly 3 or 5 widest fingers takes 2 or 4, and
+anything above takes 4 or 6. A finger can therefore be up to 1.5 times the
+plan's widest. The tails and sources are sized in mirror units and then
+rounded the same way, and their mirror ratio is taken as the width ratio.
+Note that the section Current density at a wider finger measured the
+density up to 35 um only, so the 63 um tail fingers of today's sizing lie
+beyond it.
+
+The error pair ``xes``/``xer`` of ``if_cmfb`` keeps one finger a side. Its
+6.19 um finger is already under the tables' 7 um finger, and halving it
+would put each finger in another model bin.
+
+The dummies are counted from the row plans of ``if_ota`` and ``if_cmfb``,
+which the layouts draw. Each of the five spread rows has a dummy at each
+end, and the input pair's two rows of two wells have one at each end too,
+14 in all. A sizing whose rows cannot be planned, such as an odd input pair
+or a pair with unequal sides, is refused under
+``budget.amplifier_fingers``.
+
+With the even counts, the plan (21, 42) is the first that keeps the slice
+within its budget: 48 fingers per amplifier (34 device fingers and 14
+dummies) and 192 in the slice. Before the even counts, no plan met the slice
+budget and the sizing took (28, 35) with 60 fingers per amplifier. The
+tails are 6 units of 21 um (126 um), which round to 2 fingers of 63 um, the
+widest finger of the sizing.
+
+.. list-table:: ``algorn size`` at commit 703edd4, currents and gm at tt
    :header-rows: 1
 
    * - Device
@@ -242,14 +273,14 @@ dummy finger at each end, 14 in all. The sizing takes the plan (28, 35).
      - 0.25 mS
    * - ``xnp``
      - ``nfet_01v8``, 1 um
-     - 1 of 28.6 um, 2.5 kohm at the source
-     - 80 uA
-     - 1.00 mS
+     - 1 of 21.45 um, 3.33 kohm at the source
+     - 60 uA
+     - 0.75 mS
    * - ``xpb``
      - ``pfet_01v8``, 0.5 um
-     - 1 of 28 um
-     - 80 uA
-     - 0.74 mS
+     - 1 of 21 um
+     - 60 uA
+     - 0.55 mS
    * - ``xpcm``
      - ``pfet_01v8``, 0.5 um
      - 1 of 3.5 um
@@ -257,55 +288,94 @@ dummy finger at each end, 14 in all. The sizing takes the plan (28, 35).
      - 0.09 mS
    * - ``xtp``, ``xtn``
      - ``pfet_01v8``, 0.5 um
-     - 5 of 28 um
-     - 373 uA
-     - 3.44 mS
+     - 2 of 63 um
+     - 336 uA
+     - 3.09 mS
    * - ``xip``, ``xin``
      - ``pfet_01v8``, 0.5 um
-     - 5 of 28.51 um
-     - 217 uA
-     - 2.49 mS
+     - 2 of 59.02 um
+     - 179 uA
+     - 2.06 mS
    * - ``xlp``, ``xln``
      - ``nfet_01v8``, 1 um
-     - 1 of 21.45 um, 3.33 kohm at the source
+     - 2 of 10.73 um, 3.33 kohm at the source
      - 60 uA
      - 0.75 mS
    * - ``xsp``, ``xsn``
      - ``nfet_01v8``, 1 um
-     - 2 of 28.43 um, 0.95 kohm at the source
-     - 157 uA
-     - 1.97 mS
+     - 2 of 21.68 um, 1.16 kohm at the source
+     - 119 uA
+     - 1.50 mS
    * - ``xdp``, ``xdn``
      - ``nfet_01v8``, 0.5 um
-     - 3 of 23.69 um
-     - 313 uA
-     - 4.22 mS
+     - 2 of 37.75 um
+     - 333 uA
+     - 4.49 mS
    * - ``xop``, ``xon``
      - ``pfet_01v8``, 0.5 um
-     - 2 of 28 um
-     - 157 uA
-     - 1.44 mS
+     - 2 of 31.5 um
+     - 176 uA
+     - 1.62 mS
    * - error amplifier
      - ``nfet_01v8`` and ``pfet_01v8``, 1 um
      - 1 of 6.19 um each
      - 5 uA a side
      - 0.09 mS
    * - ``Cc``, ``Rz``
-     - ``cap_mim_m3_1`` 12 x 12 um, ``res_high_po`` 1.41 x 7.2 um
-     - 0.30 pF, 1.94 kohm
+     - ``cap_mim_m3_1`` 12 x 12 um, ``res_high_po`` 1.41 x 6.82 um
+     - 0.30 pF, 1.85 kohm
      -
      -
    * - ``cmc`` capacitor, sense
-     - ``cap_mim_m3_1`` 25 x 25 um; 1.41 x 98.1 um with 4.8 x 4.8 um across
-     - 1.27 pF; 22.9 kohm, 49 fF
+     - ``cap_mim_m3_1`` 24 x 24 um; 1.41 x 98.1 um with 4.8 x 4.8 um across
+     - 1.17 pF; 22.9 kohm, 49 fF
      -
      -
+
+.. list-table:: Predicted rows before (commit 9cfdfa3, plan (28, 35)) and after (commit 703edd4, plan (21, 42)), tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - ``bandwidth`` (MHz)
+     - 37.9 / 30.7 / 46.2
+     - 37.1 / 30.2 / 44.8
+   * - ``iip3`` (dBm)
+     - 27.3 / 20.8 / 30.5
+     - 28.4 / 22.4 / 31.0
+   * - ``phase_margin`` (deg)
+     - 87.0 / 88.0 / 85.0
+     - 87.5 / 88.5 / 85.8
+   * - ``cm_error`` (mV)
+     - 4.17 / 6.10 / 2.41
+     - 4.06 / 6.18 / 2.16
+   * - ``ota_current`` (mA, both amplifiers)
+     - 2.36 / 2.33 / 2.36
+     - 2.25 / 2.22 / 2.25
+   * - ``cm_loop_margin`` (deg)
+     - 81.5 / 83.2 / 76.8
+     - 82.1 / 83.5 / 77.4
+   * - ``startup`` (mV)
+     - 2.17 / 4.10 / 0.414
+     - 2.06 / 4.18 / 0.155
+   * - ``loop_gain_5mhz`` (dB)
+     - 25.1 / 22.8 / 26.9
+     - 24.4 / 22.4 / 26.0
+   * - ``noise_figure`` (dB, stretch, unmet)
+     - 18.1 / 18.3 / 17.9
+     - 18.3 / 18.4 / 18.4
+
+The gain (13.0 to 13.1 dB), ``switch_ron`` and ``mixer_loss`` do not move.
+Both sets are printed by ``make size``.
 
 Against the study
 -----------------
 
 The sizer keeps the study's loop, network, second stage and bias scheme,
-and its widths and currents differ where its own rules differ:
+and its widths and currents differ where its own rules differ. The table
+below was made from the sizing of commit 9cfdfa3, the plan (28, 35) before
+the even counts, and has not been redone for the plan (21, 42):
 
 .. list-table:: Total width and current at tt, sizer against study
    :header-rows: 1
@@ -392,17 +462,21 @@ the drivers and the loads.
      - 1.014 / 1.023 / 1.002
      - 1.015 / 1.025 / 1.002
 
-The drift follows about ``a + b / W`` and is continuous across the kit's
-bin edge at 7 um (the 7 um finger lies in the 5 to 7 um bin, wider ones in
-the bin from 7.01 um up). At the chosen widths the pfet pair at 28.5 um
-carries 5.1 % less current than the table at tt, so its VSG is about
-``ln(1/0.949) / 11.5`` = 4.5 mV higher than predicted. The pfet mirror keeps
-its ratio, because its diode is a 28 um finger like the devices it feeds.
-The nfet drivers and loads carry 1 to 2 % more. The sizer does not correct
-for the drift. ``xpcm`` is one 3.5 um finger, outside the mirror's finger
-width, and a simulation of the sizing reads ``ibias_cm`` 11.5, 11.2 and
-12.0 uA at tt, ss_hot and ff_cold against the 10 uA predicted (design review
-SZ-6).
+The drift follows about ``a + b / W`` and is continuous across the kit's bin
+edge at 7 um (the 7 um finger lies in the 5 to 7 um bin, wider ones in the
+bin from 7.01 um up). At the widths of commit 9cfdfa3 the pfet pair at 28.5
+um carried 5.1 % less current than the table at tt, so its VSG was about
+``ln(1/0.949) / 11.5`` = 4.5 mV higher than predicted. Today's mirror has a
+21 um diode feeding 31.5 um source fingers and 63 um tail fingers. From 21
+to 35 um the density falls by about 1 % at tt, so the tails and sources
+carry somewhat less than their width ratio. The 59 and 63 um fingers were
+not simulated in ``tests/cases/finger_width.sp``. ``make verify`` reads the
+tail current 2.1 % under its prediction at tt (IF amplifier cells notes,
+section Prediction proof). The nfet drivers and loads carry 1 to 2 % more.
+The sizer does not correct for the drift. ``xpcm`` is one 3.5 um finger,
+outside the mirror's finger width, and a simulation of the sizing reads
+``ibias_cm`` 11.5, 11.2 and 12.0 uA at tt, ss_hot and ff_cold against the 10
+uA predicted (design review SZ-6).
 
 Hand checks
 -----------
@@ -852,14 +926,14 @@ which would move the pole from 71.5 to 59.7 kHz.
 Size of the slice
 -----------------
 
-The slice holds 216 transistor fingers, dummies included, against the plan's
-200: 96 in the switches and 60 in each amplifier. The plan expected ten
-switch fingers of about 14 um, but the drawn poly heads (285 ohm at each end)
-hold a finger to 11.08 um, so each switch takes twelve. No finger plan in the
-list brings an amplifier to the 52 fingers left: the widest, (28, 42), gives
-56. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
-tt (iq_mixer notes, section Measured figures). The row ``algorn:size`` of
-``signoff/pending`` holds the overrun.
+The slice holds 192 transistor fingers, dummies included, against the
+plan's 200: 96 in the switches and 48 in each amplifier (``make size`` at
+commit 703edd4). The plan expected ten switch fingers of about 14 um, but
+the drawn poly heads (285 ohm at each end) hold a finger to 11.08 um, so
+each switch takes twelve. Before the matched pairs took even counts, no
+finger plan brought an amplifier to the 52 fingers left, and the slice held
+216. The extracted ``iq_mixer`` transient costs 46 CPU-s per simulated us at
+tt (iq_mixer notes, section Measured figures).
 
 Refusal cases
 -------------
