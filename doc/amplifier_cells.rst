@@ -235,9 +235,8 @@ Supply current and input common mode agree within 1.8 % at every corner,
 and the tail current within 2.6 %. ``ibias_cm`` is 13 % under its simulated
 value. The sizer gives it the mirror ratio of ``xpcm``, one 3.5 um finger
 beside the 21 um finger of the diode, and so narrow a finger carries more
-than its width's
-share of the current (design review SZ-6). The proof is tested with
-predictions doubled or halved in a copy of the sizing, and each fails under
-its own name (``tests/verify.rs``).
+than its width's share of the current (design review SZ-6). The proof is
+tested with predictions doubled or halved in a copy of the sizing, and each
+fails under its own name (``tests/verify.rs``).
 
 The figures of a sign-off report are not read by ``verify`` yet.
