@@ -999,7 +999,11 @@ unreadable or without its first line.
    * - ``refuse_budget_slice_10_fingers``
      - 10 fingers for the slice
      - ``budget.slice_fingers``
-     - accepted (listed miss)
+     - refused as expected
+   * - ``refuse_budget_slice_191_fingers``
+     - 191 fingers for the slice, one under the 192 it needs
+     - ``budget.slice_fingers``
+     - refused as expected
    * - ``refuse_swing_missing``
      - no ``swing`` in the targets
      - ``targets.swing``
@@ -1021,11 +1025,9 @@ unreadable or without its first line.
      - ``slice.lo_edge``
      - refused as expected
 
-The slice budget is accepted because the sizer falls back to the first finger
-plan that keeps one amplifier within its budget when no plan keeps the slice
-within its own, and only reports the overrun. The slice's own spec is sized
-through that fallback while ``algorn:size`` stands (section Size of the
-slice), so the sizer cannot refuse the overrun yet. A file that does not parse,
+A sizing whose fewest amplifier fingers leave the slice over its budget is
+refused under ``budget.slice_fingers``, with the fingers the switches take and
+the least slice any finger plan reaches. A file that does not parse,
 such as the open inline table, has no field path, so the reader names the key
 set on the line of the TOML error with its table.
 

@@ -11,7 +11,7 @@ use algorn::spec::{Class, ROWS};
 use common::{root, splice, Scratch};
 
 /// The refusal cases under tests/cases, each spliced into the slice's spec.
-const CASES: [&str; 15] = [
+const CASES: [&str; 16] = [
     "refuse_gain_80db",
     "refuse_gain_garbled_table",
     "refuse_bandwidth_60mhz",
@@ -22,6 +22,7 @@ const CASES: [&str; 15] = [
     "refuse_ota_current_0p3ma",
     "refuse_budget_amplifier_10_fingers",
     "refuse_budget_slice_10_fingers",
+    "refuse_budget_slice_191_fingers",
     "refuse_swing_missing",
     "refuse_supply_1p2v",
     "refuse_supply_1p79v",

@@ -223,6 +223,16 @@ fn amplifier_finger_budget_is_taken_at_the_plan_count() {
 }
 
 #[test]
+fn slice_finger_budget_is_taken_at_the_slice_count() {
+    let sized = size_with(|_| {}).unwrap();
+    let slice = sized.slice_fingers;
+    println!("the slice holds {slice} fingers");
+    assert!(size_with(|spec| spec.budget.slice_fingers = slice).is_ok());
+    let row = refused_row(size_with(|spec| spec.budget.slice_fingers = slice - 1));
+    assert_eq!(row, "budget.slice_fingers");
+}
+
+#[test]
 fn matched_pairs_take_even_fingers() {
     let sized = size_with(|_| {}).unwrap();
     let devices = &sized.amplifier.devices;

@@ -376,7 +376,7 @@ pub fn size(inputs: &Inputs) -> Result<Design, SizeError> {
         .map_err(SizeError::table)?;
     let source_level = conditions.source_level + pair_point.vgs.0;
 
-    // Smallest fingers that keep the slice, or else one amplifier, in budget
+    // Smallest fingers that keep one amplifier and the slice in budget
     let common = Common {
         vcm,
         feedback_units,
@@ -386,7 +386,7 @@ pub fn size(inputs: &Inputs) -> Result<Design, SizeError> {
         pair_point,
         source_level,
     };
-    let mut within_amplifier = None;
+    let mut least_slice = None;
     let mut first_refusal = None;
     for plan in FINGER_PLANS {
         let design = match size_plan(inputs, plan, &common) {
@@ -396,16 +396,25 @@ pub fn size(inputs: &Inputs) -> Result<Design, SizeError> {
                 continue;
             }
         };
+        if design.fingers() > inputs.finger_budget {
+            continue;
+        }
         let slice = inputs.switch_fingers * 8 + 2 * design.fingers();
-        if design.fingers() <= inputs.finger_budget && slice <= inputs.slice_budget {
+        if slice <= inputs.slice_budget {
             return finish(inputs, design);
         }
-        if design.fingers() <= inputs.finger_budget && within_amplifier.is_none() {
-            within_amplifier = Some(design);
-        }
+        least_slice = Some(least_slice.map_or(slice, |least: u32| least.min(slice)));
     }
-    match (within_amplifier, first_refusal) {
-        (Some(design), _) => finish(inputs, design),
+    match (least_slice, first_refusal) {
+        (Some(slice), _) => Err(SizeError::row(
+            "budget.slice_fingers",
+            format!(
+                "no finger plan keeps the slice within {} fingers: the switches take {} and the \
+                 fewest amplifier fingers bring the slice to {slice}",
+                inputs.slice_budget,
+                inputs.switch_fingers * 8
+            ),
+        )),
         (None, Some(refusal)) => Err(refusal),
         (None, None) => Err(SizeError::row(
             "budget.amplifier_fingers",

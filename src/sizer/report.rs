@@ -284,19 +284,11 @@ pub fn text(sized: &Sized, spec: &Spec, kit: &Kit) -> String {
     );
     writeln!(
         out,
-        "\nSlice: {} transistor fingers, dummies included (8 switches of {}, two amplifiers of {}), against a budget of {}{}",
+        "\nSlice: {} transistor fingers, dummies included (8 switches of {}, two amplifiers of {}), against a budget of {}",
         sized.slice_fingers,
         size.fingers,
         design.fingers(),
         spec.budget.slice_fingers,
-        if sized.slice_fingers > spec.budget.slice_fingers {
-            format!(
-                "; over the budget, because no finger plan brings one amplifier to the {} fingers that the switches leave",
-                spec.budget.slice_fingers.saturating_sub(8 * size.fingers) / 2
-            )
-        } else {
-            String::new()
-        }
     )
     .unwrap();
     out
