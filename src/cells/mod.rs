@@ -4,6 +4,7 @@ pub mod amplifier;
 pub mod bb_cap;
 pub mod feedback;
 pub mod mixer;
+pub mod ota;
 pub mod rows;
 pub mod slice;
 
@@ -35,6 +36,7 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         .switch()
         .map_err(|(field, message)| CellError::new("iq_mixer", format!("{field}: {message}")))?;
     let feedback = feedback::draw(sizing)?;
+    let ota = ota::draw(sizing)?;
     Ok(vec![
         Drawn {
             layout: mixer::draw(&switch).library,
@@ -43,6 +45,10 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         Drawn {
             layout: bb_cap::library(sizing)?,
             schematic: bb_cap::bb_cap(sizing)?,
+        },
+        Drawn {
+            layout: ota.library,
+            schematic: ota.schematic,
         },
         Drawn {
             layout: feedback.library,
