@@ -32,8 +32,9 @@ pub const TAP_TOP: i64 = -800;
 pub const TAP_HEIGHT: i64 = LICON_SIZE.nm + 2 * TAP_ENCLOSES_LICON_ONE_WAY.nm;
 
 /// Length of the tap strip past the outer islands of a segment, where its met1 column drops to
-/// the body track clear of the fingers' own columns.
-pub const TAP_END: i64 = 500;
+/// the body track clear of the fingers' own columns, and where a tap column rises beside the
+/// islands at the tap-to-diffusion space.
+pub const TAP_END: i64 = TAP_HEIGHT + DIFF_SPACE.nm + 20;
 
 /// Space between the tap strips of neighbouring wells.
 pub const SEGMENT_GAP: i64 = NWELL_SPACE.nm + 2 * NWELL_ENCLOSES_NTAP.nm;
@@ -349,6 +350,25 @@ impl Row {
             draw_tap(&mut cell, &tap, tap_implant, body, &mut columns);
             taps.push(tap);
 
+            // Raise a tap beside each end of the segment, because the strip alone leaves the top
+            // of a tall finger out of latch-up reach
+            let sides = [
+                Rect::new(tap.x0, TAP_TOP, tap.x0 + TAP_HEIGHT, span.y1),
+                Rect::new(tap.x1 - TAP_HEIGHT, TAP_TOP, tap.x1, span.y1),
+            ];
+            for side in &sides {
+                draw_tap_column(&mut cell, side, tap_implant);
+            }
+            for island in &islands {
+                let reach = latch_up_reach(island, &[tap, sides[0], sides[1]]);
+                if reach >= LATCH_UP_DISTANCE.nm {
+                    return Err(RowError(format!(
+                        "{}: a finger lies {} nm from its nearest tap, past {} ({} nm)",
+                        self.pattern, reach, LATCH_UP_DISTANCE.name, LATCH_UP_DISTANCE.nm
+                    )));
+                }
+            }
+
             if self.polarity == Polarity::Pfet {
                 let well = tap
                     .union(&span)
@@ -539,6 +559,70 @@ fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, columns: &mut Vec<Column>) 
     }
 
     island
+}
+
+/// A tap column joined to the strip below it, contacted up its length to an li column.
+fn draw_tap_column(cell: &mut Cell, side: &Rect, implant: Layer) {
+    cell.add(Layer::Tap, *side);
+    cell.add(implant, side.grow(IMPLANT_ENCLOSURE.nm));
+    let x0 = side.x0 + TAP_ENCLOSES_LICON_ONE_WAY.nm;
+    let ys = cut_positions(
+        side.y0 + LICON_SPACE.nm,
+        side.y1 - TAP_ENCLOSES_LICON_ONE_WAY.nm,
+        LICON_SIZE.nm,
+        LICON_SPACE.nm,
+    );
+    for &y in &ys {
+        cell.add(
+            Layer::Licon,
+            Rect::new(x0, y, x0 + LICON_SIZE.nm, y + LICON_SIZE.nm),
+        );
+    }
+    if let Some(&top) = ys.last() {
+        let strip_li = side.y0 - TAP_ENCLOSES_LICON_ONE_WAY.nm - LICON_SIZE.nm;
+        cell.add(
+            Layer::Li,
+            Rect::new(
+                x0,
+                strip_li,
+                x0 + LICON_SIZE.nm,
+                top + LICON_SIZE.nm + LI_ENCLOSES_LICON_ONE_WAY.nm,
+            ),
+        );
+    }
+}
+
+/// Farthest distance from a point of `island` to the nearest of `taps`, sampled on a 100 nm
+/// grid and at the corners.
+fn latch_up_reach(island: &Rect, taps: &[Rect]) -> i64 {
+    let distance = |x: i64, y: i64| {
+        taps.iter()
+            .map(|tap| {
+                let dx = (tap.x0 - x).max(x - tap.x1).max(0) as f64;
+                let dy = (tap.y0 - y).max(y - tap.y1).max(0) as f64;
+                dx.hypot(dy).ceil() as i64
+            })
+            .min()
+            .unwrap_or(i64::MAX)
+    };
+    let step = 100;
+    let mut farthest = 0;
+    let mut y = island.y0;
+    loop {
+        let mut x = island.x0;
+        loop {
+            farthest = farthest.max(distance(x, y));
+            if x == island.x1 {
+                break;
+            }
+            x = (x + step).min(island.x1);
+        }
+        if y == island.y1 {
+            break;
+        }
+        y = (y + step).min(island.y1);
+    }
+    farthest
 }
 
 /// A tap strip under li, with an mcon and a met1 column to the body track at each end.
@@ -1084,5 +1168,47 @@ mod tests {
         assert!(row(Polarity::Nfet, "d A d", &["vss"], &long_diode)
             .draw("edge")
             .is_ok());
+    }
+
+    #[test]
+    fn every_finger_is_within_latch_up_reach() {
+        for (name, _, layout) in drawn() {
+            let taps: Vec<Rect> = shapes(&layout, Layer::Tap);
+            let farthest = shapes(&layout, Layer::Diff)
+                .iter()
+                .map(|island| latch_up_reach(island, &taps))
+                .max()
+                .unwrap();
+            println!("{name}: farthest diffusion {farthest} nm from a tap");
+            assert!(farthest < LATCH_UP_DISTANCE.nm, "{name}");
+        }
+
+        // Widen a row finger by finger until its middle falls out of reach
+        let finger = Finger::new("g", "s", "dr", 20_000, 500);
+        let wide = |count: usize| Row {
+            polarity: Polarity::Pfet,
+            pattern: format!("d {}d", "A ".repeat(count)),
+            fingers: [('A', finger.clone())].into_iter().collect(),
+            bodies: vec!["vdd".to_string()],
+        };
+        let last = (1..40)
+            .take_while(|&count| wide(count).draw("wide").is_ok())
+            .last();
+        let last = last.expect("a short row is drawn");
+        let error = wide(last + 1).draw("wide").unwrap_err();
+        println!("{} fingers drawn, {} refused: {error}", last + 2, last + 3);
+        assert!(error.0.contains("LU.2"), "{error}");
+        assert!(last >= 14, "only {last} fingers fit");
+    }
+
+    #[test]
+    fn reach_takes_the_nearest_tap() {
+        let island = Rect::new(0, 0, 1_000, 20_000);
+        let below = Rect::new(0, -1_000, 1_000, -500);
+        let beside = Rect::new(-1_000, 0, -500, 20_000);
+        println!("reach of a 20 um island from one tap and from two, in both orders");
+        assert_eq!(latch_up_reach(&island, &[below]), 20_500);
+        assert_eq!(latch_up_reach(&island, &[below, beside]), 1_500);
+        assert_eq!(latch_up_reach(&island, &[beside, below]), 1_500);
     }
 }

@@ -149,6 +149,9 @@ pub const NDIFF_NWELL_SPACE: Rule = rule("difftap.9", 340);
 pub const NWELL_ENCLOSES_NTAP: Rule = rule("difftap.10", 180);
 pub const PTAP_NWELL_SPACE: Rule = rule("difftap.11", 130);
 
+// Latch-up reach of a tap, as Magic's full rules check it for either diffusion
+pub const LATCH_UP_DISTANCE: Rule = rule("LU.2", 15_000);
+
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
     GRID,
@@ -251,6 +254,8 @@ pub const TABLE: &[Rule] = &[
     NDIFF_NWELL_SPACE,
     NWELL_ENCLOSES_NTAP,
     PTAP_NWELL_SPACE,
+    // Latch-up reach of a tap
+    LATCH_UP_DISTANCE,
 ];
 
 #[cfg(test)]
