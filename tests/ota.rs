@@ -1,0 +1,213 @@
+// Extraction and matching of the OTA
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use algorn::cells::ota::{self, TOP};
+use algorn::cells::rows::DUMMY;
+use algorn::layout::geometry::Rect;
+use algorn::netlist::Device;
+use algorn::sizing::Sizing;
+use common::{emit_and_extract, root, Scratch};
+
+const SIZING: &str = "tests/cases/sizing.toml";
+
+/// Largest distance between the centroids of the pair's two sides, nm.
+const CENTROID_TOLERANCE: f64 = 5.0;
+
+fn sizing() -> Sizing {
+    Sizing::load(&root().join(SIZING)).unwrap()
+}
+
+/// Devices of an extracted netlist by model, each finger one device.
+fn count_by_model(netlist: &str) -> Result<BTreeMap<String, usize>, String> {
+    let mut counts = BTreeMap::new();
+    for line in netlist.lines().map(str::trim) {
+        if !line.starts_with(['X', 'x']) {
+            continue;
+        }
+        let model = line
+            .split_whitespace()
+            .find(|word| word.starts_with("sky130_fd_pr__"))
+            .ok_or_else(|| format!("no kit model in {line:?}"))?;
+        let kind = ["nfet_01v8", "pfet_01v8", "res_high_po", "cap_mim_m3_1"]
+            .into_iter()
+            .find(|kind| model.contains(kind))
+            .ok_or_else(|| format!("unknown model {model} in {line:?}"))?;
+        *counts.entry(kind.to_string()).or_insert(0) += 1;
+    }
+    if counts.is_empty() {
+        return Err("the netlist holds no devices".to_string());
+    }
+    Ok(counts)
+}
+
+/// Mean centre of some gates, nm.
+fn centroid(gates: &[Rect]) -> Option<(f64, f64)> {
+    if gates.is_empty() {
+        return None;
+    }
+    let count = gates.len() as f64;
+    let x = gates
+        .iter()
+        .map(|gate| (gate.x0 + gate.x1) as f64 / 2.0)
+        .sum::<f64>()
+        / count;
+    let y = gates
+        .iter()
+        .map(|gate| (gate.y0 + gate.y1) as f64 / 2.0)
+        .sum::<f64>()
+        / count;
+    Some((x, y))
+}
+
+/// Distance in x and in y between the centroids of two sets of gates, or why there is none.
+fn centroid_gap(first: &[Rect], second: &[Rect]) -> Result<(f64, f64), String> {
+    let a = centroid(first).ok_or("the first side has no gates")?;
+    let b = centroid(second).ok_or("the second side has no gates")?;
+    Ok(((a.0 - b.0).abs(), (a.1 - b.1).abs()))
+}
+
+fn within(gap: (f64, f64)) -> bool {
+    gap.0 <= CENTROID_TOLERANCE && gap.1 <= CENTROID_TOLERANCE
+}
+
+#[test]
+fn extracted_devices_follow_the_row_plans() {
+    let sizing = sizing();
+    let drawn = ota::draw(&sizing).unwrap();
+
+    // Fingers and dummies of every row, resistors with their two dummies, capacitors
+    let mut expected: BTreeMap<String, usize> = BTreeMap::new();
+    for plan in &drawn.plans {
+        let kind = match plan.kind {
+            algorn::cells::amplifier::Kind::Nfet => "nfet_01v8",
+            algorn::cells::amplifier::Kind::Pfet => "pfet_01v8",
+            _ => panic!("row {} holds no transistors", plan.name),
+        };
+        let slots = plan.slots().count();
+        println!("{}: {} ({slots} fingers)", plan.name, plan.pattern);
+        *expected.entry(kind.to_string()).or_insert(0) += slots;
+    }
+    for device in &drawn.schematic.devices {
+        if let Device::Passive(passive) = device {
+            let kind = if passive.model.contains("res_high_po") {
+                "res_high_po"
+            } else {
+                "cap_mim_m3_1"
+            };
+            *expected.entry(kind.to_string()).or_insert(0) += passive.units as usize;
+        }
+    }
+    *expected.get_mut("res_high_po").unwrap() += 2;
+
+    let scratch = Scratch::new("ota-extract");
+    let (path, netlist) = emit_and_extract(&scratch, Path::new(SIZING), TOP);
+    let found = count_by_model(&netlist).unwrap();
+    println!("{}: {found:?}", path.display());
+    println!("expected from the plans: {expected:?}");
+    assert_eq!(found, expected);
+
+    // Every dummy is shorted to one net
+    let dummies: usize = drawn
+        .plans
+        .iter()
+        .map(|plan| plan.slots().filter(|&slot| slot == DUMMY).count())
+        .sum();
+    let shorted = netlist
+        .lines()
+        .filter(|line| line.contains("fet_01v8"))
+        .filter(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words[1..5].iter().all(|net| *net == words[1])
+        })
+        .count();
+    println!("{shorted} shorted transistors, {dummies} dummies in the plans");
+    assert_eq!(shorted, dummies);
+}
+
+#[test]
+fn counting_refuses_a_garbled_netlist() {
+    for (netlist, expected) in [
+        ("", "no devices"),
+        ("X1 a b c d nfet w=1 l=1\n", "no kit model"),
+        (
+            "X1 a b sky130_fd_pr__cap_mim_m3_2 w=1 l=1\n",
+            "unknown model",
+        ),
+    ] {
+        let error = count_by_model(netlist).unwrap_err();
+        println!("{netlist:?}: {error}");
+        assert!(error.contains(expected), "{error}");
+    }
+}
+
+#[test]
+fn pair_sides_share_one_centroid() {
+    let drawn = ota::draw(&sizing()).unwrap();
+    let positive = drawn.gates("xip");
+    let negative = drawn.gates("xin");
+    let fingers = |name: &str| {
+        drawn
+            .schematic
+            .devices
+            .iter()
+            .find_map(|device| match device {
+                Device::Mosfet(mosfet) if mosfet.name == name => Some(mosfet.multiplier as usize),
+                _ => None,
+            })
+            .unwrap()
+    };
+    println!(
+        "{} gates of xip and {} of xin drawn",
+        positive.len(),
+        negative.len()
+    );
+    assert_eq!(positive.len(), fingers("ip"));
+    assert_eq!(negative.len(), fingers("in"));
+    for gate in positive.iter().chain(&negative) {
+        assert_eq!(gate.width(), 500, "{gate:?}");
+    }
+    let gap = centroid_gap(&positive, &negative).unwrap();
+    println!(
+        "centroids {:.1} nm apart in x and {:.1} nm in y",
+        gap.0, gap.1
+    );
+    assert!(within(gap), "{gap:?}");
+
+    // The upper row alone holds each side in one well, so its centroids part
+    let top = positive
+        .iter()
+        .chain(&negative)
+        .map(|gate| gate.y1)
+        .max()
+        .unwrap();
+    let upper = |gates: &[Rect]| -> Vec<Rect> {
+        gates
+            .iter()
+            .filter(|gate| gate.y1 == top)
+            .copied()
+            .collect()
+    };
+    let gap = centroid_gap(&upper(&positive), &upper(&negative)).unwrap();
+    println!("upper row alone: {:.1} nm apart in x", gap.0);
+    assert!(!within(gap));
+}
+
+#[test]
+fn centroid_gap_is_judged_in_both_directions() {
+    let gate = |x: i64, y: i64| Rect::new(x, y, x + 500, y + 1000);
+    let base = [gate(0, 0), gate(2000, 5000)];
+    for (dx, dy, inside) in [(5, 0, true), (0, 5, true), (6, 0, false), (0, -6, false)] {
+        let shifted = [gate(dx, dy), gate(2000 + dx, 5000 + dy)];
+        for (first, second) in [(&base, &shifted), (&shifted, &base)] {
+            let gap = centroid_gap(first, second).unwrap();
+            println!("shift ({dx}, {dy}): {gap:?}");
+            assert_eq!(within(gap), inside);
+        }
+    }
+    assert!(centroid_gap(&[], &base).is_err());
+    assert!(centroid_gap(&base, &[]).is_err());
+}
