@@ -8,6 +8,8 @@ use std::path::Path;
 use algorn::cells::ota::{self, TOP};
 use algorn::cells::rows::DUMMY;
 use algorn::layout::geometry::Rect;
+use algorn::layout::layers::Layer;
+use algorn::layout::rules::{M2_SPACE, M3_SPACE};
 use algorn::netlist::Device;
 use algorn::sizing::Sizing;
 use common::{emit_and_extract, root, Scratch};
@@ -210,4 +212,68 @@ fn centroid_gap_is_judged_in_both_directions() {
     }
     assert!(centroid_gap(&[], &base).is_err());
     assert!(centroid_gap(&base, &[]).is_err());
+}
+
+#[test]
+fn every_port_is_labelled_once_at_the_edge() {
+    let drawn = ota::draw(&sizing()).unwrap();
+    let top = drawn.library.cell(TOP).unwrap();
+    let bounds = drawn.bounds;
+    println!(
+        "{TOP}: {:.2} x {:.2} um",
+        bounds.width() as f64 / 1e3,
+        bounds.height() as f64 / 1e3
+    );
+    for port in algorn::cells::amplifier::OTA_PORTS {
+        let labels: Vec<_> = top
+            .labels
+            .iter()
+            .filter(|label| label.text == port)
+            .collect();
+        assert_eq!(labels.len(), 1, "{port}");
+        let pin = top
+            .pins
+            .iter()
+            .find(|pin| pin.rect.contains_point(labels[0].x, labels[0].y))
+            .unwrap_or_else(|| panic!("{port} has no pin under its label"));
+        let on_edge = pin.rect.x0 == bounds.x0
+            || pin.rect.x1 == bounds.x1
+            || pin.rect.y0 == bounds.y0
+            || pin.rect.y1 == bounds.y1;
+        println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
+        assert!(on_edge, "{port} is not at the cell edge");
+    }
+    assert_eq!(top.labels.len(), algorn::cells::amplifier::OTA_PORTS.len());
+}
+
+#[test]
+fn routing_keeps_nets_apart() {
+    let drawn = ota::draw(&sizing()).unwrap();
+    for (index, (net, layer, rect)) in drawn.wiring.iter().enumerate() {
+        for (other, other_layer, other_rect) in &drawn.wiring[index + 1..] {
+            if net != other && layer == other_layer {
+                let space = match layer {
+                    Layer::Met2 => M2_SPACE.nm,
+                    _ => M3_SPACE.nm,
+                };
+                assert!(
+                    rect.grow(space).intersection(other_rect).is_none(),
+                    "{net} and {other} on {} at {rect:?} and {other_rect:?}",
+                    layer.name()
+                );
+            }
+        }
+    }
+    let mut lengths: BTreeMap<&str, i64> = BTreeMap::new();
+    for (net, _, rect) in &drawn.wiring {
+        *lengths.entry(net.as_str()).or_insert(0) += rect.width().max(rect.height());
+    }
+    for (net, length) in &lengths {
+        println!("{net}: {:.1} um of met2 and met3", *length as f64 / 1e3);
+    }
+    println!(
+        "{} wires of {} nets keep their spaces",
+        drawn.wiring.len(),
+        lengths.len()
+    );
 }
