@@ -76,7 +76,8 @@ wiring of the two halves differs only in the order of the spines.
 
 The transistors come from the matched-row generator, one finger an island,
 in the patterns that ``rows::amplifier_rows`` plans from the fingers of each
-device:
+device. The table gives them for the sizing of ``specs/if_slice.toml``, in
+which the pair has 2 fingers of 59.02 um a side and the tails 2 of 63 um:
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +86,13 @@ device:
      - Pattern
      - Letters
    * - ``mirror`` (pfet, one well on ``vdd``)
-     - ``d A B B A C D E F D C A B B A d``
+     - ``d A B C D E F D C B A d``
      - A ``xtp``, B ``xtn``, C ``xop``, D ``xon``, E ``xpb``, F ``xpcm``
    * - ``pair_top`` (pfet, wells on ``src_p`` and ``src_n``)
-     - ``d A A | B B d``
+     - ``d A | B d``
      - A ``xip``, B ``xin``
    * - ``pair_bottom`` (pfet, wells on ``src_n`` and ``src_p``)
-     - ``d B B | A A d``
+     - ``d B | A d``
      - A ``xip``, B ``xin``
    * - ``drivers`` (nfet, L = 0.5 um)
      - ``d A B B A d``
@@ -104,7 +105,7 @@ The two pair rows are the same width and are placed on one vertical line,
 so each side has one well in each row, diagonally opposite, and both sides
 share one centroid. Each well is tapped to its own source. Every segment of
 a row has a tap strip below its islands and a tap column at each end, which
-keeps the top of a 35 um finger within the 15 um latch-up reach (LU.2,
+keeps the top of a 63 um finger within the 15 um latch-up reach (LU.2,
 LU.3) that the strip alone would miss.
 
 The eight resistors stand in one ``res_high_po`` row of 1.41 um units, in the
@@ -120,13 +121,11 @@ it drops to met2, which keeps the met3 landing clear of the capm.
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/iq_slice.toml --only
-drc,lvs,pex,lef -D views=build/even`` at commit 4587743, on views emitted
-from a copy of the sizing with the even finger counts of the design review's
-LR-2 (input pair 4 of 35.64 um a side, tails 4 of 35 um, drivers 2 of
-35.54 um, fixed loads 2 of 10.73 um). The committed sizer still gives the
-pair 5 fingers a side, which the row plans refuse, so ``make views`` cannot
-draw this cell until the sizer gives even counts.
+The figures below come from ``make views && signoff run
+signoff/iq_slice.toml --only drc,lvs,pex,lef`` at commit ec83357, on the
+sizing of ``specs/if_slice.toml``. The same checks passed at commit 4587743
+on a copy of the sizing with the pair at 4 fingers of 35.64 um a side (cell
+66.15 x 170.63 um, 11287 um2).
 
 .. list-table::
    :header-rows: 1
@@ -140,19 +139,19 @@ draw this cell until the sizer gives even counts.
    * - LEF
      - true of the layout
    * - cell
-     - 66.15 x 170.63 um
+     - 60.71 x 201.81 um
    * - ``if_ota.area_um2``
-     - 11287
+     - 12252
    * - ``if_ota.wiring_fF``
-     - 825
+     - 869
    * - extracted devices
-     - 28 ``pfet_01v8`` and 18 ``nfet_01v8`` fingers with 10 dummies among
+     - 20 ``pfet_01v8`` and 18 ``nfet_01v8`` fingers with 10 dummies among
        them, 10 ``res_high_po`` with 2 dummies, 2 ``cap_mim_m3_1``
 
-Summed from the extracted netlist of that run, the wiring adds about 106 fF
-to each of ``d1_p`` and ``d1_n`` and about 88 fF to each output, coupling
-included. The met2 and met3 of ``d1_p`` are 207 um long and those of
-``d1_n`` 213 um.
+Summed from the extracted netlist of that run, the wiring adds 110 fF to
+``d1_p``, 104 fF to ``d1_n``, 91 fF to ``out_p`` and 98 fF to ``out_n``,
+coupling included. The loop-gain rows have not been run on the extracted
+cell, because ``if_cmfb`` is not drawn yet.
 
 Tests
 -----
@@ -179,5 +178,4 @@ Tests
      - every finger of the example rows within the latch-up reach, and a
        wider row refused at the first finger past it
 
-The tests read ``tests/cases/sizing.toml``, so they pass once that sizing has
-the even pair.
+The tests read ``tests/cases/sizing.toml``.
