@@ -148,8 +148,9 @@ pub const NWELL_ENCLOSES_PDIFF: Rule = rule("difftap.8", 180);
 pub const NDIFF_NWELL_SPACE: Rule = rule("difftap.9", 340);
 pub const NWELL_ENCLOSES_NTAP: Rule = rule("difftap.10", 180);
 pub const PTAP_NWELL_SPACE: Rule = rule("difftap.11", 130);
-/// Farthest any diffusion may lie from a tap of the other type, LU.3 for p-diffusion alike.
-pub const TAP_REACH: Rule = rule("LU.2", 15_000);
+
+// Latch-up reach of a tap, as Magic's full rules check it for either diffusion
+pub const LATCH_UP_DISTANCE: Rule = rule("LU.2", 15_000);
 
 /// Every rule, for checks over the whole table.
 pub const TABLE: &[Rule] = &[
@@ -253,7 +254,7 @@ pub const TABLE: &[Rule] = &[
     NDIFF_NWELL_SPACE,
     NWELL_ENCLOSES_NTAP,
     PTAP_NWELL_SPACE,
-    TAP_REACH,
+    LATCH_UP_DISTANCE,
 ];
 
 #[cfg(test)]
