@@ -22,6 +22,18 @@ izn 0 fb_n dc 0 ac 0
 vzc cmc_y cmc_x dc 0 ac 0
 izc 0 cmc_y dc 0 ac 0
 
+* Tail current from a replica of the OTA on its own 20 uA bias. Its pair is
+* cut off and its sources, cmc and ibias_cm are held at the levels of xota,
+* so the replica's tail feeds vtail alone. A device probe of xota.xtp would
+* fail on an extracted netlist, because sign-off renumbers its devices.
+xrep vdd vdd rep_src_p rep_src_n rep_out_p rep_out_n rep_cmc ibias_rep rep_ibias_cm vdd 0 if_ota
+ibr vdd ibias_rep 20u
+vtail rep_src_p rep_hold_p 0
+ehp rep_hold_p 0 src_p 0 1
+ehn rep_src_n 0 src_n 0 1
+ehc rep_cmc 0 cmc_y 0 1
+ehb rep_ibias_cm 0 ibias_cm 0 1
+
 * Holds cmc in the network's own common-mode loop, so that loop is measured
 * alone; 1 fF leaves the other runs as they are
 chold cmc_y 0 1f
@@ -51,7 +63,7 @@ cln out_n 0 {cload}
 .control
 op
 let input_cm = (v(src_p) + v(src_n)) / 2
-let tail = 1e6 * @m.xota.xtp.msky130_fd_pr__pfet_01v8[id]
+let tail = 1e6 * i(vtail)
 let input_cm_error = 1000 * abs(input_cm - input_cm_predicted)
 echo "input_cm_v = $&input_cm"
 echo "input_cm_predicted_v = $&input_cm_predicted"

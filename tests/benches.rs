@@ -680,6 +680,32 @@ fn loop_gain_bench_gives_no_margin_without_a_cell() {
     }
 }
 
+#[test]
+fn loop_gain_bench_reads_the_tail_current_of_the_emitted_cells() {
+    // Print the device probe that the replica replaces, which works on a
+    // schematic only
+    let probe = "let tail = 1e6 * i(vtail)\n\
+                 let probe = 1e6 * @m.xota.xtp.msky130_fd_pr__pfet_01v8[id]\n\
+                 echo \"tail_probe_ua = $&probe\"";
+    let cells = [
+        "if_ota.spice",
+        "if_feedback.spice",
+        "if_cmfb.spice",
+        "bb_cap.spice",
+    ];
+    for (name, vdd) in CORNERS {
+        let figures = Bench::new("loop_gain.sp", &cells)
+            .edit("let tail = 1e6 * i(vtail)", probe)
+            .at(vdd)
+            .run()
+            .unwrap();
+        let expected = figure(&figures, "tail_probe_ua");
+        println!("tail current at the supply of {name}");
+        check(&figures, "tail_ua", expected, 1e-5 * expected);
+        assert!(expected > 300.0, "{expected} uA is no tail of the sizing");
+    }
+}
+
 // Output common mode
 
 /// Values of if_amp_cm_curve, whose differential output is

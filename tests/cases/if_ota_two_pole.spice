@@ -20,19 +20,14 @@ r2n out_n vss {ota_r2}
 c2p out_p vss {ota_c2}
 c2n out_n vss {ota_c2}
 
-* Input pair sources
-rsp src_p vss {ota_rs}
-rsn src_n vss {ota_rs}
+* Input pair sources, each fed 10 uA by its tail, and the pair's own
+* conductance, which inputs at vdd cut off as they do in the bench's replica
+itp vdd src_p 10u
+itn vdd src_n 10u
+brsp src_p vss i = v(in_p) < v(vdd) - 0.5 ? v(src_p) / ota_rs : 0
+brsn src_n vss i = v(in_n) < v(vdd) - 0.5 ? v(src_n) / ota_rs : 0
 
-* Bias and a 10 uA tail device for the bench's tail read
+* Bias, and a resistor on ibias_cm, which the bench's replica reads
 rbias ibias vss 10k
-xtp tail tail vdd vdd sky130_fd_pr__pfet_01v8
-itail tail vss 10u
+rbias_cm ibias_cm vss 10k
 .ends
-
-* The kit is not loaded with this fixture, so the tail device is a level-1
-* stand-in under the kit's name
-.subckt sky130_fd_pr__pfet_01v8 d g s b
-msky130_fd_pr__pfet_01v8 d g s b tail_pmos w=10u l=1u
-.ends
-.model tail_pmos pmos level=1 vto=-0.5 kp=100u
