@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain bench-figures signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu signoff clean
 
 all: signoff
 
@@ -107,6 +107,24 @@ faulted-margin: views
 	grep -E '^(pm_deg|cm_pm_deg|crossover_mhz) = ' \
 	    build/signoff/quarter_cc/spec/loop_gain/ff_cold/run.log | grep -c . | grep -qx 3
 
+# The sign-off fault comp_cap_quarter on a copy of the sources and the
+# built crate: the emitted if_ota must carry both cut plates while the
+# sizing still holds the judged 12 um
+FAULT_COPY := build/fault_comp_cap_quarter
+fault-comp-cap:
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	cp -a target $(FAULT_COPY)/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/comp_cap_quarter.patch
+	TIMEFORMAT='fault-comp-cap: rebuild and views took %U s user and %S s system, %R s wall'; \
+	time $(MAKE) -C $(FAULT_COPY) views > $(FAULT_COPY)/views.log 2>&1
+	grep -c 'cap_mim_m3_1 w=5.9 l=5.9 ' $(FAULT_COPY)/$(VIEWS)/spice/if_ota.spice | grep -qx 2
+	grep -c 'cap_mim_m3_1 w=12 l=12 ' $(FAULT_COPY)/$(VIEWS)/spice/if_ota.spice | grep -qx 0
+	awk '/^name = "xcc[pn]"$$/ { cc = 1 } /^$$/ { cc = 0 } cc && /^(width|length) = "12um"$$/' \
+	    $(FAULT_COPY)/$(VIEWS)/sizing.toml | grep -c . | grep -qx 4
+	@echo "fault-comp-cap: if_ota has both Miller plates at 5.9 um, the sizing holds 12 um"
+
 # amp_gain at every corner on a copy of the sizing with one Rf unit of
 # if_feedback drawn at RF_FACTOR times its length, twice unless set, xrfn1
 # unless RF_UNIT names another
@@ -132,6 +150,11 @@ faulted-gain: views
 	    grep -E '^(amp_gain_db|gain_error_db) = ' $$log | grep -c . | grep -qx 2 || exit 1; \
 	    echo "faulted-gain: $(RF_UNIT) at $(RF_FACTOR) times its length at $$corner" $$(grep -E '^(amp_gain_db|gain_error_db) = ' $$log); \
 	done
+
+# One run of each bench at each corner of the last sign-off, three samples
+# of a Monte Carlo bench, timed again one at a time
+bench-cpu:
+	tools/bench_cpu.sh
 
 # The whole sign-off; its last line is the verdict
 signoff: views
