@@ -72,7 +72,8 @@ fn tree(scratch: &Scratch) {
     scratch.write("config.toml", CONFIG);
     scratch.write("limits.toml", LIMITS);
 
-    let mut values = String::from("row,where,value,unit,netlist\n");
+    // Sign-off writes the values with CRLF line ends
+    let mut values = String::from("row,where,value,unit,netlist\r\n");
     let runs: [(&str, &str, &str); 6] = [
         ("divider", "tt", DIVIDER),
         ("divider", "ss_hot", DIVIDER),
@@ -98,7 +99,7 @@ fn tree(scratch: &Scratch) {
             ("charged", "V")
         };
         let place = folder.replace("_sample_", " sample ");
-        values.push_str(&format!("{row},{place},0.9,{unit},schematic\n"));
+        values.push_str(&format!("{row},{place},0.9,{unit},schematic\r\n"));
     }
     std::fs::create_dir_all(signoff.join("spec")).unwrap();
     std::fs::write(signoff.join("spec/values.csv"), values).unwrap();

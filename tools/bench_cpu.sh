@@ -58,7 +58,7 @@ values_of() {
     local bench=$1 column=$2 rows
     rows=$(rows_of "$bench" | tr '\n' ' ')
     [ -n "$rows" ] || fail "$bench serves no row in $configs"
-    awk -F, -v rows=" $rows" -v column="$column" 'NR > 1 && index(rows, " " $1 " ") { print $column }' "$values"
+    awk -F, -v rows=" $rows" -v column="$column" '{ sub(/\r$/, "") } NR > 1 && index(rows, " " $1 " ") { print $column }' "$values"
 }
 
 netlist_of() {
