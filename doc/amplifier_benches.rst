@@ -17,8 +17,8 @@ corner by the supply, as the ``switch`` bench does.
      - Stimulus
      - Figures of the rows
    * - ``loop_gain``
-     - ``if_ota``, ``if_feedback``, ``if_cmfb``, two ``bb_cap``
-     - ``.op``, then six ``.ac`` runs from 100 kHz to 2 GHz
+     - ``if_ota`` and its replica, ``if_feedback``, ``if_cmfb``, two ``bb_cap``
+     - ``.op``, then six ``.ac`` runs from 10 Hz to 2 GHz
      - ``pm_deg``, ``gain_5mhz_db``, ``cm_pm_deg``, ``input_cm_error_mv``
    * - ``common_mode``
      - ``if_amp``
@@ -58,6 +58,55 @@ a 1 F capacitor that is 1 fF in every other run. ``cm_pm_deg`` is the lower
 of the network's margin and the margin at ``cmc``. The bench prints the
 pair's source level as the OTA input common mode (the gates sit at 0.25 V)
 and the tail current of ``xtp``.
+
+The tail current is read from a replica of ``if_ota`` on its own 20 uA
+``ibias``, with both inputs at VDD, so its pair is cut off. Voltage-controlled
+sources hold the replica's ``src_p``, ``src_n``, ``cmc`` and ``ibias_cm`` at
+the levels of the main OTA, and ``tail_ua`` is the current of the 0 V source
+``vtail`` in series with the hold on ``src_p``. The replica's ``xtp`` then
+carries the tail current of the main OTA, drawn by the same devices after
+extraction. A device probe such as ``@m.xota.xtp...[id]`` cannot be used
+there, because sign-off renumbers the devices of an extracted netlist. The
+replica draws only from the supply, so the other figures of the bench do not
+move (at ff_cold the last digit of four ``cmc`` figures changes).
+
+.. list-table:: ``tail_ua`` on the schematics, device probe against replica
+   :header-rows: 1
+
+   * - Corner
+     - Device probe (uA)
+     - Replica (uA)
+     - Replica minus probe (nA)
+   * - tt
+     - 371.246
+     - 371.246
+     - -0.013
+   * - ss_hot
+     - 372.761
+     - 372.761
+     - -0.007
+   * - ff_cold
+     - 371.365
+     - 371.365
+     - -0.024
+
+The probe column comes from ``signoff sim signoff/iq_slice.toml loop_gain
+--schematic`` at commit fc6b871 and the replica column from the same command
+at commit ec99a0d. The difference was printed by the deck of the second run
+with the probe's read added. The test
+``loop_gain_bench_reads_the_tail_current_of_the_emitted_cells`` holds the
+two reads within 10 ppm on the golden cells at the three supplies.
+
+The replica adds an OTA to every sweep. Counted with valgrind's
+``callgrind`` on the tt deck of those runs, a run grows from 2.31 to 3.04
+billion instructions (31 %). Of the 0.73 billion added, 0.49 billion go to
+setting up the replica and solving its operating point, and 0.24 billion to
+the six sweeps. An operating-point-only bench would cost more, because it
+needs the main loop as well to set ``src_p``, and the same circuit with the
+``.op`` alone counts 2.39 billion, most of it in loading the models.
+Instructions were counted because the machine was shared while this was
+measured, which made the CPU seconds of repeated runs spread by a factor of
+three.
 
 The bench also prints the margin that the voltage injection alone gives,
 ``pm_voltage_injection_deg``. At tt it reads 90.8 degrees at 103.4 MHz
@@ -235,6 +284,48 @@ network's common-mode margin 23 degrees below its 45, so the fault is caught
 by both rows. The predictions are the sizing's ``quarter_cc_pm_deg`` and
 ``quarter_cc_cm_pm_deg``.
 
+Sign-off plants the same cut as its fault ``comp_cap_quarter``. The patch
+``tests/faults/comp_cap_quarter.patch`` sets both plates to 5.9 um where
+``if_ota`` reads its devices from the sizing, after the sizer has judged it,
+so the sizer still writes the sizing as sized and every view emitted from the
+``if_ota`` subcircuit carries the cut. The fault's build is ``make views``,
+and it must fail ``spec:phase_margin``. While ``if_ota`` has no layout the
+row is judged on the schematic, and sign-off reports the catch as
+``phase_margin/schematic``:
+
+.. list-table:: ``loop_gain`` in the fault's run
+   :header-rows: 1
+
+   * - Corner
+     - ``pm_deg``
+     - ``crossover_mhz``
+     - ``cm_pm_deg``
+   * - tt
+     - 42.2
+     - 194.3
+     - 26.9
+   * - ss_hot
+     - 45.1
+     - 152.1
+     - 30.9
+   * - ff_cold
+     - 39.7
+     - 233.8
+     - 22.0
+
+The figures come from ``make signoff`` at commit 20c59ee, which printed
+``PASS  faults  1 of 1 items passed, 51 s`` with the item's text "caught by
+spec:phase_margin/schematic: 39.7308 deg (at least 55) at ff_cold; 3 values
+from 39.731 to 45.07, 3 outside". The 51 s of wall time hold the copy of the
+project, the rebuild of the crate in it (33 s of wall time by cargo's own
+count), the sizing, the emitted views and three ``loop_gain`` runs. The
+fault's run prints no CPU time. ``make fault-comp-cap`` repeats the copy,
+the patch and ``make views`` outside sign-off, and checks that the emitted
+``if_ota`` holds two 5.9 um capacitors and no 12 um one while the sizing
+still holds 12 um plates. Its rebuild and views took 66.8 CPU-s user and
+1.6 CPU-s system (34.8 s of wall time) at commit 3c6fde4 on a shared
+machine.
+
 Rf unit at another length
 -------------------------
 
@@ -321,3 +412,131 @@ A unit at 0.75 of its length lowers the gain by 0.38 to 0.41 dB and passes
 every gating row. Even a prediction with no error would leave it inside the
 0.5 dB row, so it stands as a listed miss in ``signoff/pending``
 (``algorn:fault_class:rf_unit_short``).
+
+CPU time of a sign-off run
+--------------------------
+
+The sign-off report (``report.json``) holds the wall seconds of each check
+and no CPU time of a run, so the CPU time of each bench is measured apart.
+``make bench-cpu`` (``tools/bench_cpu.sh``) reads the run folders that the
+last sign-off left in ``build/signoff/iq_slice/spec`` and runs one folder of
+each bench at each corner again, and the first three samples at each corner
+of a Monte Carlo bench. Each copy holds the deck that sign-off ran, its
+netlists (extracted ones included where a layout exists) and sign-off's
+``.spiceinit``, which sets one thread. The script times each ngspice run
+as user plus system CPU, adds ngspice's own count of a transient
+(``rusage trantime``), and fails when a copy prints other figures than
+sign-off's run did. It also fails on a missing folder, file or row and on a
+time it cannot read (tests in ``tests/bench_cpu.rs``). The netlist column comes from ``spec/values.csv``. The
+runs in a sign-off are the run folders, and the CPU-s in all are the mean
+of the timed runs times that count. The rate of a transient is the CPU time
+of the transient alone over the simulated time.
+
+.. list-table:: CPU time of the benches of one sign-off
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Runs in a sign-off
+     - Timed runs
+     - CPU-s per run
+     - CPU-s in all
+     - CPU-s per simulated us
+   * - ``switch``
+     - extracted
+     - 3
+     - 3
+     - 2.88
+     - 8.6
+     - no transient
+   * - ``mixer``
+     - extracted
+     - 3
+     - 3
+     - 96.41
+     - 289.2
+     - 91.33
+   * - ``loop_gain``
+     - schematic
+     - 3
+     - 3
+     - 0.87
+     - 2.6
+     - no transient
+   * - ``common_mode``
+     - schematic
+     - 90
+     - 9
+     - 0.63
+     - 56.8
+     - no transient
+   * - ``cm_step``
+     - schematic
+     - 3
+     - 3
+     - 1.16
+     - 3.5
+     - 0.98
+   * - ``startup``
+     - schematic
+     - 3
+     - 3
+     - 4.90
+     - 14.7
+     - 3.26
+   * - ``amp_gain``
+     - schematic
+     - 3
+     - 3
+     - 0.58
+     - 1.7
+     - no transient
+
+The table comes from ``make bench-cpu`` at commit cbce539 on the run
+folders of ``make signoff`` at commit 20c59ee. The runs went one at a time,
+but the machine was shared by other jobs (load average 6 to 13 on 8 cores),
+so these CPU times read high. Under that load, five runs in a row of one
+``loop_gain`` deck took 0.98 to 2.75 CPU-s, and the table of section Figures
+at every corner gives 0.44 CPU-s for a ``loop_gain`` run on an idle machine.
+Only
+``iq_mixer`` is drawn so far, so only ``switch`` and ``mixer`` ran on
+extracted netlists. The other benches will move to extracted netlists as
+their cells are drawn, and the script takes the netlist from sign-off
+without change.
+
+The plan budgets the whole flow at 90 CPU-minutes, and its table of parts
+gives each group of benches a share. These figures belong to the following
+rows:
+
+.. list-table:: Benches against the plan's budget rows
+   :header-rows: 1
+
+   * - Plan's row
+     - Budget (CPU-min)
+     - Benches
+     - Measured (CPU-min)
+   * - ``switch``, ``mixer``
+     - 6
+     - ``switch``, ``mixer``
+     - 4.96
+   * - ``loop_gain``, ``cm_step``
+     - 2
+     - ``loop_gain``, ``cm_step``
+     - 0.10
+   * - ``common_mode``, 30 samples at three corners
+     - 2
+     - ``common_mode``
+     - 0.95
+   * - ``startup`` (0.3 us with the LO running), ``supply``
+     - 2
+     - ``startup`` (``supply`` is not built)
+     - 0.25
+   * - none
+     - 
+     - ``amp_gain``
+     - 0.03
+
+``amp_gain`` came after the plan and has no row of its own. The fault
+stage has its own row in the plan (4 CPU-min with the rebuilds), and its
+first entry is described in section Compensation cut to a quarter. The
+benches of this table add up to 6.3 CPU-min.
