@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod bb_cap;
+pub mod cmfb;
 pub mod feedback;
 pub mod mixer;
 pub mod rows;
