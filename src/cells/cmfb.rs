@@ -1,15 +1,20 @@
 // Common-mode feedback cell
 
-use crate::layout::contacts::{add_cuts, via_stack, VIA1, VIA2};
+use std::collections::BTreeMap;
+
+use crate::layout::contacts::{add_cuts, via_stack, Cut, VIA1, VIA2};
 use crate::layout::geometry::{Cell, Library, Orientation, Rect, Transform};
 use crate::layout::layers::Layer;
-use crate::layout::mim::{MimArray, MimLayout, UNIT_GAP as MIM_GAP};
+use crate::layout::mim::{MimArray, MimLayout, TOP_PLATE_INSET, UNIT_GAP as MIM_GAP};
+use crate::layout::mosfet::{RING_M1_WIDTH, TAP_WIDTH};
 use crate::layout::resistor::{DrawnRow, ResistorRow, RowUnit};
+use crate::layout::row::{Finger, Polarity, Row, RowLayout};
 use crate::layout::rules::*;
 use crate::netlist::{CellError, Device, Mosfet, Passive, Subckt};
 use crate::sizing::Sizing;
 
-use super::amplifier::{if_cmfb, CMFB_PORTS};
+use super::amplifier::{if_cmfb, if_ota, Kind};
+use super::rows::{amplifier_rows, RowPlan};
 
 pub const TOP: &str = "if_cmfb";
 pub const RESISTOR_ROW: &str = "if_cmfb_sense_row";
@@ -125,9 +130,9 @@ pub struct SenseNetwork {
     pub plate: Rect,
     /// Met4 output lines of `out_p` and `out_n`.
     pub lines: [Rect; 2],
-    /// Met2 tracks of `out_p` and `out_n` over the row, from the top heads to the lines.
-    pub tops: [Rect; 2],
-    /// Met2 of `sense` below the plate, where the error amplifier's gate is reached.
+    /// Met2 risers of `out_p` and `out_n` from the top heads to the cell's top edge.
+    pub risers: [Rect; 2],
+    /// Met2 riser of `sense` from the bottom heads through the plate.
     pub sense: Rect,
 }
 
@@ -183,7 +188,7 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
     let reach_right = ring.x1.max(plate.x1) + OUT_CLEARANCE;
     let line_top = ring.y1 + OUT_CLEARANCE + OUT_WIDTH;
     let mut lines = Vec::new();
-    let mut tops = Vec::new();
+    let mut risers = Vec::new();
     for (unit, capm, line_x) in [
         (rsp, capm[0], reach_left - OUT_WIDTH),
         (rsn, capm[1], reach_right),
@@ -191,7 +196,7 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
         let stub_y = capm.centre_y() - STUB_HEIGHT / 2;
         let line = Rect::new(line_x, stub_y, line_x + OUT_WIDTH, line_top);
         top.add(Layer::Met4, line);
-        let plate = capm.grow(-crate::layout::mim::TOP_PLATE_INSET);
+        let plate = capm.grow(-TOP_PLATE_INSET);
         let stub = Rect::new(line.centre_x(), stub_y, plate.centre_x(), stub_y + STUB_HEIGHT);
         top.add(Layer::Met4, stub);
         lines.push(line);
@@ -204,7 +209,6 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
             pad.centre_x() + OUT_WIDTH / 2,
             line_top,
         );
-        top.add(Layer::Met2, riser);
         let landing = pad.intersection(&riser).expect("the riser starts on its head");
         add_cuts(top, &VIA1, &landing.grow(-VIA1.margin()));
         let track = Rect::new(riser.x0, line_top - OUT_WIDTH, line.x0, line_top)
@@ -216,41 +220,310 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
             Layer::Met2,
             Layer::Met4,
         );
-        tops.push(track.union(&riser));
+        risers.push(riser);
     }
 
-    let sense = Rect::new(riser_x.0, sense_low, riser_x.1, plate.y0);
     Ok(SenseNetwork {
         row,
         capm,
         plate,
         lines: [lines[0], lines[1]],
-        tops: [tops[0], tops[1]],
-        sense,
+        risers: [risers[0], risers[1]],
+        sense: riser,
     })
 }
+
+/// A planned row as the row generator takes it, each letter's nets and size from the
+/// schematic's transistor of that name.
+pub fn row_of(plan: &RowPlan, schematic: &Subckt) -> Result<Row, CellError> {
+    let polarity = match plan.kind {
+        Kind::Nfet => Polarity::Nfet,
+        Kind::Pfet => Polarity::Pfet,
+        other => return refuse(format!("row {} takes {other:?}, not transistors", plan.name)),
+    };
+    let mut fingers = BTreeMap::new();
+    let mut bodies: Vec<String> = Vec::new();
+    for (letter, device) in &plan.letters {
+        let name = device.strip_prefix('x').unwrap_or(device);
+        let mosfet = mosfet(schematic, name)?;
+        if mosfet.model != polarity.model() {
+            return refuse(format!(
+                "{name} is {}, but row {} takes {}",
+                mosfet.model,
+                plan.name,
+                polarity.model()
+            ));
+        }
+        let placed = plan.slots().filter(|slot| slot == letter).count() as u32;
+        if placed != mosfet.multiplier {
+            return refuse(format!(
+                "{name} has {} fingers and row {} places {placed}",
+                mosfet.multiplier, plan.name
+            ));
+        }
+        fingers.insert(
+            *letter,
+            Finger::new(
+                mosfet.gate.name(),
+                mosfet.source.name(),
+                mosfet.drain.name(),
+                mosfet.width_nm,
+                mosfet.length_nm,
+            ),
+        );
+        let body = mosfet.body.name().to_string();
+        if !bodies.is_empty() && bodies[0] != body {
+            return refuse(format!(
+                "row {} holds bodies on {} and {body}, but it has one well",
+                plan.name, bodies[0]
+            ));
+        }
+        bodies = vec![body];
+    }
+    Ok(Row {
+        polarity,
+        pattern: plan.pattern.clone(),
+        fingers,
+        bodies,
+    })
+}
+
+/// The two planned rows of this cell, from the finger counts of both amplifier cells.
+pub fn plans(sizing: &Sizing, schematic: &Subckt) -> Result<[RowPlan; 2], CellError> {
+    let mut fingers = BTreeMap::new();
+    for cell in [&if_ota(sizing)?, schematic] {
+        for device in &cell.devices {
+            if let Device::Mosfet(mosfet) = device {
+                fingers.insert(format!("x{}", mosfet.name), mosfet.multiplier);
+            }
+        }
+    }
+    let rows = amplifier_rows(&fingers).map_err(|error| CellError::new(TOP, error))?;
+    let find = |name: &str| {
+        rows.iter()
+            .find(|row| row.cell == TOP && row.name == name)
+            .cloned()
+            .map_or_else(|| refuse(format!("no {name} row is planned")), Ok)
+    };
+    Ok([find("error")?, find("mirror")?])
+}
+
+/// A row placed in the cell, with its tracks and finger centres in the cell's coordinates.
+pub struct PlacedRow {
+    pub plan: RowPlan,
+    pub layout: RowLayout,
+    pub transform: Transform,
+    pub bounds: Rect,
+    pub tracks: BTreeMap<String, Rect>,
+}
+
+impl PlacedRow {
+    fn new(plan: RowPlan, layout: RowLayout, transform: Transform) -> PlacedRow {
+        let bounds = transform.rect(&layout.bounds);
+        let tracks = layout
+            .tracks
+            .iter()
+            .map(|(net, track)| (net.clone(), transform.rect(track)))
+            .collect();
+        PlacedRow {
+            plan,
+            layout,
+            transform,
+            bounds,
+            tracks,
+        }
+    }
+
+    pub fn track(&self, net: &str) -> Result<Rect, CellError> {
+        self.tracks
+            .get(net)
+            .copied()
+            .map_or_else(|| refuse(format!("row {} has no track {net}", self.plan.name)), Ok)
+    }
+
+    /// Finger centres of the device `name`, in the cell's coordinates.
+    pub fn centres(&self, name: &str) -> Vec<(i64, i64)> {
+        self.plan
+            .letters
+            .iter()
+            .filter(|(_, device)| device.strip_prefix('x') == Some(name))
+            .flat_map(|(letter, _)| self.layout.centres.get(letter).cloned().unwrap_or_default())
+            .map(|(x, y)| self.transform.point(x, y))
+            .collect()
+    }
+}
+
+// Transistor column
+const ROW_SPACE: i64 = 600;
+const JUMPER_WIDTH: i64 = 400;
+const DROP_WIDTH: i64 = 800;
+const DROP_SPACE: i64 = 600;
+const CC_SPACE: i64 = 1000;
+
+/// Space from the sense plate down to the error row's sense track.
+const SENSE_DROP: i64 = 400;
 
 /// The drawn cell and what its tests and notes need.
 pub struct Cmfb {
     pub library: Library,
     pub schematic: Subckt,
     pub sense: SenseNetwork,
+    pub error: PlacedRow,
+    pub mirror: PlacedRow,
+    /// Capm of `xcc`.
+    pub cc: Vec<Rect>,
     pub bounds: Rect,
+}
+
+fn via(top: &mut Cell, cut: &Cut, area: &Rect) {
+    let count = add_cuts(top, cut, &area.grow(-cut.margin()));
+    assert!(count > 0, "no {} fits {area:?}", cut.layer.name());
 }
 
 pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
     let schematic = if_cmfb(sizing)?;
+    let [error_plan, mirror_plan] = plans(sizing, &schematic)?;
     let mut library = Library::default();
     let mut top = Cell::new(TOP);
     let sense = draw_sense(&mut top, &mut library, &schematic)?;
+    let refuse_row = |error: crate::layout::row::RowError| CellError::new(TOP, error.0);
+
+    // Error row upside down right of the sense network, its sense track under the plate
+    let error_layout = row_of(&error_plan, &schematic)?
+        .draw(&format!("{TOP}_error"))
+        .map_err(refuse_row)?;
+    let Some(own_sense) = error_layout.tracks.get("sense").copied() else {
+        return refuse("the error row has no sense track".to_string());
+    };
+    let column_x = sense.lines[1].x1 + COLUMN_GAP;
+    let sense_top = sense.plate.y0 - SENSE_DROP;
+    let error = PlacedRow::new(
+        error_plan,
+        error_layout.clone(),
+        Transform::new(
+            Orientation::MirrorX,
+            column_x - error_layout.bounds.x0,
+            sense_top + own_sense.y0,
+        ),
+    );
+    top.place(&error.layout.cell, error.transform);
+    library.cells.push(error.layout.cell.clone());
+
+    // Mirror row above it, tracks facing down
+    let mirror_layout = row_of(&mirror_plan, &schematic)?
+        .draw(&format!("{TOP}_mirror"))
+        .map_err(refuse_row)?;
+    let mirror = PlacedRow::new(
+        mirror_plan,
+        mirror_layout.clone(),
+        Transform::new(
+            Orientation::R0,
+            column_x - mirror_layout.bounds.x0,
+            error.bounds.y1 + ROW_SPACE - mirror_layout.bounds.y0,
+        ),
+    );
+    top.place(&mirror.layout.cell, mirror.transform);
+    library.cells.push(mirror.layout.cell.clone());
+
+    // Sense from the plate's riser to the error row
+    let sense_track = error.track("sense")?;
+    let riser = sense.sense;
+    top.add(Layer::Met2, riser.with_y(sense_track.y0, riser.y1));
+    top.add(
+        Layer::Met2,
+        Rect::new(riser.x0, sense_track.y0, sense_track.x0 + JUMPER_WIDTH, sense_track.y1),
+    );
+
+    // Jumpers between the rows near their left ends
+    let mut jumper_x = column_x + JUMPER_WIDTH / 2;
+    for net in ["mir", "cmc"] {
+        let (low, high) = (error.track(net)?, mirror.track(net)?);
+        let jumper = Rect::new(jumper_x, low.y0, jumper_x + JUMPER_WIDTH, high.y1);
+        top.add(Layer::Met3, jumper);
+        for track in [low, high] {
+            via(&mut top, &VIA2, &jumper.with_y(track.y0, track.y1));
+        }
+        jumper_x += JUMPER_WIDTH + M3_SPACE.nm + 100;
+    }
+
+    // Drops to xcc right of the rows, and the right edge
+    let rows_right = error.bounds.x1.max(mirror.bounds.x1);
+    let cmc_x = rows_right + DROP_SPACE;
+    let vss_x = cmc_x + DROP_WIDTH + DROP_SPACE;
+    let right = vss_x + DROP_WIDTH + DROP_SPACE;
+
+    // Place xcc under everything, its top terminal on the right edge
+    let cc_device = passive(&schematic, "cc")?;
+    let cc = array(cc_device, &format!("{TOP}_cc"))?;
+    let lowest = [error.bounds.y0, sense_track.y0, sense.plate.y0]
+        .into_iter()
+        .min()
+        .expect("three values");
+    let cc_shift = Transform::new(
+        Orientation::R0,
+        right - cc.bounds.x1,
+        lowest - CC_SPACE - cc.bounds.y1,
+    );
+    let array_cell = cc.library.cells.last().expect("the array cell comes last");
+    top.place(array_cell, cc_shift);
+    library.cells.extend(cc.library.cells.iter().cloned());
+    let cc_top = cc_shift.rect(&cc.top);
+    let cc_sheet = cc_shift.rect(&cc.bounds);
+    let cc_plate = cc_shift.rect(&cc.capm[0]).grow(-TOP_PLATE_INSET);
+
+    // cmc down on met4 into the top plate of xcc
+    let cmc = error.track("cmc")?;
+    top.add(Layer::Met2, cmc.with_x(cmc.x1 - JUMPER_WIDTH, cmc_x + DROP_WIDTH));
+    let stack = Rect::new(cmc_x, cmc.y0, cmc_x + DROP_WIDTH, cmc.y1);
+    via_stack(&mut top, &stack, Layer::Met2, Layer::Met4);
+    top.add(
+        Layer::Met4,
+        Rect::new(cmc_x, cc_plate.y1 - DROP_WIDTH, cmc_x + DROP_WIDTH, stack.y1),
+    );
+
+    // vss down on met3 onto the bottom plate of xcc
+    let vss = error.track("vss")?;
+    let drop = Rect::new(vss_x, cc_sheet.y1 - DROP_WIDTH, vss_x + DROP_WIDTH, vss.y1);
+    top.add(Layer::Met3, drop);
+    via(&mut top, &VIA2, &drop.with_y(vss.y0, vss.y1));
+
+    // Tie the resistor ring to the error row's vss track
+    let ring = sense.row.ring_outer;
+    let band = (TAP_WIDTH - RING_M1_WIDTH) / 2;
+    let wall = Rect::new(ring.x1 - band - RING_M1_WIDTH, vss.y0, ring.x1 - band, vss.y1);
+    if !(ring.y0 + TAP_WIDTH < vss.y0 && vss.y1 < ring.y1 - TAP_WIDTH) {
+        return refuse("the error row's vss track misses the resistor ring's side".to_string());
+    }
+    top.add(Layer::Met2, Rect::new(wall.x0, vss.y0, vss.x0 + JUMPER_WIDTH, vss.y1));
+    let size = VIA1.size.nm;
+    top.add(Layer::Via1, Rect::centred(wall.centre_x(), wall.centre_y(), size, size));
+
+    // Ports on the right edge
+    let pin = |rect: &Rect| rect.with_x(right - PORT_WIDTH, right);
+    for (row, net) in [(&error, "vss"), (&error, "ibias_cm"), (&error, "vcm"), (&mirror, "vdd")] {
+        let track = row.track(net)?;
+        let metal = track.with_x(track.x1 - JUMPER_WIDTH, right);
+        top.add_port(Layer::Met2, net, metal, pin(&metal));
+    }
+    let terminal = cc_top.with_x(cc_top.x0, right);
+    let cmc_pin = Rect::centred(right - PORT_WIDTH / 2, terminal.centre_y(), PORT_WIDTH, PORT_WIDTH);
+    top.add_port(Layer::Met4, "cmc", terminal, cmc_pin);
+
+    // Outputs on the top edge
+    for (net, riser) in ["out_p", "out_n"].into_iter().zip(sense.risers) {
+        let pin = riser.with_y(riser.y1 - PORT_WIDTH, riser.y1);
+        top.add_port(Layer::Met2, net, riser, pin);
+    }
 
     library.cells.push(top);
     let bounds = library.bounds(TOP).expect("the cell has shapes");
-    let _ = (COLUMN_GAP, PORT_WIDTH, CMFB_PORTS);
     Ok(Cmfb {
         library,
         schematic,
         sense,
+        error,
+        mirror,
+        cc: cc.capm.iter().map(|capm| cc_shift.rect(capm)).collect(),
         bounds,
     })
 }
