@@ -487,14 +487,30 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
     top.add(Layer::Met3, drop);
     via(&mut top, &VIA2, &drop.with_y(vss.y0, vss.y1));
 
-    // Tie the resistor ring to the error row's vss track
+    // Tie the resistor ring to the error row's vss track, through the channel where the track
+    // lies beside the ring's corner
     let ring = sense.row.ring_outer;
     let band = (TAP_WIDTH - RING_M1_WIDTH) / 2;
-    let wall = Rect::new(ring.x1 - band - RING_M1_WIDTH, vss.y0, ring.x1 - band, vss.y1);
-    if !(ring.y0 + TAP_WIDTH < vss.y0 && vss.y1 < ring.y1 - TAP_WIDTH) {
-        return refuse("the error row's vss track misses the resistor ring's side".to_string());
-    }
-    top.add(Layer::Met2, Rect::new(wall.x0, vss.y0, vss.x0 + JUMPER_WIDTH, vss.y1));
+    let reach = TAP_WIDTH + JUMPER_WIDTH;
+    let tie_y = vss.y0.clamp(ring.y0 + reach, ring.y1 - reach - vss.height());
+    let wall = Rect::new(
+        ring.x1 - band - RING_M1_WIDTH,
+        tie_y,
+        ring.x1 - band,
+        tie_y + vss.height(),
+    );
+    let channel = column_x - M2_SPACE.nm - 2 * JUMPER_WIDTH;
+    top.add(Layer::Met2, wall.with_x(wall.x0, channel + JUMPER_WIDTH));
+    top.add(
+        Layer::Met2,
+        Rect::new(channel, tie_y, channel + JUMPER_WIDTH, vss.y1).union(&Rect::new(
+            channel,
+            vss.y0,
+            channel + JUMPER_WIDTH,
+            tie_y + vss.height(),
+        )),
+    );
+    top.add(Layer::Met2, vss.with_x(channel, vss.x0 + JUMPER_WIDTH));
     let size = VIA1.size.nm;
     top.add(Layer::Via1, Rect::centred(wall.centre_x(), wall.centre_y(), size, size));
 
@@ -526,4 +542,180 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
         cc: cc.capm.iter().map(|capm| cc_shift.rect(capm)).collect(),
         bounds,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::amplifier::CMFB_PORTS;
+    use crate::units::Metre;
+
+    fn committed() -> Sizing {
+        Sizing::load(std::path::Path::new(concat!(
+            env!("CARGO_MANIFEST_DIR"),
+            "/tests/cases/sizing.toml"
+        )))
+        .unwrap()
+    }
+
+    fn resize(sizing: &mut Sizing, name: &str, width_nm: i64, length_nm: i64, units: u32) {
+        for device in sizing
+            .amplifier
+            .resistor
+            .iter_mut()
+            .chain(&mut sizing.amplifier.capacitor)
+        {
+            if device.cell == TOP && device.name == name {
+                device.width = Metre::from_nm(width_nm);
+                device.length = Metre::from_nm(length_nm);
+                device.units = units;
+            }
+        }
+    }
+
+    fn shapes(drawn: &Cmfb, layer: Layer) -> Vec<Rect> {
+        drawn
+            .library
+            .flatten(TOP)
+            .into_iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .collect()
+    }
+
+    #[test]
+    fn rows_hold_the_planned_fingers() {
+        let drawn = draw(&committed()).unwrap();
+        for row in [&drawn.error, &drawn.mirror] {
+            println!("{}: {}", row.plan.name, row.plan.pattern);
+            let slots = row.plan.slots().count();
+            let placed: usize = row.layout.centres.values().map(Vec::len).sum();
+            assert_eq!(placed, slots, "{}", row.plan.name);
+            for (letter, device) in &row.plan.letters {
+                let name = device.strip_prefix('x').unwrap();
+                let mosfet = mosfet(&drawn.schematic, name).unwrap();
+                let centres = row.centres(name);
+                println!("  {letter} {name}: {} fingers at {centres:?}", centres.len());
+                assert_eq!(centres.len() as u32, mosfet.multiplier, "{name}");
+            }
+        }
+    }
+
+    #[test]
+    fn error_pair_straddles_the_row_centre() {
+        let drawn = draw(&committed()).unwrap();
+        let mean = |name: &str| {
+            let centres = drawn.error.centres(name);
+            centres.iter().map(|&(x, _)| x).sum::<i64>() as f64 / centres.len() as f64
+        };
+        let (left, right) = drawn
+            .error
+            .centres("eb")
+            .into_iter()
+            .chain(drawn.error.centres("et"))
+            .fold((i64::MAX, i64::MIN), |(low, high), (x, _)| {
+                (low.min(x), high.max(x))
+            });
+        let centre = (left + right) as f64 / 2.0;
+        let (sense, reference) = (mean("es"), mean("er"));
+        println!("xes at {sense} nm and xer at {reference} nm about {centre} nm");
+        assert!((sense + reference - 2.0 * centre).abs() <= 1.0);
+        assert!(sense != reference);
+    }
+
+    #[test]
+    fn sense_network_mirrors_about_the_resistor_row() {
+        let drawn = draw(&committed()).unwrap();
+        let sense = &drawn.sense;
+        let centre = sense.row.centre_x();
+        let [p, n] = sense.capm;
+        let [line_p, line_n] = sense.lines;
+        println!(
+            "row centre {centre}, capm {p:?} and {n:?}, lines at {} and {}",
+            line_p.centre_x(),
+            line_n.centre_x()
+        );
+        assert_eq!(centre - p.x1, n.x0 - centre);
+        assert_eq!(centre - line_p.x1, line_n.x0 - centre);
+        assert_eq!((line_p.y0, line_p.y1), (line_n.y0, line_n.y1));
+        assert_eq!(sense.sense.centre_x(), centre);
+        let [rsp, rsn] = [&sense.row.units[0], &sense.row.units[1]];
+        assert_eq!((rsp.top.net.as_str(), rsp.bottom.net.as_str()), ("out_p", "sense"));
+        assert_eq!((rsn.top.net.as_str(), rsn.bottom.net.as_str()), ("out_n", "sense"));
+    }
+
+    #[test]
+    fn passives_follow_the_schematic() {
+        let mut sizing = committed();
+        resize(&mut sizing, "xcsn", 5_900, 5_900, 1);
+        resize(&mut sizing, "xrsp", 1_410, 60_000, 1);
+        let drawn = draw(&sizing).unwrap();
+        let markers = shapes(&drawn, Layer::PolyRes);
+        let capm = shapes(&drawn, Layer::Capm);
+        println!("{} markers and {} capm", markers.len(), capm.len());
+        assert_eq!(markers.len(), 4);
+        assert_eq!(capm.len(), 3);
+        for name in ["rsp", "rsn"] {
+            let device = passive(&drawn.schematic, name).unwrap();
+            let unit = drawn.sense.row.units.iter().find(|unit| unit.name == name).unwrap();
+            println!("{name}: {} x {} nm", unit.body.width(), unit.body.height());
+            assert_eq!((unit.body.width(), unit.body.height()), (device.width_nm, device.length_nm));
+        }
+        assert_eq!(drawn.sense.row.units[0].body.height(), 60_000);
+        for (name, rect) in [("csp", drawn.sense.capm[0]), ("csn", drawn.sense.capm[1]), ("cc", drawn.cc[0])] {
+            let device = passive(&drawn.schematic, name).unwrap();
+            println!("{name}: {} x {} nm", rect.width(), rect.height());
+            assert_eq!((rect.width(), rect.height()), (device.width_nm, device.length_nm));
+            assert!(capm.contains(&rect), "{name}");
+        }
+        assert_eq!(drawn.sense.capm[1].width(), 5_900);
+    }
+
+    #[test]
+    fn every_port_is_labelled_once_at_the_edge() {
+        let drawn = draw(&committed()).unwrap();
+        let top = drawn.library.cell(TOP).unwrap();
+        for port in CMFB_PORTS {
+            let labels: Vec<_> = top.labels.iter().filter(|label| label.text == port).collect();
+            assert_eq!(labels.len(), 1, "{port}");
+            let pin = top
+                .pins
+                .iter()
+                .find(|pin| pin.rect.contains_point(labels[0].x, labels[0].y))
+                .unwrap_or_else(|| panic!("{port} has no pin under its label"));
+            let bounds = drawn.bounds;
+            println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
+            assert!(pin.rect.x1 == bounds.x1 || pin.rect.y1 == bounds.y1, "{port}");
+            assert_ne!(pin.layer, Layer::Met5);
+        }
+        assert_eq!(top.labels.len(), CMFB_PORTS.len());
+        assert!(shapes(&drawn, Layer::Met5).is_empty());
+    }
+
+    #[test]
+    fn shapes_stay_on_grid() {
+        let drawn = draw(&committed()).unwrap();
+        let shapes = drawn.library.flatten(TOP);
+        println!("{} shapes", shapes.len());
+        for shape in shapes {
+            assert!(!shape.rect.is_empty(), "{shape:?}");
+            assert!(shape.rect.is_on_grid(GRID.nm), "{shape:?}");
+        }
+    }
+
+    #[test]
+    fn unequal_or_split_sense_devices_are_refused() {
+        let cases = [
+            ("xrsn", 2_850, 98_100, 1, "one row takes one width"),
+            ("xrsp", 1_410, 49_050, 2, "rsp has 2 units"),
+            ("xcsp", 4_800, 4_800, 2, "csp has 2 units"),
+        ];
+        for (name, width, length, units, expected) in cases {
+            let mut sizing = committed();
+            resize(&mut sizing, name, width, length, units);
+            let error = draw(&sizing).err().expect("the drawing is refused");
+            println!("{name}: {error}");
+            assert!(error.message.contains(expected), "{error}");
+        }
+    }
 }
