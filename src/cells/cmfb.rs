@@ -136,7 +136,11 @@ pub struct SenseNetwork {
     pub sense: Rect,
 }
 
-fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Result<SenseNetwork, CellError> {
+fn draw_sense(
+    top: &mut Cell,
+    library: &mut Library,
+    schematic: &Subckt,
+) -> Result<SenseNetwork, CellError> {
     let row = sense_row(schematic)?
         .draw(RESISTOR_ROW)
         .map_err(|error| CellError::new(TOP, error.0))?;
@@ -174,7 +178,9 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
     let sense_low = plate.y0 - SENSE_WIDTH;
     let riser = Rect::new(riser_x.0, sense_low, riser_x.1, heads.y1);
     top.add(Layer::Met2, riser);
-    let landing = heads.intersection(&riser).expect("the riser starts on the heads");
+    let landing = heads
+        .intersection(&riser)
+        .expect("the riser starts on the heads");
     add_cuts(top, &VIA1, &landing.grow(-VIA1.margin()));
     let gap = Rect::new(capm[0].x1, plate.y0, capm[1].x0, plate.y1);
     let via_area = gap
@@ -197,7 +203,12 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
         let line = Rect::new(line_x, stub_y, line_x + OUT_WIDTH, line_top);
         top.add(Layer::Met4, line);
         let plate = capm.grow(-TOP_PLATE_INSET);
-        let stub = Rect::new(line.centre_x(), stub_y, plate.centre_x(), stub_y + STUB_HEIGHT);
+        let stub = Rect::new(
+            line.centre_x(),
+            stub_y,
+            plate.centre_x(),
+            stub_y + STUB_HEIGHT,
+        );
         top.add(Layer::Met4, stub);
         lines.push(line);
 
@@ -209,10 +220,16 @@ fn draw_sense(top: &mut Cell, library: &mut Library, schematic: &Subckt) -> Resu
             pad.centre_x() + OUT_WIDTH / 2,
             line_top,
         );
-        let landing = pad.intersection(&riser).expect("the riser starts on its head");
+        let landing = pad
+            .intersection(&riser)
+            .expect("the riser starts on its head");
         add_cuts(top, &VIA1, &landing.grow(-VIA1.margin()));
-        let track = Rect::new(riser.x0, line_top - OUT_WIDTH, line.x0, line_top)
-            .union(&Rect::new(riser.x1, line_top - OUT_WIDTH, line.x1, line_top));
+        let track = Rect::new(riser.x0, line_top - OUT_WIDTH, line.x0, line_top).union(&Rect::new(
+            riser.x1,
+            line_top - OUT_WIDTH,
+            line.x1,
+            line_top,
+        ));
         top.add(Layer::Met2, track);
         via_stack(
             top,
@@ -239,7 +256,12 @@ pub fn row_of(plan: &RowPlan, schematic: &Subckt) -> Result<Row, CellError> {
     let polarity = match plan.kind {
         Kind::Nfet => Polarity::Nfet,
         Kind::Pfet => Polarity::Pfet,
-        other => return refuse(format!("row {} takes {other:?}, not transistors", plan.name)),
+        other => {
+            return refuse(format!(
+                "row {} takes {other:?}, not transistors",
+                plan.name
+            ))
+        }
     };
     let mut fingers = BTreeMap::new();
     let mut bodies: Vec<String> = Vec::new();
@@ -335,10 +357,10 @@ impl PlacedRow {
     }
 
     pub fn track(&self, net: &str) -> Result<Rect, CellError> {
-        self.tracks
-            .get(net)
-            .copied()
-            .map_or_else(|| refuse(format!("row {} has no track {net}", self.plan.name)), Ok)
+        self.tracks.get(net).copied().map_or_else(
+            || refuse(format!("row {} has no track {net}", self.plan.name)),
+            Ok,
+        )
     }
 
     /// Finger centres of the device `name`, in the cell's coordinates.
@@ -431,7 +453,12 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
     top.add(Layer::Met2, riser.with_y(sense_track.y0, riser.y1));
     top.add(
         Layer::Met2,
-        Rect::new(riser.x0, sense_track.y0, sense_track.x0 + JUMPER_WIDTH, sense_track.y1),
+        Rect::new(
+            riser.x0,
+            sense_track.y0,
+            sense_track.x0 + JUMPER_WIDTH,
+            sense_track.y1,
+        ),
     );
 
     // Jumpers between the rows near their left ends
@@ -473,12 +500,20 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
 
     // cmc down on met4 into the top plate of xcc
     let cmc = error.track("cmc")?;
-    top.add(Layer::Met2, cmc.with_x(cmc.x1 - JUMPER_WIDTH, cmc_x + DROP_WIDTH));
+    top.add(
+        Layer::Met2,
+        cmc.with_x(cmc.x1 - JUMPER_WIDTH, cmc_x + DROP_WIDTH),
+    );
     let stack = Rect::new(cmc_x, cmc.y0, cmc_x + DROP_WIDTH, cmc.y1);
     via_stack(&mut top, &stack, Layer::Met2, Layer::Met4);
     top.add(
         Layer::Met4,
-        Rect::new(cmc_x, cc_plate.y1 - DROP_WIDTH, cmc_x + DROP_WIDTH, stack.y1),
+        Rect::new(
+            cmc_x,
+            cc_plate.y1 - DROP_WIDTH,
+            cmc_x + DROP_WIDTH,
+            stack.y1,
+        ),
     );
 
     // vss down on met3 onto the bottom plate of xcc
@@ -492,7 +527,9 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
     let ring = sense.row.ring_outer;
     let band = (TAP_WIDTH - RING_M1_WIDTH) / 2;
     let reach = TAP_WIDTH + JUMPER_WIDTH;
-    let tie_y = vss.y0.clamp(ring.y0 + reach, ring.y1 - reach - vss.height());
+    let tie_y = vss
+        .y0
+        .clamp(ring.y0 + reach, ring.y1 - reach - vss.height());
     let wall = Rect::new(
         ring.x1 - band - RING_M1_WIDTH,
         tie_y,
@@ -512,17 +549,30 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
     );
     top.add(Layer::Met2, vss.with_x(channel, vss.x0 + JUMPER_WIDTH));
     let size = VIA1.size.nm;
-    top.add(Layer::Via1, Rect::centred(wall.centre_x(), wall.centre_y(), size, size));
+    top.add(
+        Layer::Via1,
+        Rect::centred(wall.centre_x(), wall.centre_y(), size, size),
+    );
 
     // Ports on the right edge
     let pin = |rect: &Rect| rect.with_x(right - PORT_WIDTH, right);
-    for (row, net) in [(&error, "vss"), (&error, "ibias_cm"), (&error, "vcm"), (&mirror, "vdd")] {
+    for (row, net) in [
+        (&error, "vss"),
+        (&error, "ibias_cm"),
+        (&error, "vcm"),
+        (&mirror, "vdd"),
+    ] {
         let track = row.track(net)?;
         let metal = track.with_x(track.x1 - JUMPER_WIDTH, right);
         top.add_port(Layer::Met2, net, metal, pin(&metal));
     }
     let terminal = cc_top.with_x(cc_top.x0, right);
-    let cmc_pin = Rect::centred(right - PORT_WIDTH / 2, terminal.centre_y(), PORT_WIDTH, PORT_WIDTH);
+    let cmc_pin = Rect::centred(
+        right - PORT_WIDTH / 2,
+        terminal.centre_y(),
+        PORT_WIDTH,
+        PORT_WIDTH,
+    );
     top.add_port(Layer::Met4, "cmc", terminal, cmc_pin);
 
     // Outputs on the top edge
@@ -595,7 +645,10 @@ mod tests {
                 let name = device.strip_prefix('x').unwrap();
                 let mosfet = mosfet(&drawn.schematic, name).unwrap();
                 let centres = row.centres(name);
-                println!("  {letter} {name}: {} fingers at {centres:?}", centres.len());
+                println!(
+                    "  {letter} {name}: {} fingers at {centres:?}",
+                    centres.len()
+                );
                 assert_eq!(centres.len() as u32, mosfet.multiplier, "{name}");
             }
         }
@@ -640,8 +693,14 @@ mod tests {
         assert_eq!((line_p.y0, line_p.y1), (line_n.y0, line_n.y1));
         assert_eq!(sense.sense.centre_x(), centre);
         let [rsp, rsn] = [&sense.row.units[0], &sense.row.units[1]];
-        assert_eq!((rsp.top.net.as_str(), rsp.bottom.net.as_str()), ("out_p", "sense"));
-        assert_eq!((rsn.top.net.as_str(), rsn.bottom.net.as_str()), ("out_n", "sense"));
+        assert_eq!(
+            (rsp.top.net.as_str(), rsp.bottom.net.as_str()),
+            ("out_p", "sense")
+        );
+        assert_eq!(
+            (rsn.top.net.as_str(), rsn.bottom.net.as_str()),
+            ("out_n", "sense")
+        );
     }
 
     #[test]
@@ -657,15 +716,31 @@ mod tests {
         assert_eq!(capm.len(), 3);
         for name in ["rsp", "rsn"] {
             let device = passive(&drawn.schematic, name).unwrap();
-            let unit = drawn.sense.row.units.iter().find(|unit| unit.name == name).unwrap();
+            let unit = drawn
+                .sense
+                .row
+                .units
+                .iter()
+                .find(|unit| unit.name == name)
+                .unwrap();
             println!("{name}: {} x {} nm", unit.body.width(), unit.body.height());
-            assert_eq!((unit.body.width(), unit.body.height()), (device.width_nm, device.length_nm));
+            assert_eq!(
+                (unit.body.width(), unit.body.height()),
+                (device.width_nm, device.length_nm)
+            );
         }
         assert_eq!(drawn.sense.row.units[0].body.height(), 60_000);
-        for (name, rect) in [("csp", drawn.sense.capm[0]), ("csn", drawn.sense.capm[1]), ("cc", drawn.cc[0])] {
+        for (name, rect) in [
+            ("csp", drawn.sense.capm[0]),
+            ("csn", drawn.sense.capm[1]),
+            ("cc", drawn.cc[0]),
+        ] {
             let device = passive(&drawn.schematic, name).unwrap();
             println!("{name}: {} x {} nm", rect.width(), rect.height());
-            assert_eq!((rect.width(), rect.height()), (device.width_nm, device.length_nm));
+            assert_eq!(
+                (rect.width(), rect.height()),
+                (device.width_nm, device.length_nm)
+            );
             assert!(capm.contains(&rect), "{name}");
         }
         assert_eq!(drawn.sense.capm[1].width(), 5_900);
@@ -676,7 +751,11 @@ mod tests {
         let drawn = draw(&committed()).unwrap();
         let top = drawn.library.cell(TOP).unwrap();
         for port in CMFB_PORTS {
-            let labels: Vec<_> = top.labels.iter().filter(|label| label.text == port).collect();
+            let labels: Vec<_> = top
+                .labels
+                .iter()
+                .filter(|label| label.text == port)
+                .collect();
             assert_eq!(labels.len(), 1, "{port}");
             let pin = top
                 .pins
@@ -685,7 +764,10 @@ mod tests {
                 .unwrap_or_else(|| panic!("{port} has no pin under its label"));
             let bounds = drawn.bounds;
             println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
-            assert!(pin.rect.x1 == bounds.x1 || pin.rect.y1 == bounds.y1, "{port}");
+            assert!(
+                pin.rect.x1 == bounds.x1 || pin.rect.y1 == bounds.y1,
+                "{port}"
+            );
             assert_ne!(pin.layer, Layer::Met5);
         }
         assert_eq!(top.labels.len(), CMFB_PORTS.len());

@@ -36,6 +36,7 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         .switch()
         .map_err(|(field, message)| CellError::new("iq_mixer", format!("{field}: {message}")))?;
     let feedback = feedback::draw(sizing)?;
+    let cmfb = cmfb::draw(sizing)?;
     Ok(vec![
         Drawn {
             layout: mixer::draw(&switch).library,
@@ -48,6 +49,10 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         Drawn {
             layout: feedback.library,
             schematic: feedback.schematic,
+        },
+        Drawn {
+            layout: cmfb.library,
+            schematic: cmfb.schematic,
         },
     ])
 }
