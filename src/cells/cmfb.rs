@@ -28,9 +28,9 @@ const STUB_HEIGHT: i64 = 2000;
 const SENSE_WIDTH: i64 = 800;
 const CAP_CLEARANCE: i64 = 600;
 
-/// Gap between the output line on the right and the transistor column, which keeps the met3
-/// of its via stack clear of the capm of `xcc` in Magic's rules (capm.11).
-const COLUMN_GAP: i64 = 1600;
+/// Gap between the output line on the right and the transistor column. The ring's vss tie runs
+/// down this gap on met2, partly under the line.
+const COLUMN_GAP: i64 = 800;
 
 const PORT_WIDTH: i64 = 400;
 
@@ -379,7 +379,7 @@ impl PlacedRow {
 const ROW_SPACE: i64 = 600;
 const JUMPER_WIDTH: i64 = 400;
 const DROP_WIDTH: i64 = 800;
-const DROP_SPACE: i64 = 600;
+const DROP_SPACE: i64 = 400;
 const CC_SPACE: i64 = 1000;
 
 /// Space from the sense plate down to the error row's sense track.
