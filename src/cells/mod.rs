@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod bb_cap;
+pub mod cmfb;
 pub mod feedback;
 pub mod mixer;
 pub mod ota;
@@ -37,6 +38,7 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         .map_err(|(field, message)| CellError::new("iq_mixer", format!("{field}: {message}")))?;
     let feedback = feedback::draw(sizing)?;
     let ota = ota::draw(sizing)?;
+    let cmfb = cmfb::draw(sizing)?;
     Ok(vec![
         Drawn {
             layout: mixer::draw(&switch).library,
@@ -53,6 +55,10 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         Drawn {
             layout: feedback.library,
             schematic: feedback.schematic,
+        },
+        Drawn {
+            layout: cmfb.library,
+            schematic: cmfb.schematic,
         },
     ])
 }
