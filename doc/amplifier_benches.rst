@@ -412,7 +412,7 @@ A unit at 0.75 of its length lowers the gain by 0.38 to 0.41 dB and passes
 every gating row. With the even finger counts of the present sizing the bench
 reads 0.10 to 0.25 dB on the cells as sized, and the same unit lowers the gain
 by 0.37 to 0.38 dB and reads 0.227, 0.134 and 0.270 dB at tt, ss_hot and
-ff_cold (``make faulted-gain RF_FACTOR=0.75`` at commit 7e577da). Even a prediction with no error would leave it inside the
+ff_cold (``make faulted-gain RF_FACTOR=0.75`` at commit 9983698). Even a prediction with no error would leave it inside the
 0.5 dB row, so it stands as a listed miss in ``signoff/pending``
 (``algorn:fault_class:rf_unit_short``).
 
