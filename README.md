@@ -10,16 +10,18 @@ CMOS, sections 3.1 and 3.2.1.
 Today the sizer sizes the whole slice from `specs/if_slice.toml`: the mixer
 switches, the baseband capacitors and the series-feedback IF amplifier that the
 amplifier study (doc/amplifier_study.rst) chose, with a predicted figure for
-every row at every corner (doc/sizer.rst). Three cells are drawn from that
+every row at every corner (doc/sizer.rst). Five cells are drawn from that
 sizing and pass DRC, LVS, extraction and the LEF check of sign-off: the mixer
 switches `iq_mixer` (doc/iq_mixer.rst), the baseband capacitor `bb_cap`
-(doc/bb_cap.rst) and the feedback network `if_feedback`
-(doc/if_feedback.rst). The schematics of the other IF amplifier cells
-`if_ota`, `if_cmfb` and `if_amp` and of the slice `iq_slice` are emitted from
-it too, and `algorn verify` holds the sizer's gm, unity-gain and bandwidth
-predictions to ngspice on them (doc/amplifier_cells.rst). The loop-gain,
-common-mode, vcm-step, start-up and closed-loop gain benches meet their rows
-on those schematics at every corner (doc/amplifier_benches.rst). The kernel
+(doc/bb_cap.rst), the feedback network `if_feedback` (doc/if_feedback.rst),
+the OTA `if_ota` (doc/if_ota.rst) and the common-mode cell `if_cmfb`
+(doc/if_cmfb.rst). The schematics of the amplifier `if_amp` and of the slice
+`iq_slice` are emitted from it too, and `algorn verify` holds the sizer's
+gm, unity-gain and bandwidth predictions to ngspice on the emitted
+schematics (doc/amplifier_cells.rst). The loop-gain bench meets its rows
+after extraction at every corner, and the common-mode, vcm-step, start-up
+and closed-loop gain benches meet theirs on the schematics, which they hold
+until `if_amp` and `iq_slice` are drawn (doc/amplifier_benches.rst). The kernel
 command is built and proven against ngspice, and the gm/ID tables that the
 sizer reads are committed with the command that makes them. Every other cell,
 bench and command of the release stands as a row in `signoff/pending`.
@@ -40,6 +42,8 @@ bench and command of the release stands as a row in `signoff/pending`.
 | run the amplifier benches on the schematics at every corner, time them and write their table | `make bench-figures` |
 | run `loop_gain` at ff_cold on a copy of the sizing with `Cc` cut to a quarter | `make faulted-margin` |
 | run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length (or `RF_FACTOR` times) | `make faulted-gain` |
+| apply the compensation fault to a copy of the sources and check its views | `make fault-comp-cap` |
+| time one run of each bench at each corner of the last sign-off and print the table | `make bench-cpu` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
@@ -63,7 +67,7 @@ the sizing cannot meet is refused with exit code 2 and its name (doc/sizer.rst).
 views asked for: the schematic of every cell in `DIR/spice` (`iq_mixer`,
 `bb_cap`, `if_ota`, `if_cmfb`, `if_feedback`, `if_amp` and `iq_slice`), the
 layout and LEF of every drawn cell in `DIR/gds` and `DIR/lef` (`iq_mixer`,
-`bb_cap` and `if_feedback`), and
+`bb_cap`, `if_ota`, `if_feedback` and `if_cmfb`), and
 `DIR/spice/predicted.spice`, which carries `vcm` and the sizer's predictions
 of every corner to the benches. Every drawn cell gets a GDS and a LEF abstract,
 which is one `CLASS BLOCK` macro of the layout's bounding box. Its pins are the
@@ -103,11 +107,17 @@ and the project's own rows:
 | `startup` | `startup.out_cm_error_mv` | at most 30 mV |
 | `amp_gain_prediction` | `amp_gain.gain_error_db`, closed-loop gain of `if_amp` at 1 MHz against the sizer's | at most 0.5 dB |
 
+Each fault the specification names is a `[[fault]]` entry of
+`signoff/iq_slice.toml`, which sign-off plants in a copy of the project after
+every other check. `comp_cap_quarter` applies `tests/faults/comp_cap_quarter.patch`,
+which cuts both Miller capacitors of `if_ota` to 5.9 um plates where the
+emitters read the sizing, remakes the views and must fail `phase_margin`.
+
 ## Tools
 
 | tool | use |
 | --- | --- |
-| `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction, the LEF check and every bench; `cargo test` also calls `signoff extract` for the extracted netlists of `bb_cap` and `if_feedback` |
+| `signoff` | DRC (KLayout deck and Magic), LVS (Magic and Netgen), RC extraction, the LEF check and every bench; `cargo test` also calls `signoff extract` for the extracted netlists of `bb_cap`, `if_feedback`, `if_ota`, `if_cmfb` and the row generator's test cell |
 | ngspice, Magic, Netgen, KLayout | run by `signoff`, which also runs the amplifier study's decks for `make study` and `make study-emitted`; ngspice also by `cargo test` for the kernel proof, the bench tests, the table checks and the hand checks of `bb_cap` and `if_feedback`, and by `make tables`; every run has one thread (`set num_threads=1`) |
 | Rust (cargo) | the crate; `.ci/run` finds the toolchain in `/root/.rustup` |
 | sky130A under `$PDK_ROOT` | models, layers and rules |
@@ -124,7 +134,7 @@ generator has needed the Magic Tcl fallback so far.
 | folder | contents |
 | --- | --- |
 | `src/` | the crate: units, spec, sizer and sizing file, amplifier model, kernel, device sweeps and table reader, netlists, SPICE and LEF emitters, ngspice runs |
-| `src/layout/` | device generators (the nfet, the MiM array, the resistor row), geometry, contacts, layers and rules |
+| `src/layout/` | device generators (the nfet, the matched row of nfet or pfet fingers, the MiM array, the resistor row), geometry, contacts, layers and rules |
 | `src/cells/` | each cell's topology with its drawing beside it |
 | `specs/if_slice.toml` | the specification that `algorn size` reads: rows, slice, design targets and device budget |
 | `tables/` | gm/ID and on-resistance tables, generated by `make tables` |
@@ -132,5 +142,6 @@ generator has needed the Magic Tcl fallback so far.
 | `verify/` | the ngspice deck of `algorn verify`, built into the binary |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, sizer notes and cell notes |
-| `tools/` | the script and table writer of `make bench-figures` |
+| `tools/` | the scripts of `make bench-figures` and `make bench-cpu`, and the table writer of the first |
+| `tests/faults/` | the patches of sign-off's planted faults, each applied to a copy of the project |
 | `tests/cases/` | the golden sizing and views, refused specs and sizings, the kernel proof decks and the finger-width and gate-delay decks, written by the project |
