@@ -449,63 +449,62 @@ of the transient alone over the simulated time.
      - extracted
      - 3
      - 3
-     - 2.88
-     - 8.6
+     - 2.63
+     - 7.9
      - no transient
    * - ``mixer``
      - extracted
      - 3
      - 3
-     - 96.41
-     - 289.2
-     - 91.33
+     - 94.17
+     - 282.5
+     - 89.13
    * - ``loop_gain``
-     - schematic
+     - extracted
      - 3
      - 3
-     - 0.87
-     - 2.6
+     - 1.43
+     - 4.3
      - no transient
    * - ``common_mode``
      - schematic
      - 90
      - 9
-     - 0.63
-     - 56.8
+     - 0.49
+     - 44.2
      - no transient
    * - ``cm_step``
      - schematic
      - 3
      - 3
-     - 1.16
+     - 1.15
      - 3.5
-     - 0.98
+     - 1.13
    * - ``startup``
      - schematic
      - 3
      - 3
-     - 4.90
-     - 14.7
-     - 3.26
+     - 4.16
+     - 12.5
+     - 2.78
    * - ``amp_gain``
      - schematic
      - 3
      - 3
-     - 0.58
-     - 1.7
+     - 0.55
+     - 1.6
      - no transient
 
-The table comes from ``make bench-cpu`` at commit cbce539 on the run
-folders of ``make signoff`` at commit 20c59ee. The runs went one at a time,
-but the machine was shared by other jobs (load average 6 to 13 on 8 cores),
-so these CPU times read high. Under that load, five runs in a row of one
-``loop_gain`` deck took 0.98 to 2.75 CPU-s, and the table of section Figures
-at every corner gives 0.44 CPU-s for a ``loop_gain`` run on an idle machine.
-Only
-``iq_mixer`` is drawn so far, so only ``switch`` and ``mixer`` ran on
-extracted netlists. The other benches will move to extracted netlists as
-their cells are drawn, and the script takes the netlist from sign-off
-without change.
+The table comes from ``make bench-cpu`` at commit 66aa599 on the run folders
+of ``make signoff`` at commit 9983698, with ``if_ota`` and ``if_cmfb`` drawn,
+so ``loop_gain`` ran on the extracted ``if_ota``, ``if_cmfb``,
+``if_feedback`` and ``bb_cap``. The runs went one at a time while two other
+jobs shared the machine (load average 1.3 to 4 on 8 cores). ``loop_gain``
+holds a second ``if_ota`` for the tail current, and its extracted run costs
+1.43 CPU-s against 0.87 CPU-s on the schematics in the earlier, busier table
+of commit cbce539. The benches that hold ``if_amp`` or ``iq_slice`` still run
+on the schematics, and the script takes the netlist from sign-off without
+change.
 
 The plan budgets the whole flow at 90 CPU-minutes, and its table of parts
 gives each group of benches a share. These figures belong to the following
@@ -521,19 +520,19 @@ rows:
    * - ``switch``, ``mixer``
      - 6
      - ``switch``, ``mixer``
-     - 4.96
+     - 4.84
    * - ``loop_gain``, ``cm_step``
      - 2
      - ``loop_gain``, ``cm_step``
-     - 0.10
+     - 0.13
    * - ``common_mode``, 30 samples at three corners
      - 2
      - ``common_mode``
-     - 0.95
+     - 0.74
    * - ``startup`` (0.3 us with the LO running), ``supply``
      - 2
      - ``startup`` (``supply`` is not built)
-     - 0.25
+     - 0.21
    * - none
      - 
      - ``amp_gain``
@@ -542,4 +541,4 @@ rows:
 ``amp_gain`` came after the plan and has no row of its own. The fault
 stage has its own row in the plan (4 CPU-min with the rebuilds), and its
 first entry is described in section Compensation cut to a quarter. The
-benches of this table add up to 6.3 CPU-min.
+benches of this table add up to 5.9 CPU-min.
