@@ -108,8 +108,8 @@ faulted-margin: views
 	    build/signoff/quarter_cc/spec/loop_gain/ff_cold/run.log | grep -c . | grep -qx 3
 
 # The sign-off fault comp_cap_quarter on a copy of the sources and the
-# built crate: the emitted if_ota must carry both cut plates while the
-# sizing still holds the judged 12 um
+# built crate: the emitted and the extracted if_ota must carry both cut
+# plates while the sizing still holds the judged 12 um
 FAULT_COPY := build/fault_comp_cap_quarter
 fault-comp-cap:
 	rm -rf $(FAULT_COPY)
@@ -123,7 +123,11 @@ fault-comp-cap:
 	grep -c 'cap_mim_m3_1 w=12 l=12 ' $(FAULT_COPY)/$(VIEWS)/spice/if_ota.spice | grep -qx 0
 	awk '/^name = "xcc[pn]"$$/ { cc = 1 } /^$$/ { cc = 0 } cc && /^(width|length) = "12um"$$/' \
 	    $(FAULT_COPY)/$(VIEWS)/sizing.toml | grep -c . | grep -qx 4
-	@echo "fault-comp-cap: if_ota has both Miller plates at 5.9 um, the sizing holds 12 um"
+	@# The layout must carry the cut too, and still match its schematic
+	cd $(FAULT_COPY) && signoff extract signoff/iq_slice.toml if_ota > extract.out 2>&1
+	grep -cE '^X[0-9]+ (zp out_p|zn out_n) sky130_fd_pr__cap_mim_m3_1 l=5.9 w=5.9$$' \
+	    $(FAULT_COPY)/build/extracted/if_ota.spice | grep -qx 2
+	@echo "fault-comp-cap: if_ota's schematic and extracted layout have both Miller plates at 5.9 um, the sizing holds 12 um"
 
 # amp_gain at every corner on a copy of the sizing with one Rf unit of
 # if_feedback drawn at RF_FACTOR times its length, twice unless set, xrfn1

@@ -150,8 +150,8 @@ on a copy of the sizing with the pair at 4 fingers of 35.64 um a side (cell
 
 Summed from the extracted netlist of that run, the wiring adds 110 fF to
 ``d1_p``, 104 fF to ``d1_n``, 91 fF to ``out_p`` and 98 fF to ``out_n``,
-coupling included. The loop-gain rows have not been run on the extracted
-cell, because ``if_cmfb`` is not drawn yet.
+coupling included. The loop-gain rows are judged on the extracted cell
+(IF amplifier bench notes, section After extraction).
 
 Tests
 -----
