@@ -636,10 +636,12 @@ worked cases through the revision.
        which both emitters read. On the emitted schematics ``common_mode``
        then reads 397 to 403 mV at the three corners, and only 8 to 24 mV at
        zero output.
-     - ``make faulted-margin`` on the schematics (IF amplifier bench notes,
-       section Compensation cut to a quarter). The ``[[fault]]`` entries
-       come with the OTA and common-mode layouts:
-       ``faults:comp_cap_quarter`` and ``faults:cm_sense_open``.
+     - The ``[[fault]]`` entry ``comp_cap_quarter`` patches the reader of
+       the sizing that both emitters use. Sign-off catches it after
+       extraction at 37.1 to 40.2 degrees (``make signoff`` at commit
+       9983698), and ``make fault-comp-cap`` finds both 5.9 um plates in the
+       emitted and in the extracted ``if_ota`` while the sizing holds 12 um.
+       ``faults:cm_sense_open`` comes with ``if_amp``.
    * - LR-2
      - medium
      - The input pair has 5 fingers a side. In two rows of four wells one
@@ -650,9 +652,11 @@ worked cases through the revision.
      - The pair takes an even finger count a side (for example 4 of
        35.6 um), other matched pairs do where the budget allows, and the
        sizer counts every dummy as it is drawn.
-     - Not built yet. A sizer test of the pair's finger count, a centroid
-       test of the matched-row generator and LVS of ``if_ota``, held by
-       ``algorn:cell:if_ota``.
+     - ``matched_pairs_take_even_fingers`` and
+       ``dummies_follow_the_drawn_rows`` (``tests/size.rs``), the centroid
+       tests of ``layout::row`` and ``pair_sides_share_one_centroid``
+       (``tests/ota.rs``), and LVS of ``if_ota``. The sizing draws 14 dummies
+       an amplifier, counted from the row plans.
    * - LR-3
      - low
      - The budget table charged 8 CPU-s of model loading to every ngspice
@@ -669,9 +673,10 @@ worked cases through the revision.
        ``two_tone`` land, and the slice is timed finger by finger with its
        dummies at 100, 200 and 300 MHz before ``conversion`` lands.
      - The CPU total that ``.ci/run`` prints and the per-run times of the IF
-       amplifier bench notes. The two-core timings are held by
-       ``algorn:cell:if_ota`` and ``algorn:cell:iq_slice``, the slice's rate
-       by ``iq_slice:spec:gain``.
+       amplifier bench notes (``make bench-cpu``). The first two-core timing,
+       with ``if_ota`` extracted, is in the IF amplifier bench notes, section
+       CI on two cores. The slice's timings are held by
+       ``algorn:cell:iq_slice``, its rate by ``iq_slice:spec:gain``.
 
 The reviewer also reported, from the kit's Magic files and without a run,
 that ``res_high_po`` is extracted 0.16 um longer than drawn, which would put
@@ -904,9 +909,14 @@ Findings of the project
        ``@m.xota.xtp...[id]``. Sign-off renumbers the devices of an
        extracted netlist, so the probe fails there and voids every run of
        the bench once ``if_ota`` has a layout.
-     - None yet. The extracted bench needs the tail current from port
-       levels or its own branch, which comes with the OTA layout.
-     - ``algorn:cell:if_ota``.
+     - The bench holds a second ``if_ota`` with its pair cut off, whose
+       sources, ``cmc`` and ``ibias_cm`` are held at the main OTA's levels,
+       and reads the tail current in a 0 V source in series with its source
+       hold. On the schematics it reads within 0.03 nA of the old probe at
+       every corner (371.246, 372.761 and 371.365 uA at commit ec99a0d),
+       and the extracted bench runs with it.
+     - ``loop_gain_bench_reads_the_tail_current_of_the_emitted_cells`` (IF
+       amplifier bench notes, section Loop gain).
    * - LG-3
      - low
      - The LO leaves about 6 mV of ripple on the output common mode, so
