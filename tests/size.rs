@@ -265,6 +265,30 @@ fn matched_pairs_take_even_fingers() {
 }
 
 #[test]
+fn no_finger_is_wider_than_the_plan() {
+    let sized = size_with(|_| {}).unwrap();
+    let design = &sized.amplifier;
+    let (unit, widest) = design.plan;
+    println!(
+        "plan ({unit}, {widest}), widest drawn {:?}",
+        design.widest_finger()
+    );
+    for device in &design.devices {
+        println!(
+            "{}: {} fingers of {} um against {widest} um",
+            device.name, device.fingers, device.finger
+        );
+        assert!(
+            device.finger <= widest,
+            "{} has {} um fingers in the plan ({unit}, {widest})",
+            device.name,
+            device.finger
+        );
+    }
+    assert!(design.widest_finger().0 <= widest);
+}
+
+#[test]
 fn dummies_follow_the_drawn_rows() {
     let sized = size_with(|_| {}).unwrap();
     let design = &sized.amplifier;

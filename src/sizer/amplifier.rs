@@ -44,9 +44,11 @@ pub const MARGIN_LOAD_FACTOR: f64 = 2.0;
 pub const MIM_MAX_UM: f64 = 30.0;
 pub const MIM_MIN_UM: f64 = 2.0;
 
-/// Finger widths tried, smallest first, as (mirror unit, widest other
-/// finger) in um: multiples of the tables' 7 um finger.
-pub const FINGER_PLANS: [(f64, f64); 11] = [
+/// Finger plans tried in order of growing fingers, as (mirror unit, widest
+/// other finger) in um: multiples of the tables' 7 um finger. The widest
+/// stays within the kit's top width bin, which starts at 7 um and ends at
+/// 100 um in the binned models.
+pub const FINGER_PLANS: [(f64, f64); 17] = [
     (7.0, 7.0),
     (14.0, 14.0),
     (14.0, 21.0),
@@ -58,6 +60,12 @@ pub const FINGER_PLANS: [(f64, f64); 11] = [
     (28.0, 35.0),
     (21.0, 42.0),
     (28.0, 42.0),
+    (21.0, 49.0),
+    (28.0, 49.0),
+    (21.0, 56.0),
+    (28.0, 56.0),
+    (21.0, 63.0),
+    (28.0, 63.0),
 ];
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
@@ -123,6 +131,17 @@ impl Design {
             + self.dummies
     }
 
+    /// Widest finger drawn, um, and the device that has it.
+    pub fn widest_finger(&self) -> (f64, &str) {
+        self.devices.iter().fold((0.0, ""), |widest, device| {
+            if device.finger > widest.0 {
+                (device.finger, device.name.as_str())
+            } else {
+                widest
+            }
+        })
+    }
+
     pub fn parts(&self) -> Parts {
         parts(self.vcm, &self.devices, &self.passives)
     }
@@ -163,10 +182,10 @@ fn ceil_length(length: f64) -> f64 {
     (length * 100.0 - 1e-6).ceil() / 100.0
 }
 
-/// Fingers a side of a matched pair that make `width` um: the even count
-/// nearest to `width / widest`, ties to the fewer, at least 2.
+/// Fingers a side of a matched pair that make `width` um: the fewest even
+/// count, at least 2, whose finger is no wider than `widest`.
 fn even_fingers_of(width: f64, widest: f64) -> (u32, f64) {
-    let halves = (width / widest / 2.0 - 0.5 - 1e-9).ceil().max(1.0) as u32;
+    let halves = (width / widest / 2.0 - 1e-9).ceil().max(1.0) as u32;
     let count = 2 * halves;
     (count, round_width(width / f64::from(count)))
 }
@@ -886,28 +905,83 @@ mod tests {
     }
 
     #[test]
-    fn even_fingers_take_the_nearest_even_count() {
-        for (width, expected) in [
-            (20.0, (2, 10.0)),
-            (35.0, (2, 17.5)),
-            (105.0, (2, 52.5)),
-            (105.01, (4, 26.25)),
-            (140.0, (4, 35.0)),
-            (175.0, (4, 43.75)),
-            (175.01, (6, 29.17)),
-            (245.0, (6, 40.83)),
-            (245.01, (8, 30.63)),
-            (142.55, (4, 35.64)),
-            (40.0098, (2, 20.0)),
-            (40.0102, (2, 20.01)),
+    fn even_fingers_take_the_fewest_within_the_widest() {
+        for (width, widest, expected) in [
+            (20.0, 35.0, (2, 10.0)),
+            (35.0, 35.0, (2, 17.5)),
+            (69.98, 35.0, (2, 34.99)),
+            (70.0, 35.0, (2, 35.0)),
+            (70.01, 35.0, (4, 17.5)),
+            (140.0, 35.0, (4, 35.0)),
+            (140.1, 35.0, (6, 23.35)),
+            (142.55, 35.0, (6, 23.76)),
+            (40.0098, 35.0, (2, 20.0)),
+            (40.0102, 35.0, (2, 20.01)),
+            (118.04, 63.0, (2, 59.02)),
+            (126.0, 63.0, (2, 63.0)),
+            (126.01, 63.0, (4, 31.5)),
+            (125.98, 63.0, (2, 62.99)),
+            (126.0, 42.0, (4, 31.5)),
         ] {
-            let fingers = even_fingers_of(width, 35.0);
+            let fingers = even_fingers_of(width, widest);
             println!(
-                "{width} um over 35 um fingers: {} of {} um",
+                "{width} um over {widest} um fingers: {} of {} um",
                 fingers.0, fingers.1
             );
-            assert_eq!(fingers, expected, "{width} um");
+            assert_eq!(fingers, expected, "{width} um over {widest} um");
+            assert!(fingers.1 <= widest, "{width} um over {widest} um");
         }
+    }
+
+    #[test]
+    fn plans_grow_and_stay_in_the_top_bin() {
+        for pair in FINGER_PLANS.windows(2) {
+            let ((unit, widest), (next_unit, next_widest)) = (pair[0], pair[1]);
+            println!("plan ({unit}, {widest}) before ({next_unit}, {next_widest})");
+            assert!(
+                widest < next_widest || (widest == next_widest && unit < next_unit),
+                "({unit}, {widest}) before ({next_unit}, {next_widest})"
+            );
+        }
+        for (unit, widest) in FINGER_PLANS {
+            assert!(unit <= widest, "({unit}, {widest})");
+            assert!(
+                (7.0..=100.0).contains(&widest),
+                "({unit}, {widest}) leaves the 7 to 100 um bin"
+            );
+            assert_eq!(widest % 7.0, 0.0, "({unit}, {widest})");
+            assert_eq!(unit % 7.0, 0.0, "({unit}, {widest})");
+        }
+    }
+
+    fn design_of(widths: &[(&str, f64)]) -> Design {
+        Design {
+            vcm: 0.91,
+            devices: widths
+                .iter()
+                .map(|(name, finger)| device("if_ota", name, PFET, 0.5, (2, *finger)))
+                .collect(),
+            passives: Vec::new(),
+            dummies: 0,
+            plan: (21.0, 63.0),
+            feedback_units: 2,
+            predictions: Vec::new(),
+            faulted: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn widest_finger_is_taken_in_both_orders() {
+        for widths in [
+            [("xip", 59.02), ("xtp", 63.0), ("xop", 31.5)],
+            [("xop", 31.5), ("xtp", 63.0), ("xip", 59.02)],
+            [("xtp", 63.0), ("xip", 59.02), ("xop", 31.5)],
+        ] {
+            let design = design_of(&widths);
+            println!("{widths:?}: widest {:?}", design.widest_finger());
+            assert_eq!(design.widest_finger(), (63.0, "xtp"));
+        }
+        assert_eq!(design_of(&[]).widest_finger(), (0.0, ""));
     }
 
     fn devices(changes: &[(&str, u32)]) -> Vec<Device> {

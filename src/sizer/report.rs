@@ -151,9 +151,11 @@ pub fn text(sized: &Sized, spec: &Spec, kit: &Kit) -> String {
     .unwrap();
     writeln!(
         out,
-        "  finger plan of {} um mirror units and {} um widest fingers, matched pairs in even counts; {} fingers with {} dummies",
+        "  finger plan of {} um mirror units and {} um widest fingers (widest drawn {} um, {}), matched pairs in even counts; {} fingers with {} dummies",
         design.plan.0,
         design.plan.1,
+        design.widest_finger().0,
+        design.widest_finger().1,
         design.fingers(),
         design.dummies
     )
