@@ -219,26 +219,37 @@ corner named.
        eighth of the network's common-mode crossover or less at every
        corner
 
-The finger plan is the first of a list of (mirror unit, widest other
-finger) pairs, multiples of the tables' 7 um finger from (7, 7) to (28, 42),
-that keeps one amplifier within 60 fingers and the slice within 200, or
-else the first that keeps one amplifier within 60. The pfet mirror devices
-are sized in whole mirror units, and the other devices by their total width.
+The finger plan is a pair of widths, the mirror unit and the widest finger
+that any matched pair may draw. Both are multiples of the tables' 7 um finger.
+The plans are tried in order of growing fingers, and the sizing takes the
+first that keeps one amplifier within 60 fingers and the slice within 200:
+
+(7, 7), (14, 14), (14, 21), (21, 21), (14, 28), (21, 28), (28, 28),
+(21, 35), (28, 35), (21, 42), (28, 42), (21, 49), (28, 49), (21, 56),
+(28, 56), (21, 63), (28, 63)
+
+No widest finger passes 100 um, where the kit's widest model bin ends in its
+binned models. If no plan keeps the slice within its budget, the spec is
+refused under ``budget.slice_fingers`` (see Refusal cases). The pfet mirror
+devices are sized in whole mirror units, and the other devices by their
+total width.
 
 Every matched pair of the OTA takes an even number of fingers a side, so
 that its row can be drawn symmetric about its centre. This covers the input
 pair ``xip``/``xin``, the tails ``xtp``/``xtn``, the sources ``xop``/``xon``,
 the drivers ``xdp``/``xdn``, the fixed loads ``xlp``/``xln`` and the
-segments ``xsp``/``xsn``. The count is the even number nearest to the
-device's total width over the plan's widest finger, at least 2, and each
-finger is the total over the count rounded to 10 nm. A tie goes to the fewer
-fingers, so a total of exactly 3 or 5 widest fingers takes 2 or 4, and
-anything above takes 4 or 6. A finger can therefore be up to 1.5 times the
-plan's widest. The tails and sources are sized in mirror units and then
-rounded the same way, and their mirror ratio is taken as the width ratio.
-Note that the section Current density at a wider finger measured the
-density up to 35 um only, so the 63 um tail fingers of today's sizing lie
-beyond it.
+segments ``xsp``/``xsn``. The plan's widest finger is a bound. Each pair
+takes the fewest even fingers, at least 2, whose finger is no wider than
+the widest, and each finger is the total width over the count rounded to
+10 nm. A total of exactly two widest fingers is therefore drawn as 2
+fingers, and a total 10 nm larger as 4. The tails and sources are sized in
+mirror units and then split the same way, and their mirror ratio is taken
+as the width ratio (see Current density at a wider finger for what that
+costs). The single fingers of the bias devices and the error amplifier are
+not split. ``make size`` prints the widest drawn finger and its device
+beside the plan, and the test ``no_finger_is_wider_than_the_plan`` in
+``tests/size.rs`` fails if any device of the sizing draws a finger wider
+than the plan's widest.
 
 The error pair ``xes``/``xer`` of ``if_cmfb`` keeps one finger a side. Its
 6.19 um finger is already under the tables' 7 um finger, and halving it
@@ -251,12 +262,23 @@ end, and the input pair's two rows of two wells have one at each end too,
 or a pair with unequal sides, is refused under
 ``budget.amplifier_fingers``.
 
-With the even counts, the plan (21, 42) is the first that keeps the slice
-within its budget: 48 fingers per amplifier (34 device fingers and 14
-dummies) and 192 in the slice. Before the even counts, no plan met the slice
-budget and the sizing took (28, 35) with 60 fingers per amplifier. The
-tails are 6 units of 21 um (126 um), which round to 2 fingers of 63 um, the
-widest finger of the sizing.
+The plan (21, 63) is the first that keeps the slice within its budget: 48
+fingers per amplifier (34 device fingers and 14 dummies) and 192 in the
+slice. The tails are 6 units of 21 um (126 um) in 2 fingers of 63 um, the
+widest finger of the sizing, and the input pair is 2 fingers of 59.02 um.
+With the list cut after (28, 56), ``algorn size`` at commit cef50c3 refuses
+the spec under ``budget.slice_fingers``, because the fewest fingers bring
+the slice to 208. Until commit cef50c3 the count was the even number
+nearest to the total over the widest finger, with a tie going to the fewer,
+so a finger could reach 1.5 times the plan's widest. That rule drew this
+same sizing and reported it as the plan (21, 42). ``make size`` at commits
+743de52 and cef50c3 writes the same ``sizing.toml``, and only the plan line
+of the printed table changes:
+
+.. code-block:: text
+
+   before  finger plan of 21 um mirror units and 42 um widest fingers, matched pairs in even counts; 48 fingers with 14 dummies
+   after   finger plan of 21 um mirror units and 63 um widest fingers (widest drawn 63 um, xtp), matched pairs in even counts; 48 fingers with 14 dummies
 
 .. list-table:: ``algorn size`` at commit 703edd4, currents and gm at tt
    :header-rows: 1
@@ -332,7 +354,7 @@ widest finger of the sizing.
      -
      -
 
-.. list-table:: Predicted rows before (commit 9cfdfa3, plan (28, 35)) and after (commit 703edd4, plan (21, 42)), tt / ss_hot / ff_cold
+.. list-table:: Predicted rows before (commit 9cfdfa3, plan (28, 35)) and after the even counts (commit 703edd4, plan (21, 63)), tt / ss_hot / ff_cold
    :header-rows: 1
 
    * - Row
@@ -375,7 +397,7 @@ Against the study
 The sizer keeps the study's loop, network, second stage and bias scheme,
 and its widths and currents differ where its own rules differ. The table
 below was made from the sizing of commit 9cfdfa3, the plan (28, 35) before
-the even counts, and has not been redone for the plan (21, 42):
+the even counts, and has not been redone for the present sizing:
 
 .. list-table:: Total width and current at tt, sizer against study
    :header-rows: 1
@@ -433,50 +455,137 @@ the study's figure (design review ST-1 and ST-2).
 Current density at a wider finger
 ---------------------------------
 
-The tables hold one 7 um finger, and the sizer reads them for fingers of 21
-to 30 um. ``tests/cases/finger_width.sp`` runs ``.op`` on single fingers of
-7 to 35 um at the 7 um table's VGS for the densities of the pair and tails,
-the drivers and the loads.
+The tables hold one 7 um finger, and the sizer reads them for fingers of 3.5
+to 63 um. ``tests/cases/finger_width.sp`` runs ``.op`` on single fingers at
+the 7 um table's VGS for the densities of the pair and tails, the drivers
+and the loads, and compares the mirror's own tails and sources with the
+fingers of its diode. The test ``finger_width_density_at_every_corner`` in
+``tests/model.rs`` runs it at the three corners and prints every figure
+below. It fails if a figure is missing, if a width does not read back as
+drawn, or if the mirror's ratios and the density ratios at the table's VGS
+differ by more than 0.2 %. The figures were made with
+``cargo test --release --locked --test model finger_width -- --nocapture``
+at commit 5d24a20.
 
 .. list-table:: Current per um over that of the 7 um finger, tt / ss_hot / ff_cold
    :header-rows: 1
 
-   * - Device
-     - 14 um
-     - 21 um
-     - 28 um
-     - 35 um
-   * - ``pfet_01v8`` L 0.5 um, 2.86 uA/um, 0.45 V
+   * - Finger (um)
+     - ``pfet_01v8`` L 0.5 um, 2.86 uA/um, 0.45 V
+     - ``nfet_01v8`` L 0.5 um, 4.4 uA/um, 0.9 V
+     - ``nfet_01v8`` L 1 um, 2.9 uA/um, 0.45 V
+   * - 14
      - 0.966 / 0.975 / 0.956
-     - 0.955 / 0.967 / 0.941
-     - 0.949 / 0.963 / 0.934
-     - 0.946 / 0.961 / 0.930
-   * - ``nfet_01v8`` L 0.5 um, 4.4 uA/um, 0.9 V
      - 1.010 / 1.017 / 0.999
-     - 1.013 / 1.023 / 0.999
-     - 1.015 / 1.026 / 0.999
-     - 1.016 / 1.027 / 1.000
-   * - ``nfet_01v8`` L 1 um, 2.9 uA/um, 0.45 V
      - 1.009 / 1.016 / 1.001
+   * - 21 (``xpb``)
+     - 0.955 / 0.967 / 0.941
+     - 1.013 / 1.023 / 0.999
      - 1.012 / 1.021 / 1.001
+   * - 28
+     - 0.949 / 0.963 / 0.934
+     - 1.015 / 1.026 / 0.999
      - 1.014 / 1.023 / 1.002
+   * - 31.5 (``xop``)
+     - 0.947 / 0.962 / 0.932
+     - 1.015 / 1.026 / 0.999
+     - not run
+   * - 35
+     - 0.946 / 0.961 / 0.930
+     - 1.015 / 1.027 / 0.999
      - 1.015 / 1.025 / 1.002
+   * - 37.75 (``xdp``)
+     - 0.945 / 0.960 / 0.929
+     - 1.016 / 1.028 / 0.999
+     - not run
+   * - 42
+     - 0.944 / 0.959 / 0.927
+     - 1.016 / 1.028 / 1.000
+     - not run
+   * - 49
+     - 0.942 / 0.958 / 0.925
+     - 1.017 / 1.029 / 1.000
+     - not run
+   * - 56
+     - 0.941 / 0.957 / 0.923
+     - 1.017 / 1.030 / 1.000
+     - not run
+   * - 59.02 (``xip``)
+     - 0.941 / 0.957 / 0.923
+     - 1.017 / 1.030 / 1.000
+     - not run
+   * - 63 (``xtp``)
+     - 0.940 / 0.956 / 0.922
+     - 1.017 / 1.030 / 1.000
+     - not run
 
 The drift follows about ``a + b / W`` and is continuous across the kit's bin
 edge at 7 um (the 7 um finger lies in the 5 to 7 um bin, wider ones in the
-bin from 7.01 um up). At the widths of commit 9cfdfa3 the pfet pair at 28.5
-um carried 5.1 % less current than the table at tt, so its VSG was about
-``ln(1/0.949) / 11.5`` = 4.5 mV higher than predicted. Today's mirror has a
-21 um diode feeding 31.5 um source fingers and 63 um tail fingers. From 21
-to 35 um the density falls by about 1 % at tt, so the tails and sources
-carry somewhat less than their width ratio. The 59 and 63 um fingers were
-not simulated in ``tests/cases/finger_width.sp``. ``make verify`` reads the
-tail current 2.1 % under its prediction at tt (IF amplifier cells notes,
-section Prediction proof). The nfet drivers and loads carry 1 to 2 % more.
-The sizer does not correct for the drift. ``xpcm`` is one 3.5 um finger,
-outside the mirror's finger width, and a simulation of the sizing reads
-``ibias_cm`` 11.5, 11.2 and 12.0 uA at tt, ss_hot and ff_cold against the 10
-uA predicted (design review SZ-6).
+bin from 7.01 um up). Beyond 35 um the pfet loses another 0.6 % at tt and
+the nfet changes by at most 0.3 %. The input pair at 59.02 um carries
+5.9 % less than the 7 um finger at tt, so its VSG is about
+``ln(1/0.941) / 11.5`` = 5.3 mV higher than predicted. The loads' fingers
+(10.73 and 21.68 um) lie inside the range run at L 1 um, and the wider
+widths were not run there. ``xpcm`` is one 3.5 um finger, outside the
+mirror's finger width, and a simulation of the sizing reads ``ibias_cm``
+11.5, 11.2 and 12.0 uA at tt, ss_hot and ff_cold against the 10 uA
+predicted (design review SZ-6).
+
+The pfet mirror has a 21 um diode (``xpb``) feeding 31.5 um source fingers
+and 63 um tail fingers, and the sizer takes its ratio as the width ratio.
+The wider fingers carry less than that.
+
+.. list-table:: Mirror from the 21 um diode at 60 uA, mirrored fingers at 0.45 V, tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Mirrored fingers
+     - Current over the same width in 21 um fingers
+   * - tails, 2 of 63 um against 6 of 21 um
+     - 0.984 / 0.989 / 0.979
+   * - sources, 2 of 31.5 um against 3 of 21 um
+     - 0.992 / 0.994 / 0.990
+
+The tails therefore carry 1.6, 1.1 and 2.1 % less than the sizer predicts.
+The network's current is set by the node voltages, so the shortfall comes
+off the input pair. At tt the 5.3 uA that the finger width takes is 3 % of
+the pair's 179 uA. Sign-off's extracted ``loop_gain`` reads the tail
+current below. The second column is the sizer's prediction times the
+tails' ratio above.
+
+.. list-table:: Tail current of ``loop_gain`` (``make views && signoff sim signoff/iq_slice.toml loop_gain`` at commit 5d24a20), uA
+   :header-rows: 1
+
+   * - Corner
+     - Predicted
+     - Predicted at the drawn width
+     - Extracted
+   * - tt
+     - 335.68
+     - 330.43
+     - 328.85
+   * - ss_hot
+     - 330.54
+     - 326.87
+     - 331.02
+   * - ff_cold
+     - 336.16
+     - 329.23
+     - 327.88
+
+The finger width accounts for most of the error at tt and ff_cold, where
+2.0 and 2.5 % fall to 0.5 and 0.4 %. At ss_hot the extracted tail is 0.1 %
+over its prediction and 1.3 % over the corrected figure, and this part is
+not explained by the runs above.
+
+The sizer does not correct the tails' and sources' widths for the drift.
+Restoring the tails' current would widen them by 1.6 % to 128 um, and under
+the 63 um bound that is 4 fingers of 32 um. One amplifier would then hold 52
+fingers and the slice 200, its whole budget, and the mirror row of
+``if_ota`` would change. The rows of the ``loop_gain`` run above are met
+with the shortfall in place. A correction of the prediction alone, a density read
+at the drawn finger width in the amplifier model, would keep the drawn
+cells but move every predicted figure and the golden views. Neither is
+made today.
 
 Hand checks
 -----------
