@@ -549,8 +549,8 @@ The tails therefore carry 1.6, 1.1 and 2.1 % less than the sizer predicts.
 The network's current is set by the node voltages, so the shortfall comes
 off the input pair. At tt the 5.3 uA that the finger width takes is 3 % of
 the pair's 179 uA. Sign-off's extracted ``loop_gain`` reads the tail
-current below. The second column is the sizer's prediction times the
-tails' ratio above.
+current below, and the prediction at the drawn width is the sizer's
+prediction times the tails' ratio above.
 
 .. list-table:: Tail current of ``loop_gain`` (``make views && signoff sim signoff/iq_slice.toml loop_gain`` at commit 5d24a20), uA
    :header-rows: 1
@@ -579,13 +579,13 @@ not explained by the runs above.
 
 The sizer does not correct the tails' and sources' widths for the drift.
 Restoring the tails' current would widen them by 1.6 % to 128 um, and under
-the 63 um bound that is 4 fingers of 32 um. One amplifier would then hold 52
+the 63 um bound that is 4 fingers of about 32 um. One amplifier would then hold 52
 fingers and the slice 200, its whole budget, and the mirror row of
 ``if_ota`` would change. The rows of the ``loop_gain`` run above are met
-with the shortfall in place. A correction of the prediction alone, a density read
-at the drawn finger width in the amplifier model, would keep the drawn
-cells but move every predicted figure and the golden views. Neither is
-made today.
+with the shortfall in place. A correction of the prediction alone, a
+density read at the drawn finger width in the amplifier model, would keep
+the drawn cells but move every predicted figure and the golden views.
+Neither is made today.
 
 Hand checks
 -----------
