@@ -45,9 +45,9 @@ pub const MIM_MAX_UM: f64 = 30.0;
 pub const MIM_MIN_UM: f64 = 2.0;
 
 /// Finger plans tried in order of growing fingers, as (mirror unit, widest
-/// other finger) in um: multiples of the tables' 7 um finger. The widest
-/// stays within the kit's top width bin, which starts at 7 um and ends at
-/// 100 um in the binned models.
+/// finger of any matched pair) in um: multiples of the tables' 7 um finger.
+/// No widest finger passes 100 um, where the kit's top width bin ends in
+/// the binned models.
 pub const FINGER_PLANS: [(f64, f64); 17] = [
     (7.0, 7.0),
     (14.0, 14.0),
@@ -947,7 +947,7 @@ mod tests {
             assert!(unit <= widest, "({unit}, {widest})");
             assert!(
                 (7.0..=100.0).contains(&widest),
-                "({unit}, {widest}) leaves the 7 to 100 um bin"
+                "({unit}, {widest}) passes the 100 um bin edge"
             );
             assert_eq!(widest % 7.0, 0.0, "({unit}, {widest})");
             assert_eq!(unit % 7.0, 0.0, "({unit}, {widest})");
