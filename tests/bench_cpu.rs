@@ -178,7 +178,10 @@ fn bench_cpu_fails_on_missing_values() {
     let scratch = Scratch::new("bench-cpu-values");
     tree(&scratch);
     std::fs::remove_file(scratch.join("signoff/spec/values.csv")).unwrap();
-    refused(&bench_cpu(&scratch, Path::new("ngspice")), "values.csv is missing");
+    refused(
+        &bench_cpu(&scratch, Path::new("ngspice")),
+        "values.csv is missing",
+    );
 }
 
 #[test]
@@ -189,7 +192,11 @@ fn bench_cpu_fails_on_an_unparsed_transient_time() {
         "ngspice",
         "#!/bin/bash\nngspice \"$@\" | sed 's/^Transient analysis time = .*/Transient analysis time = none/'\n",
     );
-    Command::new("chmod").arg("+x").arg(&stand_in).status().unwrap();
+    Command::new("chmod")
+        .arg("+x")
+        .arg(&stand_in)
+        .status()
+        .unwrap();
     refused(&bench_cpu(&scratch, &stand_in), "unparsed transient time");
 }
 
