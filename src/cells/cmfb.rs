@@ -307,6 +307,7 @@ pub fn row_of(plan: &RowPlan, schematic: &Subckt) -> Result<Row, CellError> {
         pattern: plan.pattern.clone(),
         fingers,
         bodies,
+        signal: false,
     })
 }
 

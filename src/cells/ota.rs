@@ -24,6 +24,9 @@ const LEFT_ROWS: [&str; 3] = ["mirror", "pair_top", "pair_bottom"];
 /// Rows of the right column, top down, above the resistors and the capacitors.
 const RIGHT_ROWS: [&str; 2] = ["drivers", "loads"];
 
+/// Rows whose gates carry the signal, each finger contacted at both ends.
+const SIGNAL_ROWS: [&str; 3] = ["pair_top", "pair_bottom", "drivers"];
+
 // Met3 spines in the channels
 const SPINE_WIDTH: i64 = 400;
 const SPINE_PITCH: i64 = 800;
@@ -225,6 +228,7 @@ fn row(plan: &RowPlan, devices: &BTreeMap<String, &Mosfet>) -> Result<Row, CellE
         pattern: plan.pattern.clone(),
         fingers,
         bodies,
+        signal: SIGNAL_ROWS.contains(&plan.name),
     })
 }
 

@@ -48,6 +48,20 @@ pub const TRACK_GAP: i64 = 300;
 /// between the source and drain columns at the met1 space.
 pub const BOTTOM_GATE_LENGTH: i64 = 2 * (M1_SPACE.nm + COLUMN_WIDTH - SD_CONTACT_TO_GATE);
 
+/// Poly sheet resistance and the contact of one gate head (licon and mcon), typical values of
+/// the kit's Magic technology file.
+pub const POLY_SHEET_OHM: f64 = 48.2;
+pub const GATE_CONTACT_OHM: f64 = 161.3;
+
+/// Gate resistance past which a finger is contacted at both ends, and which no gate of a signal
+/// row may pass.
+pub const GATE_LIMIT_OHM: f64 = 600.0;
+
+/// Met1 risers at the row ends that join a strapped gate to its track.
+pub const RISER_WIDTH: i64 = 400;
+pub const RISER_GAP: i64 = 400;
+pub const RISER_SPACE: i64 = 300;
+
 /// Distance from the centre of a source or drain licon to the gate.
 const SD_CONTACT_TO_GATE: i64 = SD_WIDTH - DIFF_ENCLOSES_LICON_ONE_WAY.nm - LICON_SIZE.nm / 2;
 
@@ -105,6 +119,20 @@ pub struct Row {
     /// Body net of each segment between well breaks, left to right. An nfet row has one, the
     /// substrate net.
     pub bodies: Vec<String>,
+    /// Gates carry signal: every finger is contacted at both ends and held to `GATE_LIMIT_OHM`.
+    pub signal: bool,
+}
+
+/// Gate resistance of one finger in closed form, the poly between each head and the diffusion
+/// included. A gate fed from both ends sees a twelfth of its stripe, from one end a third.
+pub fn gate_resistance(width: i64, length: i64, both_ends: bool) -> f64 {
+    let stripe = POLY_SHEET_OHM * width as f64 / length as f64;
+    let head = GATE_CONTACT_OHM + POLY_SHEET_OHM * HEAD_OFFSET as f64 / length as f64;
+    if both_ends {
+        stripe / 12.0 + head / 2.0
+    } else {
+        stripe / 3.0 + head
+    }
 }
 
 /// The drawn row. Finger centres are keyed by letter, dummies under `DUMMY`.
@@ -118,6 +146,12 @@ pub struct RowLayout {
     pub wells: Vec<Rect>,
     pub taps: Vec<Rect>,
     pub centres: BTreeMap<char, Vec<(i64, i64)>>,
+    /// Met2 strap of each gate net contacted at both ends, on the side away from its track.
+    pub straps: BTreeMap<String, Rect>,
+    /// Met1 risers from the straps to the tracks, one a strapped net.
+    pub risers: BTreeMap<String, Rect>,
+    /// Horizontal line through the centre of every island.
+    pub centre_y: i64,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -131,15 +165,17 @@ impl fmt::Display for RowError {
 
 impl std::error::Error for RowError {}
 
-/// A placed finger: its letter and size, and whether it is contacted below the diffusion.
+/// A placed finger: its letter and size, whether its gate is contacted below the diffusion, and
+/// whether also at the opposite end.
 struct Slot {
     letter: char,
     finger: Finger,
     bottom_gate: bool,
+    both_ends: bool,
 }
 
 /// Side of the row a column leaves from.
-#[derive(Clone, Copy, PartialEq, Eq)]
+#[derive(Clone, Copy, PartialEq, Eq, Debug)]
 enum Side {
     Below,
     Above,
@@ -238,6 +274,7 @@ impl Row {
                         letter,
                         finger: Finger::new(body, body, body, size.width, size.length),
                         bottom_gate: true,
+                        both_ends: false,
                     }
                 } else {
                     let finger = self.fingers[&letter].clone();
@@ -249,10 +286,31 @@ impl Row {
                             finger.gate, BOTTOM_GATE_LENGTH
                         ));
                     }
+
+                    // Feed the gate from both ends where one end would pass the limit
+                    let one_end = gate_resistance(finger.width, finger.length, false);
+                    let both = gate_resistance(finger.width, finger.length, true);
+                    let reachable = bottom_gate || finger.length >= BOTTOM_GATE_LENGTH;
+                    if self.signal && both > GATE_LIMIT_OHM {
+                        return refuse(format!(
+                            "{letter} of {} nm by {} nm has {both:.0} ohm of gate fed from both \
+                             ends, past the {GATE_LIMIT_OHM} ohm of a signal gate",
+                            finger.width, finger.length
+                        ));
+                    }
+                    if self.signal && !reachable {
+                        return refuse(format!(
+                            "{letter} carries signal and a gate under {} nm cannot be contacted \
+                             below the row",
+                            BOTTOM_GATE_LENGTH
+                        ));
+                    }
+                    let both_ends = reachable && (self.signal || one_end > GATE_LIMIT_OHM);
                     Slot {
                         letter,
                         finger,
                         bottom_gate,
+                        both_ends,
                     }
                 };
                 slots.push(slot);
@@ -295,6 +353,30 @@ impl Row {
                 above.push(slot.finger.gate.clone());
             }
         }
+
+        // Strap each gate fed from both ends on the side away from its track
+        let mut strapped: Vec<(String, Side)> = Vec::new();
+        for slot in segments.iter().flatten().filter(|slot| slot.both_ends) {
+            let side = if slot.bottom_gate {
+                Side::Above
+            } else {
+                Side::Below
+            };
+            if !strapped.iter().any(|(net, _)| *net == slot.finger.gate) {
+                strapped.push((slot.finger.gate.clone(), side));
+            }
+        }
+        let straps_below: Vec<&String> = strapped
+            .iter()
+            .filter(|(_, side)| *side == Side::Below)
+            .map(|(net, _)| net)
+            .collect();
+        let straps_above: Vec<&String> = strapped
+            .iter()
+            .filter(|(_, side)| *side == Side::Above)
+            .map(|(net, _)| net)
+            .collect();
+
         let tallest = segments
             .iter()
             .flatten()
@@ -319,19 +401,28 @@ impl Row {
         for (index, net) in above.iter().enumerate() {
             track_y.insert(net.clone(), above_y(index));
         }
+        let mut strap_y = BTreeMap::new();
+        for (index, net) in straps_below.iter().enumerate() {
+            strap_y.insert((*net).clone(), below_y(below.len() + index));
+        }
+        for (index, net) in straps_above.iter().enumerate() {
+            strap_y.insert((*net).clone(), above_y(above.len() + index));
+        }
 
-        // Draw the segments left to right
+        // Draw the segments left to right, every island centred on one line
+        let centre_y = tallest / 2;
         let mut columns = Vec::new();
         let mut centres: BTreeMap<char, Vec<(i64, i64)>> = BTreeMap::new();
         let mut wells = Vec::new();
-        let mut taps = Vec::new();
+        let mut taps: Vec<Rect> = Vec::new();
         let mut x = 0;
         for (segment, body) in segments.iter().zip(&self.bodies) {
             let tap_x0 = x;
             x += TAP_END;
             let mut islands = Vec::new();
             for slot in segment {
-                let island = draw_finger(&mut cell, slot, x, &mut columns);
+                let y0 = (tallest - slot.finger.width) / 2 / GRID.nm * GRID.nm;
+                let island = draw_finger(&mut cell, slot, x, y0, &mut columns);
                 centres
                     .entry(slot.letter)
                     .or_default()
@@ -379,7 +470,29 @@ impl Row {
             x += SEGMENT_GAP;
         }
 
-        // Tracks span the device area
+        // Risers beyond the taps, alternately at the left and the right end of the row
+        let left_edge = taps.first().expect("the row has a segment").x0 - RISER_GAP;
+        let right_edge = taps.last().expect("the row has a segment").x1 + RISER_GAP;
+        let riser_pitch = RISER_WIDTH + RISER_SPACE;
+        let mut risers = BTreeMap::new();
+        for (index, (net, _)) in strapped.iter().enumerate() {
+            let step = (index / 2) as i64 * riser_pitch;
+            let (x0, x1) = if index % 2 == 0 {
+                (left_edge - step - RISER_WIDTH, left_edge - step)
+            } else {
+                (right_edge + step, right_edge + step + RISER_WIDTH)
+            };
+            let (strap, track) = (strap_y[net], track_y[net]);
+            let riser = Rect::new(x0, strap.0.min(track.0), x1, strap.1.max(track.1));
+            cell.add(Layer::Met1, riser);
+            for (y0, y1) in [strap, track] {
+                let via = Rect::centred(riser.centre_x(), (y0 + y1) / 2, VIA1_SIZE.nm, VIA1_SIZE.nm);
+                cell.add(Layer::Via1, via);
+            }
+            risers.insert(net.clone(), riser);
+        }
+
+        // Tracks and straps span the device area
         let area = cell.own_bounds().expect("the row has shapes");
         let mut tracks = BTreeMap::new();
         for (net, (y0, y1)) in &track_y {
@@ -387,10 +500,20 @@ impl Row {
             cell.add(Layer::Met2, track);
             tracks.insert(net.clone(), track);
         }
+        let mut straps = BTreeMap::new();
+        for (net, (y0, y1)) in &strap_y {
+            let strap = Rect::new(area.x0, *y0, area.x1, *y1);
+            cell.add(Layer::Met2, strap);
+            straps.insert(net.clone(), strap);
+        }
 
-        // Run every column to its track and drop a via1 there
+        // Run every column to its track or strap and drop a via1 there
         for column in &columns {
-            let (y0, y1) = track_y[&column.net];
+            let (y0, y1) = if column.strap {
+                strap_y[&column.net]
+            } else {
+                track_y[&column.net]
+            };
             let via = Rect::centred(column.x, (y0 + y1) / 2, VIA1_SIZE.nm, VIA1_SIZE.nm);
             let reach = M1_ENCLOSES_VIA1_ONE_WAY.nm;
             let metal = match column.side {
@@ -409,16 +532,21 @@ impl Row {
             wells,
             taps,
             centres,
+            straps,
+            risers,
+            centre_y,
         })
     }
 }
 
-/// A met1 column from a terminal at `start` to the track of `net`, centred on `x`.
+/// A met1 column from a terminal at `start` to the track of `net`, or to its strap, centred on
+/// `x`.
 struct Column {
     net: String,
     x: i64,
     start: i64,
     side: Side,
+    strap: bool,
 }
 
 impl Column {
@@ -431,18 +559,18 @@ impl Column {
     }
 }
 
-/// One finger in its own diffusion island with its left edge at `x` and its bottom on y = 0.
-/// Returns the island.
-fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, columns: &mut Vec<Column>) -> Rect {
+/// One finger in its own diffusion island with its lower left corner at (`x`, `y0`). Returns the
+/// island.
+fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, y0: i64, columns: &mut Vec<Column>) -> Rect {
     let finger = &slot.finger;
     let width = finger.width;
-    let island = Rect::new(x, 0, x + 2 * SD_WIDTH + finger.length, width);
+    let island = Rect::new(x, y0, x + 2 * SD_WIDTH + finger.length, y0 + width);
     cell.add(Layer::Diff, island);
 
     // Contact the source on the left and the drain on the right
     let rows = cut_positions(
-        DIFF_ENCLOSES_LICON_ONE_WAY.nm,
-        width - DIFF_ENCLOSES_LICON_ONE_WAY.nm,
+        island.y0 + DIFF_ENCLOSES_LICON_ONE_WAY.nm,
+        island.y1 - DIFF_ENCLOSES_LICON_ONE_WAY.nm,
         LICON_SIZE.nm,
         LICON_SPACE.nm,
     );
@@ -481,61 +609,71 @@ fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, columns: &mut Vec<Column>) 
             x: licon_x + LICON_SIZE.nm / 2,
             start: li.y1,
             side: Side::Below,
+            strap: false,
         });
     }
 
-    // Gate contact at the top, or at the bottom where its net is wired below
+    // Gate head on the side of the gate's track, and a second one opposite when fed from both
+    // ends
     let gate_x0 = island.x0 + SD_WIDTH;
     let gate_x1 = gate_x0 + finger.length;
     let licon_x0 = (gate_x0 + (finger.length - LICON_SIZE.nm) / 2).div_euclid(GRID.nm) * GRID.nm;
     let licon_centre = licon_x0 + LICON_SIZE.nm / 2;
-    let licon = if slot.bottom_gate {
-        Rect::new(
-            licon_x0,
-            -HEAD_OFFSET - LICON_SIZE.nm,
-            licon_x0 + LICON_SIZE.nm,
-            -HEAD_OFFSET,
-        )
-    } else {
-        Rect::new(
-            licon_x0,
-            width + HEAD_OFFSET,
-            licon_x0 + LICON_SIZE.nm,
-            width + HEAD_OFFSET + LICON_SIZE.nm,
-        )
-    };
-    let head = licon.grow_xy(POLY_ENCLOSES_LICON_ONE_WAY.nm, POLY_ENCLOSES_LICON.nm);
-    let stripe = if slot.bottom_gate {
-        Rect::new(gate_x0, head.y1, gate_x1, width + POLY_ENDCAP.nm)
-    } else {
-        Rect::new(gate_x0, -POLY_ENDCAP.nm, gate_x1, head.y0)
-    };
+    let mut stripe = Rect::new(
+        gate_x0,
+        island.y0 - POLY_ENDCAP.nm,
+        gate_x1,
+        island.y1 + POLY_ENDCAP.nm,
+    );
+    let mut gate_columns = Vec::new();
+    for side in [Side::Below, Side::Above] {
+        let main = (side == Side::Below) == slot.bottom_gate;
+        if !main && !slot.both_ends {
+            continue;
+        }
+        let licon = match side {
+            Side::Below => Rect::new(
+                licon_x0,
+                island.y0 - HEAD_OFFSET - LICON_SIZE.nm,
+                licon_x0 + LICON_SIZE.nm,
+                island.y0 - HEAD_OFFSET,
+            ),
+            Side::Above => Rect::new(
+                licon_x0,
+                island.y1 + HEAD_OFFSET,
+                licon_x0 + LICON_SIZE.nm,
+                island.y1 + HEAD_OFFSET + LICON_SIZE.nm,
+            ),
+        };
+        let head = licon.grow_xy(POLY_ENCLOSES_LICON_ONE_WAY.nm, POLY_ENCLOSES_LICON.nm);
+        match side {
+            Side::Below => stripe.y0 = head.y1,
+            Side::Above => stripe.y1 = head.y0,
+        }
+        cell.add(Layer::Poly, head.union(&head.with_x(gate_x0, gate_x1)));
+        cell.add(Layer::Licon, licon);
+        cell.add(Layer::Li, licon.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.nm, 0));
+        cell.add(Layer::Mcon, licon);
+        cell.add(Layer::Npc, licon.grow(NPC_ENCLOSES_POLY_LICON.nm));
+        let start = match side {
+            Side::Below => licon.y1 + M1_ENCLOSES_MCON_ONE_WAY.nm,
+            Side::Above => licon.y0 - M1_ENCLOSES_MCON_ONE_WAY.nm,
+        };
+        gate_columns.push(Column {
+            net: finger.gate.clone(),
+            x: licon_centre,
+            start,
+            side,
+            strap: !main,
+        });
+    }
     cell.add(Layer::Poly, stripe);
-    cell.add(Layer::Poly, head.union(&head.with_x(gate_x0, gate_x1)));
-    cell.add(Layer::Licon, licon);
-    cell.add(Layer::Li, licon.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.nm, 0));
-    cell.add(Layer::Mcon, licon);
-    cell.add(Layer::Npc, licon.grow(NPC_ENCLOSES_POLY_LICON.nm));
-    let gate_column = if slot.bottom_gate {
-        Column {
-            net: finger.gate.clone(),
-            x: licon_centre,
-            start: licon.y1 + M1_ENCLOSES_MCON_ONE_WAY.nm,
-            side: Side::Below,
-        }
-    } else {
-        Column {
-            net: finger.gate.clone(),
-            x: licon_centre,
-            start: licon.y0 - M1_ENCLOSES_MCON_ONE_WAY.nm,
-            side: Side::Above,
-        }
-    };
 
     // Join a dummy's terminals in one met1 block with one column to the track, which leaves no
     // narrow met1 gap at any gate length
     if slot.letter == DUMMY {
         let (source, drain) = (&sd_columns[0], &sd_columns[1]);
+        let gate_column = gate_columns.pop().expect("a dummy has one gate head");
         let block = Rect::new(
             source.x0(),
             gate_column.start - COLUMN_WIDTH,
@@ -555,7 +693,7 @@ fn draw_finger(cell: &mut Cell, slot: &Slot, x: i64, columns: &mut Vec<Column>) 
         });
     } else {
         columns.extend(sd_columns);
-        columns.push(gate_column);
+        columns.extend(gate_columns);
     }
 
     island
@@ -666,6 +804,7 @@ fn draw_tap(cell: &mut Cell, tap: &Rect, implant: Layer, body: &str, columns: &m
             x: licon_x + MCON_SIZE.nm / 2,
             start: mcon.y1 + M1_ENCLOSES_MCON_ONE_WAY.nm,
             side: Side::Below,
+            strap: false,
         });
     }
 }
@@ -687,6 +826,32 @@ impl RowLayout {
     /// Holds every letter with fingers on both halves, or at the middle, to the row's centre.
     pub fn check_centroids(&self, tolerance: f64) -> Result<(), String> {
         check_centroids(&self.centres, self.centre_x(), tolerance)
+    }
+
+    /// Holds the y-centroid of every letter, dummies included, to the row's centre line.
+    pub fn check_centre_line(&self, tolerance: f64) -> Result<(), String> {
+        check_centre_line(&self.centres, self.centre_y as f64, tolerance)
+    }
+}
+
+/// Every letter must have its y-centroid within `tolerance` nm of `centre_y`.
+pub fn check_centre_line(
+    centres: &BTreeMap<char, Vec<(i64, i64)>>,
+    centre_y: f64,
+    tolerance: f64,
+) -> Result<(), String> {
+    let misses: Vec<String> = centres
+        .iter()
+        .filter_map(|(letter, points)| {
+            let (_, y) = centroid(points)?;
+            ((y - centre_y).abs() > tolerance)
+                .then(|| format!("{letter} is {:.1} nm off the centre line", y - centre_y))
+        })
+        .collect();
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(misses.join(", "))
     }
 }
 
@@ -736,6 +901,9 @@ pub fn example_rows() -> Vec<(&'static str, Row)> {
         pattern: pattern.to_string(),
         fingers: fingers.iter().cloned().collect(),
         bodies: bodies.iter().map(|net| net.to_string()).collect(),
+        signal: fingers
+            .iter()
+            .any(|(_, finger)| finger.gate.starts_with("in_") || finger.gate == "sense"),
     };
     let pair_fingers = [
         ('A', Finger::new("in_p", "src_p", "out_n", 35_640, 500)),
@@ -836,6 +1004,9 @@ pub fn example_rows() -> Vec<(&'static str, Row)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Half the grid, the most that centring an island can leave.
+    const CENTRE_LINE_TOLERANCE: f64 = 2.5;
 
     fn drawn() -> Vec<(&'static str, Row, RowLayout)> {
         example_rows()
@@ -961,14 +1132,156 @@ mod tests {
                 }
             }
 
-            // No via lands off a track, and none on a track of a net it does not carry
+            // No via lands off a track or a strap
             for via in &vias {
                 assert!(
-                    tracks.iter().any(|track| track.contains(via)),
+                    tracks
+                        .iter()
+                        .copied()
+                        .chain(layout.straps.values())
+                        .any(|rect| rect.contains(via)),
                     "{name}: {via:?}"
                 );
             }
         }
+    }
+
+    #[test]
+    fn straps_rise_to_their_own_tracks() {
+        for (name, row, layout) in drawn() {
+            let vias = shapes(&layout, Layer::Via1);
+            let metal = shapes(&layout, Layer::Met1);
+            let gates: Vec<&String> = row.fingers.values().map(|finger| &finger.gate).collect();
+            println!("{name}: {} straps", layout.straps.len());
+            for (net, strap) in &layout.straps {
+                assert!(gates.contains(&net), "{name}: strap of {net} is no gate");
+                let riser = layout.risers[net];
+                let track = layout.tracks[net];
+                println!("  {net}: riser at x {} to {}", riser.x0, riser.x1);
+                assert!(metal.contains(&riser));
+                for rect in [strap, &track] {
+                    let landing = riser.intersection(rect).expect("the riser crosses it");
+                    assert!(vias.iter().any(|via| landing.contains(via)), "{name} {net}");
+                }
+
+                // The riser crosses no other strap or track with a via
+                for (other, rect) in layout.tracks.iter().chain(&layout.straps) {
+                    if other == net {
+                        continue;
+                    }
+                    if let Some(crossing) = riser.intersection(rect) {
+                        assert!(!vias.iter().any(|via| crossing.contains(via)), "{name} {other}");
+                    }
+                }
+                let drops = vias
+                    .iter()
+                    .filter(|via| strap.contains(via) && !riser.contains(via))
+                    .count();
+                assert!(drops > 0, "{name}: no gate reaches the strap of {net}");
+            }
+        }
+    }
+
+    /// Poly resistance of each drawn gate in closed form from its shapes: the stripe between
+    /// its contacted ends and the poly from each licon to the diffusion, with the kit's contact
+    /// resistance at each end.
+    fn drawn_gate_resistances(layout: &RowLayout) -> Vec<(i64, i64, usize, f64)> {
+        let dummies = layout.centres.get(&DUMMY).cloned().unwrap_or_default();
+        let diffs: Vec<Rect> = shapes(layout, Layer::Diff)
+            .into_iter()
+            .filter(|diff| !dummies.iter().any(|&(x, y)| diff.contains_point(x, y)))
+            .collect();
+        let polys = shapes(layout, Layer::Poly);
+        let licons = shapes(layout, Layer::Licon);
+        let mut found = Vec::new();
+        for diff in &diffs {
+            let Some(gate) = polys.iter().find_map(|poly| poly.intersection(diff)) else {
+                continue;
+            };
+            let (length, width) = (gate.width(), gate.height());
+            let column = gate.with_y(i64::MIN / 4, i64::MAX / 4);
+            let heads: Vec<&Rect> = licons
+                .iter()
+                .filter(|licon| column.contains(licon) && !diff.grow(1).contains(licon))
+                .filter(|licon| polys.iter().any(|poly| poly.contains(licon)))
+                .collect();
+            let ends: Vec<f64> = heads
+                .iter()
+                .map(|licon| {
+                    let gap = (licon.y0 - diff.y1).max(diff.y0 - licon.y1);
+                    GATE_CONTACT_OHM + POLY_SHEET_OHM * gap as f64 / length as f64
+                })
+                .collect();
+            let stripe = POLY_SHEET_OHM * width as f64 / length as f64;
+            let resistance = match ends.as_slice() {
+                [end] => stripe / 3.0 + end,
+                [first, second] => stripe / 12.0 + first * second / (first + second),
+                _ => f64::INFINITY,
+            };
+            found.push((width, length, ends.len(), resistance));
+        }
+        found
+    }
+
+    #[test]
+    fn signal_gates_stay_under_the_limit() {
+        for (name, row, layout) in drawn() {
+            let gates = drawn_gate_resistances(&layout);
+            let fingers = layout.centres.iter().filter(|(letter, _)| **letter != DUMMY);
+            assert_eq!(gates.len(), fingers.map(|(_, points)| points.len()).sum::<usize>(), "{name}");
+            for &(width, length, ends, resistance) in &gates {
+                let one_end = gate_resistance(width, length, false);
+                println!(
+                    "{name}: {width} nm by {length} nm, {ends} ends, {resistance:.0} ohm \
+                     (one end {one_end:.0} ohm)"
+                );
+                assert!((1..=2).contains(&ends), "{name}: {ends} contacted ends");
+                let expected = gate_resistance(width, length, ends == 2);
+                assert!((resistance - expected).abs() < 1.0, "{name}: {resistance}");
+                if row.signal {
+                    assert_eq!(ends, 2, "{name}: a signal gate fed from one end");
+                    assert!(resistance <= GATE_LIMIT_OHM, "{name}: {resistance:.0} ohm");
+                } else if one_end > GATE_LIMIT_OHM && length >= BOTTOM_GATE_LENGTH {
+                    assert_eq!(ends, 2, "{name}: {one_end:.0} ohm from one end");
+                }
+            }
+        }
+
+        // A signal finger just past the limit when fed from both ends is refused
+        let length = 500;
+        let edge = (1..200)
+            .map(|step| step * 1_000)
+            .take_while(|&width| gate_resistance(width, length, true) <= GATE_LIMIT_OHM)
+            .last()
+            .unwrap();
+        for (width, refused) in [(edge, false), (edge + 1_000, true)] {
+            let row = Row {
+                polarity: Polarity::Nfet,
+                pattern: "d A d".to_string(),
+                fingers: [('A', Finger::new("g", "s", "dr", width, length))]
+                    .into_iter()
+                    .collect(),
+                bodies: vec!["vss".to_string()],
+                signal: true,
+            };
+            let result = row.draw("edge");
+            println!(
+                "signal finger of {width} nm at {:.0} ohm: {}",
+                gate_resistance(width, length, true),
+                if result.is_err() { "refused" } else { "drawn" }
+            );
+            assert_eq!(result.is_err(), refused);
+        }
+    }
+
+    #[test]
+    fn closed_form_matches_a_hand_figure() {
+        println!("pair finger of 59.02 um at 0.5 um, fed from one end and from both");
+        let stripe = 48.2 * 59_020.0 / 500.0;
+        let head = 161.3 + 48.2 * 0.6;
+        assert!((gate_resistance(59_020, 500, false) - (stripe / 3.0 + head)).abs() < 0.1);
+        assert!((gate_resistance(59_020, 500, true) - (stripe / 12.0 + head / 2.0)).abs() < 0.1);
+        assert!((gate_resistance(59_020, 500, true) - 569.2).abs() < 0.1);
     }
 
     #[test]
@@ -1030,6 +1343,36 @@ mod tests {
             layout
                 .check_centroids(1.0)
                 .unwrap_or_else(|miss| panic!("{name}: {miss}"));
+            layout
+                .check_centre_line(CENTRE_LINE_TOLERANCE)
+                .unwrap_or_else(|miss| panic!("{name}: {miss}"));
+        }
+    }
+
+    #[test]
+    fn mixed_widths_share_the_centre_line() {
+        let (name, _, layout) = drawn().into_iter().next().unwrap();
+        let diffs = shapes(&layout, Layer::Diff);
+        let mut heights: Vec<i64> = diffs.iter().map(Rect::height).collect();
+        heights.sort();
+        heights.dedup();
+        println!("{name}: island heights {heights:?}, centre line at {}", layout.centre_y);
+        assert!(heights.len() >= 3, "{name} has one width");
+        for diff in &diffs {
+            let offset = (diff.y0 + diff.y1) as f64 / 2.0 - layout.centre_y as f64;
+            assert!(offset.abs() <= CENTRE_LINE_TOLERANCE, "{name}: {diff:?}");
+        }
+
+        // A letter just past the tolerance either way is caught, one at it is not
+        for shift in [-3, 3, 2, -2] {
+            let mut centres = layout.centres.clone();
+            let first = centres.values_mut().next().unwrap();
+            for point in first.iter_mut() {
+                point.1 += shift;
+            }
+            let result = check_centre_line(&centres, layout.centre_y as f64, 2.5);
+            println!("one letter moved {shift} nm: {result:?}");
+            assert_eq!(result.is_err(), shift.abs() > 2);
         }
     }
 
@@ -1050,6 +1393,7 @@ mod tests {
                 pattern: pattern.to_string(),
                 fingers: fingers.iter().cloned().collect(),
                 bodies: vec!["vss".to_string()],
+                signal: false,
             };
             let result = row.draw("split").unwrap().check_centroids(1.0);
             println!("{pattern}: {result:?}");
@@ -1094,6 +1438,7 @@ mod tests {
             pattern: pattern.to_string(),
             fingers: [('A', finger.clone())].into_iter().collect(),
             bodies: bodies.iter().map(|net| net.to_string()).collect(),
+            signal: false,
         };
         let short_diode = Finger::new("s", "s", "dr", 2_000, 150);
         let cases = [
@@ -1190,6 +1535,7 @@ mod tests {
             pattern: format!("d {}d", "A ".repeat(count)),
             fingers: [('A', finger.clone())].into_iter().collect(),
             bodies: vec!["vdd".to_string()],
+            signal: false,
         };
         let last = (1..40)
             .take_while(|&count| wide(count).draw("wide").is_ok())
