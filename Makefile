@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu gate-resistance signoff clean
 
 all: signoff
 
@@ -155,6 +155,12 @@ faulted-gain: views
 # of a Monte Carlo bench, timed again one at a time
 bench-cpu:
 	tools/bench_cpu.sh
+
+# Extracted loop_gain at every corner, again with the signal gates' resistance added
+gate-resistance: views
+	signoff sim signoff/iq_slice.toml loop_gain
+	$(CARGO) build --release --locked --example gate_resistors
+	tools/gate_resistance.sh
 
 # The whole sign-off; its last line is the verdict
 signoff: views
