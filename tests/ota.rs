@@ -277,3 +277,143 @@ fn routing_keeps_nets_apart() {
         lengths.len()
     );
 }
+
+/// Largest spread of a p/n pair's capacitance, or of a coupling and its mirror, over their mean.
+const PAIR_SPREAD: f64 = 0.05;
+
+/// Wiring capacitances of a netlist's `C` lines, in fF, by the two nets sorted.
+fn couplings(netlist: &str) -> Result<BTreeMap<(String, String), f64>, String> {
+    let mut found = BTreeMap::new();
+    for line in netlist.lines().map(str::trim) {
+        if !line.starts_with(['C', 'c']) {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [_, first, second, value, ..] = words.as_slice() else {
+            return Err(format!("unreadable capacitor line {line:?}"));
+        };
+        let farads: f64 = value
+            .parse()
+            .map_err(|_| format!("unreadable value in {line:?}"))?;
+        let mut key = [first.to_string(), second.to_string()];
+        key.sort();
+        let [a, b] = key;
+        *found.entry((a, b)).or_insert(0.0) += farads * 1e15;
+    }
+    if found.is_empty() {
+        return Err("the netlist holds no wiring capacitance".to_string());
+    }
+    Ok(found)
+}
+
+/// The partner of a p or n net among `nets`, if it has one.
+fn partner(net: &str, nets: &[&str]) -> Option<String> {
+    let (stem, last) = net.split_at(net.len().checked_sub(1)?);
+    let other = match last {
+        "p" => format!("{stem}n"),
+        "n" => format!("{stem}p"),
+        _ => return None,
+    };
+    nets.contains(&other.as_str()).then_some(other)
+}
+
+/// Every p/n pair whose total capacitance, or any coupling whose mirror, lies more than
+/// `PAIR_SPREAD` from their mean, with both figures in fF.
+fn pair_misses(couplings: &BTreeMap<(String, String), f64>) -> Vec<String> {
+    let mut nets: Vec<&str> = couplings
+        .keys()
+        .flat_map(|(a, b)| [a.as_str(), b.as_str()])
+        .collect();
+    nets.sort();
+    nets.dedup();
+    let mirror = |net: &str| partner(net, &nets).unwrap_or_else(|| net.to_string());
+    let spread = |a: f64, b: f64| (a - b).abs() / ((a + b) / 2.0);
+    let mut misses = Vec::new();
+
+    // Totals of each pair
+    let total = |net: &str| -> f64 {
+        couplings
+            .iter()
+            .filter(|((a, b), _)| a == net || b == net)
+            .map(|(_, value)| value)
+            .sum()
+    };
+    for net in nets.iter().filter(|net| net.ends_with('p')) {
+        if let Some(other) = partner(net, &nets) {
+            let (p, n) = (total(net), total(&other));
+            if spread(p, n) > PAIR_SPREAD {
+                misses.push(format!("{net} {p:.3} and {other} {n:.3} in total"));
+            }
+        }
+    }
+
+    // Each coupling against its mirror, once a pair
+    let mut seen = std::collections::BTreeSet::new();
+    for ((a, b), value) in couplings {
+        let mut key = [mirror(a), mirror(b)];
+        key.sort();
+        let [ma, mb] = key;
+        if (&ma, &mb) == (a, b) || seen.contains(&(a.clone(), b.clone())) {
+            continue;
+        }
+        seen.insert((ma.clone(), mb.clone()));
+        let other = couplings.get(&(ma.clone(), mb.clone())).copied().unwrap_or(0.0);
+        if spread(*value, other) > PAIR_SPREAD {
+            misses.push(format!("{a}-{b} {value:.3} and {ma}-{mb} {other:.3}"));
+        }
+    }
+    misses
+}
+
+#[test]
+#[ignore = "listed miss: AL-7, the extracted halves of if_ota differ by more than 5 %"]
+fn paired_nets_match_their_partners() {
+    let scratch = Scratch::new("ota-pairs");
+    let (path, netlist) = emit_and_extract(&scratch, Path::new(SIZING), TOP);
+    let found = couplings(&netlist).unwrap();
+    println!("{}: {} wiring capacitances", path.display(), found.len());
+    let misses = pair_misses(&found);
+    for miss in &misses {
+        println!("  {miss}");
+    }
+    assert!(misses.is_empty(), "{} p/n pairs more than 5 % apart", misses.len());
+}
+
+#[test]
+fn pair_spread_is_judged_both_ways() {
+    let netlist = |total_p: f64, total_n: f64, cross_p: f64, cross_n: f64| {
+        format!(
+            "Cw0 in_p vss {total_p}e-15\nCw1 in_n vss {total_n}e-15\n\
+             Cw2 in_p src_n {cross_p}e-15\nCw3 src_p in_n {cross_n}e-15\n\
+             Cw4 src_p vss 10e-15\nCw5 src_n vss 10e-15\n"
+        )
+    };
+
+    // Just under 5 % passes and just over fails, with either half larger
+    for (low, high, caught) in [(9.76, 10.24, false), (9.75, 10.26, true)] {
+        for (p, n) in [(low, high), (high, low)] {
+            let found = couplings(&netlist(p, n, 1.0, 1.0)).unwrap();
+            let misses = pair_misses(&found);
+            println!("in_p {p} fF and in_n {n} fF to vss: {misses:?}");
+            assert_eq!(!misses.is_empty(), caught);
+            let found = couplings(&netlist(10.0, 10.0, p / 10.0, n / 10.0)).unwrap();
+            let misses = pair_misses(&found);
+            println!("in_p-src_n {} fF and in_n-src_p {} fF: {misses:?}", p / 10.0, n / 10.0);
+            assert_eq!(!misses.is_empty(), caught);
+        }
+    }
+
+    // A coupling without its mirror is a miss
+    let found = couplings("Cw0 in_p src_n 1e-15\nCw1 in_n vss 1e-15\nCw2 in_p vss 1e-15\n").unwrap();
+    let misses = pair_misses(&found);
+    println!("lone coupling: {misses:?}");
+    assert!(misses.iter().any(|miss| miss.contains("in_p-src_n")));
+}
+
+#[test]
+fn couplings_refuse_a_garbled_netlist() {
+    for netlist in ["", "Cw0 a b\n", "Cw0 a b many\n"] {
+        let error = couplings(netlist).unwrap_err();
+        println!("{netlist:?}: {error}");
+    }
+}

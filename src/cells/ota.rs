@@ -597,15 +597,14 @@ pub fn draw(sizing: &Sizing) -> Result<Ota, CellError> {
         }
     }
 
-    // Spines of each channel, the sensitive nets side by side
+    // Spines of each channel, the p and n halves mirrored about the channel's middle
     let order = |channel: Channel| -> Vec<String> {
-        let mut nets: Vec<String> = spined
+        let nets: Vec<String> = spined
             .iter()
             .filter(|net| channels[*net] == channel)
             .cloned()
             .collect();
-        nets.sort_by_key(|net| (net.trim_end_matches(['p', 'n']).to_string(), net.clone()));
-        nets
+        mirrored(&nets)
     };
     let left_spines = order(Channel::Left);
     let middle_spines = order(Channel::Middle);
@@ -775,6 +774,35 @@ pub fn draw(sizing: &Sizing) -> Result<Ota, CellError> {
         centres,
         bounds,
     })
+}
+
+/// Nets in mirror order: the unpaired nets first, then the p halves of the pairs and the n
+/// halves in reverse, so every pair lies symmetrically about the middle of the paired group.
+/// A pair is two names that differ only in a last letter of p and n.
+pub fn mirrored(nets: &[String]) -> Vec<String> {
+    let partner = |net: &str| {
+        let stem = net.strip_suffix('p')?;
+        let other = format!("{stem}n");
+        nets.contains(&other).then_some(other)
+    };
+    let mut singles: Vec<String> = Vec::new();
+    let mut pairs: Vec<(String, String)> = Vec::new();
+    for net in nets {
+        if let Some(other) = partner(net) {
+            pairs.push((net.clone(), other));
+        } else if !net
+            .strip_suffix('n')
+            .is_some_and(|stem| nets.contains(&format!("{stem}p")))
+        {
+            singles.push(net.clone());
+        }
+    }
+    singles.sort();
+    pairs.sort();
+    let mut order = singles;
+    order.extend(pairs.iter().rev().map(|(p, _)| p.clone()));
+    order.extend(pairs.iter().map(|(_, n)| n.clone()));
+    order
 }
 
 /// One spine a spined net, from its lowest to its highest track.
