@@ -122,6 +122,12 @@ The error pair keeps one finger a side, so ``xes`` and ``xer`` sit half a
 pitch either side of the row's centre. Every dummy has its gate, source and
 drain on the body net of its row.
 
+The row generator centres every island on one horizontal line and contacts
+a gate at both ends when it carries signal or would pass 600 ohm from one
+end (see Gates and their resistance in the if_ota notes). Here every finger is
+6.19 um wide at L = 1 um, so the islands lie as before, and each gate is
+contacted at one end with 275 ohm.
+
 The cell measures 31.90 x 140.67 um. The sense resistors set the height, and
 the sense column, the error row and the two drops set the width. Note that
 the right column above the mirror row is empty.
@@ -146,7 +152,8 @@ Sign-off
      - ``if_cmfb.area_um2`` = 4487.4
 
 ``iq_mixer``, ``bb_cap`` and ``if_feedback`` pass the same checks in the same
-run. The same checks pass with ``-D views=DIR`` on views emitted from a copy
+run. The same checks give the same figures at commit e652419 with the row
+generator changes of that commit. The same checks pass with ``-D views=DIR`` on views emitted from a copy
 of the sizing with both sense capacitors at 5.9 x 5.9 um, both sense
 resistors at 60 um and ``xcc`` as two units of 20 x 15 um
 (``if_cmfb.area_um2`` = 3790.2), at the same commit.
