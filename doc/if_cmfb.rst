@@ -152,8 +152,9 @@ Sign-off
      - ``if_cmfb.area_um2`` = 4487.4
 
 ``iq_mixer``, ``bb_cap`` and ``if_feedback`` pass the same checks in the same
-run. The same checks give the same figures at commit e652419 with the row
-generator changes of that commit. The same checks pass with ``-D views=DIR`` on views emitted from a copy
+run. At commit e652419, with the row generator of that commit, the same
+checks pass with the same figures. The same checks pass with ``-D views=DIR``
+on views emitted from a copy
 of the sizing with both sense capacitors at 5.9 x 5.9 um, both sense
 resistors at 60 um and ``xcc`` as two units of 20 x 15 um
 (``if_cmfb.area_um2`` = 3790.2), at the same commit.
