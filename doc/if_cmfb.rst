@@ -157,7 +157,7 @@ checks pass with the same figures. The same checks pass with ``-D views=DIR``
 on views emitted from a copy
 of the sizing with both sense capacitors at 5.9 x 5.9 um, both sense
 resistors at 60 um and ``xcc`` as two units of 20 x 15 um
-(``if_cmfb.area_um2`` = 3790.2), at the same commit.
+(``if_cmfb.area_um2`` = 3790.2), at commit 1b8e4e3.
 
 The common-mode rows (``cm_error`` over its 30 Monte Carlo samples and
 ``cm_loop_margin``) are judged on the extracted cell only once ``if_ota`` and
