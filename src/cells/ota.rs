@@ -24,6 +24,9 @@ const LEFT_ROWS: [&str; 3] = ["mirror", "pair_top", "pair_bottom"];
 /// Rows of the right column, top down, above the resistors and the capacitors.
 const RIGHT_ROWS: [&str; 2] = ["drivers", "loads"];
 
+/// Rows whose gates carry the signal, each finger contacted at both ends.
+const SIGNAL_ROWS: [&str; 3] = ["pair_top", "pair_bottom", "drivers"];
+
 // Met3 spines in the channels
 const SPINE_WIDTH: i64 = 400;
 const SPINE_PITCH: i64 = 800;
@@ -225,6 +228,7 @@ fn row(plan: &RowPlan, devices: &BTreeMap<String, &Mosfet>) -> Result<Row, CellE
         pattern: plan.pattern.clone(),
         fingers,
         bodies,
+        signal: SIGNAL_ROWS.contains(&plan.name),
     })
 }
 
@@ -593,15 +597,14 @@ pub fn draw(sizing: &Sizing) -> Result<Ota, CellError> {
         }
     }
 
-    // Spines of each channel, the sensitive nets side by side
+    // Spines of each channel, the p and n halves mirrored about the channel's middle
     let order = |channel: Channel| -> Vec<String> {
-        let mut nets: Vec<String> = spined
+        let nets: Vec<String> = spined
             .iter()
             .filter(|net| channels[*net] == channel)
             .cloned()
             .collect();
-        nets.sort_by_key(|net| (net.trim_end_matches(['p', 'n']).to_string(), net.clone()));
-        nets
+        mirrored(&nets)
     };
     let left_spines = order(Channel::Left);
     let middle_spines = order(Channel::Middle);
@@ -771,6 +774,35 @@ pub fn draw(sizing: &Sizing) -> Result<Ota, CellError> {
         centres,
         bounds,
     })
+}
+
+/// Nets in mirror order: the unpaired nets first, then the p halves of the pairs and the n
+/// halves in reverse, so every pair lies symmetrically about the middle of the paired group.
+/// A pair is two names that differ only in a last letter of p and n.
+pub fn mirrored(nets: &[String]) -> Vec<String> {
+    let partner = |net: &str| {
+        let stem = net.strip_suffix('p')?;
+        let other = format!("{stem}n");
+        nets.contains(&other).then_some(other)
+    };
+    let mut singles: Vec<String> = Vec::new();
+    let mut pairs: Vec<(String, String)> = Vec::new();
+    for net in nets {
+        if let Some(other) = partner(net) {
+            pairs.push((net.clone(), other));
+        } else if !net
+            .strip_suffix('n')
+            .is_some_and(|stem| nets.contains(&format!("{stem}p")))
+        {
+            singles.push(net.clone());
+        }
+    }
+    singles.sort();
+    pairs.sort();
+    let mut order = singles;
+    order.extend(pairs.iter().rev().map(|(p, _)| p.clone()));
+    order.extend(pairs.iter().map(|(_, n)| n.clone()));
+    order
 }
 
 /// One spine a spined net, from its lowest to its highest track.
