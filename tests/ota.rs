@@ -357,7 +357,10 @@ fn pair_misses(couplings: &BTreeMap<(String, String), f64>) -> Vec<String> {
             continue;
         }
         seen.insert((ma.clone(), mb.clone()));
-        let other = couplings.get(&(ma.clone(), mb.clone())).copied().unwrap_or(0.0);
+        let other = couplings
+            .get(&(ma.clone(), mb.clone()))
+            .copied()
+            .unwrap_or(0.0);
         if spread(*value, other) > PAIR_SPREAD {
             misses.push(format!("{a}-{b} {value:.3} and {ma}-{mb} {other:.3}"));
         }
@@ -365,8 +368,10 @@ fn pair_misses(couplings: &BTreeMap<(String, String), f64>) -> Vec<String> {
     misses
 }
 
+/// Row of signoff/pending that lists the spread of the extracted halves as a miss.
+const PAIRS_MISS: &str = "algorn:test:paired_nets_match_their_partners";
+
 #[test]
-#[ignore = "listed miss: AL-7, the extracted halves of if_ota differ by more than 5 %"]
 fn paired_nets_match_their_partners() {
     let scratch = Scratch::new("ota-pairs");
     let (path, netlist) = emit_and_extract(&scratch, Path::new(SIZING), TOP);
@@ -376,7 +381,33 @@ fn paired_nets_match_their_partners() {
     for miss in &misses {
         println!("  {miss}");
     }
-    assert!(misses.is_empty(), "{} p/n pairs more than 5 % apart", misses.len());
+
+    // A miss must stand in the pending list, and a listed miss must still miss
+    let pending = std::fs::read_to_string("signoff/pending").expect("signoff/pending");
+    let listed = pending
+        .lines()
+        .any(|line| line.split_whitespace().next() == Some(PAIRS_MISS));
+    println!(
+        "{} p/n pairs more than 5 % apart, {}",
+        misses.len(),
+        if listed {
+            "listed in signoff/pending"
+        } else {
+            "not listed"
+        }
+    );
+    if misses.is_empty() {
+        assert!(
+            !listed,
+            "every pair matches, so the row {PAIRS_MISS} is stale"
+        );
+    } else {
+        assert!(
+            listed,
+            "{} p/n pairs more than 5 % apart and no row {PAIRS_MISS}",
+            misses.len()
+        );
+    }
 }
 
 #[test]
@@ -398,13 +429,18 @@ fn pair_spread_is_judged_both_ways() {
             assert_eq!(!misses.is_empty(), caught);
             let found = couplings(&netlist(10.0, 10.0, p / 10.0, n / 10.0)).unwrap();
             let misses = pair_misses(&found);
-            println!("in_p-src_n {} fF and in_n-src_p {} fF: {misses:?}", p / 10.0, n / 10.0);
+            println!(
+                "in_p-src_n {} fF and in_n-src_p {} fF: {misses:?}",
+                p / 10.0,
+                n / 10.0
+            );
             assert_eq!(!misses.is_empty(), caught);
         }
     }
 
     // A coupling without its mirror is a miss
-    let found = couplings("Cw0 in_p src_n 1e-15\nCw1 in_n vss 1e-15\nCw2 in_p vss 1e-15\n").unwrap();
+    let found =
+        couplings("Cw0 in_p src_n 1e-15\nCw1 in_n vss 1e-15\nCw2 in_p vss 1e-15\n").unwrap();
     let misses = pair_misses(&found);
     println!("lone coupling: {misses:?}");
     assert!(misses.iter().any(|miss| miss.contains("in_p-src_n")));

@@ -21,7 +21,11 @@ fn size(words: &[&str], name: &str) -> Result<i64, String> {
 
 /// The netlist with a resistor in series with every gate on one of `nets`, sized for a gate
 /// contacted at one end or at both, and the count of resistors added.
-fn add_resistors(netlist: &str, nets: &[String], both_ends: bool) -> Result<(String, usize), String> {
+fn add_resistors(
+    netlist: &str,
+    nets: &[String],
+    both_ends: bool,
+) -> Result<(String, usize), String> {
     let mut out = String::new();
     let mut cell: Option<String> = None;
     let mut count = 0;
@@ -33,7 +37,9 @@ fn add_resistors(netlist: &str, nets: &[String], both_ends: bool) -> Result<(Str
             _ => {}
         }
         let drawn = cell.as_deref().is_some_and(|name| CELLS.contains(&name));
-        let transistor = words.first().is_some_and(|word| word.starts_with(['X', 'x']))
+        let transistor = words
+            .first()
+            .is_some_and(|word| word.starts_with(['X', 'x']))
             && line.contains("fet_01v8");
         if drawn && transistor {
             if words.len() < 8 {
@@ -56,7 +62,11 @@ fn add_resistors(netlist: &str, nets: &[String], both_ends: bool) -> Result<(Str
         out.push('\n');
     }
     if count == 0 {
-        return Err(format!("no gate on {} in {}", nets.join(" "), CELLS.join(" or ")));
+        return Err(format!(
+            "no gate on {} in {}",
+            nets.join(" "),
+            CELLS.join(" or ")
+        ));
     }
     Ok((out, count))
 }
@@ -120,7 +130,10 @@ mod tests {
         assert!(text.contains("X0 d1_p in_p_gate1 src_p src_p"));
         assert!(text.contains("Rgate1 in_p in_p_gate1 569.2"));
         assert!(text.contains("Rgate2 d1_p d1_p_gate2 398.4"));
-        assert!(text.contains("X0 a in_p b b"), "a cell the rows do not draw is left alone");
+        assert!(
+            text.contains("X0 a in_p b b"),
+            "a cell the rows do not draw is left alone"
+        );
     }
 
     #[test]

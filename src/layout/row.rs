@@ -486,7 +486,8 @@ impl Row {
             let riser = Rect::new(x0, strap.0.min(track.0), x1, strap.1.max(track.1));
             cell.add(Layer::Met1, riser);
             for (y0, y1) in [strap, track] {
-                let via = Rect::centred(riser.centre_x(), (y0 + y1) / 2, VIA1_SIZE.nm, VIA1_SIZE.nm);
+                let via =
+                    Rect::centred(riser.centre_x(), (y0 + y1) / 2, VIA1_SIZE.nm, VIA1_SIZE.nm);
                 cell.add(Layer::Via1, via);
             }
             risers.insert(net.clone(), riser);
@@ -1170,7 +1171,10 @@ mod tests {
                         continue;
                     }
                     if let Some(crossing) = riser.intersection(rect) {
-                        assert!(!vias.iter().any(|via| crossing.contains(via)), "{name} {other}");
+                        assert!(
+                            !vias.iter().any(|via| crossing.contains(via)),
+                            "{name} {other}"
+                        );
                     }
                 }
                 let drops = vias
@@ -1227,8 +1231,15 @@ mod tests {
     fn signal_gates_stay_under_the_limit() {
         for (name, row, layout) in drawn() {
             let gates = drawn_gate_resistances(&layout);
-            let fingers = layout.centres.iter().filter(|(letter, _)| **letter != DUMMY);
-            assert_eq!(gates.len(), fingers.map(|(_, points)| points.len()).sum::<usize>(), "{name}");
+            let fingers = layout
+                .centres
+                .iter()
+                .filter(|(letter, _)| **letter != DUMMY);
+            assert_eq!(
+                gates.len(),
+                fingers.map(|(_, points)| points.len()).sum::<usize>(),
+                "{name}"
+            );
             for &(width, length, ends, resistance) in &gates {
                 let one_end = gate_resistance(width, length, false);
                 println!(
@@ -1356,7 +1367,10 @@ mod tests {
         let mut heights: Vec<i64> = diffs.iter().map(Rect::height).collect();
         heights.sort();
         heights.dedup();
-        println!("{name}: island heights {heights:?}, centre line at {}", layout.centre_y);
+        println!(
+            "{name}: island heights {heights:?}, centre line at {}",
+            layout.centre_y
+        );
         assert!(heights.len() >= 3, "{name} has one width");
         for diff in &diffs {
             let offset = (diff.y0 + diff.y1) as f64 / 2.0 - layout.centre_y as f64;
