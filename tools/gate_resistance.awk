@@ -1,0 +1,55 @@
+# if_ota with a gate resistor in series with each finger
+
+# pair_ohm goes in series with every finger of xip and xin (gates on in_p
+# and in_n), tail_ohm with every finger of xtp and xtn (gate on pbias,
+# drain on src_p or src_n). A schematic device with m fingers gets one
+# resistor of the finger's value over m.
+
+function multiplier(  i, value) {
+    value = 1
+    for (i = 7; i <= NF; i++) if ($i ~ /^m=/) { value = substr($i, 3) + 0 }
+    return value
+}
+
+function add_gate(ohm,  node) {
+    if (ohm <= 0) { print; return }
+    node = $3 "_gate" ++count
+    resistors[count] = sprintf("rgate%d %s %s %.6g", count, $3, node, ohm / multiplier())
+    $3 = node
+    print
+    if (kind == "pair") pair++
+    else tail++
+}
+
+BEGIN {
+    if (pair_ohm == "" || tail_ohm == "") { print "gate_resistance: pair_ohm and tail_ohm must be given" > "/dev/stderr"; exit 2 }
+}
+
+/^\.subckt if_ota / { inside = 1 }
+
+inside && /^\.ends/ {
+    for (i = 1; i <= count; i++) print resistors[i]
+    inside = 0
+    print
+    next
+}
+
+inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__pfet_01v8" && ($3 == "in_p" || $3 == "in_n") && $4 ~ /^src_/ {
+    kind = "pair"
+    add_gate(pair_ohm)
+    next
+}
+
+inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__pfet_01v8" && $3 == "pbias" && $2 ~ /^src_/ {
+    kind = "tail"
+    add_gate(tail_ohm)
+    next
+}
+
+{ print }
+
+END {
+    if (pair_ohm > 0 && pair == 0) { print "gate_resistance: no finger of the input pair found" > "/dev/stderr"; exit 2 }
+    if (tail_ohm > 0 && tail == 0) { print "gate_resistance: no finger of the tails found" > "/dev/stderr"; exit 2 }
+    printf "gate_resistance: %d pair and %d tail gate resistors\n", pair, tail > "/dev/stderr"
+}
