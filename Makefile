@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu loop-gain-parasitics loop-gain-parasitics-fault test-loop-gain-parasitics signoff clean
 
 all: signoff
 
@@ -155,6 +155,20 @@ faulted-gain: views
 # of a Monte Carlo bench, timed again one at a time
 bench-cpu:
 	tools/bench_cpu.sh
+
+# loop_gain on copies of the extracted cells with one group of parasitics
+# added or taken away at a time, and with gate resistors on the pair and
+# the tails
+loop-gain-parasitics: views
+	tools/loop_gain_parasitics.sh
+
+# The same on the views of the fault comp_cap_quarter, at tt and ff_cold
+loop-gain-parasitics-fault: fault-comp-cap
+	LOOP_GAIN_VIEWS=$(FAULT_COPY)/$(VIEWS) LOOP_GAIN_OUT=build/loop_gain_parasitics_fault \
+	    LOOP_GAIN_CORNERS="tt ff_cold" tools/loop_gain_parasitics.sh
+
+test-loop-gain-parasitics:
+	tools/test_loop_gain_parasitics.sh
 
 # The whole sign-off; its last line is the verdict
 signoff: views

@@ -18,7 +18,7 @@ fail() {
     exit 1
 }
 
-for file in "$config" "$views/gds/if_ota.gds" "$views/spice/if_ota.spice" "$tech" "$here/parasitic_groups.awk"; do
+for file in "$config" "$views/gds/if_ota.gds" "$views/spice/if_ota.spice" "$tech" "$here/parasitic_groups.awk" "$here/gate_resistance.awk" "$here/read_figures.awk"; do
     [ -f "$file" ] || fail "$file is missing; run make views first"
 done
 command -v "$ngspice" > /dev/null || fail "$ngspice is not installed"
@@ -31,8 +31,13 @@ for netlist in schematic extracted; do
     flag=""
     [ $netlist = schematic ] && flag=--schematic
     echo "loop-gain-parasitics: signoff sim loop_gain on the $netlist cells"
-    signoff sim "$config" loop_gain $flag --out "$out/$netlist" > "$out/$netlist.out" 2>&1 ||
-        fail "signoff sim failed on the $netlist cells, see $out/$netlist.out"
+    # A missed row still leaves every figure, as on a faulted copy
+    if ! signoff sim "$config" loop_gain $flag -D views="$views" --out "$out/$netlist" > "$out/$netlist.out" 2>&1; then
+        grep -q '^Not a sign-off\.' "$out/$netlist.out" || fail "signoff sim failed on the $netlist cells, see $out/$netlist.out"
+        ! grep -E '^row ' "$out/$netlist.out" | grep -vqE '^row [a-z0-9_]+, (met|missed)' ||
+            fail "signoff sim printed an unread row on the $netlist cells, see $out/$netlist.out"
+        echo "loop-gain-parasitics: rows missed on the $netlist cells, see $out/$netlist.out"
+    fi
     for corner in $corners; do
         for file in run.sp cells.spice run.log; do
             [ -f "$out/$netlist/spec/loop_gain/$corner/$file" ] || fail "$out/$netlist/spec/loop_gain/$corner/$file is missing"
@@ -131,24 +136,17 @@ run_variant() {
         cell_text bb_cap "$cap" || exit 1
     } > "$dir/cells.spice" || fail "could not write the cells of $dir"
     (cd "$dir" && "$ngspice" -b run.sp > run.log 2>&1) || fail "ngspice failed in $dir, see $dir/run.log"
-    local figure value line="$set $name $corner"
-    for figure in $figures; do
-        value=$(sed -n "s/^$figure = \([-+0-9.eE]*\)\$/\1/p" "$dir/run.log")
-        [[ $value =~ ^[-+0-9.eE]+$ ]] || fail "no $figure in $dir/run.log"
-        line="$line $value"
-    done
-    echo "$line" >> "$out/figures.txt"
+    local values
+    values=$(awk -v figures="$figures" -f "$here/read_figures.awk" "$dir/run.log") || fail "could not read the figures of $dir"
+    echo "$set $name $corner $values" >> "$out/figures.txt"
 }
 
 # Hold a variant to sign-off's own run of the same cells
 same_as_signoff() {
-    local set=$1 name=$2 corner=$3 netlist=$4 figure ours theirs
-    for figure in $figures; do
-        ours=$(sed -n "s/^$figure = \([-+0-9.eE]*\)\$/\1/p" "$out/runs/$corner/$set/$name/run.log")
-        theirs=$(sed -n "s/^$figure = \([-+0-9.eE]*\)\$/\1/p" "$out/$netlist/spec/loop_gain/$corner/run.log")
-        [[ $theirs =~ ^[-+0-9.eE]+$ ]] || fail "no $figure in sign-off's $netlist run at $corner"
-        [ "$ours" = "$theirs" ] || fail "$name at $corner reads $figure = $ours against $theirs in sign-off's $netlist run"
-    done
+    local set=$1 name=$2 corner=$3 netlist=$4 ours theirs
+    ours=$(awk -v figures="$figures" -f "$here/read_figures.awk" "$out/runs/$corner/$set/$name/run.log") || fail "could not read the figures of $name at $corner"
+    theirs=$(awk -v figures="$figures" -f "$here/read_figures.awk" "$out/$netlist/spec/loop_gain/$corner/run.log") || fail "could not read sign-off's $netlist run at $corner"
+    [ "$ours" = "$theirs" ] || fail "$name at $corner reads $ours against $theirs in sign-off's $netlist run ($figures)"
     echo "loop-gain-parasitics: $name at $corner prints the figures of sign-off's $netlist run"
 }
 
