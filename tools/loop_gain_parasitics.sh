@@ -277,6 +277,31 @@ for corner in $corners; do
     echo "loop-gain-parasitics: $corner gate resistance done"
 done
 
+# Read the pair's gate capacitance and gm at the operating point of the
+# schematic, for the hand check of the gate resistance
+echo "corner pair_cgg_f pair_gm_s pair_tau_s" > "$out/pair.txt"
+for corner in $corners; do
+    dir=$out/runs/$corner/probe
+    mkdir -p "$dir"
+    cp "$spiceinit" "$dir/.spiceinit"
+    cp "$out/schematic/spec/loop_gain/$corner/cells.spice" "$dir/cells.spice"
+    grep -qx 'op' "$out/schematic/spec/loop_gain/$corner/run.sp" || fail "no op line in the schematic deck at $corner"
+    awk '{ print } $0 == "op" {
+        print "let pair_cgg = @m.xota.xip.msky130_fd_pr__pfet_01v8[cgg]"
+        print "let pair_gm = @m.xota.xip.msky130_fd_pr__pfet_01v8[gm]"
+        print "echo \"pair_cgg_f = $&pair_cgg\""
+        print "echo \"pair_gm_s = $&pair_gm\""
+        print "quit"
+    }' "$out/schematic/spec/loop_gain/$corner/run.sp" > "$dir/run.sp"
+    (cd "$dir" && "$ngspice" -b run.sp > run.log 2>&1) || fail "ngspice failed in $dir, see $dir/run.log"
+    values=$(awk -v figures="pair_cgg_f pair_gm_s" -f "$here/read_figures.awk" "$dir/run.log") || fail "could not read the pair's figures at $corner"
+    read -r cgg gm <<< "$values"
+    tau=$(awk -v cgg="$cgg" -v ohm="$pair_ohm" -v fingers="$(awk '$1 == "xip" { for (i = 1; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$out/cells/if_ota.schematic.spice")" \
+        'BEGIN { if (fingers < 1) exit 1; printf "%.4g", ohm / fingers * cgg }') || fail "no finger count of xip in the schematic"
+    echo "$corner $cgg $gm $tau" >> "$out/pair.txt"
+    echo "loop-gain-parasitics: at $corner the pair side has cgg $cgg F and gm $gm S, gate time constant $tau s"
+done
+
 # Tabulate each set against the schematics, the extracted cells or the step before
 table() {
     awk -v set=$1 '
