@@ -96,7 +96,7 @@ echo "loop-gain-parasitics: $wells pair wells, $total_area um2 in all, $well_cap
 echo "$wells $total_area $well_cap $well_ff" > "$out/wells.txt"
 
 # Groups of each cell, in the order the steps add them
-ota_groups="j_d1_pair j_d1_load j_out j_src j_other w_miller w_d1_out w_d1_src w_d1_d1 w_d1 w_out_out w_out_src w_out well w_src w_cmc w_rest"
+ota_groups="j_d1_pair j_d1_load j_out j_src j_other w_miller w_d1_out w_d1_src w_d1_d1 w_d1 w_out_out w_out_src w_out_pbias w_out well w_src w_cmc w_rest"
 cmfb_groups="j w_cmc w_rest"
 cap_groups="w_mim w_substrate"
 feedback_groups="w"

@@ -26,6 +26,7 @@ function wiring_group(a, b) {
             other = (a ~ /^out_/) ? b : a
             if (other ~ /^out_/) return "w_out_out"
             if (other ~ /^src_/) return "w_out_src"
+            if (other == "pbias") return "w_out_pbias"
             return "w_out"
         }
         if (a ~ /^src_/ || b ~ /^src_/) return "w_src"

@@ -40,9 +40,10 @@ Cw2 d1_p src_p 2.8e-14
 Cw3 src_p vss 7e-14
 Cw4 out_p vss 3.1e-14
 Cw5 in_n in_p 1.08e-14
+Cw6 out_p pbias 4.5e-15
 .ends if_ota
 EOF
-all="j_d1_pair j_d1_load j_out j_src j_other w_miller w_d1_out w_d1_src w_d1_d1 w_d1 w_out_out w_out_src w_out well w_src w_cmc w_rest"
+all="j_d1_pair j_d1_load j_out j_src j_other w_miller w_d1_out w_d1_src w_d1_d1 w_d1 w_out_out w_out_src w_out_pbias w_out well w_src w_cmc w_rest"
 groups() {
     awk -v cell=if_ota -v keep="$1" -v well_ff="${2:-61.22}" -f "$here/parasitic_groups.awk" "$work/ota.spice"
 }
@@ -83,6 +84,11 @@ coupling() {
     [ "$(groups w_d1_out | grep '^Cw')" = "Cw1 d1_p out_n 1.5e-14" ]
 }
 check "d1 to output coupling in its own group" coupling
+bias_coupling() {
+    [ "$(groups w_out_pbias | grep '^Cw')" = "Cw6 out_p pbias 4.5e-15" ] &&
+        ! groups w_out | grep -q '^Cw6 '
+}
+check "output to pbias coupling in its own group" bias_coupling
 
 # Refuse a well larger than the capacitor that holds it
 check "a well above the source capacitance fails" fails groups well 70.01
