@@ -120,6 +120,12 @@ degrees and 24.7 dB (sizer notes, section Hand checks of the amplifier
 figures). The fixture tests in ``tests/benches.rs`` run the bench on loops
 whose margin has a closed form.
 
+Sign-off runs the bench on the extracted cells, where the phase margin reads
+about 5 degrees lower and the network's common-mode margin about 9 degrees
+lower than on the schematics. The notes Loop gain after extraction give the
+figures of both netlists, the owner of each move and the cost of the gate
+resistance that no run sees.
+
 Common mode
 -----------
 
