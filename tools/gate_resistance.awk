@@ -1,9 +1,7 @@
 # if_ota with a gate resistor in series with each finger
 
-# pair_ohm goes in series with every finger of xip and xin (gates on in_p
-# and in_n), tail_ohm with every finger of xtp and xtn (gate on pbias,
-# drain on src_p or src_n). A schematic device with m fingers gets one
-# resistor of the finger's value over m.
+# A schematic device of m fingers takes one resistor of the finger's value
+# over m, which is the same circuit as one resistor a finger.
 
 function multiplier(  i, value) {
     value = 1

@@ -1,10 +1,5 @@
 # Extracted cell with only the kept parasitic groups
 
-# Each wiring capacitor and each device junction belongs to one group of
-# its cell. keep lists the groups to keep, separated by commas, and well_ff
-# is the n-well capacitance of one side of the input pair in fF. Devices
-# are always kept, so an empty keep leaves the bare devices.
-
 function net_class(net) {
     if (net ~ /^d1_/) return "d1"
     if (net ~ /^out_/) return "out"
@@ -57,7 +52,8 @@ BEGIN {
     if (well_ff == "") well_ff = 0
 }
 
-# Wiring capacitors, the n-well of each pair side kept apart from the rest
+# Split the source-to-vss capacitor of if_ota into its n-well (well_ff,
+# in fF) and its wiring, because Magic reports both as one capacitor
 /^Cw[0-9]+ / {
     if (NF != 4 || $4 !~ /^[0-9.eE+-]+$/) { print "parasitic_groups: unparsed line: " $0 > "/dev/stderr"; failed = 1; exit 2 }
     group = wiring_group($2, $3)
@@ -73,7 +69,7 @@ BEGIN {
     next
 }
 
-# Transistor junctions, drain and source by the net they sit on
+# Zero the junctions of every group not kept
 /^X/ && / ad=/ {
     for (i = 7; i <= NF; i++) {
         split($i, pair, "=")

@@ -1,8 +1,5 @@
 # Figures of one ngspice log, in the order asked
 
-# figures lists the names, separated by spaces. Each must be printed
-# exactly once as "name = number", or the read fails.
-
 BEGIN {
     count = split(figures, names, " ")
     if (count == 0) { print "read_figures: no figure asked for" > "/dev/stderr"; failed = 1; exit 2 }
