@@ -157,7 +157,7 @@ further, because the same wiring weighs more against a quarter of ``Cc``:
 
 These come from ``make fault-comp-cap`` followed by ``signoff sim
 signoff/iq_slice.toml loop_gain [--schematic] -D
-views=build/fault_comp_cap_quarter/build/views`` at commit 10c16fe. Sign-off's
+views=build/fault_comp_cap_quarter/build/views`` at commit 8b5907a. Sign-off's
 faults check was not rerun for this note. The schematic figures lie 2.8 to
 4.5 degrees above the 39.7 to 45.1 degrees that the bench notes give from
 commit 20c59ee, which were not rerun either. The fault is caught on either
