@@ -295,8 +295,8 @@ Sign-off plants the same cut as its fault ``comp_cap_quarter``. The patch
 ``if_ota`` reads its devices from the sizing, after the sizer has judged it,
 so the sizer still writes the sizing as sized and every view emitted from the
 ``if_ota`` subcircuit carries the cut. The fault's build is ``make views``,
-and it must fail ``spec:phase_margin``. While ``if_ota`` has no layout the
-row is judged on the schematic, and sign-off reports the catch as
+and it must fail ``spec:phase_margin``. Before ``if_ota`` had a layout the
+row was judged on the schematic, and sign-off reported the catch as
 ``phase_margin/schematic``:
 
 .. list-table:: ``loop_gain`` in the fault's run
@@ -331,6 +331,19 @@ the patch and ``make views`` outside sign-off, and checks that the emitted
 still holds 12 um plates. Its rebuild and views took 66.8 CPU-s user and
 1.6 CPU-s system (34.8 s of wall time) at commit 3c6fde4 on a shared
 machine.
+
+Since ``if_ota`` is drawn, the fault's views are extracted and the row is
+judged on them. ``make signoff`` at commit 9983698 printed ``PASS  faults
+1 of 1 items passed, 33 s`` with the text "caught by spec:phase_margin:
+37.062 deg (at least 55) at ff_cold; 3 values from 37.062 to 40.212, 3
+outside", so the fault loses 3 to 5 degrees more after extraction than on
+the schematics. The faults check run alone (``signoff run
+signoff/iq_slice.toml --only faults`` at commit 743de52) took 187 s of wall
+time and 9 min 9 s user and 16 s system CPU. ``make fault-comp-cap`` now
+also extracts the faulted ``if_ota`` through ``signoff extract``, which
+matches it against its schematic, and finds both 5.9 um plates in the
+extracted netlist, so the cut reaches the layout as well. ``.ci/run`` runs
+it after sign-off.
 
 Rf unit at another length
 -------------------------

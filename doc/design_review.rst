@@ -699,6 +699,142 @@ device of 16 units), and that extracting the slice with ``c`` drops the
 1.33 ohm of switch contacts and straps, which moves the kernel pole by
 2.3 %.
 
+Review of the amplifier layouts
+-------------------------------
+
+Once ``if_ota`` and ``if_cmfb`` were drawn and the loop-gain rows met after
+extraction, one reviewer who had not seen the work was given the plan, its
+first review, the cell notes, the row generator, the sizer's finger rule, the
+``loop_gain`` deck and the fault patch, and worked cases through them with
+runs of its own on copies of sign-off's extracted decks. Its figures below
+are from those runs at commit 3518574 unless the fix names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AL-1
+     - medium
+     - Every gate was contacted at one end, the kit's models carry no gate
+       resistance (``rgatemod = 0``) and the ``c`` extraction does not split
+       a gate, so no sign-off run saw the poly. At 48.2 ohm/sq a 59.02 um
+       pair finger holds about 2058 ohm and a 37.75 um driver finger
+       1374 ohm. In series with those gates the extracted ``loop_gain``
+       read 75.7 / 78.0 / 72.7 degrees of phase margin and 61.4 / 65.1 /
+       55.5 degrees of common-mode margin, against 81.1 / 82.1 / 79.7 and
+       66.9 / 69.1 / 62.9 without them (tt / ss_hot / ff_cold).
+     - The row generator contacts the signal gates (the pair and the
+       drivers) at both ends, and any other finger whose one-end gate would
+       pass 600 ohm. As drawn a pair finger holds 569 ohm and a driver
+       finger 398 ohm. The gate resistance stays outside sign-off, and the
+       loop-gain notes give the margins with it added.
+     - ``signal_gates_stay_under_the_limit`` and
+       ``closed_form_matches_a_hand_figure`` (``layout::row``), and the gate
+       step of ``make loop-gain-parasitics`` (Loop gain after extraction,
+       section Gate resistance).
+   * - AL-2
+     - medium
+     - The even rule took the even count nearest to the total over the
+       plan's widest finger, ties to fewer, so a finger could reach 1.5
+       times the widest. The sizer reported the plan (21, 42) and drew the
+       pair at 59.02 um and the tails at 63 um, beyond the 35 um to which
+       the finger-width deck had measured the density.
+     - The widest finger is a bound: each matched pair takes the fewest
+       even fingers within it, and the plans run to (28, 63). The search
+       picks (21, 63) with the same sizing, and ``make size`` prints the
+       widest drawn finger (63 um, ``xtp``). The finger-width deck runs to
+       63 um at every corner.
+     - ``no_finger_is_wider_than_the_plan`` (``tests/size.rs``),
+       ``even_fingers_take_the_fewest_within_the_widest`` and
+       ``finger_width_density_at_every_corner`` (sizer notes).
+   * - AL-3
+     - low
+     - Two 63 um tail fingers carry 1.6 / 1.1 / 2.1 % less than six 21 um
+       fingers at the same bias, and the islands of a row were aligned at
+       the bottom, so the 21 um diode's centroid lay 21 um below the
+       tails'. The extracted tail reads 328.8 uA against 335.7 uA predicted
+       at tt.
+     - The islands of every row are centred on one line. The sizer's
+       prediction is not corrected: at tt the mirror ratio explains 1.5 of
+       the 2.0 %, and a correction would move every prediction or redraw the
+       tails as four 32 um fingers, which fills the slice's budget of 200.
+     - ``mixed_widths_share_the_centre_line`` (``layout::row``), the mirror
+       group of ``tests/cases/finger_width.sp`` (sizer notes, section
+       Finger width and the tail current).
+   * - AL-4
+     - low
+     - Each pair well is 4.21 x 60.59 um, so its junction is mostly
+       sidewall: the kit's junction model gives about 69 fF a well, Magic
+       extracts only the area term, 30.6 fF. About 76 fF a source is
+       missing, which costs 0.5 to 0.6 degrees of phase margin and 1.1 to
+       1.5 degrees of common-mode margin.
+     - None to the layout. No item fails on it, and the margins keep 25 and
+       15 degrees over their rows. The figure is recorded here.
+     - The reviewer's decks with the well junctions added.
+   * - AL-5
+     - medium
+     - The sizer predicts 82.1 / 83.5 / 77.4 degrees of common-mode margin,
+       and the extracted cells read 15 to 17 degrees less. No row compares
+       the two, as ``input_cm_prediction`` does for the input level.
+     - None to the sizer yet: it sees no wiring, junction or coupling, and
+       the loop-gain notes name the owners of the move. The margin itself
+       is judged after extraction at every corner against its 45 degrees.
+     - ``cm_loop_margin`` after extraction; the attribution of ``make
+       loop-gain-parasitics`` (Loop gain after extraction).
+   * - AL-6
+     - low
+     - The fault stage judges only ``phase_margin`` on the faulted copy, so
+       a patch that reached the layout alone would count as caught as well.
+     - ``make fault-comp-cap`` extracts the faulted ``if_ota`` through
+       ``signoff extract``, which matches it against its schematic, and
+       finds both 5.9 um plates in the extracted netlist as well as in the
+       emitted one. ``.ci/run`` runs it.
+     - ``make fault-comp-cap`` in ``.ci/run``.
+   * - AL-7
+     - low
+     - The halves of the extracted ``if_ota`` differ: ``in_p`` to ``src_n``
+       6.53 fF against 0.25 fF for ``in_n`` to ``src_p``, ``out_p`` to
+       ``src_n`` 1.93 fF against 0.19 fF.
+     - The channel spines are in mirrored order, which brings ``in_p`` to
+       ``src_n`` to 0.62 fF against 0.57 fF. The tracks inside the rows are
+       not mirrored yet, so 51 p/n couplings still differ by more than 5 %.
+     - ``paired_nets_match_their_partners`` (``tests/ota.rs``) against its
+       listed miss ``algorn:test:paired_nets_match_their_partners``.
+   * - AL-8
+     - low
+     - The whole sign-off took 9.2 CPU-minutes with the fault, and a rebuild
+       of the crate in a copy costs 1.3 to 4.6 CPU-minutes, so the fault row
+       of the budget can grow past its 4 CPU-minutes with the second fault.
+       The 28 shorted dummies of the slice's 192 fingers are evaluated at
+       every step of the slice transients.
+     - The CPU time of ``.ci/run`` on two cores is measured (IF amplifier
+       bench notes, section CI on two cores). The dummies stay until the
+       slice transients are timed with and without them.
+     - The CPU total that ``.ci/run`` prints; ``iq_slice:spec:gain`` for
+       the slice's rate.
+   * - AL-9
+     - low
+     - The bench notes' loop-gain and CPU figures predated the plan of the
+       even sizing, and the ``if_ota`` notes said ``if_cmfb`` was not drawn.
+     - ``make bench-cpu`` and ``make bench-figures`` are rerun on the
+       present sizing, and the cell notes give the extracted figures.
+     - The bench notes and the cell notes.
+
+The reviewer also found sound the pair's common centroid in x and y, with
+every finger facing one way, so implant tilt and well misalignment cancel
+between the sides. The pair's random mismatch is the same on the schematic
+and on the extracted cell (0.76 mV a side), so the Monte Carlo on the
+schematics holds for the drawn pair. Every finger lies within the latch-up
+reach of a tap, the wells of different nets keep 1.27 um apart, and the
+replica reads the tail current exactly at DC for under 1 CPU-s a run. The
+replica reads ``xtp`` alone, so a fault confined to ``xtn`` would not show in
+``tail_ua``.
+
 Findings of the project
 -----------------------
 
@@ -982,3 +1118,17 @@ Findings of the project
      - ``make faulted-gain`` with ``RF_FACTOR`` of 0.5, 0.75, 1.3 and 2
        (IF amplifier bench notes, section Rf unit at another length);
        ``algorn:fault_class:rf_unit_short``.
+   * - SB-1
+     - medium
+     - The sizer fell back to the first finger plan that kept one amplifier
+       within 60 fingers when no plan kept the slice within its 200, and only
+       printed the overrun, so a slice budget of 10 fingers was sized without
+       a word (SZ-5). With the matched pairs in even counts a plan keeps the
+       slice at 192 fingers.
+     - A sizing whose fewest amplifier fingers leave the slice over its
+       budget is refused under ``budget.slice_fingers`` with the least slice
+       any plan reaches.
+     - ``refuse_budget_slice_10_fingers`` and
+       ``refuse_budget_slice_191_fingers`` (``make refusals``, both refused
+       as expected), and ``slice_finger_budget_is_taken_at_the_slice_count``
+       (``tests/size.rs``), which sizes at 192 and refuses at 191.
