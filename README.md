@@ -19,7 +19,7 @@ the OTA `if_ota` (doc/if_ota.rst) and the common-mode cell `if_cmfb`
 `iq_slice` are emitted from it too, and `algorn verify` holds the sizer's
 gm, unity-gain and bandwidth predictions to ngspice on the emitted
 schematics (doc/amplifier_cells.rst). The loop-gain bench meets its rows
-after extraction at every corner, and the common-mode, vcm-step, start-up
+after extraction at every corner (doc/loop_gain.rst), and the common-mode, vcm-step, start-up
 and closed-loop gain benches meet theirs on the schematics, which they hold
 until `if_amp` and `iq_slice` are drawn (doc/amplifier_benches.rst). The kernel
 command is built and proven against ngspice, and the gm/ID tables that the
@@ -44,6 +44,9 @@ bench and command of the release stands as a row in `signoff/pending`.
 | run `amp_gain` at every corner on a copy of the sizing with one `Rf` unit (`xrfn1`, or `RF_UNIT`) at twice its length (or `RF_FACTOR` times) | `make faulted-gain` |
 | apply the compensation fault to a copy of the sources and check its views | `make fault-comp-cap` |
 | time one run of each bench at each corner of the last sign-off and print the table | `make bench-cpu` |
+| rerun the extracted `loop_gain` with one group of parasitics added or taken away at a time, and with gate resistors | `make loop-gain-parasitics` |
+| the same on the views of the compensation fault, at tt and ff_cold | `make loop-gain-parasitics-fault` |
+| the tests of that tool | `make test-loop-gain-parasitics` |
 
 `.ci/run` installs what is missing, runs `make check`, prints the refusal
 cases with `make refusals`, runs the prediction proof with `make verify`,
