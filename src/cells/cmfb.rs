@@ -752,17 +752,7 @@ mod tests {
         let drawn = draw(&committed()).unwrap();
         let top = drawn.library.cell(TOP).unwrap();
         for port in CMFB_PORTS {
-            let labels: Vec<_> = top
-                .labels
-                .iter()
-                .filter(|label| label.text == port)
-                .collect();
-            assert_eq!(labels.len(), 1, "{port}");
-            let pin = top
-                .pins
-                .iter()
-                .find(|pin| pin.rect.contains_point(labels[0].x, labels[0].y))
-                .unwrap_or_else(|| panic!("{port} has no pin under its label"));
+            let pin = top.port_pin(port).unwrap();
             let bounds = drawn.bounds;
             println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
             assert!(

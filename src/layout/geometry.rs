@@ -315,6 +315,27 @@ impl Cell {
         });
     }
 
+    /// The pin under the one label of `port`, refused when the port has no
+    /// label, more than one, or no pin under it.
+    pub fn port_pin(&self, port: &str) -> Result<&Shape, String> {
+        let labels: Vec<&Label> = self
+            .labels
+            .iter()
+            .filter(|label| label.text == port)
+            .collect();
+        let [label] = labels.as_slice() else {
+            return Err(format!(
+                "{port} has {} labels in {}",
+                labels.len(),
+                self.name
+            ));
+        };
+        self.pins
+            .iter()
+            .find(|pin| pin.layer == label.layer && pin.rect.contains_point(label.x, label.y))
+            .ok_or_else(|| format!("{port} has no pin under its label in {}", self.name))
+    }
+
     pub fn place(&mut self, cell: &Cell, transform: Transform) {
         self.instances.push(Instance {
             cell: cell.name.clone(),
@@ -428,6 +449,29 @@ impl Library {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn port_pins_are_found_under_their_one_label() {
+        let mut cell = Cell::new("ports");
+        let metal = Rect::new(0, 0, 1000, 400);
+        cell.add_port(Layer::Met2, "a", metal, metal);
+        let pin = cell.port_pin("a").unwrap();
+        assert_eq!((pin.layer, pin.rect), (Layer::Met2, metal));
+
+        // No label, two labels, and a label over no pin of its layer
+        assert!(cell.port_pin("b").unwrap_err().contains("0 labels"));
+        cell.add_port(Layer::Met2, "a", metal.shift(0, 1000), metal.shift(0, 1000));
+        assert!(cell.port_pin("a").unwrap_err().contains("2 labels"));
+        cell.labels.push(Label {
+            layer: Layer::Met3,
+            text: "c".to_string(),
+            x: 500,
+            y: 200,
+        });
+        let error = cell.port_pin("c").unwrap_err();
+        println!("{error}");
+        assert!(error.contains("no pin"));
+    }
 
     #[test]
     fn subtraction_leaves_the_outside() {
