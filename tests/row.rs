@@ -4,12 +4,11 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::path::Path;
-use std::process::Command;
 
 use algorn::layout::geometry::{Cell, Library, Transform};
 use algorn::layout::layers::Layer;
 use algorn::layout::row::{example_rows, Finger, Row, DUMMY};
-use common::{root, Scratch};
+use common::{extract, root, Scratch};
 
 const CELL: &str = "row_cell";
 
@@ -178,25 +177,7 @@ fn extraction_keeps_every_finger_and_dummy() {
 
     // Extract with sign-off, into a scratch folder
     let scratch = Scratch::new("row-cell");
-    println!("extracting {CELL}");
-    let output = Command::new("signoff")
-        .args(["extract", &format!("{VIEWS}/{CELL}.toml"), CELL, "-j", "1"])
-        .arg("--out")
-        .arg(scratch.join("signoff"))
-        .arg("--to")
-        .arg(scratch.join("extracted"))
-        .current_dir(root())
-        .output()
-        .unwrap_or_else(|error| panic!("signoff extract cannot start: {error}"));
-    println!("{}", String::from_utf8_lossy(&output.stdout).trim_end());
-    assert!(
-        output.status.success(),
-        "signoff extract failed:\n{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let netlist_path = scratch.join(&format!("extracted/{CELL}.spice"));
-    let netlist = std::fs::read_to_string(&netlist_path)
-        .unwrap_or_else(|error| panic!("{}: {error}", netlist_path.display()));
+    let (_, netlist) = extract(&scratch, &format!("{VIEWS}/{CELL}.toml"), CELL, &[]);
     let extracted = transistors(&netlist).unwrap();
 
     // Count the fingers of each size, dummies apart

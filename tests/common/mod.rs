@@ -66,11 +66,18 @@ pub fn emit_and_extract(scratch: &Scratch, sizing: &Path, cell: &str) -> (PathBu
     assert!(output.status.success(), "emit failed");
 
     // Extract into the scratch folder, away from build/
+    let views_var = format!("views={}", views.display());
+    extract(scratch, "signoff/iq_slice.toml", cell, &["-D", &views_var])
+}
+
+/// Sign-off's extraction of `cell` under `config` into the scratch folder,
+/// returning the path and text of the netlist.
+pub fn extract(scratch: &Scratch, config: &str, cell: &str, extra: &[&str]) -> (PathBuf, String) {
     let to = scratch.join("extracted");
-    println!("extracting {cell} from {}", views.display());
+    println!("extracting {cell} under {config}");
     let output = Command::new("signoff")
-        .args(["extract", "signoff/iq_slice.toml", cell, "-j", "1", "-D"])
-        .arg(format!("views={}", views.display()))
+        .args(["extract", config, cell, "-j", "1"])
+        .args(extra)
         .arg("--out")
         .arg(scratch.join("signoff"))
         .arg("--to")
