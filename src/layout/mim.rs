@@ -1,7 +1,5 @@
 // MiM capacitor arrays
 
-use std::fmt;
-
 use super::contacts::{add_cuts, VIA3};
 use super::geometry::{Cell, Library, Orientation, Rect, Transform};
 use super::layers::Layer;
@@ -29,16 +27,7 @@ pub struct MimArray {
     pub units: u32,
 }
 
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct MimError(pub String);
-
-impl fmt::Display for MimError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for MimError {}
+pub use super::DrawError as MimError;
 
 /// A drawn array: the unit cell and the array cell, last, with the terminals of both plates
 /// and the place of every capm, in the array cell's coordinates.

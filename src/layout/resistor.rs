@@ -1,7 +1,5 @@
 // res_high_po rows in a guard ring
 
-use std::fmt;
-
 use super::contacts::{add_cuts, cut_positions, MCON};
 use super::geometry::{Cell, Rect};
 use super::layers::Layer;
@@ -108,16 +106,7 @@ impl DrawnRow {
     }
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct RowError(pub String);
-
-impl fmt::Display for RowError {
-    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
-        formatter.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for RowError {}
+pub use super::DrawError as RowError;
 
 fn microns(nm: i64) -> String {
     format!("{} um", nm as f64 / 1e3)

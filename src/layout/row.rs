@@ -1,7 +1,6 @@
 // Matched rows of fingers
 
 use std::collections::BTreeMap;
-use std::fmt;
 
 use super::contacts::cut_positions;
 use super::geometry::{bounding, Cell, Rect};
@@ -154,16 +153,7 @@ pub struct RowLayout {
     pub centre_y: i64,
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct RowError(pub String);
-
-impl fmt::Display for RowError {
-    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
-        formatter.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for RowError {}
+pub use super::DrawError as RowError;
 
 /// A placed finger: its letter and size, whether its gate is contacted below the diffusion, and
 /// whether also at the opposite end.
