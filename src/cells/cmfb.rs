@@ -599,15 +599,8 @@ pub fn draw(sizing: &Sizing) -> Result<Cmfb, CellError> {
 mod tests {
     use super::*;
     use crate::cells::amplifier::CMFB_PORTS;
+    use crate::cells::committed;
     use crate::units::Metre;
-
-    fn committed() -> Sizing {
-        Sizing::load(std::path::Path::new(concat!(
-            env!("CARGO_MANIFEST_DIR"),
-            "/tests/cases/sizing.toml"
-        )))
-        .unwrap()
-    }
 
     fn resize(sizing: &mut Sizing, name: &str, width_nm: i64, length_nm: i64, units: u32) {
         for device in sizing
@@ -622,16 +615,6 @@ mod tests {
                 device.units = units;
             }
         }
-    }
-
-    fn shapes(drawn: &Cmfb, layer: Layer) -> Vec<Rect> {
-        drawn
-            .library
-            .flatten(TOP)
-            .into_iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
     }
 
     #[test]
@@ -710,8 +693,8 @@ mod tests {
         resize(&mut sizing, "xcsn", 5_900, 5_900, 1);
         resize(&mut sizing, "xrsp", 1_410, 60_000, 1);
         let drawn = draw(&sizing).unwrap();
-        let markers = shapes(&drawn, Layer::PolyRes);
-        let capm = shapes(&drawn, Layer::Capm);
+        let markers = drawn.library.rects(TOP, Layer::PolyRes);
+        let capm = drawn.library.rects(TOP, Layer::Capm);
         println!("{} markers and {} capm", markers.len(), capm.len());
         assert_eq!(markers.len(), 4);
         assert_eq!(capm.len(), 3);
@@ -762,7 +745,7 @@ mod tests {
             assert_ne!(pin.layer, Layer::Met5);
         }
         assert_eq!(top.labels.len(), CMFB_PORTS.len());
-        assert!(shapes(&drawn, Layer::Met5).is_empty());
+        assert!(drawn.library.rects(TOP, Layer::Met5).is_empty());
     }
 
     #[test]

@@ -382,15 +382,7 @@ pub fn draw(sizing: &Sizing) -> Result<Feedback, CellError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sizing::Sizing;
-
-    fn committed() -> Sizing {
-        Sizing::load(std::path::Path::new(concat!(
-            env!("CARGO_MANIFEST_DIR"),
-            "/tests/cases/sizing.toml"
-        )))
-        .unwrap()
-    }
+    use crate::cells::committed;
 
     #[test]
     fn each_half_has_its_centroid_at_the_centre() {

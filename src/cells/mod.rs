@@ -62,3 +62,13 @@ pub fn drawn(sizing: &Sizing) -> Result<Vec<Drawn>, CellError> {
         },
     ])
 }
+
+/// The committed sizing of the tests.
+#[cfg(test)]
+pub(crate) fn committed() -> Sizing {
+    Sizing::load(std::path::Path::new(concat!(
+        env!("CARGO_MANIFEST_DIR"),
+        "/tests/cases/sizing.toml"
+    )))
+    .unwrap()
+}

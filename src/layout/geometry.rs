@@ -343,6 +343,15 @@ impl Cell {
         });
     }
 
+    /// The cell's own shapes on one layer.
+    pub fn rects(&self, layer: Layer) -> Vec<Rect> {
+        self.shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .collect()
+    }
+
     /// Bounding box of the cell's own shapes, without its instances.
     pub fn own_bounds(&self) -> Option<Rect> {
         bounding(self.shapes.iter().map(|shape| shape.rect))
@@ -411,6 +420,15 @@ impl Library {
     }
 
     /// Bounding box of every shape under `top`, in top's coordinates.
+    /// Every shape on one layer of `top` with its instances flattened.
+    pub fn rects(&self, top: &str, layer: Layer) -> Vec<Rect> {
+        self.flatten(top)
+            .into_iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .collect()
+    }
+
     pub fn bounds(&self, top: &str) -> Option<Rect> {
         bounding(self.flatten(top).iter().map(|shape| shape.rect))
     }

@@ -209,7 +209,6 @@ fn centre(low: i64, high: i64) -> i64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::geometry::Shape;
 
     const BASEBAND: MimArray = MimArray {
         unit_width: 30_000,
@@ -237,21 +236,13 @@ mod tests {
         arrays
     }
 
-    fn shapes(layout: &MimLayout, name: &str, layer: Layer) -> Vec<Rect> {
-        layout
-            .library
-            .flatten(name)
-            .into_iter()
-            .filter(|shape: &Shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn capm_area_is_units_times_unit() {
         for array in examples() {
             let layout = array.draw("mim").unwrap();
-            let drawn: i64 = shapes(&layout, "mim", Layer::Capm)
+            let drawn: i64 = layout
+                .library
+                .rects("mim", Layer::Capm)
                 .iter()
                 .map(Rect::area)
                 .sum();
@@ -273,9 +264,9 @@ mod tests {
     fn via3_lie_inside_their_capm_with_the_enclosure() {
         for array in examples() {
             let layout = array.draw("mim").unwrap();
-            let capm = shapes(&layout, "mim", Layer::Capm);
-            let vias = shapes(&layout, "mim", Layer::Via3);
-            let top = shapes(&layout, "mim", Layer::Met4);
+            let capm = layout.library.rects("mim", Layer::Capm);
+            let vias = layout.library.rects("mim", Layer::Via3);
+            let top = layout.library.rects("mim", Layer::Met4);
             let mut held = vec![0; capm.len()];
             for via in &vias {
                 let inner: Vec<usize> = (0..capm.len())

@@ -340,16 +340,6 @@ mod tests {
         }
     }
 
-    fn shapes(drawn: &DrawnRow, layer: Layer) -> Vec<Rect> {
-        drawn
-            .cell
-            .shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn bodies_have_the_asked_size() {
         for (width, _) in KIT_WIDTHS {
@@ -357,7 +347,7 @@ mod tests {
             println!("drawing {} nm units of {lengths:?} nm", width.nm);
             let drawn = row(width.nm, &lengths).draw("row").unwrap();
             assert_eq!(drawn.units.len(), lengths.len());
-            let markers = shapes(&drawn, Layer::PolyRes);
+            let markers = drawn.cell.rects(Layer::PolyRes);
             assert_eq!(markers.len(), lengths.len() + 2);
             for (unit, &length) in drawn.units.iter().zip(&lengths) {
                 assert_eq!((unit.body.width(), unit.body.height()), (width.nm, length));
@@ -371,9 +361,9 @@ mod tests {
     #[test]
     fn terminals_lie_on_met1_of_their_own_unit() {
         let drawn = row(1410, &[5000, 7000, 5000]).draw("row").unwrap();
-        let met1 = shapes(&drawn, Layer::Met1);
-        let mcon = shapes(&drawn, Layer::Mcon);
-        let licon = shapes(&drawn, Layer::Licon);
+        let met1 = drawn.cell.rects(Layer::Met1);
+        let mcon = drawn.cell.rects(Layer::Mcon);
+        let licon = drawn.cell.rects(Layer::Licon);
         for (index, unit) in drawn.units.iter().enumerate() {
             let asked = &row(1410, &[5000, 7000, 5000]).units[index];
             let (top, bottom) = if asked.plus_on_top {
@@ -464,7 +454,7 @@ mod tests {
         }
 
         // Each dummy pad is joined on met1 to the ring's met1
-        let met1 = shapes(&drawn, Layer::Met1);
+        let met1 = drawn.cell.rects(Layer::Met1);
         let ring_band = |rect: &Rect| {
             rect.x0 <= drawn.ring_inner.x0 - TAP_WIDTH / 2
                 || rect.x1 >= drawn.ring_inner.x1 + TAP_WIDTH / 2
@@ -502,7 +492,7 @@ mod tests {
             .unwrap();
         assert_eq!(drawn.ring_inner.y1 - top, 5000);
         assert_eq!(bottom - drawn.ring_inner.y0, 3000);
-        let rpm = shapes(&drawn, Layer::Rpm);
+        let rpm = drawn.cell.rects(Layer::Rpm);
         assert_eq!(rpm.len(), 1);
         assert!(rpm[0].width().min(rpm[0].height()) >= RPM_WIDTH.nm);
         assert!(drawn.ring_inner.contains(&rpm[0]));

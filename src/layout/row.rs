@@ -1011,16 +1011,6 @@ mod tests {
             .collect()
     }
 
-    fn shapes(layout: &RowLayout, layer: Layer) -> Vec<Rect> {
-        layout
-            .cell
-            .shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     fn pattern_count(row: &Row, letter: char) -> usize {
         row.pattern
             .split_whitespace()
@@ -1038,8 +1028,8 @@ mod tests {
                 bounds.height() as f64 / 1e3,
                 bounds.area() as f64 / 1e6
             );
-            let diffs = shapes(&layout, Layer::Diff);
-            let polys = shapes(&layout, Layer::Poly);
+            let diffs = layout.cell.rects(Layer::Diff);
+            let polys = layout.cell.rects(Layer::Poly);
             let gates: Vec<Rect> = diffs
                 .iter()
                 .flat_map(|diff| polys.iter().filter_map(|poly| poly.intersection(diff)))
@@ -1109,7 +1099,7 @@ mod tests {
                 layout.tracks.len()
             );
             assert_eq!(layout.tracks.keys().collect::<Vec<_>>(), nets);
-            let vias = shapes(&layout, Layer::Via1);
+            let vias = layout.cell.rects(Layer::Via1);
             let tracks: Vec<&Rect> = layout.tracks.values().collect();
             for (index, track) in tracks.iter().enumerate() {
                 assert_eq!((track.x0, track.x1), (layout.bounds.x0, layout.bounds.x1));
@@ -1140,8 +1130,8 @@ mod tests {
     #[test]
     fn straps_rise_to_their_own_tracks() {
         for (name, row, layout) in drawn() {
-            let vias = shapes(&layout, Layer::Via1);
-            let metal = shapes(&layout, Layer::Met1);
+            let vias = layout.cell.rects(Layer::Via1);
+            let metal = layout.cell.rects(Layer::Met1);
             let gates: Vec<&String> = row.fingers.values().map(|finger| &finger.gate).collect();
             println!("{name}: {} straps", layout.straps.len());
             for (net, strap) in &layout.straps {
@@ -1181,12 +1171,14 @@ mod tests {
     /// resistance at each end.
     fn drawn_gate_resistances(layout: &RowLayout) -> Vec<(i64, i64, usize, f64)> {
         let dummies = layout.centres.get(&DUMMY).cloned().unwrap_or_default();
-        let diffs: Vec<Rect> = shapes(layout, Layer::Diff)
+        let diffs: Vec<Rect> = layout
+            .cell
+            .rects(Layer::Diff)
             .into_iter()
             .filter(|diff| !dummies.iter().any(|&(x, y)| diff.contains_point(x, y)))
             .collect();
-        let polys = shapes(layout, Layer::Poly);
-        let licons = shapes(layout, Layer::Licon);
+        let polys = layout.cell.rects(Layer::Poly);
+        let licons = layout.cell.rects(Layer::Licon);
         let mut found = Vec::new();
         for diff in &diffs {
             let Some(gate) = polys.iter().find_map(|poly| poly.intersection(diff)) else {
@@ -1288,7 +1280,7 @@ mod tests {
     #[test]
     fn dummies_and_taps_reach_the_body_track() {
         for (name, row, layout) in drawn() {
-            let vias = shapes(&layout, Layer::Via1);
+            let vias = layout.cell.rects(Layer::Via1);
             let dummies = layout.centres.get(&DUMMY).cloned().unwrap_or_default();
             for (segment, body) in row.bodies.iter().enumerate() {
                 let track = layout.tracks[body];
@@ -1315,7 +1307,7 @@ mod tests {
     #[test]
     fn wells_enclose_their_fingers_and_keep_apart() {
         for (name, row, layout) in drawn() {
-            let diffs = shapes(&layout, Layer::Diff);
+            let diffs = layout.cell.rects(Layer::Diff);
             match row.polarity {
                 Polarity::Nfet => assert!(layout.wells.is_empty()),
                 Polarity::Pfet => {
@@ -1353,7 +1345,7 @@ mod tests {
     #[test]
     fn mixed_widths_share_the_centre_line() {
         let (name, _, layout) = drawn().into_iter().next().unwrap();
-        let diffs = shapes(&layout, Layer::Diff);
+        let diffs = layout.cell.rects(Layer::Diff);
         let mut heights: Vec<i64> = diffs.iter().map(Rect::height).collect();
         heights.sort();
         heights.dedup();
@@ -1522,8 +1514,10 @@ mod tests {
     #[test]
     fn every_finger_is_within_latch_up_reach() {
         for (name, _, layout) in drawn() {
-            let taps: Vec<Rect> = shapes(&layout, Layer::Tap);
-            let farthest = shapes(&layout, Layer::Diff)
+            let taps: Vec<Rect> = layout.cell.rects(Layer::Tap);
+            let farthest = layout
+                .cell
+                .rects(Layer::Diff)
                 .iter()
                 .map(|island| latch_up_reach(island, &taps))
                 .max()
