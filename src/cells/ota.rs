@@ -776,9 +776,9 @@ pub fn draw(sizing: &Sizing) -> Result<Ota, CellError> {
     })
 }
 
-/// Nets in mirror order: the unpaired nets first, then the p halves of the pairs and the n
-/// halves in reverse, so every pair lies symmetrically about the middle of the paired group.
-/// A pair is two names that differ only in a last letter of p and n.
+/// Nets in mirror order: the p halves of the pairs, the unpaired nets and the n halves in
+/// reverse, so every pair lies symmetrically about the middle and the unpaired nets keep the
+/// halves apart. A pair is two names that differ only in a last letter of p and n.
 pub fn mirrored(nets: &[String]) -> Vec<String> {
     let partner = |net: &str| {
         let stem = net.strip_suffix('p')?;
@@ -799,8 +799,8 @@ pub fn mirrored(nets: &[String]) -> Vec<String> {
     }
     singles.sort();
     pairs.sort();
-    let mut order = singles;
-    order.extend(pairs.iter().rev().map(|(p, _)| p.clone()));
+    let mut order: Vec<String> = pairs.iter().rev().map(|(p, _)| p.clone()).collect();
+    order.extend(singles);
     order.extend(pairs.iter().map(|(_, n)| n.clone()));
     order
 }

@@ -394,16 +394,31 @@ impl Row {
             let bottom = above_base + index as i64 * pitch;
             (bottom, bottom + TRACK_WIDTH)
         };
+        let gates_below: Vec<String> = segments
+            .iter()
+            .flatten()
+            .filter(|slot| slot.letter != DUMMY && slot.bottom_gate)
+            .map(|slot| slot.finger.gate.clone())
+            .collect();
+        let stack: Vec<String> = below
+            .iter()
+            .chain(straps_below.iter().copied())
+            .cloned()
+            .collect();
         let mut track_y = BTreeMap::new();
-        for (index, net) in below.iter().enumerate() {
-            track_y.insert(net.clone(), below_y(index));
+        let mut strap_y = BTreeMap::new();
+        for (index, net) in stacked(&stack, &gates_below, &self.bodies)
+            .iter()
+            .enumerate()
+        {
+            if below.contains(net) {
+                track_y.insert(net.clone(), below_y(index));
+            } else {
+                strap_y.insert(net.clone(), below_y(index));
+            }
         }
         for (index, net) in above.iter().enumerate() {
             track_y.insert(net.clone(), above_y(index));
-        }
-        let mut strap_y = BTreeMap::new();
-        for (index, net) in straps_below.iter().enumerate() {
-            strap_y.insert((*net).clone(), below_y(below.len() + index));
         }
         for (index, net) in straps_above.iter().enumerate() {
             strap_y.insert((*net).clone(), above_y(above.len() + index));
@@ -538,6 +553,47 @@ impl Row {
             centre_y,
         })
     }
+}
+
+/// Order of the tracks and straps below a row, from the row down. Gates contacted below come
+/// first, which keeps their columns off the other tracks. The p halves of the pairs and their n
+/// partners then lie in mirror order about the body, which shields each half from the other
+/// and gives both halves the same neighbours. A pair is two names that differ only in a last
+/// letter of p and n.
+pub fn stacked(nets: &[String], gates: &[String], bodies: &[String]) -> Vec<String> {
+    let partner = |net: &str| {
+        let stem = net.strip_suffix('p')?;
+        let other = format!("{stem}n");
+        nets.contains(&other).then_some(other)
+    };
+    let is_partner = |net: &str| {
+        net.strip_suffix('n')
+            .is_some_and(|stem| nets.contains(&format!("{stem}p")))
+    };
+    let mut first = Vec::new();
+    let mut singles = Vec::new();
+    let mut shields = Vec::new();
+    let mut pairs = Vec::new();
+    for net in nets {
+        if gates.contains(net) && !is_partner(net) && partner(net).is_none() {
+            first.push(net.clone());
+        } else if let Some(other) = partner(net) {
+            pairs.push((net.clone(), other));
+        } else if is_partner(net) {
+            continue;
+        } else if bodies.contains(net) {
+            shields.push(net.clone());
+        } else {
+            singles.push(net.clone());
+        }
+    }
+    pairs.sort();
+    let mut order = first;
+    order.extend(singles);
+    order.extend(pairs.iter().rev().map(|(p, _)| p.clone()));
+    order.extend(shields);
+    order.extend(pairs.iter().map(|(_, n)| n.clone()));
+    order
 }
 
 /// A met1 column from a terminal at `start` to the track of `net`, or to its strap, centred on
@@ -1570,5 +1626,25 @@ mod tests {
         assert_eq!(latch_up_reach(&island, &[below]), 20_500);
         assert_eq!(latch_up_reach(&island, &[below, beside]), 1_500);
         assert_eq!(latch_up_reach(&island, &[beside, below]), 1_500);
+    }
+
+    #[test]
+    fn tracks_below_are_stacked_in_mirror_order() {
+        let names = |text: &str| -> Vec<String> { text.split(' ').map(String::from).collect() };
+        let nets = names("vdd src_p src_n out_p out_n pbias ibias_cm");
+        let order = stacked(&nets, &names("pbias"), &names("vdd"));
+        println!("mirror row stack: {order:?}");
+        assert_eq!(order, names("pbias ibias_cm src_p out_p vdd out_n src_n"));
+
+        // Listed in the other order, the stack comes out the same
+        let reversed: Vec<String> = nets.iter().rev().cloned().collect();
+        let again = stacked(&reversed, &names("pbias"), &names("vdd"));
+        println!("listed in reverse: {again:?}");
+        assert_eq!(again, order);
+
+        // A p half without its partner is an ordinary net
+        let lone = stacked(&names("vss out_p"), &[], &names("vss"));
+        println!("lone p half: {lone:?}");
+        assert_eq!(lone, names("out_p vss"));
     }
 }
