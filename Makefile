@@ -7,7 +7,7 @@ SPEC := specs/if_slice.toml
 TABLES_OUT ?= tables
 TABLES_FLAGS ?= --plot doc
 
-.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu gate-resistance loop-gain-parasitics loop-gain-parasitics-fault test-loop-gain-parasitics signoff clean
+.PHONY: all build check kernel-proof refusals tables study study-emitted size views verify faulted-margin faulted-gain fault-comp-cap bench-figures bench-cpu loop-gain-parasitics loop-gain-parasitics-fault test-loop-gain-parasitics signoff clean
 
 all: signoff
 
@@ -160,15 +160,9 @@ faulted-gain: views
 bench-cpu:
 	tools/bench_cpu.sh
 
-# Extracted loop_gain at every corner, again with the signal gates' resistance added
-gate-resistance: views
-	signoff sim signoff/iq_slice.toml loop_gain
-	$(CARGO) build --release --locked --example gate_resistors
-	tools/gate_resistance.sh
-
 # loop_gain on copies of the extracted cells with one group of parasitics
-# added or taken away at a time, and with gate resistors on the pair and
-# the tails
+# added or taken away at a time, and with gate resistors on the pair, the
+# drivers and the tails as drawn
 loop-gain-parasitics: views
 	tools/loop_gain_parasitics.sh
 

@@ -16,11 +16,12 @@ function add_gate(ohm,  node) {
     $3 = node
     print
     if (kind == "pair") pair++
+    else if (kind == "driver") driver++
     else tail++
 }
 
 BEGIN {
-    if (pair_ohm == "" || tail_ohm == "") { print "gate_resistance: pair_ohm and tail_ohm must be given" > "/dev/stderr"; exit 2 }
+    if (pair_ohm == "" || driver_ohm == "" || tail_ohm == "") { print "gate_resistance: pair_ohm, driver_ohm and tail_ohm must be given" > "/dev/stderr"; exit 2 }
 }
 
 /^\.subckt if_ota / { inside = 1 }
@@ -38,6 +39,12 @@ inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__pfet_01v8" && ($3 == "in_p"
     next
 }
 
+inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__nfet_01v8" && ($3 == "d1_p" || $3 == "d1_n") && $4 == "vss" && $2 ~ /^out_/ {
+    kind = "driver"
+    add_gate(driver_ohm)
+    next
+}
+
 inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__pfet_01v8" && $3 == "pbias" && $2 ~ /^src_/ {
     kind = "tail"
     add_gate(tail_ohm)
@@ -48,6 +55,7 @@ inside && tolower($1) ~ /^x/ && $6 == "sky130_fd_pr__pfet_01v8" && $3 == "pbias"
 
 END {
     if (pair_ohm > 0 && pair == 0) { print "gate_resistance: no finger of the input pair found" > "/dev/stderr"; exit 2 }
+    if (driver_ohm > 0 && driver == 0) { print "gate_resistance: no finger of the drivers found" > "/dev/stderr"; exit 2 }
     if (tail_ohm > 0 && tail == 0) { print "gate_resistance: no finger of the tails found" > "/dev/stderr"; exit 2 }
-    printf "gate_resistance: %d pair and %d tail gate resistors\n", pair, tail > "/dev/stderr"
+    printf "gate_resistance: %d pair, %d driver and %d tail gate resistors\n", pair, driver, tail > "/dev/stderr"
 }

@@ -18,7 +18,7 @@ fail() {
     exit 1
 }
 
-for file in "$config" "$views/gds/if_ota.gds" "$views/spice/if_ota.spice" "$tech" "$here/parasitic_groups.awk" "$here/gate_resistance.awk" "$here/read_figures.awk"; do
+for file in "$config" "$views/gds/if_ota.gds" "$views/spice/if_ota.spice" "$tech" "$here/parasitic_groups.awk" "$here/gate_resistance.awk" "$here/gate_ohm.awk" "$here/gate_heads.py" "$here/read_figures.awk"; do
     [ -f "$file" ] || fail "$file is missing; run make views first"
 done
 command -v "$ngspice" > /dev/null || fail "$ngspice is not installed"
@@ -205,9 +205,8 @@ for corner in $corners; do
     echo "loop-gain-parasitics: $corner removals done"
 done
 
-# Estimate the gate resistance of one finger: the distributed poly with
-# one end contacted reads a third of its end-to-end value, plus the
-# contacts on its head
+# Count the heads of every signal and tail gate in the GDS, and take the
+# poly and contact resistance of Magic's technology file
 poly_sheet=$(awk '/^extract/ { inside = 1 } inside && $1 == "resist" && $2 == "(allpolynonres)/active" { print $3 / 1000; exit }' "$tech")
 poly_contact=$(awk '/^extract/ { inside = 1 } inside && $1 == "contact" && $2 == "pc,xpc" { print $3 / 1000; exit }' "$tech")
 [[ $poly_sheet =~ ^[0-9.]+$ ]] || fail "no poly sheet resistance in $tech"
@@ -215,60 +214,45 @@ poly_contact=$(awk '/^extract/ { inside = 1 } inside && $1 == "contact" && $2 ==
 size_of() {
     awk -v device=$1 '$1 == device { for (i = 1; i <= NF; i++) if ($i ~ /^[wl]=/) printf "%s ", substr($i, 3) }' "$views/spice/if_ota.spice"
 }
-read -r pair_width pair_length <<< "$(size_of xip)"
-read -r tail_width tail_length <<< "$(size_of xtp)"
-[[ $pair_length =~ ^[0-9.]+$ && $tail_length =~ ^[0-9.]+$ ]] || fail "no size of xip or xtp in $views/spice/if_ota.spice"
-
-# Count the licons on the head of every gate of each finger width
-contacts=$("$python" - "$views/gds/if_ota.gds" "$pair_width" "$tail_width" <<'EOF'
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-def region(layer, datatype):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
-diff = region(65, 20)
-poly = region(66, 20)
-licon = db.Region(top.begin_shapes_rec(layout.layer(66, 44)))
-for width in map(float, sys.argv[2:]):
-    counts = set()
-    for shape in poly.each():
-        gate = diff & db.Region(shape)
-        if not any(round(part.bbox().height() * layout.dbu, 3) == width for part in gate.each()):
-            continue
-        cuts = licon.interacting(db.Region(shape)).not_interacting(diff).count()
-        if cuts:
-            counts.add(cuts)
-    if len(counts) != 1:
-        sys.exit(f"gates of {width} um have {sorted(counts)} contacts")
-    print(counts.pop(), end=" ")
-EOF
-) || fail "could not count the gate contacts"
-read -r pair_contacts tail_contacts <<< "$contacts"
-gate_ohm() {
-    awk -v sheet=$poly_sheet -v contact=$poly_contact -v width=$1 -v finger_length=$2 -v cuts=$3 \
-        'BEGIN { printf "%.1f", sheet * width / finger_length / 3 + contact / cuts }'
-}
-pair_ohm=$(gate_ohm $pair_width $pair_length $pair_contacts) || fail "could not estimate the pair gate resistance"
-tail_ohm=$(gate_ohm $tail_width $tail_length $tail_contacts) || fail "could not estimate the tail gate resistance"
-echo "$poly_sheet $poly_contact $pair_width $pair_length $pair_contacts $pair_ohm $tail_width $tail_length $tail_contacts $tail_ohm" > "$out/gate.txt"
+echo "kind width_um length_um fingers heads cuts offset_um ohm" > "$out/gate.txt"
+for kind in pair driver tail; do
+    case $kind in
+        pair) device=xip ;;
+        driver) device=xdp ;;
+        tail) device=xtp ;;
+    esac
+    read -r width length <<< "$(size_of $device)"
+    [[ $width =~ ^[0-9.]+$ && $length =~ ^[0-9.]+$ ]] || fail "no size of $device in $views/spice/if_ota.spice"
+    heads=$("$python" "$here/gate_heads.py" "$views/gds/if_ota.gds" "$width" "$length") ||
+        fail "could not count the gate heads of the $width um fingers"
+    read -r fingers count cuts offset <<< "$heads"
+    ohm=$(awk -v sheet=$poly_sheet -v contact=$poly_contact -v width=$width -v finger_length=$length \
+        -v heads=$count -v cuts=$cuts -v offset=$offset -f "$here/gate_ohm.awk") ||
+        fail "could not estimate the $kind gate resistance"
+    echo "$kind $width $length $fingers $count $cuts $offset $ohm" >> "$out/gate.txt"
+    eval "${kind}_ohm=$ohm"
+    echo "loop-gain-parasitics: $kind finger $width/$length um, $fingers fingers with $count heads of $cuts contacts, $ohm ohm"
+done
 echo "loop-gain-parasitics: poly $poly_sheet ohm/sq, contact $poly_contact ohm"
-echo "loop-gain-parasitics: pair finger $pair_width/$pair_length um, $pair_contacts contacts, $pair_ohm ohm; tail finger $tail_width/$tail_length um, $tail_contacts contacts, $tail_ohm ohm"
 
 # Put the gate resistors into the schematic and the extracted if_ota
+gate_sets="pair driver tail all"
 for netlist in schematic extracted; do
-    for resistors in pair tail both; do
-        pair_value=0 tail_value=0
-        [ $resistors != tail ] && pair_value=$pair_ohm
-        [ $resistors != pair ] && tail_value=$tail_ohm
-        awk -v pair_ohm=$pair_value -v tail_ohm=$tail_value -f "$here/gate_resistance.awk" \
+    for resistors in $gate_sets; do
+        pair_value=0 driver_value=0 tail_value=0
+        case $resistors in
+            pair) pair_value=$pair_ohm ;;
+            driver) driver_value=$driver_ohm ;;
+            tail) tail_value=$tail_ohm ;;
+            all) pair_value=$pair_ohm driver_value=$driver_ohm tail_value=$tail_ohm ;;
+        esac
+        awk -v pair_ohm=$pair_value -v driver_ohm=$driver_value -v tail_ohm=$tail_value -f "$here/gate_resistance.awk" \
             "$out/cells/if_ota.$netlist.spice" > "$out/cells/if_ota.$netlist.gate_$resistors.spice" ||
             fail "could not add gate resistors to the $netlist if_ota"
     done
 done
 for corner in $corners; do
-    for resistors in pair tail both; do
+    for resistors in $gate_sets; do
         cp "$out/cells/if_ota.schematic.gate_$resistors.spice" "$out/cells/if_ota.gate.spice"
         run_variant gate "schematic:$resistors" "$corner" gate sch sch sch
         cp "$out/cells/if_ota.extracted.gate_$resistors.spice" "$out/cells/if_ota.gate.spice"

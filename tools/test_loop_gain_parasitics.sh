@@ -110,31 +110,96 @@ cat > "$work/schematic.spice" <<'EOF'
 xtp src_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=0.5 mult=2 m=2
 xip d1_p in_p src_p src_p sky130_fd_pr__pfet_01v8 w=59.02 l=0.5 mult=2 m=2
 xin d1_n in_n src_n src_n sky130_fd_pr__pfet_01v8 w=59.02 l=0.5 mult=2 m=2
+xdp out_p d1_p vss vss sky130_fd_pr__nfet_01v8 w=37.75 l=0.5 mult=2 m=2
 .ends if_ota
 EOF
 gate() {
-    awk -v pair_ohm="$1" -v tail_ohm="$2" -f "$here/gate_resistance.awk" "$3" 2> /dev/null
+    awk -v pair_ohm="$1" -v driver_ohm="$2" -v tail_ohm="$3" -f "$here/gate_resistance.awk" "$4" 2> /dev/null
 }
 schematic_gates() {
     local text
-    text=$(gate 2048.5 0 "$work/schematic.spice")
+    text=$(gate 564.6 396.2 0 "$work/schematic.spice")
     grep -q '^xip d1_p in_p_gate1 src_p ' <<< "$text" &&
-        grep -q '^rgate1 in_p in_p_gate1 1024.25$' <<< "$text" &&
-        grep -q '^rgate2 in_n in_n_gate2 1024.25$' <<< "$text" &&
-        grep -q '^xtp src_p pbias vdd ' <<< "$text"
+        grep -q '^rgate1 in_p in_p_gate1 282.3$' <<< "$text" &&
+        grep -q '^rgate2 in_n in_n_gate2 282.3$' <<< "$text" &&
+        grep -q '^rgate3 d1_p d1_p_gate3 198.1$' <<< "$text" &&
+        grep -q '^xtp src_p pbias vdd ' <<< "$text" &&
+        [ "$(grep -c '^rgate' <<< "$text")" = 3 ]
 }
-check "a schematic pair of two fingers takes half the finger's resistance" schematic_gates
+check "a schematic device of two fingers takes half the finger's resistance" schematic_gates
 extracted_gates() {
     local text
-    text=$(gate 2048.5 2176.4 "$work/ota.spice")
-    grep -q '^rgate1 in_p in_p_gate1 2048.5$' <<< "$text" &&
-        grep -q '^rgate2 pbias pbias_gate2 2176.4$' <<< "$text" &&
-        [ "$(grep -c '^rgate' <<< "$text")" = 2 ]
+    text=$(gate 564.6 396.2 613.1 "$work/ota.spice")
+    grep -q '^rgate1 in_p in_p_gate1 564.6$' <<< "$text" &&
+        grep -q '^rgate2 d1_p d1_p_gate2 396.2$' <<< "$text" &&
+        grep -q '^rgate3 pbias pbias_gate3 613.1$' <<< "$text" &&
+        grep -q '^X2 out_p d1_p_gate2 vss vss ' <<< "$text" &&
+        [ "$(grep -c '^rgate' <<< "$text")" = 3 ]
 }
 check "an extracted finger takes the finger's resistance" extracted_gates
 grep -v '^xi[pn] ' "$work/schematic.spice" > "$work/no_pair.spice"
-check "a cell without the pair fails" fails gate 2048.5 0 "$work/no_pair.spice"
+check "a cell without the pair fails" fails gate 564.6 0 0 "$work/no_pair.spice"
+grep -v '^xdp ' "$work/schematic.spice" > "$work/no_driver.spice"
+check "a cell without the drivers fails" fails gate 0 396.2 0 "$work/no_driver.spice"
 check "no resistance given fails" fails awk -f "$here/gate_resistance.awk" "$work/schematic.spice"
+check "no driver resistance given fails" \
+    fails awk -v pair_ohm=1 -v tail_ohm=1 -f "$here/gate_resistance.awk" "$work/schematic.spice"
+
+# Estimate one finger from its heads, against the figures worked by hand:
+# 48.2 x 59.02 / 0.5 / 12 + (152 + 48.2 x 0.3 / 0.5) / 2 = 564.6 ohm from two
+# heads, and 48.2 x 59.02 / 0.5 / 3 + 152 + 48.2 x 0.3 / 0.5 = 2077.4 ohm from one
+gate_ohm() {
+    awk -v sheet=48.2 -v contact=152 -v width=59.02 -v finger_length=0.5 -v cuts=1 -v offset=0.3 \
+        -v heads="$1" -f "$here/gate_ohm.awk" 2> /dev/null
+}
+check "a finger fed from both ends matches the hand figure" test "$(gate_ohm 2)" = 564.6
+check "a finger fed from one end matches the hand figure" test "$(gate_ohm 1)" = 2077.4
+check "three heads fail" fails gate_ohm 3
+check "no head count fails" fails gate_ohm ""
+check "a garbled width fails" \
+    fails awk -v sheet=48.2 -v contact=152 -v width=5x -v finger_length=0.5 -v heads=2 -v cuts=1 \
+    -v offset=0.3 -f "$here/gate_ohm.awk"
+
+# Draw two fingers fed from both ends beside a dummy whose gate joins its
+# drain, and a finger fed from both ends beside one fed from one end
+"${PYTHON_EXE:-python3}" - "$work" <<'EOF'
+import sys
+
+import klayout.db as db
+
+
+def finger(top, layout, x, heads, dummy):
+    def add(layer, datatype, x0, y0, x1, y1):
+        top.shapes(layout.layer(layer, datatype)).insert(db.Box(x0, y0, x1, y1))
+
+    add(65, 20, x, 0, x + 1500, 10000)
+    add(66, 20, x + 500, -640, x + 1000, 10640)
+    for y in [-470, 10300][:heads]:
+        add(66, 44, x + 665, y, x + 835, y + 170)
+        add(67, 44, x + 665, y, x + 835, y + 170)
+        add(68, 20, x + 600, y - 60, x + 900, y + 230)
+    if dummy:
+        add(67, 44, x + 165, 5000, x + 335, 5170)
+        add(68, 20, x + 100, -530, x + 900, 5230)
+
+
+for name, fingers in [("good", [(0, 2, False), (3000, 2, False), (6000, 1, True)]),
+                      ("mixed", [(0, 2, False), (3000, 1, False)])]:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for x, heads, dummy in fingers:
+        finger(top, layout, x, heads, dummy)
+    layout.write(f"{sys.argv[1]}/{name}.gds")
+EOF
+heads() {
+    "${PYTHON_EXE:-python3}" "$here/gate_heads.py" "$@" 2> /dev/null
+}
+check "two fingers fed from both ends are counted and the dummy skipped" \
+    test "$(heads "$work/good.gds" 10 0.5)" = "2 2 1 0.3"
+check "fingers with different heads fail" fails heads "$work/mixed.gds" 10 0.5
+check "a size with no finger fails" fails heads "$work/good.gds" 12 0.5
+check "a missing GDS fails" fails heads "$work/none.gds" 10 0.5
 
 # Read figures once each, in the order asked
 printf 'pm_deg = 81.12\ncrossover_mhz = 7.5e+01\nnote = 3\n' > "$work/run.log"
