@@ -71,9 +71,23 @@ that reaches both columns (``d1_p``, ``d1_n``, ``out_p``, ``out_n``,
 alone has its spine in the left channel, and a net of the right column alone
 in the right channel. Each track runs along met2 to its spine and lands on it
 with a via2. The two sides of every matched net sit symmetrically about the
-middle of their channel: the nets without a partner come first, then the p
-halves in reverse order and the n halves in order (``src_p in_p in_n src_n``
-in the left channel). Every track of a row spans the whole row.
+middle of their channel, with the nets that have no partner between the p
+halves and the n halves. The middle channel reads ``out_p d1_p pbias d1_n
+out_n`` from left to right, so neither output runs beside ``pbias`` and
+``d1_p`` does not run beside ``out_n``. The left channel reads ``src_p in_p
+in_n src_n``.
+
+Every track of a row spans the whole row. Below each row the tracks and
+straps are stacked in a fixed order from the row down. A gate net contacted
+below the row comes first, so its columns cross no other track, and in the
+``mirror`` row this keeps the 14 ``pbias`` gate columns off the output
+tracks. The other nets without a partner follow, then the p halves, the
+body net and the n halves in mirror order, which puts the body between the
+halves as a shield (``pbias ibias_cm src_p out_p vdd out_n src_n`` in the
+``mirror`` row, ``out_p d1_p vss d1_n out_n`` in the ``drivers`` row with
+the gates' straps on ``d1_p`` and ``d1_n``). In the pair rows the sources are
+the bodies and have partners, so ``src_p in_p d1_p d1_n in_n src_n`` leaves
+``d1_p`` beside ``d1_n``.
 
 The transistors come from the matched-row generator, one finger an island,
 in the patterns that ``rows::amplifier_rows`` plans from the fingers of each
@@ -197,7 +211,7 @@ Sign-off
 --------
 
 The figures below come from ``make views && signoff run
-signoff/iq_slice.toml --only drc,lvs,pex,lef`` at commit e652419, on the
+signoff/iq_slice.toml --only drc,lvs,pex,lef`` at commit 63c2a8e, on the
 sizing of ``specs/if_slice.toml``.
 
 .. list-table::
@@ -216,85 +230,82 @@ sizing of ``specs/if_slice.toml``.
    * - ``if_ota.area_um2``
      - 12589
    * - ``if_ota.wiring_fF``
-     - 972
+     - 968
    * - extracted devices
      - 20 ``pfet_01v8`` and 18 ``nfet_01v8`` fingers with 10 dummies among
        them, 10 ``res_high_po`` with 2 dummies, 2 ``cap_mim_m3_1``
 
 Against the one-end drawing of commit 9983698 (60.71 x 201.81 um, 869 fF of
 wiring), the straps and risers of the second gate contacts add 14 and 21 fF
-to ``d1_p`` and ``d1_n`` and 22 and 25 fF to ``in_p`` and ``in_n``.
+to ``d1_p`` and ``d1_n`` and 22 and 25 fF to ``in_p`` and ``in_n``. The
+restacked tracks of commit 63c2a8e lower the wiring from 972 to 968 fF. They
+cut the coupling of the outputs to ``pbias`` from 9.91 and 8.26 fF to 6.75
+and 6.56 fF, ``d1_p`` to ``out_n`` from 1.70 to 0.34 fF, ``d1_p`` to
+``d1_n`` from 23.3 to 14.9 fF and ``out_p`` to ``out_n`` from 4.6 to 1.4 fF
+(``signoff extract signoff/iq_slice.toml if_ota`` at commits ce42c49 and
+63c2a8e).
 
 Loop gain after extraction
 --------------------------
 
-``signoff sim signoff/iq_slice.toml loop_gain`` at commit e652419 runs the
-bench on the extracted ``if_ota``, ``if_cmfb`` and ``if_feedback``. The
-columns before are the same bench at commit 9983698, whose gates were
-contacted at one end and whose islands were bottom-aligned.
+``signoff sim signoff/iq_slice.toml loop_gain`` runs the bench on the
+extracted ``if_ota``, ``if_cmfb`` and ``if_feedback``. Commit 9983698 had its
+gates contacted at one end and its islands bottom-aligned. Commit ce42c49
+contacts the signal gates at both ends, and commit 63c2a8e restacks the
+tracks below each row and the middle channel.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - Before
-     - e652419
+     - 9983698
+     - ce42c49
+     - 63c2a8e
    * - ``pm_deg``
      - tt / ss_hot / ff_cold
      - 81.12 / 82.11 / 79.71
      - 81.67 / 82.51 / 80.48
+     - 82.12 / 82.95 / 80.92
    * - ``cm_pm_deg``
      - tt / ss_hot / ff_cold
      - 66.89 / 69.09 / 62.89
      - 63.93 / 66.03 / 60.22
+     - 65.51 / 67.61 / 61.71
    * - ``tail_ua``
      - tt / ss_hot / ff_cold
      - 328.8 / 331.0 / 327.9
      - 328.85 / 331.02 / 327.88
+     - 328.85 / 331.02 / 327.88
 
-Because no sign-off run sees the gate resistance, ``make gate-resistance``
-copies the decks of that run, puts a resistor in series with every gate on
-``in_p``, ``in_n``, ``d1_p`` and ``d1_n`` in the extracted ``if_ota``
-(``tools/gate_resistors.rs``, the closed form above) and runs ngspice on
-each copy. At commit e652419 it reads:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gate resistors
-     - ``pm_deg`` tt / ss_hot / ff_cold
-     - ``cm_pm_deg`` tt / ss_hot / ff_cold
-   * - none
-     - 81.67 / 82.51 / 80.48
-     - 63.93 / 66.03 / 60.22
-   * - one end (569 and 398 ohm replaced by 2087 and 1403 ohm)
-     - 76.54 / 78.68 / 73.93
-     - 58.59 / 62.03 / 53.12
-   * - both ends, as drawn
-     - 80.26 / 81.46 / 78.67
-     - 62.48 / 64.94 / 58.28
-
-The drawn second contacts give back 3 to 5 deg of each margin that one
-contact would cost. Note that the added wiring costs about 3 deg of
-``cm_pm_deg`` even without gate resistance, so with both ends contacted the
-common-mode margin is about 4.5 deg under the figures before, which ignored
-the gate.
+No sign-off run sees the gate resistance. ``make loop-gain-parasitics`` puts
+the resistance of each finger as drawn (564.6 ohm a pair finger, 393.7 ohm a
+driver finger and 596.6 ohm a tail finger, from the heads it counts in the
+GDS) in series with every gate of the pair, the drivers and the tails in a
+copy of the extracted decks. At commit 45fb278, on the layout of commit
+63c2a8e, it reads 80.68 / 81.87 / 79.08 degrees of phase margin and 64.33 /
+66.70 / 60.17 degrees of common-mode margin (tt / ss_hot / ff_cold). The
+notes on the loop gain after extraction (section Gate resistance) give the
+method and the figures of each set.
 
 Paired nets
 -----------
 
-In the extraction of commit e652419, every p/n pair of nets has its total
-wiring capacitance within 5 % of its partner's except ``lfp`` and ``lfn``
-(23.61 and 22.43 fF). The pair's couplings to the opposite source are 0.62
-fF (``in_p`` to ``src_n``) and 0.57 fF (``in_n`` to ``src_p``), where they
-were 6.53 and 0.25 fF. Many small cross-couplings still differ by more than
-5 % between the halves, for example ``out_p`` to ``src_n`` at 2.74 fF
-against ``out_n`` to ``src_p`` at 0.11 fF, and ``lsn`` to ``pbias`` at 3.40
-fF against ``lsp`` to ``pbias`` at 0.04 fF. The test
-``paired_nets_match_their_partners`` holds every pair and every coupling to
-5 % and fails with 51 misses, so it is marked as ignored and runs with
-``cargo test --release --test ota -- --ignored``.
+In the extraction of commit 63c2a8e the totals of the main pairs lie within
+3.2 % of each other: ``d1_p`` and ``d1_n`` at 117.3 and 119.1 fF, ``out_p``
+and ``out_n`` at 99.9 and 96.8 fF, ``in_p`` and ``in_n`` at 50.6 and 52.2 fF,
+``src_p`` and ``src_n`` at 163.1 and 163.9 fF. The pair's couplings to the
+opposite source are 1.09 fF (``in_p`` to ``src_n``) and 0.56 fF (``in_n`` to
+``src_p``). Many small cross-couplings still differ by more than 5 % between
+the halves, for example ``out_p`` to ``src_n`` at 1.24 fF against ``out_n``
+to ``src_p`` at 0.12 fF, and ``d1_n`` to ``lsp`` at 5.80 fF against ``d1_p``
+to ``lsn`` at 3.44 fF. A track stacked below a row is crossed by the columns
+of every deeper track, and the n halves lie deeper than the p halves, so the
+stack cannot be mirrored in its crossings. In the right column the tracks of
+the resistor row and the spines of the right channel are not mirrored
+either. The test ``paired_nets_match_their_partners`` holds every pair and
+every coupling to 5 % and finds 51 misses, so it stands as a listed miss in
+``signoff/pending`` and fails when that row is stale.
 
 Tests
 -----
@@ -317,7 +328,7 @@ Tests
    * - ``routing_keeps_nets_apart``
      - the tracks, reaches and spines of different nets keep the met2 and
        met3 spaces
-   * - ``paired_nets_match_their_partners`` (ignored, a listed miss)
+   * - ``paired_nets_match_their_partners`` (a listed miss)
      - every p/n pair of nets of the extracted cell within 5 % of its
        partner, in total and in each coupling
    * - ``pair_spread_is_judged_both_ways``,
@@ -330,7 +341,9 @@ Tests
        wider row refused at the first finger past it. Every signal gate
        fed from both ends and at most 600 ohm, computed from the drawn poly
        and contacts, a signal finger one micron past the limit refused,
-       every island centred on the row's line within 2.5 nm, and each strap
-       joined to its own track by its riser
+       every island centred on the row's line within 2.5 nm, each strap
+       joined to its own track by its riser, and the tracks below a row
+       stacked with the gate nets first and the pairs in mirror order about
+       the body
 
 The tests read ``tests/cases/sizing.toml``.

@@ -6,13 +6,14 @@ Sign-off judges the ``loop_gain`` bench on the extracted cells: ``if_ota``,
 ``parasitics = "c"`` (wiring capacitance and no wire resistance), at tt,
 ss_hot and ff_cold. The bench itself is described in the IF amplifier bench
 notes (section Loop gain). Extraction lowers the differential phase margin by
-4.6 to 5.2 degrees and the network's common-mode margin by 8.3 to 9.0
+3.4 to 4.4 degrees and the network's common-mode margin by 9.5 to 10.5
 degrees, and every row still holds. Almost all of the move comes from
 ``if_ota``. Its largest owners are the drain junctions that the schematic
 lacks, the wiring on ``d1_p`` and ``d1_n``, and, for the common-mode margin,
-the coupling of the outputs to ``pbias``. The gate resistance of the input
-pair, which no sign-off run sees, would cost another 2.9 to 5.6 degrees of
-phase margin.
+the coupling of the outputs to ``pbias``. The gate resistance of the pair,
+the drivers and the tails as drawn, which no sign-off run sees, costs another
+1.1 to 1.8 degrees of phase margin and 0.9 to 1.5 degrees of common-mode
+margin.
 
 Figures
 -------
@@ -29,67 +30,67 @@ Figures
      - ff_cold extracted
    * - ``pm_deg`` (row ``phase_margin``, at least 55)
      - 86.17
-     - 81.12
+     - 82.12
      - 87.33
-     - 82.11
+     - 82.95
      - 84.33
-     - 79.71
+     - 80.92
    * - ``crossover_mhz``
      - 80.91
-     - 75.12
+     - 70.40
      - 64.59
-     - 59.98
+     - 56.65
      - 94.69
-     - 87.57
+     - 81.54
    * - ``cm_pm_deg`` (row ``cm_loop_margin``, at least 45)
      - 75.71
-     - 66.89
+     - 65.51
      - 77.60
-     - 69.09
+     - 67.61
      - 71.18
-     - 62.89
+     - 61.71
    * - ``cm_pm_net_deg``, the network's loop
      - 75.71
-     - 66.89
+     - 65.51
      - 78.07
-     - 69.09
+     - 67.61
      - 71.18
-     - 62.89
+     - 61.71
    * - ``cm_net_crossover_mhz``
      - 135.29
-     - 120.20
+     - 115.36
      - 102.90
-     - 92.88
+     - 89.50
      - 169.93
-     - 147.99
+     - 141.64
    * - ``cm_pm_cmc_deg``, the loop at ``cmc``
      - 77.69
-     - 77.56
+     - 77.73
      - 77.60
-     - 77.37
+     - 77.54
      - 79.30
-     - 79.27
+     - 79.44
    * - ``cm_cmc_crossover_mhz``
      - 16.82
-     - 15.92
+     - 15.98
      - 13.27
-     - 12.61
+     - 12.65
      - 18.36
-     - 17.31
+     - 17.37
    * - ``gain_1mhz_db``
      - 36.98
-     - 36.51
+     - 36.06
      - 34.33
-     - 33.93
+     - 33.59
      - 38.57
-     - 38.06
+     - 37.54
    * - ``gain_5mhz_db`` (row ``loop_gain_5mhz``, stretch, at least 15)
      - 23.95
-     - 23.37
+     - 22.83
      - 21.93
-     - 21.37
+     - 20.90
      - 25.40
-     - 24.78
+     - 24.18
    * - ``input_cm_v``
      - 1.3590
      - 1.3590
@@ -114,14 +115,13 @@ Figures
 
 The figures come from ``signoff sim signoff/iq_slice.toml loop_gain
 --schematic`` and ``signoff sim signoff/iq_slice.toml loop_gain``, both run
-by ``make loop-gain-parasitics`` at commit fd4fa52, whose crate sources are
-those of commit 66aa599. The operating point does not move, because
-extraction adds only capacitance. In the extracted rows the lower
-common-mode margin is the network's at every corner, as it is on the
-schematics except at ss_hot.
+by ``make loop-gain-parasitics`` at commit 45fb278, whose layout is that of
+commit 63c2a8e. The operating point does not move, because extraction adds
+only capacitance. In the extracted rows the lower common-mode margin is the
+network's at every corner, as it is on the schematics except at ss_hot.
 
-The sign-off fault ``comp_cap_quarter`` (both Miller plates at 5.9 um) moves
-further, because the same wiring weighs more against a quarter of ``Cc``:
+The sign-off fault ``comp_cap_quarter`` (both Miller plates at 5.9 um) is
+run by ``make loop-gain-parasitics-fault`` at the same commit:
 
 .. list-table:: ``loop_gain`` with ``comp_cap_quarter``
    :header-rows: 1
@@ -135,33 +135,24 @@ further, because the same wiring weighs more against a quarter of ``Cc``:
      - ``cm_pm_deg`` extracted
    * - tt
      - 45.66
-     - 38.04
+     - 45.41
      - 184.6
-     - 149.3
+     - 140.2
      - 28.62
-     - 25.10
-   * - ss_hot
-     - 47.90
-     - 40.21
-     - 148.0
-     - 119.5
-     - 32.78
-     - 28.11
+     - 26.66
    * - ff_cold
      - 44.16
-     - 37.06
+     - 45.36
      - 214.4
-     - 173.9
+     - 161.8
      - 23.42
-     - 21.39
+     - 23.32
 
-These come from ``make fault-comp-cap`` followed by ``signoff sim
-signoff/iq_slice.toml loop_gain [--schematic] -D
-views=build/fault_comp_cap_quarter/build/views`` at commit 8b5907a. Sign-off's
-faults check was not rerun for this note. The schematic figures lie 2.8 to
-4.5 degrees above the 39.7 to 45.1 degrees that the bench notes give from
-commit 20c59ee, which were not rerun either. The fault is caught on either
-netlist by both margin rows.
+The fault is caught on either netlist by both margin rows. Sign-off's faults
+check was not rerun for this note. The extracted phase margin of the fault
+is 7.4 degrees (tt) and 8.3 degrees (ff_cold) above the 38.04 and 37.06
+degrees read on the layout of commit 66aa599, as explained under
+Attribution.
 
 Attribution
 -----------
@@ -226,7 +217,7 @@ the pair, two on each side. The 120 aF/um2 is the ``defaultareacap`` of
 Each group is added to the one before, from all schematics to all extracted
 cells, so each column sums to the whole move. The column "alone" takes the
 group away from the fully extracted cells instead. The two agree to within
-0.25 degrees for every group, so the groups hardly interact.
+0.35 degrees for every group, so the groups hardly interact.
 
 .. list-table:: Attribution at tt, degrees
    :header-rows: 1
@@ -243,13 +234,13 @@ group away from the fully extracted cells instead. The two agree to within
      - 0.00
    * - ``if_feedback`` wiring
      - -0.19
-     - -0.18
+     - -0.17
      - -0.07
      - -0.06
    * - ``if_cmfb`` junctions and wiring
      - -0.16
-     - -0.17
-     - -0.23
+     - -0.16
+     - -0.24
      - -0.22
    * - ``if_ota`` devices
      - 0.00
@@ -258,88 +249,88 @@ group away from the fully extracted cells instead. The two agree to within
      -
    * - pair drains
      - -0.12
-     - -0.10
+     - -0.08
      - -0.11
-     - -0.12
+     - -0.11
    * - load drains
      - -0.51
-     - -0.45
+     - -0.40
      - -0.83
-     - -0.69
+     - -0.63
    * - output drains
      - -0.41
-     - -0.43
-     - -0.68
-     - -0.62
-   * - tail drains
-     - -0.27
-     - -0.25
+     - -0.39
      - -0.68
      - -0.59
+   * - tail drains
+     - -0.27
+     - -0.23
+     - -0.68
+     - -0.56
    * - Miller wiring
-     - +1.32
-     - +1.53
-     - +1.89
-     - +1.85
+     - +1.27
+     - +1.28
+     - +1.88
+     - +1.77
    * - ``d1`` to outputs
-     - -0.44
-     - -0.51
-     - -0.07
-     - +0.09
+     - -0.30
+     - +0.01
+     - -0.11
+     - +0.26
    * - ``d1`` to sources
-     - -0.28
-     - -0.26
-     - -0.10
+     - -0.14
      - -0.13
+     - -0.07
+     - -0.10
    * - ``d1_p`` to ``d1_n``
-     - -0.94
-     - -0.91
+     - -0.59
+     - -0.56
      - 0.00
      - 0.00
    * - other ``d1``
-     - -0.94
-     - -0.96
-     - -1.60
-     - -1.48
+     - -1.06
+     - -1.06
+     - -2.01
+     - -1.85
    * - ``out_p`` to ``out_n``
-     - -0.43
-     - -0.43
+     - -0.03
+     - -0.03
      - 0.00
      - 0.00
    * - outputs to sources
-     - -0.04
-     - -0.05
-     - +0.04
-     - +0.05
+     - -0.02
+     - -0.01
+     - +0.09
+     - +0.13
    * - outputs to ``pbias``
-     - -0.06
-     - -0.06
-     - -4.11
-     - -3.95
+     - -0.07
+     - -0.07
+     - -5.07
+     - -4.78
    * - other outputs
-     - -0.49
-     - -0.49
-     - -0.72
-     - -0.71
+     - -0.52
+     - -0.52
+     - -0.83
+     - -0.81
    * - pair n-wells
-     - -0.45
-     - -0.45
-     - -1.11
+     - -0.42
+     - -0.42
      - -1.07
+     - -1.02
    * - other sources
-     - -0.66
-     - -0.66
-     - -0.84
-     - -0.84
+     - -0.54
+     - -0.54
+     - -1.05
+     - -1.05
    * - ``cmc``, other junctions, rest
      - 0.00
      - 0.00
-     - +0.42
-     - +0.45
+     - +0.66
+     - +0.70
    * - whole move
-     - -5.05
+     - -4.05
      -
-     - -8.82
+     - -10.20
      -
 
 .. list-table:: Attribution at ff_cold, degrees
@@ -357,14 +348,14 @@ group away from the fully extracted cells instead. The two agree to within
      - 0.00
    * - ``if_feedback`` wiring
      - -0.19
-     - -0.18
+     - -0.17
      - -0.09
      - -0.07
    * - ``if_cmfb`` junctions and wiring
      - -0.15
-     - -0.17
-     - -0.23
-     - -0.22
+     - -0.15
+     - -0.24
+     - -0.21
    * - ``if_ota`` devices
      - 0.00
      -
@@ -372,97 +363,97 @@ group away from the fully extracted cells instead. The two agree to within
      -
    * - pair drains
      - -0.05
-     - -0.03
+     - -0.01
      - -0.08
-     - -0.08
+     - -0.07
    * - load drains
      - -0.39
-     - -0.34
+     - -0.30
      - -0.67
-     - -0.54
+     - -0.50
    * - output drains
      - -0.33
-     - -0.35
+     - -0.31
      - -0.57
-     - -0.51
+     - -0.49
    * - tail drains
      - -0.26
-     - -0.24
-     - -0.74
-     - -0.63
-   * - Miller wiring
-     - +1.44
-     - +1.68
-     - +2.18
-     - +2.07
-   * - ``d1`` to outputs
-     - -0.46
-     - -0.54
-     - +0.12
-     - +0.27
-   * - ``d1`` to sources
      - -0.22
-     - -0.20
-     - -0.07
+     - -0.74
+     - -0.60
+   * - Miller wiring
+     - +1.38
+     - +1.38
+     - +2.17
+     - +1.95
+   * - ``d1`` to outputs
+     - -0.13
+     - +0.20
+     - +0.24
+     - +0.58
+   * - ``d1`` to sources
      - -0.09
+     - -0.07
+     - -0.05
+     - -0.07
    * - ``d1_p`` to ``d1_n``
-     - -0.89
-     - -0.86
+     - -0.55
+     - -0.52
      - 0.00
      - 0.00
    * - other ``d1``
-     - -0.88
-     - -0.90
-     - -1.52
-     - -1.40
+     - -0.99
+     - -1.00
+     - -1.90
+     - -1.71
    * - ``out_p`` to ``out_n``
-     - -0.42
-     - -0.41
+     - -0.03
+     - -0.03
      - 0.00
      - 0.00
    * - outputs to sources
-     - -0.05
-     - -0.05
-     - +0.05
-     - +0.06
+     - -0.02
+     - -0.01
+     - +0.12
+     - +0.15
    * - outputs to ``pbias``
      - -0.06
      - -0.06
-     - -3.98
-     - -3.79
+     - -4.93
+     - -4.58
    * - other outputs
-     - -0.47
-     - -0.47
-     - -0.72
-     - -0.70
+     - -0.50
+     - -0.50
+     - -0.82
+     - -0.80
    * - pair n-wells
-     - -0.50
-     - -0.50
-     - -1.38
+     - -0.47
+     - -0.47
      - -1.32
+     - -1.25
    * - other sources
-     - -0.74
-     - -0.74
-     - -0.97
-     - -0.97
+     - -0.60
+     - -0.60
+     - -1.24
+     - -1.23
    * - ``cmc``, other junctions, rest
      - 0.00
      - 0.00
-     - +0.39
-     - +0.41
+     - +0.62
+     - +0.66
    * - whole move
-     - -4.62
+     - -3.41
      -
-     - -8.29
+     - -9.47
      -
 
 The "alone" column is the figure of the fully extracted cells less the
 figure with that group taken away, so both columns have the same sign.
 With ``if_ota`` extracted alone and the other cells as schematics, the bench
-reads -4.70 and -8.53 degrees at tt and -4.28 and -8.00 at ff_cold, which is
+reads -3.73 and -9.93 degrees at tt and -3.10 and -9.19 at ff_cold, which is
 most of the whole move. ``if_cmfb`` extracted alone moves the loop at
-``cmc`` by -0.79 degrees at tt, and no other group moves that loop by more
-than 0.81 degrees.
+``cmc`` by -0.79 degrees at tt. Of the other groups only the outputs'
+coupling to ``pbias`` moves that loop by more than 0.5 degrees (+1.0).
 
 In words, at tt:
 
@@ -470,71 +461,119 @@ In words, at tt:
   wiring taken away, read exactly as the schematic. The split into fingers
   and the dummies cost nothing.
 * The drain junctions, which the schematic lacks because the emitted netlist
-  writes no ``ad`` or ``as``, cost 1.3 degrees of phase margin and 2.2 of
+  writes no ``ad`` or ``as``, cost 1.3 degrees of phase margin and 2.3 of
   common-mode margin. The nfet loads on ``d1`` and the tails on the sources
   weigh most. The pair's own drains add little.
 * The Miller wiring adds 4.8 % to ``Cc``. That lowers the crossover by
   3.1 MHz and gives back 1.3 and 1.9 degrees.
-* The wiring of ``d1_p`` and ``d1_n`` takes 2.6 degrees of phase margin and
-  1.8 of common-mode margin. The 21.4 fF between ``d1_p`` and ``d1_n`` acts
-  twice over in the differential loop and not at all in common mode.
-  The coupling of ``d1_p`` to ``out_n`` is 15.0 fF, while ``d1_n`` to
-  ``out_p`` is 0.24 fF, so the two halves are not wired alike there.
-* The outputs couple 10.6 fF into ``pbias``, which sets the tails, the
-  output pfets and ``ibias_cm``. In common mode both outputs drive
-  ``pbias`` in phase, and this small capacitance owns 4 of the 8.8 degrees.
-  The outputs' 88 fF to ``vss`` and ``vdd`` inside ``if_ota`` cost only
-  0.7 degrees.
-* The pair's n-wells, which sit on the sources, cost 0.45 and 1.1 degrees,
-  and the rest of the source wiring 0.7 and 0.8.
+* The wiring of ``d1_p`` and ``d1_n`` takes 2.1 degrees of phase margin and
+  2.2 of common-mode margin. The 14.9 fF between ``d1_p`` and ``d1_n``
+  (the two nets are neighbours in the stack below each pair row) acts twice
+  over in the differential loop and not at all in common mode. Each ``d1``
+  couples 19.8 fF to the output of its own side and 0.34 fF (``d1_p`` to
+  ``out_n``) or 0.66 fF (``d1_n`` to ``out_p``) to the other.
+* The outputs couple 13.3 fF into ``pbias`` (6.56 fF from ``out_p``, 6.75 fF
+  from ``out_n``). ``pbias`` sets the tails, the output pfets and
+  ``ibias_cm``. In common mode both outputs drive it in phase, and the
+  disturbance returns through the tails into the network's loop as a second
+  path with its own lag, so this small capacitance owns 5.1 of the 10.2
+  degrees. It was 10.6 fF and 4.1 degrees on the layout of commit 66aa599,
+  and 18.2 fF on the layout with both gate ends contacted before the tracks
+  below each row were restacked (commit ce42c49). Neither an output track
+  nor an output spine now runs beside ``pbias``. The rest was not taken
+  apart by location.
+* The outputs' 103 fF to ``vss`` and ``vdd`` inside ``if_ota`` cost only
+  0.5 and 0.8 degrees.
+* The pair's n-wells, which sit on the sources, cost 0.4 and 1.1 degrees,
+  and the rest of the source wiring 0.5 and 1.1.
 * The MiM wiring counted inside each ``bb_cap`` (PX-1) moves no figure by
   more than 0.01 degrees. The pair's gates see 29 pF either way.
 
-ff_cold follows tt to within 0.5 degrees in every group. With
-``comp_cap_quarter`` (``make loop-gain-parasitics-fault`` at commit fd4fa52,
-tt and ff_cold) the owners are the same, and the phase margin moves 7.6
-degrees at tt because the wiring weighs more against 73 fF of ``Cc``. The
-15.0 fF from ``d1_p`` to ``out_n`` alone takes 1.9 degrees there. The drain
-junctions take 1.8 degrees, the ``d1`` wiring 3.3, the output wiring 1.4,
-the wells and source wiring 2.2, and ``if_feedback`` and ``if_cmfb`` 0.65,
-against 1.8 given back by the Miller wiring (4.1 fF beside the smaller
-plates).
+ff_cold follows tt to within 0.4 degrees in every group. Against the
+attribution on the layout of commit 66aa599 (commit fd4fa52), the whole
+common-mode move has grown by 1.4 degrees at tt, most of it from the
+outputs' coupling to ``pbias`` (+1.0) and the other ``d1`` wiring (+0.4),
+and the phase margin moves 1.0 degree less.
+
+With ``comp_cap_quarter`` the owners are the same except for ``d1`` to the
+outputs. The extracted phase margin is 0.25 degrees under the schematic at
+tt, where it was 7.6 degrees under on the layout of commit 66aa599. The
+group ``d1`` to outputs now gives back 4.9 degrees (tt) and 5.7 (ff_cold).
+A coupling from ``d1_p`` to ``out_p`` adds to the Miller capacitance of its
+side, and a coupling from ``d1_p`` to ``out_n`` subtracts from it in the
+differential loop, because ``out_n`` swings against ``out_p``. On the old
+layout the 15.0 fF from ``d1_p`` to ``out_n`` cancelled most of the same-side
+coupling. Now the two 19.8 fF same-side couplings add about a quarter to the
+73 fF of each cut plate, which lowers the crossover by 14.5 MHz, while the
+crossed couplings are under 1 fF. The drain junctions take 1.8 degrees of
+the faulted margin, the rest of the ``d1`` wiring 1.8, the output wiring 0.7,
+the wells and source wiring 1.9, and ``if_feedback`` and ``if_cmfb`` 0.65,
+against 1.7 given back by the Miller wiring.
 
 Gate resistance
 ---------------
 
-The even finger rule gives the input pair fingers of 59.02 um and the tails
-fingers of 63 um, all at L = 0.5 um. The row generator contacts each gate
-with one licon at one end. The kit's models have no gate resistance and the
-``c`` extraction has no wire resistance, so no sign-off run sees it.
+The fingers of the pair (59.02 um), the drivers (37.75 um) and the tails
+(63 um), all at L = 0.5 um, are contacted at both ends, as the row generator
+draws every signal gate and every gate that would pass 600 ohm from one end.
+The kit's models have no gate resistance and the ``c`` extraction has no
+wire resistance, so no sign-off run sees it.
 
-The sheet resistance of unsalicided poly is 48.2 ohm/sq and a poly licon is
-152 ohm, both from the extraction section of the kit's ``sky130A.tech``
-(``resist (allpolynonres)/active 48200`` and ``contact pc,xpc 152000``, in
-milliohm). A distributed gate contacted at one end acts as a third of its
-end-to-end resistance in series with its capacitance.
+The script counts the heads of every gate of each of these sizes in the GDS
+of ``if_ota`` (``tools/gate_heads.py``): the licons on its poly off the
+diffusion, sorted into the head below and the head above, and the poly
+between each licon and the diffusion. A dummy, whose gate metal joins its
+own source and drain, is skipped. The script stops when the fingers of one
+size differ in their heads or have none. The sheet resistance of
+unsalicided poly is 48.2 ohm/sq and a poly licon is 152 ohm, both from the
+extraction section of the kit's ``sky130A.tech`` (``resist
+(allpolynonres)/active 48200`` and ``contact pc,xpc 152000``, in milliohm).
+A distributed gate acts as a third of its end-to-end resistance from one
+head and as a twelfth from two (``tools/gate_ohm.awk``):
 
-.. list-table:: Gate resistance of one finger
+.. math::
+
+   R = \frac{48.2\,W}{3 h^2 L} + \frac{R_h}{h}, \qquad
+   R_h = \frac{152}{n} + \frac{48.2\,d}{L}
+
+with ``h`` heads of ``n`` licons each, at a distance ``d`` from the
+diffusion.
+
+.. list-table:: Gate resistance of one finger as drawn
    :header-rows: 1
 
    * - Finger
-     - Squares
-     - End to end (ohm)
-     - A third, plus one licon (ohm)
+     - Fingers counted
+     - Heads
+     - Licons a head
+     - Poly to the diffusion (um)
+     - R (ohm)
    * - pair (``xip``, ``xin``), 59.02 / 0.5 um
-     - 118.04
-     - 5690
-     - 2048.5
-   * - tail (``xtp``, ``xtn``), 63 / 0.5 um
-     - 126
-     - 6073
-     - 2176.4
+     - 4
+     - 2
+     - 1
+     - 0.3
+     - 564.6
+   * - drivers (``xdp``, ``xdn``), 37.75 / 0.5 um
+     - 4
+     - 2
+     - 1
+     - 0.3
+     - 393.7
+   * - tails (``xtp``, ``xtn``), 63 / 0.5 um
+     - 4
+     - 2
+     - 1
+     - 0.3
+     - 596.6
 
-The script counts the licons on each gate in the GDS and places one
-resistor of that value in series with every finger's gate, in a copy of the
-schematic ``if_ota`` (one resistor of half the value for each two-finger
-device) and of the extracted one (one resistor a finger). The schematic
-copy is the lumped form of the extracted one.
+The row generator's own closed form gives 569, 398 and 601 ohm, because it
+counts 161.3 ohm for a licon with its mcon where the script takes the
+licon's 152 ohm alone. The script places one resistor of that value in
+series with every finger's gate, in a copy of the schematic ``if_ota`` (one
+resistor of half the value for each two-finger device) and of the extracted
+one (one resistor a finger). The schematic copy is the lumped form of the
+extracted one.
 
 .. list-table:: Margins lost to gate resistance, degrees
    :header-rows: 1
@@ -549,53 +588,85 @@ copy is the lumped form of the extracted one.
      - ``cm_pm_net_deg`` ff_cold
    * - pair
      - schematic
-     - -4.29
-     - -3.08
-     - -5.71
-     - -2.62
-     - -1.82
-     - -3.86
+     - -1.20
+     - -0.86
+     - -1.61
+     - -0.73
+     - -0.50
+     - -1.09
    * - pair
      - extracted
-     - -4.03
-     - -2.89
-     - -5.33
-     - -2.80
-     - -1.94
-     - -4.10
+     - -1.05
+     - -0.75
+     - -1.39
+     - -0.73
+     - -0.51
+     - -1.08
+   * - drivers
+     - schematic
+     - -0.28
+     - -0.24
+     - -0.32
+     - -0.66
+     - -0.51
+     - -0.84
+   * - drivers
+     - extracted
+     - -0.33
+     - -0.27
+     - -0.37
+     - -0.69
+     - -0.55
+     - -0.83
    * - tails
      - schematic
-     - -0.23
-     - -0.20
-     - -0.28
-     - +0.39
-     - +0.20
-     - +0.65
+     - -0.07
+     - -0.06
+     - -0.08
+     - +0.09
+     - +0.04
+     - +0.16
    * - tails
      - extracted
-     - -0.22
-     - -0.19
-     - -0.26
-     - +0.87
-     - +0.55
-     - +1.27
-   * - both
+     - -0.06
+     - -0.05
+     - -0.07
+     - +0.23
+     - +0.14
+     - +0.34
+   * - all three
+     - schematic
+     - -1.55
+     - -1.16
+     - -2.02
+     - -1.30
+     - -0.97
+     - -1.76
+   * - all three
      - extracted
-     - -4.25
-     - -3.09
-     - -5.59
+     - -1.44
+     - -1.08
      - -1.84
-     - -1.33
-     - -2.68
+     - -1.17
+     - -0.91
+     - -1.54
 
-With both sets of resistors on the extracted cells, the lowest figures are
-74.12 degrees of phase margin and 60.21 degrees of common-mode margin, both
-at ff_cold, so the rows would still hold. The loop at ``cmc`` gains 0.2 to
-0.5 degrees, and the 5 MHz loop gain drops by 0.02 dB. The tails' gate
-resistance does not matter. Their gate, ``pbias``, is quiet in the
-differential loop, and in common mode the resistance isolates the tails from
-the outputs' coupling into ``pbias``, which gains the network's loop up to
-1.3 degrees.
+With all three sets of resistors on the extracted cells, the lowest figures
+are 79.08 degrees of phase margin and 60.17 degrees of common-mode margin,
+both at ff_cold, so the rows hold. The loop at ``cmc`` gains 0.1 degrees and
+the 5 MHz loop gain drops by 0.01 dB. On the layout of commit 66aa599, with
+one head a finger (2048.5 ohm a pair finger), the pair's resistors alone cost
+2.9 to 5.3 degrees of extracted phase margin. The second head cuts the
+resistance to 564.6 ohm and the loss to 0.8 to 1.4 degrees. The drivers'
+resistance lags ``d1`` into the second stage and costs 0.3 to 0.4 degrees of
+phase margin and 0.5 to 0.8 of common-mode margin. The tails' gate resistance
+does not matter. Their gate, ``pbias``, is quiet in the differential loop, and
+in common mode the resistance isolates the tails from the outputs' coupling
+into ``pbias``, which gains the network's loop up to 0.3 degrees.
+
+With ``comp_cap_quarter`` the crossover is about twice as high, and all three
+sets cost 3.3 (tt) and 4.1 (ff_cold) degrees of extracted phase margin, of
+which the pair takes 2.1 and 2.7.
 
 The loss has a closed form. The resistance delays the pair's
 transconductance with the time constant ``tau = R C`` of one side, and the
@@ -606,14 +677,15 @@ the lag:
 
 At tt the script reads ``cgg`` = 296.3 fF and ``gm`` = 2.000 mS for one side
 of the pair (two fingers) at the operating point of the schematic, so
-``tau`` = 1024.25 ohm x 296.3 fF = 303.5 ps. With ``Rf`` = 2858.85 ohm and
+``tau`` = 282.3 ohm x 296.3 fF = 83.7 ps. With ``Rf`` = 2858.85 ohm and
 ``Rg`` = 1429.43 ohm (the hand check of ``if_feedback``) and the crossover of
-80.91 MHz, the lag is 4.12 degrees against the 4.29 degrees simulated. The
-lag of the transconductance alone would be 8.77 degrees. The simulated loss
-is larger at ff_cold, where the crossover is higher.
+80.91 MHz, the lag is 1.14 degrees against the 1.20 degrees simulated on the
+schematic. The lag of the transconductance alone would be 2.44 degrees. At
+ff_cold the same form gives 1.43 degrees against 1.61.
 
-The figures come from ``make loop-gain-parasitics`` at commit fd4fa52. The
-sheet resistance is the nominal one at every corner.
+The figures come from ``make loop-gain-parasitics`` and ``make
+loop-gain-parasitics-fault`` at commit 45fb278. The sheet resistance is the
+nominal one at every corner.
 
 Rerunning the attribution
 -------------------------
@@ -625,23 +697,29 @@ Rerunning the attribution
      - Does
    * - ``make loop-gain-parasitics``
      - every set of runs above on ``build/views`` at tt, ss_hot and ff_cold,
-       about 180 ngspice runs and 5 CPU-minutes
+       192 ngspice runs, about 6 minutes of wall time
    * - ``make loop-gain-parasitics-fault``
      - the same at tt and ff_cold on the views of ``comp_cap_quarter``
    * - ``make test-loop-gain-parasitics``
-     - the tests of the script and its awk filters
+     - the tests of the script, its awk filters and the head count
 
 The results go to ``build/loop_gain_parasitics``: ``figures.txt`` holds
 every run's figures, ``table.txt`` the tables with their differences,
-``wells.txt``, ``gate.txt`` and ``pair.txt`` the well area, the gate
-resistance and the pair's ``cgg`` and ``gm``, and ``runs/`` the decks and
-logs. ``LOOP_GAIN_VIEWS``, ``LOOP_GAIN_OUT`` and ``LOOP_GAIN_CORNERS`` choose
-other views, another folder and other corners.
+``wells.txt``, ``gate.txt`` and ``pair.txt`` the well area, the heads and
+resistance of each finger and the pair's ``cgg`` and ``gm``, and ``runs/``
+the decks and logs. ``LOOP_GAIN_VIEWS``, ``LOOP_GAIN_OUT`` and
+``LOOP_GAIN_CORNERS`` choose other views, another folder and other corners.
 
 The script fails on a missing view or tool file, on a sign-off run that
-cannot be read, on an ngspice error, and on a figure that is missing,
-printed twice or not a number. The tests hold each group filter to a written
-``if_ota``: every group kept gives the cell back, no group kept leaves bare
-devices, the well is split from the source capacitor, and a well larger than
-that capacitor, a wiring line without a value or with a garbled one, a cell
-without the pair and missing figures all fail.
+cannot be read, on an ngspice error, on gates that cannot be counted, and on
+a figure that is missing, printed twice or not a number. The tests hold each
+group filter to a written ``if_ota``: every group kept gives the cell back,
+no group kept leaves bare devices, the well is split from the source
+capacitor, and a well larger than that capacitor, a wiring line without a
+value or with a garbled one, a cell without the pair or the drivers and
+missing figures all fail. The gate resistance of a finger is held to the
+hand figures of 564.6 ohm from two heads and 2077.4 ohm from one, and a
+garbled size or a count other than one or two heads fails. The head count
+is held to a small written GDS, two fingers fed from both ends beside a
+dummy, and fails on fingers that differ in their heads, on a size with no
+finger and on a missing GDS.
