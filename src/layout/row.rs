@@ -394,6 +394,8 @@ impl Row {
             let bottom = above_base + index as i64 * pitch;
             (bottom, bottom + TRACK_WIDTH)
         };
+
+        // Stack the tracks and straps below the row, then the tracks above
         let gates_below: Vec<String> = segments
             .iter()
             .flatten()
