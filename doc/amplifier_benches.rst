@@ -333,11 +333,13 @@ still holds 12 um plates. Its rebuild and views took 66.8 CPU-s user and
 machine.
 
 Since ``if_ota`` is drawn, the fault's views are extracted and the row is
-judged on them. ``make signoff`` at commit 9983698 printed ``PASS  faults
-1 of 1 items passed, 33 s`` with the text "caught by spec:phase_margin:
-37.062 deg (at least 55) at ff_cold; 3 values from 37.062 to 40.212, 3
-outside", so the fault loses 3 to 5 degrees more after extraction than on
-the schematics. The faults check run alone (``signoff run
+judged on them. ``make signoff`` at commit 2682a8e printed ``PASS  faults
+1 of 1 items passed, 43 s`` with the text "caught by spec:phase_margin:
+45.3591 deg (at least 55) at ff_cold; 3 values from 45.359 to 46.588, 3
+outside". The faulted margin after extraction follows the layout's
+couplings closely: with the one-end gates and unmirrored tracks of commit
+9983698 the same check read 37.1 to 40.2 degrees (Loop gain after
+extraction gives the fault's attribution). The faults check run alone (``signoff run
 signoff/iq_slice.toml --only faults`` at commit 743de52) took 187 s of wall
 time and 9 min 9 s user and 16 s system CPU. ``make fault-comp-cap`` now
 also extracts the faulted ``if_ota`` through ``signoff extract``, which

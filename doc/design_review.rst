@@ -34,8 +34,9 @@ First review
        parallel. The ``loop_gain`` bench on the emitted schematics reads
        83.5 degrees at ff_cold and 85.6 and 86.8 at tt and ss_hot, against
        the sizer's 85.0, 87.0 and 88.0 (IF amplifier bench notes, section
-       Figures at every corner). After extraction,
-       ``iq_slice:spec:phase_margin``.
+       Figures at every corner). After extraction the bench reads 82.1,
+       83.0 and 80.9 degrees at tt, ss_hot and ff_cold (``make signoff`` at
+       commit 2682a8e, Loop gain after extraction).
    * - DR-2
      - high
      - In ``loop_gain`` with only ``bb_cap`` on the capacitor nodes, no DC
@@ -49,8 +50,10 @@ First review
        printed input common mode within 20 mV of the sizer's: 3.9 to 6.3 mV
        apart on the schematics. With the quarter ``Cc`` the bench reads 40.2
        degrees at ff_cold (IF amplifier bench notes, section Compensation
-       cut to a quarter). After extraction, ``iq_slice:spec:phase_margin``
-       and ``faults:comp_cap_quarter``.
+       cut to a quarter). After extraction the input common mode lies 2.3
+       to 5.3 mV from the sizer's, and the ``comp_cap_quarter`` fault reads
+       45.4 to 46.6 degrees and is caught (``make signoff`` at commit
+       2682a8e).
    * - DR-3
      - high
      - ``supply`` with the LO held in one phase leaves the Q capacitor nodes
@@ -92,8 +95,10 @@ First review
      - ``loop_gain`` breaks the loop at ``cmc`` and reads 76.4 to 77.5
        degrees there; ``cm_step`` reads no overshoot after a 50 mV step on
        ``vcm`` at any corner, settling to 2 % in 22 to 32 ns (IF amplifier
-       bench notes). After extraction, ``iq_slice:spec:cm_loop_margin`` and
-       ``iq_slice:spec:cm_step_overshoot``.
+       bench notes). After extraction the lower common-mode margin reads
+       65.5, 67.6 and 61.7 degrees (``make signoff`` at commit 2682a8e), and
+       the margin at ``cmc`` moves by under half a degree.
+       ``iq_slice:spec:cm_step_overshoot`` waits for ``if_amp``.
    * - DR-7
      - medium
      - At a 62 degree margin the two-pole unity-gain frequency is 0.53 times
@@ -117,8 +122,9 @@ First review
        ff_cold against 83.5 as sized, and the sizer predicted 42.3 and 85.0,
        so the fault fails the row by 15 degrees and no miss is listed (IF
        amplifier bench notes, section Compensation cut to a quarter). The
-       [[fault]] entry comes with the amplifier layout,
-       ``faults:comp_cap_quarter``.
+       ``[[fault]]`` entry ``comp_cap_quarter`` reads 45.4 to 46.6 degrees
+       after extraction and is caught by sign-off's faults check
+       (``make signoff`` at commit 2682a8e).
    * - DR-9
      - medium
      - The sizer has no model for bandwidth, IIP3 or common-mode error, so a
@@ -638,8 +644,8 @@ worked cases through the revision.
        zero output.
      - The ``[[fault]]`` entry ``comp_cap_quarter`` patches the reader of
        the sizing that both emitters use. Sign-off catches it after
-       extraction at 37.1 to 40.2 degrees (``make signoff`` at commit
-       9983698), and ``make fault-comp-cap`` finds both 5.9 um plates in the
+       extraction at 45.4 to 46.6 degrees (``make signoff`` at commit
+       2682a8e), and ``make fault-comp-cap`` finds both 5.9 um plates in the
        emitted and in the extracted ``if_ota`` while the sizing holds 12 um.
        ``faults:cm_sense_open`` comes with ``if_amp``.
    * - LR-2
@@ -730,9 +736,13 @@ are from those runs at commit 3518574 unless the fix names another.
        66.9 / 69.1 / 62.9 without them (tt / ss_hot / ff_cold).
      - The row generator contacts the signal gates (the pair and the
        drivers) at both ends, and any other finger whose one-end gate would
-       pass 600 ohm. As drawn a pair finger holds 569 ohm and a driver
-       finger 398 ohm. The gate resistance stays outside sign-off, and the
-       loop-gain notes give the margins with it added.
+       pass 600 ohm. Counted from the drawn heads, a pair finger holds
+       565 ohm, a driver finger 394 ohm and a tail finger 597 ohm. With
+       them in series the extracted bench reads 80.7 / 81.9 / 79.1 degrees
+       of phase margin and 64.3 / 66.7 / 60.2 degrees of common-mode
+       margin, 1.4 to 1.8 degrees under sign-off's figures (``make
+       loop-gain-parasitics`` at commit 45fb278). The gate resistance stays
+       outside sign-off.
      - ``signal_gates_stay_under_the_limit`` and
        ``closed_form_matches_a_hand_figure`` (``layout::row``), and the gate
        step of ``make loop-gain-parasitics`` (Loop gain after extraction,
@@ -779,7 +789,8 @@ are from those runs at commit 3518574 unless the fix names another.
    * - AL-5
      - medium
      - The sizer predicts 82.1 / 83.5 / 77.4 degrees of common-mode margin,
-       and the extracted cells read 15 to 17 degrees less. No row compares
+       and the extracted cells read 65.5 / 67.6 / 61.7 degrees, 16 to 17
+       degrees less (``make signoff`` at commit 2682a8e). No row compares
        the two, as ``input_cm_prediction`` does for the input level.
      - None to the sizer yet: it sees no wiring, junction or coupling, and
        the loop-gain notes name the owners of the move. The margin itself
@@ -800,9 +811,14 @@ are from those runs at commit 3518574 unless the fix names another.
      - The halves of the extracted ``if_ota`` differ: ``in_p`` to ``src_n``
        6.53 fF against 0.25 fF for ``in_n`` to ``src_p``, ``out_p`` to
        ``src_n`` 1.93 fF against 0.19 fF.
-     - The channel spines are in mirrored order, which brings ``in_p`` to
-       ``src_n`` to 0.62 fF against 0.57 fF. The tracks inside the rows are
-       not mirrored yet, so 51 p/n couplings still differ by more than 5 %.
+     - The channel spines and the tracks below each row are in mirrored
+       order with the unpaired nets between the halves, which brings
+       ``in_p`` to ``src_n`` to 0.62 fF against 0.57 fF, ``out_p`` to
+       ``src_n`` to 1.24 fF against 0.12 fF, and the outputs to ``pbias``
+       from 9.9 and 8.3 fF to 6.8 and 6.6 fF. The columns of the deeper
+       tracks still cross the shallower ones, and the loads and resistor
+       rows are not mirrored, so 51 p/n couplings still differ by more than
+       5 %.
      - ``paired_nets_match_their_partners`` (``tests/ota.rs``) against its
        listed miss ``algorn:test:paired_nets_match_their_partners``.
    * - AL-8
