@@ -38,6 +38,9 @@ for bench in $benches; do
     run="$out/time/$bench"
     mkdir -p "$run"
     cp "$out/$bench/spec/$bench/tt/run.sp" "$out/$bench/spec/$bench/tt/cells.spice" "$run/"
+
+    # Take sign-off's own .spiceinit, whose one thread keeps a second one from spinning
+    cp "$out/$bench/spice/.spiceinit" "$run/"
     sed -i 's/^\.endc$/rusage trantime\n.endc/' "$run/run.sp"
     TIMEFORMAT="%U %S"
     cpu=$( { time (cd "$run" && ngspice -b run.sp > run.log 2>&1); } 2>&1 )
