@@ -226,7 +226,7 @@ which allows 0.3 dB).
 Figures at every corner
 -----------------------
 
-The table is written by ``make bench-figures`` (run at commit 8c439cb) from
+The table is written by ``make bench-figures`` (run at commit eb597d5) from
 the sizing of ``build/views``, which runs each bench at every corner on the schematics, the
 ``common_mode`` row with its 30 samples, and one more run of each bench at tt
 for its CPU time. Each cell holds the simulated figure and the sizer's
@@ -239,7 +239,7 @@ schematics run far below the plan's budget rows, because
 each device is written once with ``m``. The slice benches are budgeted from
 the extracted netlists, where every finger is its own device, so these
 rates are the floor of what ``startup`` will cost after extraction. The
-schematic slice runs at 1.2 CPU-s per simulated us, against the 34 CPU-s
+schematic slice runs at 3.1 CPU-s per simulated us, against the 34 CPU-s
 per us that the plan measured for a multi-finger slice with a 50 ps step.
 
 Margins and the sizer

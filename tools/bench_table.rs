@@ -141,7 +141,7 @@ const ROWS: [Row; 13] = [
 /// plan's budget row for it.
 const BENCHES: [(&str, u32, f64, &str); 4] = [
     ("loop_gain", 3, 0.0, "loop_gain, cm_step: 6 runs, 2 CPU-min"),
-    ("common_mode", 90, 0.0, "common_mode: 90 runs, 14 CPU-min"),
+    ("common_mode", 90, 0.0, "common_mode: 90 runs, 2 CPU-min"),
     ("cm_step", 3, 0.6, "loop_gain, cm_step: 6 runs, 2 CPU-min"),
     ("startup", 3, 1.3, "startup, supply: 6 runs, 2 CPU-min"),
 ];
