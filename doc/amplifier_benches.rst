@@ -477,55 +477,55 @@ of the transient alone over the simulated time.
      - extracted
      - 3
      - 3
-     - 94.17
-     - 282.5
-     - 89.13
+     - 89.96
+     - 269.9
+     - 84.77
    * - ``loop_gain``
      - extracted
      - 3
      - 3
-     - 1.43
-     - 4.3
+     - 2.06
+     - 6.2
      - no transient
    * - ``common_mode``
      - schematic
      - 90
      - 9
-     - 0.49
-     - 44.2
+     - 0.70
+     - 63.0
      - no transient
    * - ``cm_step``
      - schematic
      - 3
      - 3
-     - 1.15
+     - 1.16
      - 3.5
-     - 1.13
+     - 1.05
    * - ``startup``
      - schematic
      - 3
      - 3
-     - 4.16
-     - 12.5
-     - 2.78
+     - 4.91
+     - 14.7
+     - 3.26
    * - ``amp_gain``
      - schematic
      - 3
      - 3
-     - 0.55
+     - 0.52
      - 1.6
      - no transient
 
-The table comes from ``make bench-cpu`` at commit 66aa599 on the run folders
-of ``make signoff`` at commit 9983698, with ``if_ota`` and ``if_cmfb`` drawn,
-so ``loop_gain`` ran on the extracted ``if_ota``, ``if_cmfb``,
-``if_feedback`` and ``bb_cap``. The runs went one at a time while two other
-jobs shared the machine (load average 1.3 to 4 on 8 cores). ``loop_gain``
-holds a second ``if_ota`` for the tail current, and its extracted run costs
-1.43 CPU-s against 0.87 CPU-s on the schematics in the earlier, busier table
-of commit cbce539. The benches that hold ``if_amp`` or ``iq_slice`` still run
-on the schematics, and the script takes the netlist from sign-off without
-change.
+The table comes from ``make bench-cpu`` at commit 45155e7 on the run folders
+of ``make signoff`` at commit 2682a8e, with ``if_ota`` and ``if_cmfb``
+drawn, so ``loop_gain`` ran on the extracted ``if_ota``, ``if_cmfb``,
+``if_feedback`` and ``bb_cap``. The runs went one at a time on an otherwise
+idle machine (load average 2.4 on 8 cores). ``loop_gain`` holds a second
+``if_ota`` for the tail current. The benches that hold ``if_amp`` or
+``iq_slice`` still run on the schematics, and the script takes the netlist
+from sign-off without change. Repeated runs of one deck spread by about
+30 % on this machine (1.43 and 2.06 CPU-s for the extracted ``loop_gain``
+at commits 66aa599 and 45155e7), so the figures are good to that.
 
 The plan budgets the whole flow at 90 CPU-minutes, and its table of parts
 gives each group of benches a share. These figures belong to the following
@@ -541,19 +541,19 @@ rows:
    * - ``switch``, ``mixer``
      - 6
      - ``switch``, ``mixer``
-     - 4.84
+     - 4.63
    * - ``loop_gain``, ``cm_step``
      - 2
      - ``loop_gain``, ``cm_step``
-     - 0.13
+     - 0.16
    * - ``common_mode``, 30 samples at three corners
      - 2
      - ``common_mode``
-     - 0.74
+     - 1.05
    * - ``startup`` (0.3 us with the LO running), ``supply``
      - 2
      - ``startup`` (``supply`` is not built)
-     - 0.21
+     - 0.25
    * - none
      - 
      - ``amp_gain``
@@ -562,4 +562,4 @@ rows:
 ``amp_gain`` came after the plan and has no row of its own. The fault
 stage has its own row in the plan (4 CPU-min with the rebuilds), and its
 first entry is described in section Compensation cut to a quarter. The
-benches of this table add up to 5.9 CPU-min.
+benches of this table add up to 6.1 CPU-min.
