@@ -563,3 +563,31 @@ rows:
 stage has its own row in the plan (4 CPU-min with the rebuilds), and its
 first entry is described in section Compensation cut to a quarter. The
 benches of this table add up to 6.1 CPU-min.
+
+CI on two cores
+---------------
+
+The whole of ``.ci/run`` was timed on two cores once ``if_ota`` was
+extracted: a clean clone of commit 15044c5 in a folder from ``mktemp -d``,
+a copy of the shared folder beside it, an empty ``HOME``, and ``taskset -c
+0,1`` on an otherwise idle machine. It passed with SIGNOFF OPEN in 15 min
+10 s of wall time against the 60 minutes that CI allows, and printed a total
+of 26.4 CPU-minutes against the budget of 90 (25 min 19 s user and 1 min
+5 s system).
+
+.. list-table:: Parts of the two-core run
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - build of the crate and its tests
+     - 4 min 57 s of wall time
+   * - sign-off checks, wall time as sign-off prints it
+     - drc 35 s, lvs 31 s, pex 35 s, lef 3 s, spec 262 s, faults 72 s
+   * - the fault's views (``make fault-comp-cap``)
+     - 88 s user and 1.6 s system, 51 s of wall time
+   * - the table check (``make tables`` of one table)
+     - 9.0 s user and 0.5 s system
+
+The same script on all eight cores, at commit ce42c49 while two other jobs
+shared the machine, took 7 min 40 s and 26.9 CPU-minutes.
