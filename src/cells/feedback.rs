@@ -248,20 +248,7 @@ pub fn resistor_row(schematic: &Subckt, units: u32) -> Result<ResistorRow, CellE
     let refuse = |message: String| Err(CellError::new(TOP, message));
     let devices = resistors(schematic);
     let width = devices.first().map(|device| device.width_nm).unwrap_or(0);
-    for device in &devices {
-        if device.width_nm != width {
-            return refuse(format!(
-                "{} is {} nm wide and the row {width} nm, but one row takes one width",
-                device.name, device.width_nm
-            ));
-        }
-        if device.units != 1 {
-            return refuse(format!(
-                "{} has {} units, but the row draws each resistor as one unit",
-                device.name, device.units
-            ));
-        }
-    }
+    super::check_row_resistors(TOP, &devices)?;
 
     // Alternate the ends along the chain, so each inner node joins two pads on one side
     let chain = chain(units);

@@ -12,7 +12,7 @@ pub mod slice;
 pub use mixer::{iq_mixer, NFET_MODEL};
 
 use crate::layout::geometry::Library;
-use crate::netlist::{CellError, Subckt};
+use crate::netlist::{CellError, Passive, Subckt};
 use crate::sizing::Sizing;
 
 /// LO phases of the 4-phase 25 % mixer, in degrees.
@@ -29,6 +29,38 @@ impl Drawn {
     pub fn name(&self) -> &str {
         &self.schematic.name
     }
+}
+
+/// Refuse resistors that one row cannot hold: every unit of one width, one
+/// unit a resistor.
+pub(crate) fn check_row_resistors(
+    cell: &'static str,
+    devices: &[&Passive],
+) -> Result<(), CellError> {
+    let Some(first) = devices.first() else {
+        return Ok(());
+    };
+    for device in devices {
+        if device.width_nm != first.width_nm {
+            return Err(CellError::new(
+                cell,
+                format!(
+                    "{} is {} nm wide and the row {} nm, but one row takes one width",
+                    device.name, device.width_nm, first.width_nm
+                ),
+            ));
+        }
+        if device.units != 1 {
+            return Err(CellError::new(
+                cell,
+                format!(
+                    "{} has {} units, but the row draws each resistor as one unit",
+                    device.name, device.units
+                ),
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// Every cell that has a drawing, from the sizing.

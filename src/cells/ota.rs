@@ -240,20 +240,7 @@ fn resistor_row(schematic: &Subckt) -> Result<ResistorRow, CellError> {
         return refuse("the schematic has no resistors");
     };
     let width = first.width_nm;
-    for device in &devices {
-        if device.width_nm != width {
-            return refuse(format!(
-                "{} is {} nm wide and the row {width} nm, but one row takes one width",
-                device.name, device.width_nm
-            ));
-        }
-        if device.units != 1 {
-            return refuse(format!(
-                "{} has {} units, but the row draws each resistor as one unit",
-                device.name, device.units
-            ));
-        }
-    }
+    super::check_row_resistors(TOP, &devices)?;
 
     // Sort into pairs and singles
     let partner = |name: &str| name.strip_suffix('p').map(|stem| format!("{stem}n"));
