@@ -145,15 +145,15 @@ check "no resistance given fails" fails awk -f "$here/gate_resistance.awk" "$wor
 check "no driver resistance given fails" \
     fails awk -v pair_ohm=1 -v tail_ohm=1 -f "$here/gate_resistance.awk" "$work/schematic.spice"
 
-# Estimate one finger from its heads, against the figures worked by hand:
+# Estimate one finger from its heads, against the closed form:
 # 48.2 x 59.02 / 0.5 / 12 + (152 + 48.2 x 0.3 / 0.5) / 2 = 564.6 ohm from two
 # heads, and 48.2 x 59.02 / 0.5 / 3 + 152 + 48.2 x 0.3 / 0.5 = 2077.4 ohm from one
 gate_ohm() {
     awk -v sheet=48.2 -v contact=152 -v width=59.02 -v finger_length=0.5 -v cuts=1 -v offset=0.3 \
         -v heads="$1" -f "$here/gate_ohm.awk" 2> /dev/null
 }
-check "a finger fed from both ends matches the hand figure" test "$(gate_ohm 2)" = 564.6
-check "a finger fed from one end matches the hand figure" test "$(gate_ohm 1)" = 2077.4
+check "a finger fed from both ends matches the closed form" test "$(gate_ohm 2)" = 564.6
+check "a finger fed from one end matches the closed form" test "$(gate_ohm 1)" = 2077.4
 check "three heads fail" fails gate_ohm 3
 check "no head count fails" fails gate_ohm ""
 check "a garbled width fails" \
