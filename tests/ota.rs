@@ -225,23 +225,12 @@ fn every_port_is_labelled_once_at_the_edge() {
         bounds.height() as f64 / 1e3
     );
     for port in algorn::cells::amplifier::OTA_PORTS {
-        let labels: Vec<_> = top
-            .labels
-            .iter()
-            .filter(|label| label.text == port)
-            .collect();
-        assert_eq!(labels.len(), 1, "{port}");
-        let pin = top
-            .pins
-            .iter()
-            .find(|pin| pin.rect.contains_point(labels[0].x, labels[0].y))
-            .unwrap_or_else(|| panic!("{port} has no pin under its label"));
-        let on_edge = pin.rect.x0 == bounds.x0
-            || pin.rect.x1 == bounds.x1
-            || pin.rect.y0 == bounds.y0
-            || pin.rect.y1 == bounds.y1;
+        let pin = top.port_pin(port).unwrap();
         println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
-        assert!(on_edge, "{port} is not at the cell edge");
+        assert!(
+            pin.rect.reaches_edge_of(&bounds),
+            "{port} is not at the cell edge"
+        );
     }
     assert_eq!(top.labels.len(), algorn::cells::amplifier::OTA_PORTS.len());
 }

@@ -484,12 +484,11 @@ mod tests {
         for port in FEEDBACK_PORTS {
             let pin = top.port_pin(port).unwrap();
             let bounds = drawn.bounds;
-            let on_edge = pin.rect.x0 == bounds.x0
-                || pin.rect.x1 == bounds.x1
-                || pin.rect.y0 == bounds.y0
-                || pin.rect.y1 == bounds.y1;
             println!("{port} on {} at {:?}", pin.layer.name(), pin.rect);
-            assert!(on_edge, "{port} is not at the cell edge");
+            assert!(
+                pin.rect.reaches_edge_of(&bounds),
+                "{port} is not at the cell edge"
+            );
         }
         assert_eq!(top.labels.len(), FEEDBACK_PORTS.len());
     }

@@ -120,6 +120,11 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
+    /// Whether any edge lies on the matching edge of `bounds`.
+    pub fn reaches_edge_of(&self, bounds: &Rect) -> bool {
+        self.x0 == bounds.x0 || self.x1 == bounds.x1 || self.y0 == bounds.y0 || self.y1 == bounds.y1
+    }
+
     /// Whether every edge lies on a grid of `grid` nm.
     pub fn is_on_grid(&self, grid: i64) -> bool {
         [self.x0, self.y0, self.x1, self.y1]
@@ -467,6 +472,20 @@ impl Library {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn edges_are_reached_on_every_side_only_there() {
+        let bounds = Rect::new(0, 0, 1000, 2000);
+        for rect in [
+            Rect::new(0, 500, 100, 600),
+            Rect::new(900, 500, 1000, 600),
+            Rect::new(400, 0, 500, 100),
+            Rect::new(400, 1900, 500, 2000),
+        ] {
+            assert!(rect.reaches_edge_of(&bounds), "{rect:?}");
+        }
+        assert!(!Rect::new(5, 5, 995, 1995).reaches_edge_of(&bounds));
+    }
 
     #[test]
     fn port_pins_are_found_under_their_one_label() {
